@@ -1,0 +1,69 @@
+"""Sizing file reader."""
+
+import json
+import math
+from pathlib import Path
+
+DEVICE_ROLES = (
+    "memory_n",
+    "memory_p",
+    "cascode_n",
+    "cascode_p",
+    "switch_drain",
+    "switch_gate",
+    "switch_dummy",
+)
+BIAS_KEYS = ("j_ab_ua", "unit_current_ua", "vmem_v", "vcn_v", "vcp_v", "input_quiescent_v")
+MIN_WIDTH_UM = 0.42
+
+
+class SizingError(Exception):
+    """A sizing file that is missing, unreadable or incomplete."""
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{where} is not a finite number: {value!r}")
+    return float(value)
+
+
+def load_sizing(path):
+    """Read and check a sizing file written by dibtap.sizing."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no sizing file (run make sizing)")
+    try:
+        sizing = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: not valid JSON: {error}") from None
+    if not isinstance(sizing, dict):
+        raise SizingError(f"{path}: the top level is not a table")
+
+    # Check the device table
+    devices = sizing.get("devices")
+    if not isinstance(devices, dict):
+        raise SizingError(f"{path}: no devices table")
+    for role in DEVICE_ROLES:
+        device = devices.get(role)
+        if not isinstance(device, dict):
+            raise SizingError(f"{path}: device {role} is missing")
+        if not isinstance(device.get("model"), str) or not device["model"].startswith("sky130_fd_pr__"):
+            raise SizingError(f"{path}: device {role} has no kit model")
+        width = _number(device.get("w_um"), f"{path}: {role}.w_um")
+        length = _number(device.get("l_um"), f"{path}: {role}.l_um")
+        if width < MIN_WIDTH_UM - 1e-9:
+            raise SizingError(f"{path}: {role} is {width} um wide, under {MIN_WIDTH_UM} um")
+        if length <= 0:
+            raise SizingError(f"{path}: {role} has length {length} um")
+
+    # Check the bias table
+    bias = sizing.get("bias")
+    if not isinstance(bias, dict):
+        raise SizingError(f"{path}: no bias table")
+    for key in BIAS_KEYS:
+        _number(bias.get(key), f"{path}: bias.{key}")
+
+    units = sizing.get("units")
+    if not isinstance(units, int) or units < 1:
+        raise SizingError(f"{path}: units is not a positive integer")
+    return sizing
