@@ -1,0 +1,55 @@
+# Dibtap build
+
+PYTHON_SYSTEM ?= python3
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+RUN := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PYTHON)
+SPEC ?= spec/tap.toml
+BUILD ?= build
+SIZING := $(BUILD)/sizing/tap.json
+CELLS := sitap_group sitap_gsw
+
+.PHONY: tap setup sizing netlists layout hold test signoff check clean
+
+tap: hold
+
+# Set up the environment
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Size from the specification
+sizing: $(SIZING)
+
+$(SIZING): $(SPEC) $(wildcard dibtap/*.py dibtap/equations/*.py) | setup
+	$(RUN) -m dibtap.sizing $(SPEC) $(BUILD)
+
+# Render the cell netlists
+netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
+
+$(BUILD)/netlist/%.spice: $(SIZING) templates/cells/%.spice.j2 dibtap/render.py
+	$(RUN) -m dibtap.render $(SIZING) $(BUILD)/netlist
+
+# Draw the layouts
+layout: netlists | setup
+	$(RUN) -m dibtap.layout $(SIZING) $(BUILD)
+
+# Extract the memory group and run its hold bench
+hold: layout
+	signoff extract signoff/sitap.toml sitap_group
+	$(RUN) -m dibtap.hold $(SIZING) $(BUILD)
+
+# Run the tests and the sign-off
+test: tap
+	$(RUN) -m pytest
+
+signoff: tap
+	signoff run signoff/sitap.toml
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,116 @@
+"""ngspice runs."""
+
+import pytest
+
+from dibtap.sim import SimulationError, models_path, parse_figures, read_raw, run_deck
+
+DIVIDER = """Resistor divider
+v1 top 0 2
+r1 top mid 1k
+{elements}
+.control
+set num_threads=1
+op
+let half = v(mid)
+print half
+{extra}
+.endc
+.end
+"""
+
+
+def divider(elements="r2 mid 0 3k", extra=""):
+    return DIVIDER.format(elements=elements, extra=extra)
+
+
+def test_parse_figures_reads_every_value_in_order():
+    text = (
+        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+        "switch_id = 2.9e-05\n"
+        "  gain=-3\n"
+        "switch_id = .5E+1\n"
+    )
+    print("parsing", text.count("\n"), "lines")
+    assert parse_figures(text) == {"switch_id": [2.9e-05, 5.0], "gain": [-3.0]}
+
+
+def test_divider_runs(tmp_path):
+    print("running a 1k/3k divider from 2 V")
+    figures = run_deck(divider(), tmp_path, "divider", expected=("half",))
+    assert figures["half"] == [pytest.approx(1.5, rel=1e-6)]
+    assert (tmp_path / "divider.log").is_file()
+
+
+def test_missing_figure_fails(tmp_path):
+    print("running the divider and expecting a figure it does not print")
+    with pytest.raises(SimulationError, match="no value printed for quarter"):
+        run_deck(divider(), tmp_path, "divider", expected=("half", "quarter"))
+
+
+def test_garbled_figure_alone_fails(tmp_path):
+    print("running a deck whose only line for the expected figure is garbled")
+    deck = divider(extra='echo "third = abc"')
+    with pytest.raises(SimulationError, match="third"):
+        run_deck(deck, tmp_path, "divider", expected=("half", "third"))
+
+
+def test_garbled_figure_beside_a_good_one_fails(tmp_path):
+    print("running a deck that prints half once as a number and once as garbage")
+    deck = divider(extra='echo "half = abc"')
+    with pytest.raises(SimulationError, match="half"):
+        run_deck(deck, tmp_path, "divider", expected=("half",))
+
+
+@pytest.mark.parametrize(
+    "elements",
+    [
+        "r2 mid 0 3k\nfoo bar baz",
+        "r2 mid 0 {3k*(2}",
+        "r2 mid 0 3k\nm1 mid mid 0 0 nokit_nfet w=1 l=1",
+        "r2 mid 0 3k\nx1 mid mid 0 0 nokit_nfet w=1 l=1",
+    ],
+    ids=["unknown element", "broken expression", "unknown model", "unknown subcircuit"],
+)
+def test_broken_deck_fails(tmp_path, elements):
+    print("running a divider with", elements.splitlines()[-1])
+    with pytest.raises(SimulationError, match="ngspice"):
+        run_deck(divider(elements), tmp_path, "divider", expected=("half",))
+
+
+def test_ignored_element_line_fails(tmp_path):
+    print("running a divider whose lower resistor has no value")
+    with pytest.raises(SimulationError):
+        run_deck(divider("r2 mid 0\nr3 mid 0 1meg"), tmp_path, "divider", expected=("half",))
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    print("running the divider with ngspice off the PATH")
+    with pytest.raises(SimulationError, match="ngspice is not on PATH"):
+        run_deck(divider(), tmp_path / "run", "divider", expected=("half",))
+
+
+def test_models_path_finds_the_kit():
+    print("finding the model library of the default kit")
+    assert models_path().name == "sky130.lib.spice"
+
+
+def test_models_path_of_a_missing_kit_fails():
+    print("finding the model library of nokit")
+    with pytest.raises(SimulationError, match="no model library .*nokit"):
+        models_path("nokit")
+
+
+def test_models_path_without_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    print("finding the model library with PDK_ROOT unset")
+    with pytest.raises(SimulationError, match="PDK_ROOT is not set"):
+        models_path()
+
+
+def test_missing_raw_file_fails(tmp_path):
+    print("reading a raw file that does not exist")
+    with pytest.raises(SimulationError, match="no raw file"):
+        read_raw(tmp_path / "absent.raw")
