@@ -1,0 +1,273 @@
+"""Hold bench of the memory group."""
+
+import json
+import math
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import jinja2
+
+from dibtap.sim import SimulationError, models_path, run_deck
+from dibtap.sizing_file import SizingError, load_sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "templates" / "benches"
+MODULATION_INDEX = 0.5
+SUPPLY_V = 3.3
+CASES = (
+    ("plus", 1, "quiescent"),
+    ("minus", -1, "quiescent"),
+    ("zero", 0, "quiescent"),
+    ("plus_reference", 1, "sampled"),
+    ("minus_reference", -1, "sampled"),
+)
+OPERATING_CASES = (("zero", 0), ("plus", 1), ("minus", -1))
+CLOCK_STEPS_V = {"to_in": -SUPPLY_V, "to_dump": SUPPLY_V}
+GATES = (("gn", "memory_n", "cascode_n", "memn"), ("gp", "memory_p", "cascode_p", "memp"))
+TIMING = {
+    "gate_open_ns": 200,
+    "tie_ns": 204,
+    "input_open_ns": 206,
+    "dump_close_ns": 208,
+    "edge_ns": 1,
+    "step_ns": 0.05,
+    "stop_ns": 400,
+    "max_step_ns": 0.5,
+    "window_ns": (350, 400),
+}
+OPERATING_DEVICES = (
+    ("memory_n", "xmn", "memory_n"),
+    ("cascode_n", "xmnc", "cascode_n"),
+    ("cascode_p", "xmpc", "cascode_p"),
+    ("memory_p", "xmp", "memory_p"),
+)
+PARAMETERS = ("gm", "gds", "gmbs", "cgg", "cgd")
+
+
+class HoldError(Exception):
+    """A hold run that failed or gave an unusable figure."""
+
+
+# Conductance relation
+
+
+def input_current_ua(unit_current_ua, modulation_index):
+    """Peak input of one unit, which is 4 J m for the class-AB pair."""
+    return 4.0 * modulation_index * unit_current_ua
+
+
+def cascode_output_conductance(gds_memory, gm_cascode, gmbs_cascode, gds_cascode):
+    return gds_memory * gds_cascode / (gm_cascode + gmbs_cascode + gds_cascode + gds_memory)
+
+
+def hold_error(held_plus_ua, held_minus_ua, current_ua):
+    """Relative error of the held difference, which cancels the common offset."""
+    if current_ua <= 0:
+        raise HoldError(f"the input current is {current_ua} uA")
+    return (held_plus_ua - held_minus_ua) / (2.0 * current_ua) - 1.0
+
+
+# Extracted wiring
+
+CAPACITOR = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
+
+
+def wiring_capacitance(text):
+    """Read every capacitor of an extracted netlist as {(net, net): farad}, both orders."""
+    capacitance = defaultdict(float)
+    count = 0
+    for line in text.splitlines():
+        if not line[:1] in ("C", "c"):
+            continue
+        match = CAPACITOR.match(line)
+        try:
+            value = float(match.group(4)) if match else None
+        except ValueError:
+            value = None
+        if value is None or not math.isfinite(value) or value < 0:
+            raise HoldError(f"unreadable capacitor line: {line.strip()}")
+        first, second = match.group(2), match.group(3)
+        capacitance[first, second] += value
+        capacitance[second, first] += value
+        count += 1
+    if count == 0:
+        raise HoldError("the extracted netlist has no wiring capacitance")
+    return capacitance
+
+
+def net_total(capacitance, net):
+    return sum(value for (first, _), value in capacitance.items() if first == net)
+
+
+# Decks
+
+
+def bench_values(sizing, sizing_path, cell_netlist):
+    bias = sizing["bias"]
+    return {
+        "corner": sizing["corner"],
+        "temperature_c": sizing["temperature_c"],
+        "models": models_path().as_posix(),
+        "sizing_path": Path(sizing_path).as_posix(),
+        "cell_netlist": Path(cell_netlist).resolve().as_posix(),
+        "supply_v": SUPPLY_V,
+        "vmem_v": bias["vmem_v"],
+        "vcn_v": bias["vcn_v"],
+        "vcp_v": bias["vcp_v"],
+        "quiescent_v": bias["input_quiescent_v"],
+    }
+
+
+def render(template, values):
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined, trim_blocks=True
+    )
+    return environment.get_template(template).render(**values)
+
+
+def run_hold(sizing, sizing_path, cell_netlist, folder):
+    """Sample plus, minus and zero input on the cell netlist and return the held currents."""
+    current = input_current_ua(sizing["bias"]["unit_current_ua"], MODULATION_INDEX)
+    cases = [{"name": name, "current_ua": round(sign * current, 6), "dump": dump} for name, sign, dump in CASES]
+    values = dict(bench_values(sizing, sizing_path, cell_netlist), cases=cases, **TIMING)
+    expected = [f"held_ua_{name}" for name, *_ in CASES] + [f"sampled_{name}" for name, *_ in CASES]
+    print(f"hold: running the hold bench on {cell_netlist} in {folder}")
+    figures = run_deck(render("group_hold.sp.j2", values), folder, "group_hold", expected)
+    held = {name: figures[f"held_ua_{name}"][-1] for name, *_ in CASES}
+    sampled = {name: figures[f"sampled_{name}"][-1] for name, *_ in CASES}
+    return current, held, sampled
+
+
+def run_operating_point(sizing, sizing_path, cell_netlist, folder, current):
+    """Read the stack's small-signal values in the sampling state at plus, minus and zero input."""
+    devices = [
+        {"name": name, "instance": instance, "model": sizing["devices"][role]["model"]}
+        for name, instance, role in OPERATING_DEVICES
+    ]
+    cases = [{"name": name, "current_ua": round(sign * current, 6)} for name, sign in OPERATING_CASES]
+    values = dict(bench_values(sizing, sizing_path, cell_netlist), devices=devices, parameters=PARAMETERS, cases=cases)
+    names = ["v_in"] + [f"{name}_{parameter}" for name, _, _ in OPERATING_DEVICES for parameter in PARAMETERS]
+    expected = [f"{case}_{name}" for case, _ in OPERATING_CASES for name in names]
+    print(f"hold: running the operating points on {cell_netlist} in {folder}")
+    figures = run_deck(render("group_op.sp.j2", values), folder, "group_op", expected)
+    return {
+        case: {name: figures[f"{case}_{name}"][-1] if name == "v_in" else abs(figures[f"{case}_{name}"][-1])
+               for name in names}
+        for case, _ in OPERATING_CASES
+    }
+
+
+def hand_values(points, capacitance, current_ua, quiescent_v):
+    """Conductance and injection parts of the hold error, from the two sampling points and the wiring.
+
+    At each sign the drain steps from the sampled input voltage to the dump
+    voltage. The step reaches the held current through the cascoded output
+    conductance and through the capacitance from the drain to each held gate.
+    """
+    current = current_ua * 1e-6
+    steps = {}
+    kicks = {}
+    for case in ("plus", "minus"):
+        point = points[case]
+        step = quiescent_v - point["v_in"]
+        output = 0.0
+        coupling = 0.0
+        kicks[case] = 0.0
+        for gate, memory, cascode, middle in GATES:
+            output += cascode_output_conductance(
+                point[f"{memory}_gds"], point[f"{cascode}_gm"], point[f"{cascode}_gmbs"], point[f"{cascode}_gds"]
+            )
+            gain = (point[f"{cascode}_gm"] + point[f"{cascode}_gmbs"] + point[f"{cascode}_gds"]) / point[f"{cascode}_gds"]
+            total = point[f"{memory}_cgg"] + net_total(capacitance, gate)
+
+            # The drain and input wires reach the gate directly, the memory drain only through the cascode
+            direct = capacitance[gate, "drain"] + capacitance[gate, "in"]
+            through = (point[f"{memory}_cgd"] + capacitance[gate, middle]) / gain
+            coupling += point[f"{memory}_gm"] * (direct + through) / total
+            clock = sum(step_v * capacitance[gate, line] for line, step_v in CLOCK_STEPS_V.items()) / total
+
+            # A rising P gate lowers the P current, which adds to the sink like a rising N gate
+            kicks[case] += point[f"{memory}_gm"] * clock
+        steps[case] = ((output + coupling) * step, output * step)
+    conductance = hold_error(steps["plus"][0], steps["minus"][0], current) + 1.0
+    output_only = hold_error(steps["plus"][1], steps["minus"][1], current) + 1.0
+    injection = hold_error(kicks["plus"], kicks["minus"], current) + 1.0
+    return {"conductance": conductance, "output_conductance": output_only, "injection": injection}
+
+
+def characterise_hold(sizing_path, build):
+    build = Path(build)
+    sizing = load_sizing(sizing_path)
+    extracted = build / "extracted" / "sitap_group.spice"
+    schematic = build / "netlist" / "sitap_group.spice"
+    for path, remedy in ((extracted, "run signoff extract signoff/sitap.toml sitap_group"), (schematic, "run make netlists")):
+        if not path.is_file():
+            raise HoldError(f"no netlist {path} ({remedy})")
+
+    # Simulate the extracted cell and read the schematic's operating point
+    folder = build / "hold"
+    capacitance = wiring_capacitance(extracted.read_text())
+    current, held, sampled = run_hold(sizing, sizing_path, extracted, folder / "extracted")
+    points = run_operating_point(sizing, sizing_path, schematic, folder / "schematic", current)
+    hand = hand_values(points, capacitance, current, sizing["bias"]["input_quiescent_v"])
+
+    # Split the hold error into its conductance and injection parts
+    total = hold_error(held["plus"], held["minus"], current)
+    injection = hold_error(held["plus_reference"], held["minus_reference"], current)
+    conductance = total - injection
+    for name, value in (("conductance", conductance), ("injection", injection)):
+        if hand[name] == 0:
+            raise HoldError(f"the hand value of the {name} part is zero")
+
+    result = {
+        "generator": f"dibtap.hold from {Path(sizing_path).as_posix()} and {extracted.as_posix()}",
+        "corner": sizing["corner"],
+        "temperature_c": sizing["temperature_c"],
+        "modulation_index": MODULATION_INDEX,
+        "input_current_ua": current,
+        "held_ua": held,
+        "sampled_v": sampled,
+        "offset_na": held["zero"] * 1e3,
+        "hold_error": total,
+        "conductance_error": conductance,
+        "injection_error": injection,
+        "hand": hand,
+        "conductance_ratio": conductance / hand["conductance"],
+        "injection_ratio": injection / hand["injection"],
+    }
+    target = folder / "sitap_group.json"
+    target.write_text(json.dumps(result, indent=2) + "\n")
+
+    # Print the table
+    print(f"hold: sitap_group at {sizing['corner']}, m = {MODULATION_INDEX}, i = {current:.4f} uA")
+    print(f"  {'figure':<28} {'extracted':>11} {'hand':>11} {'ratio':>7}")
+    print(f"  {'held, plus input uA':<28} {held['plus']:>11.6f}")
+    print(f"  {'held, minus input uA':<28} {held['minus']:>11.6f}")
+    print(f"  {'offset nA':<28} {held['zero'] * 1e3:>11.3f}")
+    print(f"  {'hold error %':<28} {total * 100:>11.4f}")
+    print(f"  {'conductance part %':<28} {conductance * 100:>11.4f} {hand['conductance'] * 100:>11.4f}"
+          f" {conductance / hand['conductance']:>7.3f}")
+    print(f"  {'  of which output conductance':<28} {'':>11} {hand['output_conductance'] * 100:>11.4f}")
+    print(f"  {'injection part %':<28} {injection * 100:>11.4f} {hand['injection'] * 100:>11.4f}"
+          f" {injection / hand['injection']:>7.3f}")
+    print(f"hold: wrote {target}")
+    return result
+
+
+def main(argv=None):
+    arguments = list(sys.argv[1:] if argv is None else argv)
+    if len(arguments) != 2:
+        print("usage: python -m dibtap.hold SIZING BUILD", file=sys.stderr)
+        return 2
+    try:
+        characterise_hold(*arguments)
+    except (HoldError, SimulationError, SizingError) as error:
+        print(f"hold: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

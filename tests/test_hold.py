@@ -1,0 +1,140 @@
+"""Hold bench of the memory group."""
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from dibtap.hold import (
+    HoldError,
+    cascode_output_conductance,
+    characterise_hold,
+    hand_values,
+    hold_error,
+    input_current_ua,
+    main,
+    net_total,
+    wiring_capacitance,
+)
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+SIZING = BUILD / "sizing" / "tap.json"
+
+
+def synthetic_points(modulation_index, current_ua, quiescent_v):
+    """Square-law pair with equal N and P halves and a cascode gain held constant, where the relation has a closed form."""
+    gm_memory, gds_memory, gm_cascode, gds_cascode = 2.5e-6, 1e-8, 5e-6, 1e-7
+    transconductance = 2 * gm_memory
+    points = {}
+    for case, sign in (("plus", 1), ("minus", -1)):
+        point = {"v_in": quiescent_v + sign * current_ua * 1e-6 / transconductance}
+        for side, scale in (("n", 1 + sign * modulation_index), ("p", 1 - sign * modulation_index)):
+
+            # Scale the memory gm with the square root of the current, gds and the cascode with the current
+            current_scale = scale**2
+            point[f"memory_{side}_gm"] = gm_memory * scale
+            point[f"memory_{side}_gds"] = gds_memory * current_scale
+            point[f"memory_{side}_cgg"] = 5e-15
+            point[f"memory_{side}_cgd"] = 0.0
+            point[f"cascode_{side}_gm"] = gm_cascode * current_scale
+            point[f"cascode_{side}_gmbs"] = 0.0
+            point[f"cascode_{side}_gds"] = gds_cascode * current_scale
+        points[case] = point
+    return points
+
+
+def test_input_current_is_four_j_m():
+    print("checking the unit input current at m = 0.5")
+    assert input_current_ua(0.3226, 0.5) == pytest.approx(0.6452)
+
+
+def test_cascode_output_conductance_by_hand():
+    print("checking the cascoded output conductance against 1 / (r_o1 + r_o2 + gm r_o1 r_o2)")
+    gds_memory, gm_cascode, gds_cascode = 1e-8, 5e-6, 1e-7
+    resistance = 1 / gds_memory + 1 / gds_cascode + gm_cascode / (gds_memory * gds_cascode)
+    assert cascode_output_conductance(gds_memory, gm_cascode, 0.0, gds_cascode) == pytest.approx(1 / resistance)
+
+
+def test_hold_error_by_hand():
+    print("checking the hold error of a short and a long held difference")
+    assert hold_error(0.99, -0.99, 1.0) == pytest.approx(-0.01)
+    assert hold_error(1.01, -0.99, 1.0) == pytest.approx(0.0)
+    assert hold_error(0.99, -1.01, 1.0) == pytest.approx(0.0)
+    with pytest.raises(HoldError):
+        hold_error(1.0, -1.0, 0.0)
+
+
+def test_output_conductance_part_matches_the_closed_form():
+    print("checking the hand value against -(1 + m^2) G_out / G_m on a square-law pair")
+    modulation_index, current_ua, quiescent_v = 0.5, 0.6452, 1.0
+    points = synthetic_points(modulation_index, current_ua, quiescent_v)
+    capacitance = wiring_capacitance("Cw0 gn vss 1e-15\nCw1 gp vss 1e-15\n")
+    hand = hand_values(points, capacitance, current_ua, quiescent_v)
+    output = 2 * cascode_output_conductance(1e-8, 5e-6, 0.0, 1e-7)
+    closed_form = -(1 + modulation_index**2) * output / 5e-6
+    assert hand["output_conductance"] == pytest.approx(closed_form, rel=0.02)
+    assert hand["conductance"] == pytest.approx(hand["output_conductance"])
+    assert hand["injection"] == 0.0
+
+
+def test_drain_to_gate_wiring_adds_to_the_conductance_part():
+    print("checking that 10 aF from the drain to gn lowers the held difference by C / C_g times gm / G_m")
+    modulation_index, current_ua, quiescent_v = 0.5, 0.6452, 1.0
+    points = synthetic_points(modulation_index, current_ua, quiescent_v)
+    bare = hand_values(points, wiring_capacitance("Cw0 gn vss 2e-15\n"), current_ua, quiescent_v)
+    coupled = hand_values(points, wiring_capacitance("Cw0 gn vss 2e-15\nCw1 drain gn 1e-17\n"), current_ua, quiescent_v)
+    expected = -0.5 * 1e-17 / (5e-15 + 2e-15 + 1e-17)
+    assert coupled["conductance"] - bare["conductance"] == pytest.approx(expected, rel=0.01)
+
+
+def test_clock_kick_on_one_gate_is_a_gain_error_of_its_sign():
+    print("checking the injection part for a falling and a rising clock coupled to gn, in both orders")
+    modulation_index, current_ua, quiescent_v = 0.5, 0.6452, 1.0
+    points = synthetic_points(modulation_index, current_ua, quiescent_v)
+    falling = hand_values(points, wiring_capacitance("Cw0 gn to_in 1e-17\n"), current_ua, quiescent_v)
+    rising = hand_values(points, wiring_capacitance("Cw0 to_dump gn 1e-17\n"), current_ua, quiescent_v)
+    kick = 3.3 * 1e-17 / (5e-15 + 1e-17)
+    assert rising["injection"] == pytest.approx(2.5e-6 * kick / (4 * current_ua * 1e-6 / (4 * modulation_index)), rel=0.01)
+    assert falling["injection"] == pytest.approx(-rising["injection"])
+
+
+def test_wiring_capacitance_reads_both_orders_and_sums():
+    print("reading an extracted netlist's capacitors")
+    capacitance = wiring_capacitance("* header\nX1 a b c d model w=1\nCw0 gn drain 1e-17\nCw1 drain gn 2e-17\nC2 gn vss 3e-15\n")
+    assert capacitance["gn", "drain"] == pytest.approx(3e-17)
+    assert capacitance["drain", "gn"] == pytest.approx(3e-17)
+    assert net_total(capacitance, "gn") == pytest.approx(3.03e-15)
+    assert capacitance["gn", "gp"] == 0.0
+
+
+@pytest.mark.parametrize("text", ["Cw0 gn drain abc\n", "Cw0 gn drain\n", "Cw0 gn drain -1e-15\n", "X1 a b c d m\n", ""])
+def test_garbled_or_empty_wiring_fails(text):
+    print(f"reading a bad netlist: {text.strip() or 'empty'}")
+    with pytest.raises(HoldError):
+        wiring_capacitance(text)
+
+
+def test_missing_extracted_netlist_fails(tmp_path, capsys):
+    print("running the hold bench with no extracted netlist")
+    shutil.copytree(BUILD / "netlist", tmp_path / "netlist")
+    assert main([str(SIZING), str(tmp_path)]) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and error[0].startswith("hold: no netlist") and "extracted" in error[0]
+
+
+def test_extracted_hold_error_agrees_with_the_hand_value(tmp_path):
+    print("running the hold bench on the extracted sitap_group at tt")
+    for folder in ("netlist", "extracted"):
+        (tmp_path / folder).mkdir()
+        shutil.copy(BUILD / folder / "sitap_group.spice", tmp_path / folder)
+    result = characterise_hold(SIZING, tmp_path)
+    saved = json.loads((tmp_path / "hold" / "sitap_group.json").read_text())
+    assert saved["hold_error"] == pytest.approx(result["hold_error"])
+    assert result["hold_error"] == pytest.approx(result["conductance_error"] + result["injection_error"])
+
+    # Compare each part with its hand value
+    print(f"conductance part ratio {result['conductance_ratio']:.3f}, injection part ratio {result['injection_ratio']:.3f}")
+    assert 0.7 <= result["conductance_ratio"] <= 1.4
+    assert 0.7 <= result["injection_ratio"] <= 1.4
