@@ -7,14 +7,19 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from dibtap.devices import SWITCH_SOURCE_V, DeviceError, characterise, load_devices
+from dibtap.equations.headroom import overdrive_function
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, load_spec
 
 
 class DesignError(Exception):
     """A sizing step that has no solution on the device table."""
+
+
+OVERDRIVE = overdrive_function()
 
 
 # Design equations
@@ -38,7 +43,7 @@ def least_threshold(n_threshold_v, p_threshold_v):
 
 def memory_overdrive_v(threshold_v, spread_v, cascode_overdrive_v, max_modulation_index):
     """Quiescent overdrive V_gt that keeps the cascoded memory saturated at the lowest threshold."""
-    overdrive = (threshold_v - spread_v - cascode_overdrive_v) / (2.0 * max_modulation_index)
+    overdrive = OVERDRIVE(threshold_v, spread_v, cascode_overdrive_v, max_modulation_index)
     if overdrive <= 0:
         raise DesignError(f"no headroom: the memory overdrive comes out at {overdrive:.3f} V")
     return overdrive
@@ -100,7 +105,15 @@ def gate_voltage(curve, current_ua_per_um, name):
         raise DesignError(f"{name}: id does not rise along the sweep")
     if not currents[0] <= current_ua_per_um <= currents[-1]:
         raise DesignError(f"{name}: {current_ua_per_um:.4g} uA/um is outside the sweep")
-    return float(np.interp(np.log(current_ua_per_um), np.log(currents), curve["vgs_v"]))
+    vgs = np.asarray(curve["vgs_v"])
+    target = np.log(current_ua_per_um)
+
+    def excess(value):
+        return np.interp(value, vgs, np.log(currents)) - target
+
+    if excess(vgs[0]) == 0:
+        return float(vgs[0])
+    return float(brentq(excess, vgs[0], vgs[-1], xtol=1e-9))
 
 
 def transconductance_per_um(curve, vgs_v, name):

@@ -315,3 +315,13 @@ def test_bad_table_never_replaces_a_good_file(tmp_path):
         write_sizing(bad, target)
     assert target.read_text() == good
     assert sorted(path.name for path in tmp_path.iterdir()) == ["tap.json"]
+
+
+def test_headroom_reduces_to_the_report_without_cascode_or_spread():
+    import sympy
+
+    from dibtap.equations.headroom import cascode_overdrive, modulation_index, overdrive_limit, spread, threshold
+
+    print("checking V_gt <= V_t / 2m with no cascode and no threshold spread")
+    limit = overdrive_limit().subs({cascode_overdrive: 0, spread: 0})
+    assert sympy.simplify(limit - threshold / (2 * modulation_index)) == 0

@@ -1,0 +1,1 @@
+"""Design relations of the class-AB memory."""
