@@ -1,0 +1,208 @@
+Design review
+=============
+
+This table follows the findings of the plan's design review (R1 to R12), the
+cases of the second review of the plan (C1 to C5), and what the memory group's
+own benches have shown since (B1). For each you find the failing case in short,
+its severity, the fix, and the test or run that covers it. "Not built yet"
+means that the part the fix lives in does not exist in the project yet, so
+nothing covers the finding. The fix then stands here as the rule that part
+must follow.
+
+Findings of the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - blocker
+     - A `vmem` replica of one N and P unit fed with the whole J_AB runs at 31
+       times the array's current density and needs about 4.5 V, so the
+       regulator saturates and each half draws several times J_AB.
+     - The replica holds n N and n P units fed with n J_AB / 31. The sizing
+       writes that current (``vmem_replica_current_ua``).
+     - ``tests/test_sizing.py::test_unit_and_replica_currents`` for the
+       current per unit. The `supply` bench and the per-half DC check at all
+       corners are not built yet.
+   * - R2
+     - blocker
+     - With nothing taking the input current outside sampling, a continuous
+       source drives the input node beyond the rails and the off gate switch
+       discharges the held gate.
+     - The input node is tied to the dump node whenever the half is not
+       sampling, and `ibias` is steered to `vss` when `en` is low. C1 moves
+       the tie out of the tap.
+     - Not built yet (`sitap_half`, `sitap_bias`). The group's hold bench ties
+       its input node to the dump node in the same way.
+   * - R3
+     - blocker
+     - The full bench set at 7 corners costs about 77 minutes on 2 cores,
+       beyond the 60 minutes of CI.
+     - Short bench forms and a CPU budget per bench.
+     - Not built yet (the tap's benches).
+   * - R4
+     - major
+     - Reading the settled gate voltage after the gate switch opens counts the
+       switch's pedestal as unsettled signal.
+     - The final value is read at the falling edge of the advanced phase 1.
+     - Not built yet (`settle`, `dibtap/measure.py`).
+   * - R5
+     - major
+     - The P half-width fault hardly moves THD, because the memory replays
+       through the same devices.
+     - The fault patches the sizing code and rebuilds from scratch. If it is
+       not caught, it stays a listed miss.
+     - Not built yet (the fault needs the tap's benches).
+   * - R6
+     - major
+     - A shield placed between the memory rows and the switch row is crossed
+       by every drain and gate wire.
+     - Rows run memory, switch row, shield, clock bus. Only switch gate stubs
+       cross the shield.
+     - Not built yet for the tap floorplan. Within `sitap_group`, the phase
+       tracks lie behind a `vss` shield track, and only the drain switches'
+       gate stubs cross it (see B1).
+   * - R7
+     - major
+     - The kit's fully-on 5 V switch integrates to about 0.41 of a resistor's
+       thermal noise, so `.noise` reads about 4 dB optimistic.
+     - The switch term is added from the on-resistance and the total is held
+       against a hand kT/C value.
+     - Not built yet (`noise`).
+   * - R8
+     - major
+     - Without the cascode factor on the C_dg term, the conductance relation
+       predicts about 3 % for two cells whatever the cascode. The conductance
+       and injection parts nearly cancel at tt.
+     - Both terms are divided by the cascode gain, and the two parts are
+       predicted and compared separately.
+     - For one group: ``tests/test_hold.py::test_extracted_hold_error_agrees_with_the_hand_value``
+       compares the extracted conductance part and injection part, each with
+       its hand value. The `twocell` prediction table is not built yet.
+   * - R9
+     - minor
+     - SNR was budgeted at a C_g near 1 pF while settling and area used
+       0.47 pF.
+     - SNR, settling and area are budgeted at one chosen C_g.
+     - Not built yet (the full sizing of the next issue).
+   * - R10
+     - minor
+     - An unfolded row of 64 memory devices at L = 4 um makes the tap larger
+       than the 10,000 um2 stretch row.
+     - Memory rows are folded in two.
+     - Not built yet (`sitap_half` layout).
+   * - R11
+     - minor
+     - The kit's resistor and MIM corners alone move the CTLE's zero by -26 %
+       to +36 %.
+     - The resistor and capacitor are characterised per corner with the
+       devices.
+     - Not built yet (the CTLE).
+   * - R12
+     - minor
+     - P wells tied to `vdd` raise `vmem` by 0.20 to 0.29 V through body
+       effect.
+     - The P memory and cascode sit in an n-well ring tied to `vmem`.
+     - `signoff` LVS of `sitap_group` (bulk terminals) and
+       ``tests/test_layout.py::test_plan_matches_the_netlist``. The `supply`
+       bench at ss_cold is not built yet.
+
+Cases of the second review
+--------------------------
+
+These cases were reasoned from the plan. None of the parts they concern is
+built yet, so no simulation could show them, and each stands in
+signoff/pending as a ``dibtap:miss`` row until its bench passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Rule for the part
+     - Covered by
+   * - C1
+     - blocker
+     - On a bus shared by nine taps, each of the eight that do not sample ties
+       the bus to its dump node, so the sampling tap receives about 1/9 of the
+       signal. A disabled tap does the same.
+     - The tap has no tie of its own on `inp` and `inn`. Each input bus has
+       one keeper, outside the taps, closed only while no tap on that bus
+       samples. This replaces the in-tap tie of R2.
+     - Not built yet. A bench of two transistor-level taps on one bus must
+       show the sampling tap receiving the whole signal.
+   * - C2
+     - major
+     - `sel` from a controller clocked by `clk` falls about 2 ns after the
+       edge, so a tap that must hold samples for about 1 ns of the next
+       phase 1 and its gates move towards the new input.
+     - `sel` is latched in the tap, transparent only during that tap's phase
+       2. The datasheet states its setup and hold times to `clk`.
+     - Not built yet. A hold bench with `sel` changing just after the clock
+       edge must show the held value unchanged.
+   * - C3
+     - major
+     - The edge that ends the receiver's advanced phase 1 also ends the
+       driver's phase 2. A skew of 0.1 ns in the wrong direction loses about
+       2.5 % of the signal, and `twocell` tests only one edge without skew.
+     - The receiver's advanced phase 1 ends before the driver's phase 2 at
+       both clock edges, with a stated skew allowance.
+     - Not built yet. `twocell` must run in both `phase` orders with that
+       skew.
+   * - C4
+     - major
+     - With the crossing switch direct, current into `inp` comes back as
+       current into `outp`, so a single tap at 011111 inverts. `twocell` has
+       two inversions and cannot see it.
+     - Positive current flows into `inp` and out of `outp`. Code 011111 uses
+       the swapped crossing.
+     - The group's half of the case is shown by the hold bench: 0.645 uA into
+       `in` is held as 0.637 uA flowing into the group from the dump node,
+       the same direction as the input (make tap at tt, see the README). The
+       crossing switch and a single-tap sign check are not built yet.
+   * - C5
+     - major
+     - A disabled tap with its clock held still can stay in phase 2 on a live
+       output bus. With `vmem` collapsed, the bus forward-biases the P cascode
+       drains, and the charged N gates still sink current.
+     - The phase table has an `en` low row: every output switch open,
+       whatever `clk`, `phase` and `c` are.
+     - Not built yet. A bench must put a disabled tap on a live tap's output
+       bus.
+
+Findings of the project's benches
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - major
+     - In the first `sitap_group` layout the phase tracks ran beside the N
+       gate track. The hold bench on the extracted group gave a hold error of
+       +1.4 % per transfer, because the kick of about 8 mV on the N gate alone
+       is a gain error of the class-AB pair as well as an offset.
+     - The phase tracks are placed on the far side of a `vss` shield track and
+       port tracks end at their last device, so gate wiring and phase wiring
+       no longer run side by side. The hold error is now -0.47 %, of which
+       -0.30 % is clock coupling of a few aF and -0.17 % is the drain step
+       reaching the N gate, mostly through about 10 aF of wiring that bypasses
+       the cascode. The output conductance itself gives only -0.008 %.
+     - ``tests/test_hold.py::test_extracted_hold_error_agrees_with_the_hand_value``.
+       The remaining coupling counts against the transmission error of the
+       tap, which is not built yet.
