@@ -169,7 +169,7 @@ def hand_values(points, capacitance, current_ua, quiescent_v):
     current = current_ua * 1e-6
     steps = {}
     kicks = {}
-    for case in ("plus", "minus"):
+    for case in ("plus", "minus", "zero"):
         point = points[case]
         step = quiescent_v - point["v_in"]
         output = 0.0
@@ -194,7 +194,12 @@ def hand_values(points, capacitance, current_ua, quiescent_v):
     conductance = hold_error(steps["plus"][0], steps["minus"][0], current) + 1.0
     output_only = hold_error(steps["plus"][1], steps["minus"][1], current) + 1.0
     injection = hold_error(kicks["plus"], kicks["minus"], current) + 1.0
-    return {"conductance": conductance, "output_conductance": output_only, "injection": injection}
+    return {
+        "conductance": conductance,
+        "output_conductance": output_only,
+        "injection": injection,
+        "offset_na": kicks["zero"] * 1e9,
+    }
 
 
 def characterise_hold(sizing_path, build):
@@ -217,7 +222,7 @@ def characterise_hold(sizing_path, build):
     total = hold_error(held["plus"], held["minus"], current)
     injection = hold_error(held["plus_reference"], held["minus_reference"], current)
     conductance = total - injection
-    for name, value in (("conductance", conductance), ("injection", injection)):
+    for name in ("conductance", "injection", "offset_na"):
         if hand[name] == 0:
             raise HoldError(f"the hand value of the {name} part is zero")
 
@@ -236,6 +241,7 @@ def characterise_hold(sizing_path, build):
         "hand": hand,
         "conductance_ratio": conductance / hand["conductance"],
         "injection_ratio": injection / hand["injection"],
+        "offset_ratio": held["zero"] * 1e3 / hand["offset_na"],
     }
     target = folder / "sitap_group.json"
     target.write_text(json.dumps(result, indent=2) + "\n")
@@ -245,7 +251,8 @@ def characterise_hold(sizing_path, build):
     print(f"  {'figure':<28} {'extracted':>11} {'hand':>11} {'ratio':>7}")
     print(f"  {'held, plus input uA':<28} {held['plus']:>11.6f}")
     print(f"  {'held, minus input uA':<28} {held['minus']:>11.6f}")
-    print(f"  {'offset nA':<28} {held['zero'] * 1e3:>11.3f}")
+    print(f"  {'offset nA':<28} {held['zero'] * 1e3:>11.3f} {hand['offset_na']:>11.3f}"
+          f" {held['zero'] * 1e3 / hand['offset_na']:>7.3f}")
     print(f"  {'hold error %':<28} {total * 100:>11.4f}")
     print(f"  {'conductance part %':<28} {conductance * 100:>11.4f} {hand['conductance'] * 100:>11.4f}"
           f" {conductance / hand['conductance']:>7.3f}")

@@ -202,7 +202,7 @@ Findings of the project's benches
        no longer run side by side. The hold error is now -0.47 %, of which
        -0.30 % is clock coupling of a few aF and -0.17 % is the drain step
        reaching the N gate, mostly through about 10 aF of wiring that bypasses
-       the cascode. The output conductance itself gives only -0.008 %.
+       the cascode. The output conductance itself gives only -0.010 % (hold bench of make tap at tt, listed in the README).
      - ``tests/test_hold.py::test_extracted_hold_error_agrees_with_the_hand_value``.
        The remaining coupling counts against the transmission error of the
        tap, which is not built yet.

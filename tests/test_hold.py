@@ -28,7 +28,7 @@ def synthetic_points(modulation_index, current_ua, quiescent_v):
     gm_memory, gds_memory, gm_cascode, gds_cascode = 2.5e-6, 1e-8, 5e-6, 1e-7
     transconductance = 2 * gm_memory
     points = {}
-    for case, sign in (("plus", 1), ("minus", -1)):
+    for case, sign in (("plus", 1), ("minus", -1), ("zero", 0)):
         point = {"v_in": quiescent_v + sign * current_ua * 1e-6 / transconductance}
         for side, scale in (("n", 1 + sign * modulation_index), ("p", 1 - sign * modulation_index)):
 
@@ -135,6 +135,8 @@ def test_extracted_hold_error_agrees_with_the_hand_value(tmp_path):
     assert result["hold_error"] == pytest.approx(result["conductance_error"] + result["injection_error"])
 
     # Compare each part with its hand value
-    print(f"conductance part ratio {result['conductance_ratio']:.3f}, injection part ratio {result['injection_ratio']:.3f}")
+    print(f"conductance part ratio {result['conductance_ratio']:.3f}, injection part ratio {result['injection_ratio']:.3f},"
+          f" offset ratio {result['offset_ratio']:.3f}")
     assert 0.7 <= result["conductance_ratio"] <= 1.4
     assert 0.7 <= result["injection_ratio"] <= 1.4
+    assert 0.7 <= result["offset_ratio"] <= 1.4

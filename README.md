@@ -61,12 +61,12 @@ Results of `make tap` at tt, 27 C, on this layout:
 |---|---|---|---|
 | held, plus input | 0.6372 uA | | |
 | held, minus input | -0.6471 uA | | |
-| offset | -4.8 nA | | |
+| offset | -4.80 nA | -4.79 nA | 1.00 |
 | hold error | -0.471 % | | |
 | conductance part | -0.167 % | -0.135 % | 1.24 |
 | injection part | -0.304 % | -0.323 % | 0.94 |
 
-The conductance part is mostly the drain step reaching the N gate through wiring. The output conductance of the cascoded stack alone gives -0.008 %. The test fails if either ratio leaves 0.7 to 1.4.
+The conductance part is mostly the drain step reaching the N gate through wiring. The output conductance of the cascoded stack alone gives -0.010 %. The offset is the kick of the falling `to_in` and rising `to_dump` tracks on the N gate. The test fails if any ratio leaves 0.7 to 1.4.
 
 ## Sign-off
 
