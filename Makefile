@@ -30,7 +30,7 @@ $(SIZING): $(SPEC) $(wildcard dibtap/*.py dibtap/equations/*.py) | setup
 # Render the cell netlists
 netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-$(BUILD)/netlist/%.spice: $(SIZING) templates/cells/%.spice.j2 dibtap/render.py
+$(CELLS:%=$(BUILD)/netlist/%.spice) &: $(SIZING) $(CELLS:%=templates/cells/%.spice.j2) dibtap/render.py
 	$(RUN) -m dibtap.render $(SIZING) $(BUILD)/netlist
 
 # Draw the layouts

@@ -7,13 +7,10 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-import jinja2
-
+from dibtap.render import environment
 from dibtap.sim import SimulationError, models_path, run_deck
 from dibtap.sizing_file import SizingError, load_sizing
 
-ROOT = Path(__file__).resolve().parent.parent
-TEMPLATES = ROOT / "templates" / "benches"
 MODULATION_INDEX = 0.5
 SUPPLY_V = 3.3
 CASES = (
@@ -121,10 +118,7 @@ def bench_values(sizing, sizing_path, cell_netlist):
 
 
 def render(template, values):
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined, trim_blocks=True
-    )
-    return environment.get_template(template).render(**values)
+    return environment().get_template(f"benches/{template}").render(**values)
 
 
 def run_hold(sizing, sizing_path, cell_netlist, folder):

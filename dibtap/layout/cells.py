@@ -32,10 +32,9 @@ def group_plan(sizing):
         terminal_side="down",
     )
     ports = ["in", "out", "dump", "gn", "gp", "vcn", "vcp", "to_in", "to_out", "to_dump", "vmem", "vss"]
-    plan = CellPlan("sitap_group", [n_row, p_row], ports)
-    plan.clock_nets = ("to_in", "to_out", "to_dump")
-    plan.shield_net = "vss"
-    return plan
+    return CellPlan(
+        "sitap_group", [n_row, p_row], ports, clock_nets=("to_in", "to_out", "to_dump"), shield_net="vss"
+    )
 
 
 def gate_switch_plan(sizing):
@@ -49,10 +48,8 @@ def gate_switch_plan(sizing):
         ring_net="vss",
         terminal_side="up",
     )
-    plan = CellPlan("sitap_gsw", [row], ["in", "gate", "phase", "phase_b", "vss"])
-    plan.clock_nets = ("phase", "phase_b")
-    plan.shield_net = "vss"
-    return plan
+    ports = ["in", "gate", "phase", "phase_b", "vss"]
+    return CellPlan("sitap_gsw", [row], ports, clock_nets=("phase", "phase_b"), shield_net="vss")
 
 
 PLANS = {"sitap_group": group_plan, "sitap_gsw": gate_switch_plan}

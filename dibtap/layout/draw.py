@@ -12,10 +12,10 @@ def box_command(box):
 def cell_script(plan, gds_path):
     lines = []
 
-    # Draw one prototype per device kind
+    # Draw one prototype per device kind again, so that the cell's GDS holds them
     kinds = list(dict.fromkeys(device.kind for row in plan.rows for device in row.devices))
     for kind in kinds:
-        lines += [f"cellname create {kind.cell}", f"load {kind.cell}", "box 0 0 0 0", kind.draw_command()]
+        lines += kind.draw_lines()
 
     # Place the devices by their origin, because the generators always draw at the origin
     lines += [f"cellname create {plan.name}", f"load {plan.name}", "snap internal"]

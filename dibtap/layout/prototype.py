@@ -31,6 +31,10 @@ class DeviceKind:
 
         return f"proto_{self.short_model}_w{text(self.width)}_l{text(self.length)}_{self.gate_side}"
 
+    def draw_lines(self):
+        """Magic commands that draw this kind into a cell of its own at the origin."""
+        return [f"cellname create {self.cell}", f"load {self.cell}", "box 0 0 0 0", self.draw_command()]
+
     def draw_command(self):
         top, bottom = (1, 0) if self.gate_side == "top" else (0, 1)
         parameters = f"w {self.width:g} l {self.length:g} nf 1 guard 0 topc {top} botc {bottom}"
@@ -71,13 +75,7 @@ def draw_prototypes(kinds, folder):
     folder = Path(folder)
     lines = []
     for kind in kinds:
-        lines += [
-            f"cellname create {kind.cell}",
-            f"load {kind.cell}",
-            "box 0 0 0 0",
-            kind.draw_command(),
-            f"gds write {kind.cell}.gds",
-        ]
+        lines += kind.draw_lines() + [f"gds write {kind.cell}.gds"]
     run_magic("\n".join(lines), folder, "prototypes")
     return {kind: read_prototype(kind, folder / f"{kind.cell}.gds") for kind in kinds}
 
