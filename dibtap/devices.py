@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from dibtap.sim import SimulationError, read_raw, run_deck
-from dibtap.spec import SpecError, load_spec, models_file
+from dibtap.corners import model_header
+from dibtap.spec import SpecError, load_spec, models_file, nominal_corner
 
 WIDTH_UM = 10.0
 VDS_V = 1.2
@@ -42,13 +43,12 @@ def probe(instance, model, parameter):
 
 
 def build_deck(spec, models):
-    process = spec["process"]
+    corner = nominal_corner(spec)
     switch = spec["switch"]
     start, stop, step = SWEEP
     lines = [
-        f"Device characterisation at {process['corner']}, {process['temperature_c']} C",
-        f'.lib "{models}" {process["corner"]}',
-        f".temp {process['temperature_c']}",
+        f"Device characterisation at {corner.describe()}",
+        *model_header(corner, models),
         "",
         "* gate sweep, pfet side mirrored below ground",
         "vgate gn 0 0",
@@ -66,7 +66,7 @@ def build_deck(spec, models):
         lines.append(f"x{name} d{side} g{side} 0 {bulk} {model} w={WIDTH_UM} l={length}")
 
     # Place the gate switch, fully on
-    supply = process["supply_v"]
+    supply = corner.supply_v
     lines += [
         "",
         "* gate switch at the input quiescent voltage",
@@ -145,7 +145,7 @@ def switch_from_figures(spec, figures):
     return {
         "model": spec["switch"]["n_model"],
         "l_um": spec["switch"]["length_um"],
-        "vgs_v": round(spec["process"]["supply_v"] - SWITCH_SOURCE_V, 6),
+        "vgs_v": round(nominal_corner(spec).supply_v - SWITCH_SOURCE_V, 6),
         "vds_v": SWITCH_VDS_V,
         "vsb_v": SWITCH_SOURCE_V,
         "g_on_us_per_um": significant([abs(figures["switch_id"][-1]) / SWITCH_VDS_V * 1e6 / WIDTH_UM])[0],
@@ -161,7 +161,7 @@ def characterise(spec, folder, generator="dibtap.devices"):
     deck = build_deck(spec, models_file(spec))
 
     # Run ngspice once
-    print(f"devices: running ngspice at {corner}, {spec['process']['temperature_c']} C in {run_folder}")
+    print(f"devices: running ngspice at {nominal_corner(spec).describe()} in {run_folder}")
     started = time.monotonic()
     try:
         figures = run_deck(deck, run_folder, "devices", expected=("switch_id", "switch_gds"))
@@ -177,7 +177,7 @@ def characterise(spec, folder, generator="dibtap.devices"):
     table = {
         "generator": generator,
         "corner": corner,
-        "temperature_c": spec["process"]["temperature_c"],
+        "temperature_c": nominal_corner(spec).temperature_c,
         "models": spec["process"]["models"],
         "width_um": WIDTH_UM,
         "vds_v": VDS_V,

@@ -12,7 +12,7 @@ from scipy.optimize import brentq
 from dibtap.devices import SWITCH_SOURCE_V, DeviceError, characterise, load_devices
 from dibtap.equations.headroom import overdrive_function
 from dibtap.sizing_file import SizingError, load_sizing
-from dibtap.spec import SpecError, load_spec
+from dibtap.spec import SpecError, load_spec, nominal_corner
 
 
 class DesignError(Exception):
@@ -209,7 +209,7 @@ def size(spec, devices, spec_path="", devices_path="", say=print):
     p_window = (vmem - p_offsets[1], vmem - p_offsets[0])
     vcn = sum(n_window) / 2.0
     vcp = sum(p_window) / 2.0
-    check_bias(vmem, vcn, vcp, spec["process"]["supply_v"])
+    check_bias(vmem, vcn, vcp, nominal_corner(spec).supply_v)
     show("input quiescent (V_gsN)", vgsn, "V")
     show("vmem (V_gsN + |V_gsP|)", vmem, "V")
     show("vcn window low", n_window[0], "V")
@@ -256,7 +256,8 @@ def size(spec, devices, spec_path="", devices_path="", say=print):
     return {
         "generator": f"dibtap.sizing from {spec_path} and {devices_path}",
         "corner": spec["process"]["corner"],
-        "temperature_c": spec["process"]["temperature_c"],
+        "temperature_c": nominal_corner(spec).temperature_c,
+        "supply_v": nominal_corner(spec).supply_v,
         "units": units,
         "groups": list(array["groups"]),
         "bias": {
@@ -294,13 +295,13 @@ def table_matches(devices, spec):
     }
     return (
         devices.get("corner") == process["corner"]
-        and devices.get("temperature_c") == process["temperature_c"]
+        and devices.get("temperature_c") == nominal_corner(spec).temperature_c
         and devices.get("models") == process["models"]
         and all(
             name in curves and (curves[name]["model"], curves[name]["l_um"]) == pair for name, pair in expected.items()
         )
         and (devices["switch"]["model"], devices["switch"]["l_um"]) == (switch["n_model"], switch["length_um"])
-        and devices["switch"].get("vgs_v") == round(process["supply_v"] - SWITCH_SOURCE_V, 6)
+        and devices["switch"].get("vgs_v") == round(nominal_corner(spec).supply_v - SWITCH_SOURCE_V, 6)
     )
 
 
@@ -347,7 +348,7 @@ def main(argv=None):
     try:
         spec = load_spec(spec_path)
         devices_path, devices = device_table(spec, spec_path, build)
-        print(f"sizing: {spec_path} at {spec['process']['corner']}, {spec['process']['temperature_c']} C on {devices_path}")
+        print(f"sizing: {spec_path} at {nominal_corner(spec).describe()} on {devices_path}")
         sizing = size(spec, devices, spec_path, devices_path.as_posix())
         target = Path(build) / "sizing" / "tap.json"
         write_sizing(sizing, target)

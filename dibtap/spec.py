@@ -7,6 +7,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from dibtap.corners import PROCESSES, CornerError, crossing_corners, load_corners
+
 
 class SpecError(Exception):
     """A specification that is missing, unreadable or out of range."""
@@ -24,9 +26,10 @@ class Key:
 KEYS = {
     "process": {
         "models": Key("text"),
+        "corners": Key("text"),
         "corner": Key("text"),
-        "temperature_c": Key("number", -40.0, 125.0),
-        "supply_v": Key("number", 1.8, 5.5),
+        "crossings": Key("texts"),
+        "crossing_temperatures_c": Key("numbers", -40.0, 125.0),
     },
     "signal": {
         "full_scale_ua": Key("number", 0.1, 1000.0),
@@ -41,6 +44,7 @@ KEYS = {
     "memory": {
         "n_model": Key("model", prefix="sky130_fd_pr__nfet_"),
         "p_model": Key("model", prefix="sky130_fd_pr__pfet_"),
+        "cascode_n_model": Key("model", prefix="sky130_fd_pr__nfet_"),
         "length_um": Key("number", 0.5, 20.0),
         "cascode_length_um": Key("number", 0.5, 20.0),
         "cascode_overdrive_v": Key("number", 0.02, 0.5),
@@ -58,6 +62,9 @@ KEYS = {
     },
 }
 MODEL_NAME = re.compile(r"^[a-z0-9_]+$")
+NATIVE_MODEL = "sky130_fd_pr__nfet_03v3_nvt"
+NATIVE_LENGTHS_UM = (0.5, 0.9)
+SUPPLY_RANGE_V = (1.8, 5.5)
 
 
 def _check_value(where, key, value):
@@ -68,11 +75,12 @@ def _check_value(where, key, value):
         if key.kind == "model" and not (value.startswith(key.prefix) and MODEL_NAME.match(value)):
             raise SpecError(f"{where} = {value!r} is not a {key.prefix}* model name")
         return
-    if key.kind == "integers":
+    if key.kind in ("integers", "numbers", "texts"):
+        single = {"integers": "integer", "numbers": "number", "texts": "text"}[key.kind]
         if not isinstance(value, list) or not value:
-            raise SpecError(f"{where} must be a non-empty list of integers, not {value!r}")
+            raise SpecError(f"{where} must be a non-empty list of {single}s, not {value!r}")
         for item in value:
-            _check_value(f"{where} item", Key("integer", key.low, key.high), item)
+            _check_value(f"{where} item", Key(single, key.low, key.high), item)
         return
     if key.kind == "integer" and not (isinstance(value, int) and not isinstance(value, bool)):
         raise SpecError(f"{where} must be an integer, not {value!r}")
@@ -89,6 +97,27 @@ def models_file(spec):
     if "$" in expanded:
         raise SpecError(f"[process] models = {text!r} names an unset environment variable")
     return Path(expanded)
+
+
+def spec_corners(spec):
+    """The specification's corners, in the order of its corner table."""
+    return load_corners(spec["process"]["corners"])
+
+
+def nominal_corner(spec):
+    name = spec["process"]["corner"]
+    for corner in spec_corners(spec):
+        if corner.name == name:
+            return corner
+    raise SpecError(f"[process] corner {name!r} is not in {spec['process']['corners']}")
+
+
+def all_corners(spec):
+    """The specification's corners, then the crossings outside it."""
+    corners = spec_corners(spec)
+    process = spec["process"]
+    crossings = crossing_corners(process["crossings"], process["crossing_temperatures_c"], nominal_corner(spec).supply_v)
+    return corners + crossings
 
 
 def library_sections(path):
@@ -136,15 +165,33 @@ def load_spec(path):
         raise SpecError(f"{path}: [signal] modulation_index is above [memory] max_modulation_index")
     if spec["switch"]["drain_width_um"] < spec["layout"]["min_width_um"]:
         raise SpecError(f"{path}: [switch] drain_width_um is under [layout] min_width_um")
+    memory = spec["memory"]
+    low, high = NATIVE_LENGTHS_UM
+    if memory["cascode_n_model"] == NATIVE_MODEL and not low <= memory["cascode_length_um"] <= high:
+        raise SpecError(
+            f"{path}: [memory] cascode_n_model {NATIVE_MODEL} has no model for cascode_length_um ="
+            f" {memory['cascode_length_um']} (only {low} to {high} um)"
+        )
+    for process in spec["process"]["crossings"]:
+        if process not in PROCESSES:
+            raise SpecError(f"{path}: [process] crossings: {process!r} is not one of {', '.join(PROCESSES)}")
 
-    # Check the model library and corner
+    # Check the model library and the corner table
     try:
         models = models_file(spec)
     except SpecError as error:
         raise SpecError(f"{path}: {error}") from None
     if not models.is_file():
         raise SpecError(f"{path}: [process] models: no model library {models}")
-    corner = spec["process"]["corner"]
-    if corner.lower() not in library_sections(models):
-        raise SpecError(f"{path}: [process] corner {corner!r} is not a section of {models}")
+    sections = library_sections(models)
+    try:
+        corners = all_corners(spec)
+    except (CornerError, SpecError) as error:
+        raise SpecError(f"{path}: [process] corners: {error}") from None
+    for corner in corners:
+        if corner.process not in sections:
+            raise SpecError(f"{path}: [process] corner {corner.name} uses {corner.process!r}, not a section of {models}")
+        if not SUPPLY_RANGE_V[0] <= corner.supply_v <= SUPPLY_RANGE_V[1]:
+            raise SpecError(f"{path}: [process] corner {corner.name} has a supply of {corner.supply_v} V, out of range"
+                            f" ({SUPPLY_RANGE_V[0]} to {SUPPLY_RANGE_V[1]})")
     return spec

@@ -147,9 +147,9 @@ def test_deck_loads_the_models_once():
     deck = build_deck(spec, models_file(spec))
     lines = deck.splitlines()
     print(f"checking a deck of {len(lines)} lines")
-    libraries = [line for line in lines if line.lower().startswith(".lib")]
+    fets = [line for line in lines if "models_fet.spice" in line]
     sweeps = [line for line in lines if line.lower().startswith("dc ")]
-    assert libraries == [f'.lib "{models_file(spec)}" tt']
+    assert len(fets) == 1 and sum("parameters_fet_tt.spice" in line for line in lines) == 1
     assert sweeps == ["dc vgate 0.0 2.0 0.01"]
     assert "set num_threads=1" in lines
 

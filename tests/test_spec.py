@@ -4,9 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from dibtap.spec import SpecError, load_spec
+from dibtap.corners import CornerError, crossing_corners, load_corners
+from dibtap.spec import SpecError, all_corners, load_spec, nominal_corner
 
-DEFAULT = Path(__file__).resolve().parent.parent / "spec" / "tap.toml"
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT = ROOT / "spec" / "tap.toml"
+LIMITS = ROOT / "signoff" / "sitap.limits.toml"
 
 
 def edited(tmp_path, old, new):
@@ -25,11 +28,33 @@ def fails(path, message):
     print("  refused:", text)
 
 
+def with_corners(tmp_path, old, new):
+    """A specification that reads a copy of the corner table with one change."""
+    text = LIMITS.read_text()
+    assert text.count(old) >= 1, f"the corner table has no {old!r}"
+    corners = tmp_path / "corners.toml"
+    corners.write_text(text.replace(old, new, 1))
+    return edited(tmp_path, 'corners = "signoff/sitap.limits.toml"', f'corners = "{corners}"')
+
+
 def test_default_spec_loads():
     print("loading", DEFAULT)
     spec = load_spec(DEFAULT)
     assert spec["process"]["corner"] == "tt"
     assert sum(spec["array"]["groups"]) == spec["array"]["units"]
+
+
+def test_default_spec_has_seven_corners_and_four_crossings():
+    print("listing the corners of the default specification")
+    spec = load_spec(DEFAULT)
+    corners = all_corners(spec)
+    names = [corner.name for corner in corners]
+    print("  " + ", ".join(names))
+    assert names[:7] == ["tt", "tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+    assert names[7:] == ["sf_cold", "sf_hot", "fs_cold", "fs_hot"]
+    assert [corner.crossing for corner in corners] == [False] * 7 + [True] * 4
+    assert nominal_corner(spec).temperature_c == 27 and nominal_corner(spec).supply_v == 3.3
+    assert corners[3].res == corners[3].cap == "high" and corners[5].res == "low"
 
 
 def test_missing_file_fails(tmp_path):
@@ -39,7 +64,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_toml_fails(tmp_path):
     print("loading a specification with a broken line")
-    fails(edited(tmp_path, "supply_v = 3.3", "supply_v = = 3.3"), "not valid TOML")
+    fails(edited(tmp_path, "clock_mhz = 3.84", "clock_mhz = = 3.84"), "not valid TOML")
 
 
 def test_missing_key_fails(tmp_path):
@@ -59,26 +84,86 @@ def test_unknown_section_fails(tmp_path):
 
 @pytest.mark.parametrize("value", ["1.79", "5.51"])
 def test_supply_just_out_of_range_fails(tmp_path, value):
-    print(f"loading supply_v = {value}")
-    fails(edited(tmp_path, "supply_v = 3.3", f"supply_v = {value}"), "supply_v .* out of range")
+    print(f"loading a corner table whose tt supply is {value} V")
+    fails(with_corners(tmp_path, "vdd = 3.3", f"vdd = {value}"), "corner tt has a supply of .* out of range")
 
 
 @pytest.mark.parametrize("value", ["1.8", "5.5"])
 def test_supply_at_the_limit_passes(tmp_path, value):
-    print(f"loading supply_v = {value}")
-    spec = load_spec(edited(tmp_path, "supply_v = 3.3", f"supply_v = {value}"))
-    assert spec["process"]["supply_v"] == float(value)
+    print(f"loading a corner table whose tt supply is {value} V")
+    spec = load_spec(with_corners(tmp_path, "vdd = 3.3", f"vdd = {value}"))
+    assert nominal_corner(spec).supply_v == float(value)
 
 
 @pytest.mark.parametrize(
     "old, new, message",
     [
-        ("supply_v = 3.3", 'supply_v = "3.3"', "supply_v must be a finite number"),
-        ("supply_v = 3.3", "supply_v = true", "supply_v must be a finite number"),
-        ("supply_v = 3.3", "supply_v = nan", "supply_v must be a finite number"),
+        ("vdd = 3.3", 'vdd = "3.3"', "vdd = '3.3' is not a number"),
+        ("temp = 27", "temp = true", "temp = True is not a number"),
+        ('process = "tt"', 'process = "xx"', "process 'xx'"),
+        ('res = "high"', 'res = "huge"', "res = 'huge'"),
+        ("temp = 27\n", "", "has no temp"),
+        ('name = "tt_cold"', 'name = "tt"', "corner tt is named twice"),
+    ],
+    ids=["text supply", "boolean temperature", "unknown process", "unknown resistor corner", "no temperature", "twice"],
+)
+def test_broken_corner_table_fails(tmp_path, old, new, message):
+    print(f"loading a corner table with {new.strip() or 'no ' + old.strip()}")
+    fails(with_corners(tmp_path, old, new), message)
+
+
+def test_missing_corner_table_fails(tmp_path):
+    print("loading a specification whose corner table does not exist")
+    fails(edited(tmp_path, 'corners = "signoff/sitap.limits.toml"', 'corners = "signoff/nokit.toml"'), "no corner table")
+
+
+def test_garbled_corner_table_fails(tmp_path):
+    print("loading a corner table cut short")
+    corners = tmp_path / "corners.toml"
+    corners.write_text(LIMITS.read_text()[:300])
+    with pytest.raises(CornerError, match="not valid TOML|has no"):
+        load_corners(corners)
+
+
+def test_nominal_corner_not_in_the_table_fails(tmp_path):
+    print('loading corner = "tt_warm"')
+    fails(edited(tmp_path, 'corner = "tt"', 'corner = "tt_warm"'), "'tt_warm' is not in")
+
+
+def test_crossings_are_named_by_process_and_temperature():
+    print("naming the crossings of sf and fs at -40 and 125 C")
+    corners = crossing_corners(["fs", "sf"], [125.0, -40.0], 3.3)
+    assert [corner.name for corner in corners] == ["fs_hot", "fs_cold", "sf_hot", "sf_cold"]
+    assert all(corner.res == "nom" and corner.crossing for corner in corners)
+
+
+def test_unknown_crossing_fails(tmp_path):
+    print('loading crossings = ["sf", "xx"]')
+    fails(edited(tmp_path, 'crossings = ["sf", "fs"]', 'crossings = ["sf", "xx"]'), "crossings: 'xx'")
+
+
+@pytest.mark.parametrize("length, passes", [("0.5", True), ("0.9", True), ("0.49", False), ("0.91", False), ("1.0", False)])
+def test_native_cascode_only_inside_its_bins(tmp_path, length, passes):
+    print(f"loading a native N cascode at L = {length} um")
+    path = edited(tmp_path, 'cascode_n_model = "sky130_fd_pr__nfet_g5v0d10v5"', 'cascode_n_model = "sky130_fd_pr__nfet_03v3_nvt"')
+    text = path.read_text().replace("cascode_length_um = 1.0", f"cascode_length_um = {length}")
+    path.write_text(text)
+    if passes:
+        assert load_spec(path)["memory"]["cascode_n_model"] == "sky130_fd_pr__nfet_03v3_nvt"
+    else:
+        fails(path, "has no model for cascode_length_um|out of range")
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("modulation_index = 0.5", 'modulation_index = "0.5"', "modulation_index must be a finite number"),
+        ("modulation_index = 0.5", "modulation_index = true", "modulation_index must be a finite number"),
+        ("modulation_index = 0.5", "modulation_index = nan", "modulation_index must be a finite number"),
         ("units = 31", "units = 31.0", "units must be an integer"),
         ("groups = [1, 2, 4, 8, 16]", "groups = [1, 2, 4, 8, 16.0]", "groups item must be an integer"),
         ('corner = "tt"', "corner = 1", "corner must be a non-empty string"),
+        ("crossing_temperatures_c = [-40.0, 125.0]", "crossing_temperatures_c = [-40.0, 126.0]", "out of range"),
     ],
 )
 def test_wrong_type_fails(tmp_path, old, new, message):
@@ -111,14 +196,10 @@ def test_modulation_above_its_maximum_fails(tmp_path):
     )
 
 
-def test_corner_not_in_the_library_fails(tmp_path):
-    print('loading corner = "xx"')
-    fails(edited(tmp_path, 'corner = "tt"', 'corner = "xx"'), "corner 'xx' is not a section")
-
-
-def test_other_library_corner_passes(tmp_path):
-    print('loading corner = "ff"')
-    assert load_spec(edited(tmp_path, 'corner = "tt"', 'corner = "ff"'))["process"]["corner"] == "ff"
+def test_other_nominal_corner_passes(tmp_path):
+    print('loading corner = "ff_hot"')
+    spec = load_spec(edited(tmp_path, 'corner = "tt"', 'corner = "ff_hot"'))
+    assert nominal_corner(spec).process == "ff" and nominal_corner(spec).temperature_c == 125
 
 
 def test_kit_that_does_not_exist_fails(tmp_path):
