@@ -9,9 +9,9 @@ BUILD ?= build
 SIZING := $(BUILD)/sizing/tap.json
 CELLS := sitap_group sitap_gsw
 
-.PHONY: tap setup sizing netlists layout hold test signoff check clean
+.PHONY: tap setup sizing netlists cascodes layout hold test signoff check clean
 
-tap: hold
+tap: cascodes hold
 
 # Set up the environment
 setup: $(VENV)/.installed
@@ -24,7 +24,7 @@ $(VENV)/.installed: requirements.txt
 # Size from the specification
 sizing: $(SIZING)
 
-$(SIZING): $(SPEC) $(wildcard dibtap/*.py dibtap/equations/*.py) | setup
+$(SIZING): $(SPEC) signoff/sitap.limits.toml $(wildcard dibtap/*.py dibtap/equations/*.py) | setup
 	$(RUN) -m dibtap.sizing $(SPEC) $(BUILD)
 
 # Render the cell netlists
@@ -32,6 +32,10 @@ netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 $(CELLS:%=$(BUILD)/netlist/%.spice) &: $(SIZING) $(CELLS:%=templates/cells/%.spice.j2) dibtap/render.py
 	$(RUN) -m dibtap.render $(SIZING) $(BUILD)/netlist
+
+# Check the cascodes in saturation at every corner
+cascodes: netlists
+	$(RUN) -m dibtap.cascodes $(SPEC) $(SIZING) $(BUILD)
 
 # Draw the layouts
 layout: netlists | setup

@@ -2,98 +2,122 @@
 
 import json
 import math
+import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from dibtap.corners import CornerError, model_header
 from dibtap.sim import SimulationError, read_raw, run_deck
-from dibtap.corners import model_header
-from dibtap.spec import SpecError, load_spec, models_file, nominal_corner
+from dibtap.spec import SpecError, all_corners, load_spec, models_file
 
-WIDTH_UM = 10.0
 VDS_V = 1.2
-BODY_BIAS_V = 1.0
-SWEEP = (0.0, 2.0, 0.01)
-SWITCH_SOURCE_V = 1.1
+GATE_SWEEP_V = (0.0, 2.0, 0.01)
+SOURCE_SWEEP_V = (0.2, 2.0, 0.02)
 SWITCH_VDS_V = 0.01
-PARAMETERS = ("id", "gm", "gds", "vth", "cgg", "cgd")
-COLUMNS = ("vgs_v", "id_ua_per_um", "gm_us_per_um", "gds_us_per_um", "vth_v", "cgg_ff_per_um", "cgd_ff_per_um")
-SWITCH_KEYS = ("g_on_us_per_um", "gds_us_per_um")
+CASCODE_BODY_V = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5)
+PARAMETERS = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgd")
+COLUMNS = ("id_ua_per_um", "gm_us_per_um", "gds_us_per_um", "vth_v", "vdsat_v", "cgg_ff_per_um", "cgd_ff_per_um")
+CURVE_ROLES = ("memory_n", "memory_p", "cascode_n", "cascode_p")
+SWITCH_ROLES = ("switch_gate", "switch_dummy", "switch_drain")
+RESISTOR = {"model": "sky130_fd_pr__res_high_po", "w_um": 1.0, "l_um": 10.0}
+CAPACITOR = {"model": "sky130_fd_pr__cap_mim_m3_1", "w_um": 10.0, "l_um": 10.0}
+CAPACITOR_FREQUENCY_HZ = 1e6
 
 
 class DeviceError(Exception):
     """A characterisation run or device table that is incomplete or unusable."""
 
 
-def curve_plan(spec):
-    """Return (name, model, polarity, length, source-to-bulk bias) for every swept device."""
-    memory = spec["memory"]
-    plan = []
-    for polarity, model in (("nfet", memory["n_model"]), ("pfet", memory["p_model"])):
-        plan.append((f"{polarity}_memory", model, polarity, memory["length_um"], 0.0))
-        plan.append((f"{polarity}_cascode", model, polarity, memory["cascode_length_um"], 0.0))
-        plan.append((f"{polarity}_cascode_body", model, polarity, memory["cascode_length_um"], BODY_BIAS_V))
-    return plan
+def polarity(model):
+    return "pfet" if "__pfet_" in model else "nfet"
+
+
+def body_biases(role):
+    return CASCODE_BODY_V if role.startswith("cascode") else (0.0,)
 
 
 def probe(instance, model, parameter):
     return f"@m.{instance}.m{model}[{parameter}]"
 
 
-def build_deck(spec, models):
-    corner = nominal_corner(spec)
-    switch = spec["switch"]
-    start, stop, step = SWEEP
-    lines = [
-        f"Device characterisation at {corner.describe()}",
-        *model_header(corner, models),
-        "",
-        "* gate sweep, pfet side mirrored below ground",
-        "vgate gn 0 0",
-        "egate gp 0 gn 0 -1",
-        f"vdn dn 0 {VDS_V}",
-        f"vdp dp 0 {-VDS_V}",
-        f"vbn bn 0 {-BODY_BIAS_V}",
-        f"vbp bp 0 {BODY_BIAS_V}",
-    ]
+def check_sizes(sizes):
+    """Sizes are {role: {"model", "w_um", "l_um"}} for every curve and switch role."""
+    if not isinstance(sizes, dict):
+        raise DeviceError("the device sizes are not a table")
+    for role in CURVE_ROLES + SWITCH_ROLES:
+        size = sizes.get(role)
+        if not isinstance(size, dict) or not isinstance(size.get("model"), str):
+            raise DeviceError(f"no size for {role}")
+        for key in ("w_um", "l_um"):
+            value = size.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise DeviceError(f"{role} {key} = {value!r} is not a positive number")
 
-    # Place the swept devices
-    for name, model, polarity, length, body in curve_plan(spec):
-        side = polarity[0]
-        bulk = f"b{side}" if body else "0"
-        lines.append(f"x{name} d{side} g{side} 0 {bulk} {model} w={WIDTH_UM} l={length}")
 
-    # Place the gate switch, fully on
-    supply = corner.supply_v
+def build_deck(corner, models, sizes):
+    """One deck that sweeps every device of one corner at its drawn size."""
+    check_sizes(sizes)
+    lines = [f"Device characterisation at {corner.describe()}", *model_header(corner, models), ""]
+
+    # Gate sweep, pfet side mirrored below ground
+    lines += ["* gate sweep", "vgate gn 0 0", "egate gp 0 gn 0 -1", f"vdn dn 0 {VDS_V}", f"vdp dp 0 {-VDS_V}"]
+    for index, body in enumerate(CASCODE_BODY_V):
+        lines += [f"vbn{index} bn{index} 0 {-body}", f"vbp{index} bp{index} 0 {body}"]
+    saves, lets, names = [], [], ["vgs"]
+    for role in CURVE_ROLES:
+        size = sizes[role]
+        side = polarity(size["model"])[0]
+        for index, body in enumerate(body_biases(role)):
+            instance = f"x{role}_{index}"
+            bulk = f"b{side}{CASCODE_BODY_V.index(body)}"
+            lines.append(f"{instance} d{side} g{side} 0 {bulk} {size['model']} w={size['w_um']} l={size['l_um']}")
+            for parameter in PARAMETERS:
+                saves.append(probe(instance, size["model"], parameter))
+                lets.append(f"let {role}_{index}_{parameter} = {saves[-1]}")
+                names.append(f"{role}_{index}_{parameter}")
+
+    # Switches fully on, source swept
+    lines += ["", "* switches at a gate of the supply", f"vsgate sg 0 {corner.supply_v}", "vsource ss 0 0",
+              "esdrain sdx 0 ss 0 1", f"vsdrain sd sdx {SWITCH_VDS_V}"]
+    switch_saves, switch_names = [], ["vsource"]
+    for role in SWITCH_ROLES:
+        size = sizes[role]
+        lines.append(f"x{role} sd sg ss 0 {size['model']} w={size['w_um']} l={size['l_um']}")
+        switch_saves.append(probe(f"x{role}", size["model"], "id"))
+        switch_names.append(f"{role}_id")
+
+    # Passives
+    resistor_ohm_per_square = RESISTOR["l_um"] / RESISTOR["w_um"]
     lines += [
         "",
-        "* gate switch at the input quiescent voltage",
-        f"vsg sg 0 {supply}",
-        f"vss ss 0 {SWITCH_SOURCE_V}",
-        f"vsd sd 0 {SWITCH_SOURCE_V + SWITCH_VDS_V}",
-        f"xswitch sd sg ss 0 {switch['n_model']} w={WIDTH_UM} l={switch['length_um']}",
+        "* poly resistor and MIM capacitor",
+        "vres ra 0 1",
+        f"xres ra 0 0 {RESISTOR['model']} w={RESISTOR['w_um']} l={RESISTOR['l_um']}",
+        "vcap ca 0 dc 0 ac 1",
+        f"xcap ca 0 {CAPACITOR['model']} w={CAPACITOR['w_um']} l={CAPACITOR['l_um']}",
         "",
         ".control",
         "set num_threads=1",
         "op",
-        f"let switch_id = {probe('xswitch', switch['n_model'], 'id')}",
-        f"let switch_gds = {probe('xswitch', switch['n_model'], 'gds')}",
-        "print switch_id",
-        "print switch_gds",
+        "let resistor_ohm = -1 / i(vres)",
+        f"let resistor_ohm_per_square = resistor_ohm / {resistor_ohm_per_square}",
+        "print resistor_ohm resistor_ohm_per_square",
+        f"ac lin 1 {CAPACITOR_FREQUENCY_HZ:g} {CAPACITOR_FREQUENCY_HZ:g}",
+        f"let capacitor_ff = 1e15 * abs(imag(i(vcap))) / (2 * 3.14159265358979 * {CAPACITOR_FREQUENCY_HZ:g})",
+        "print capacitor_ff",
+        f"save v(ss) {' '.join(switch_saves)}",
+        f"dc vsource {SOURCE_SWEEP_V[0]} {SOURCE_SWEEP_V[1]} {SOURCE_SWEEP_V[2]}",
+        "let vsource = v(ss)",
     ]
-
-    # Sweep every device in one pass
-    saves = []
-    lets = []
-    names = ["vgs"]
-    for name, model, _, _, _ in curve_plan(spec):
-        for parameter in PARAMETERS:
-            saves.append(probe(f"x{name}", model, parameter))
-            lets.append(f"let {name}_{parameter} = {saves[-1]}")
-            names.append(f"{name}_{parameter}")
-    lines += [f"save v(gn) {' '.join(saves)}", f"dc vgate {start} {stop} {step}", "let vgs = v(gn)"]
+    lines += [f"let {role}_id = {save}" for role, save in zip(SWITCH_ROLES, switch_saves)]
+    lines += [f"write switches.raw {' '.join(switch_names)}"]
+    lines += [f"save v(gn) {' '.join(saves)}",
+              f"dc vgate {GATE_SWEEP_V[0]} {GATE_SWEEP_V[1]} {GATE_SWEEP_V[2]}",
+              "let vgs = v(gn)"]
     lines += lets
     lines += [f"write devices.raw {' '.join(names)}", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -110,118 +134,187 @@ def significant(values, digits=6):
     return [float(f"{value:.{digits}g}") for value in np.asarray(values, dtype=float).tolist()]
 
 
-def curves_from_vectors(plan, vectors):
-    """Turn raw vectors (SI units, W = 10 um) into per-um curves, failing on gaps or NaN."""
+def finite_vector(vectors, key, length):
+    if key not in vectors:
+        raise DeviceError(f"no vector {key}")
+    values = np.asarray(vectors[key], dtype=float)
+    if values.shape != (length,):
+        raise DeviceError(f"vector {key} has {values.size} points, not {length}")
+    if not np.all(np.isfinite(values)):
+        raise DeviceError(f"vector {key} holds NaN or infinite values")
+    return values
+
+
+def curves_from_vectors(sizes, vectors):
+    """Turn raw vectors (SI units, drawn widths) into per-um curves, one row per body bias."""
     if "vgs" not in vectors:
         raise DeviceError("no vector vgs")
     vgs = np.asarray(vectors["vgs"], dtype=float)
     curves = {}
-    for name, model, polarity, length, body in plan:
-        curve = {"model": model, "l_um": length, "vsb_v": body, "vgs_v": [round(value, 6) for value in vgs.tolist()]}
-        for parameter, column in zip(PARAMETERS, COLUMNS[1:]):
-            key = f"{name}_{parameter}"
-            if key not in vectors:
-                raise DeviceError(f"no vector {key}")
-            values = np.asarray(vectors[key], dtype=float)
-            if values.shape != vgs.shape:
-                raise DeviceError(f"vector {key} has {values.size} points, not {vgs.size}")
-            if not np.all(np.isfinite(values)):
-                raise DeviceError(f"vector {key} holds NaN or infinite values")
+    for role in CURVE_ROLES:
+        size = sizes[role]
+        biases = body_biases(role)
+        curve = {"model": size["model"], "w_um": size["w_um"], "l_um": size["l_um"], "vsb_v": list(biases),
+                 "vgs_v": [round(value, 6) for value in vgs.tolist()]}
+        for parameter, column in zip(PARAMETERS, COLUMNS):
+            rows = []
+            for index in range(len(biases)):
+                values = finite_vector(vectors, f"{role}_{index}_{parameter}", vgs.size)
 
-            # Store magnitudes per um, so both polarities read alike
-            if parameter in ("id", "vth", "cgd"):
-                values = np.abs(values)
-            scale = 1.0 if parameter == "vth" else (1e6 if parameter in ("id", "gm", "gds") else 1e15) / WIDTH_UM
-            curve[column] = significant(values * scale)
-        curves[name] = curve
+                # Store magnitudes per um, so both polarities read alike
+                if parameter in ("id", "vth", "vdsat", "cgd"):
+                    values = np.abs(values)
+                if parameter in ("vth", "vdsat"):
+                    scale = 1.0
+                elif parameter in ("id", "gm", "gds"):
+                    scale = 1e6 / size["w_um"]
+                else:
+                    scale = 1e15 / size["w_um"]
+                rows.append(significant(values * scale))
+            curve[column] = rows
+        curves[role] = curve
     return curves
 
 
-def switch_from_figures(spec, figures):
-    for key in ("switch_id", "switch_gds"):
+def switches_from_vectors(sizes, vectors):
+    if "vsource" not in vectors:
+        raise DeviceError("no vector vsource")
+    source = np.asarray(vectors["vsource"], dtype=float)
+    switches = {}
+    for role in SWITCH_ROLES:
+        size = sizes[role]
+        current = np.abs(finite_vector(vectors, f"{role}_id", source.size))
+        switches[role] = {
+            "model": size["model"], "w_um": size["w_um"], "l_um": size["l_um"], "vds_v": SWITCH_VDS_V,
+            "source_v": [round(value, 6) for value in source.tolist()],
+            "g_on_us_per_um": significant(current / SWITCH_VDS_V * 1e6 / size["w_um"]),
+        }
+    return switches
+
+
+def passives_from_figures(figures):
+    for key in ("resistor_ohm", "resistor_ohm_per_square", "capacitor_ff"):
         values = figures.get(key)
-        if not values or not all(math.isfinite(value) for value in values):
+        if not values or not all(math.isfinite(value) and value > 0 for value in values):
             raise DeviceError(f"no usable value for {key}")
+    area = CAPACITOR["w_um"] * CAPACITOR["l_um"]
     return {
-        "model": spec["switch"]["n_model"],
-        "l_um": spec["switch"]["length_um"],
-        "vgs_v": round(nominal_corner(spec).supply_v - SWITCH_SOURCE_V, 6),
-        "vds_v": SWITCH_VDS_V,
-        "vsb_v": SWITCH_SOURCE_V,
-        "g_on_us_per_um": significant([abs(figures["switch_id"][-1]) / SWITCH_VDS_V * 1e6 / WIDTH_UM])[0],
-        "gds_us_per_um": significant([figures["switch_gds"][-1] * 1e6 / WIDTH_UM])[0],
+        "resistor": dict(RESISTOR, ohm=significant([figures["resistor_ohm"][-1]])[0],
+                         ohm_per_square=significant([figures["resistor_ohm_per_square"][-1]])[0]),
+        "capacitor": dict(CAPACITOR, ff=significant([figures["capacitor_ff"][-1]])[0],
+                          ff_per_um2=significant([figures["capacitor_ff"][-1] / area])[0]),
     }
 
 
-def characterise(spec, folder, generator="dibtap.devices"):
-    """Run every sweep at the spec's corner in one ngspice process and write <corner>.json."""
+def characterise_corner(corner, models, sizes, folder, generator="dibtap.devices"):
+    """Run every sweep of one corner in one ngspice process and write CORNER.json beside its run folder."""
     folder = Path(folder)
-    corner = spec["process"]["corner"]
-    run_folder = folder / corner
-    deck = build_deck(spec, models_file(spec))
-
-    # Run ngspice once
-    print(f"devices: running ngspice at {nominal_corner(spec).describe()} in {run_folder}")
-    started = time.monotonic()
+    run_folder = folder / corner.name
     try:
-        figures = run_deck(deck, run_folder, "devices", expected=("switch_id", "switch_gds"))
+        deck = build_deck(corner, models, sizes)
+        figures = run_deck(deck, run_folder, "devices", expected=("resistor_ohm", "resistor_ohm_per_square", "capacitor_ff"))
         raw = read_raw(run_folder / "devices.raw")
-    except SimulationError as error:
-        raise DeviceError(str(error)) from None
-    elapsed = time.monotonic() - started
-    print(f"devices: ngspice took {elapsed:.1f} s")
-
-    # Collect the curves
-    names = ["vgs"] + [f"{name}_{parameter}" for name, *_ in curve_plan(spec) for parameter in PARAMETERS]
+        switch_raw = read_raw(run_folder / "switches.raw")
+    except (SimulationError, CornerError) as error:
+        raise DeviceError(f"{corner.name}: {error}") from None
+    names = ["vgs"] + [f"{role}_{index}_{parameter}" for role in CURVE_ROLES
+                       for index in range(len(body_biases(role))) for parameter in PARAMETERS]
     vectors = {name: trace(raw, name) for name in names}
+    switch_vectors = {name: trace(switch_raw, name) for name in ["vsource"] + [f"{role}_id" for role in SWITCH_ROLES]}
     table = {
         "generator": generator,
-        "corner": corner,
-        "temperature_c": nominal_corner(spec).temperature_c,
-        "models": spec["process"]["models"],
-        "width_um": WIDTH_UM,
+        "corner": corner.name,
+        "process": corner.process,
+        "temperature_c": corner.temperature_c,
+        "supply_v": corner.supply_v,
+        "res": corner.res,
+        "cap": corner.cap,
+        "crossing": corner.crossing,
+        "models": str(models),
         "vds_v": VDS_V,
-        "magnitudes": "id, vth and cgd are magnitudes, pfet voltages are |Vgs| and |Vds|",
-        "curves": curves_from_vectors(curve_plan(spec), vectors),
-        "switch": switch_from_figures(spec, figures),
+        "magnitudes": "id, vth, vdsat and cgd are magnitudes, pfet voltages are |Vgs| and |Vds|, per um of drawn width",
+        "curves": curves_from_vectors(sizes, vectors),
+        "switches": switches_from_vectors(sizes, switch_vectors),
+        "passives": passives_from_figures(figures),
     }
-    check_table(table, "characterisation")
-    target = folder / f"{corner}.json"
+    check_table(table, f"characterisation at {corner.name}")
+    target = folder / f"{corner.name}.json"
     target.write_text(json.dumps(table, indent=1) + "\n")
-    print(f"devices: wrote {target}")
     return table
+
+
+def characterise(corners, models, sizes, folder, generator="dibtap.devices"):
+    """Characterise every corner in parallel, one ngspice process each, and return {name: table}."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    workers = max(1, min(len(corners), os.cpu_count() or 1))
+    names = ", ".join(corner.name for corner in corners)
+    print(f"devices: characterising {len(corners)} corner(s) on {workers} worker(s): {names}")
+    started = time.monotonic()
+    with ThreadPoolExecutor(workers) as pool:
+        futures = [pool.submit(characterise_corner, corner, models, sizes, folder, generator) for corner in corners]
+        tables = {}
+        errors = []
+        for corner, future in zip(corners, futures):
+            try:
+                tables[corner.name] = future.result()
+            except DeviceError as error:
+                errors.append(str(error))
+    if errors:
+        raise DeviceError(errors[0])
+    print(f"devices: {len(corners)} corner(s) took {time.monotonic() - started:.1f} s")
+    return tables
 
 
 def check_table(table, where):
     if not isinstance(table, dict):
         raise DeviceError(f"{where}: the top level is not a table")
-    for key in ("corner", "temperature_c", "curves", "switch"):
+    for key in ("corner", "process", "temperature_c", "supply_v", "curves", "switches", "passives"):
         if key not in table:
             raise DeviceError(f"{where}: no {key}")
     curves = table["curves"]
-    if not isinstance(curves, dict) or not curves:
+    if not isinstance(curves, dict):
         raise DeviceError(f"{where}: no curves")
-    for name, curve in curves.items():
-        for key in ("model", "l_um", "vsb_v") + COLUMNS:
+    for role in CURVE_ROLES:
+        curve = curves.get(role)
+        if not isinstance(curve, dict):
+            raise DeviceError(f"{where}: no curve {role}")
+        for key in ("model", "w_um", "l_um", "vsb_v", "vgs_v") + COLUMNS:
             if key not in curve:
-                raise DeviceError(f"{where}: curve {name} has no {key}")
+                raise DeviceError(f"{where}: curve {role} has no {key}")
         try:
+            vgs = np.asarray(curve["vgs_v"], dtype=float)
+            vsb = np.asarray(curve["vsb_v"], dtype=float)
             columns = [np.asarray(curve[column], dtype=float) for column in COLUMNS]
         except (TypeError, ValueError):
-            raise DeviceError(f"{where}: curve {name} holds a value that is not a number") from None
-        if any(column.ndim != 1 or column.size != columns[0].size for column in columns) or columns[0].size < 2:
-            raise DeviceError(f"{where}: curve {name} has columns of unequal or too few points")
-        if not all(np.all(np.isfinite(column)) for column in columns):
-            raise DeviceError(f"{where}: curve {name} holds NaN or infinite values")
-        if np.any(np.diff(columns[0]) <= 0):
-            raise DeviceError(f"{where}: curve {name} has a gate voltage that does not rise")
-    for key in SWITCH_KEYS + ("model", "l_um"):
-        if key not in table["switch"]:
-            raise DeviceError(f"{where}: switch has no {key}")
-    for key in SWITCH_KEYS:
-        value = table["switch"][key]
+            raise DeviceError(f"{where}: curve {role} holds a value that is not a number") from None
+        if vgs.ndim != 1 or vgs.size < 2 or vsb.ndim != 1 or vsb.size < 1:
+            raise DeviceError(f"{where}: curve {role} has too few points")
+        if any(column.shape != (vsb.size, vgs.size) for column in columns):
+            raise DeviceError(f"{where}: curve {role} has columns of unequal or too few points")
+        if not all(np.all(np.isfinite(column)) for column in columns + [vgs, vsb]):
+            raise DeviceError(f"{where}: curve {role} holds NaN or infinite values")
+        if np.any(np.diff(vgs) <= 0) or np.any(np.diff(vsb) <= 0):
+            raise DeviceError(f"{where}: curve {role} has a gate or body voltage that does not rise")
+    switches = table["switches"]
+    for role in SWITCH_ROLES:
+        switch = switches.get(role) if isinstance(switches, dict) else None
+        if not isinstance(switch, dict):
+            raise DeviceError(f"{where}: no switch {role}")
+        try:
+            source = np.asarray(switch["source_v"], dtype=float)
+            conductance = np.asarray(switch["g_on_us_per_um"], dtype=float)
+        except (KeyError, TypeError, ValueError):
+            raise DeviceError(f"{where}: switch {role} has no usable conductance curve") from None
+        if source.ndim != 1 or source.size < 2 or conductance.shape != source.shape:
+            raise DeviceError(f"{where}: switch {role} has columns of unequal or too few points")
+        if not np.all(np.isfinite(conductance)) or not np.all(conductance > 0):
+            raise DeviceError(f"{where}: switch {role} has a conductance that is not a positive number")
+    passives = table["passives"]
+    for name, key in (("resistor", "ohm_per_square"), ("capacitor", "ff_per_um2")):
+        value = passives.get(name, {}).get(key) if isinstance(passives, dict) else None
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise DeviceError(f"{where}: switch {key} = {value!r} is not a positive number")
+            raise DeviceError(f"{where}: {name} {key} = {value!r} is not a positive number")
 
 
 def load_devices(path):
@@ -238,55 +331,54 @@ def load_devices(path):
 
 
 def thin(table, every, generator):
-    """Keep every n-th sweep point, for a small test fixture."""
-    thinned = dict(table, generator=generator, curves={})
-    for name, curve in table["curves"].items():
-        thinned["curves"][name] = {
-            key: (value[::every] if key in COLUMNS else value) for key, value in curve.items()
-        }
+    """Keep every n-th gate and source point, for a small test fixture."""
+    thinned = dict(table, generator=generator, curves={}, switches={})
+    for role, curve in table["curves"].items():
+        thinned["curves"][role] = dict(curve, vgs_v=curve["vgs_v"][::every],
+                                       **{column: [row[::every] for row in curve[column]] for column in COLUMNS})
+    for role, switch in table["switches"].items():
+        thinned["switches"][role] = dict(switch, source_v=switch["source_v"][::every],
+                                         g_on_us_per_um=switch["g_on_us_per_um"][::every])
     return thinned
 
 
 def print_table(table):
-    print(f"{'curve':<20} {'L um':>5} {'Vsb V':>5} {'|Vth| V':>8} {'id uA/um':>9} {'gm uS/um':>9} {'at |Vgs| V':>10}")
-    for name, curve in table["curves"].items():
-        vth = float(np.median(curve["vth_v"]))
-        vgs = vth + 0.2
-        id_per_um = float(np.interp(vgs, curve["vgs_v"], curve["id_ua_per_um"]))
-        gm_per_um = float(np.interp(vgs, curve["vgs_v"], curve["gm_us_per_um"]))
-        print(f"{name:<20} {curve['l_um']:>5.2f} {curve['vsb_v']:>5.2f} {vth:>8.3f} {id_per_um:>9.4f} {gm_per_um:>9.3f} {vgs:>10.3f}")
-    switch = table["switch"]
-    print(f"{'switch':<20} {switch['l_um']:>5.2f}  g_on {switch['g_on_us_per_um']:.1f} uS/um at Vgs {switch['vgs_v']:.2f} V")
+    print(f"devices: {table['corner']} ({table['process']}, {table['temperature_c']:g} C)")
+    print(f"  {'curve':<10} {'W um':>5} {'L um':>5} {'Vsb V':>5} {'|Vth| V':>8} {'id uA/um':>9} {'at |Vgs| V':>10}")
+    for role, curve in table["curves"].items():
+        for row, body in enumerate(curve["vsb_v"]):
+            vth = float(np.median(curve["vth_v"][row]))
+            vgs = vth + 0.2
+            current = float(np.interp(vgs, curve["vgs_v"], curve["id_ua_per_um"][row]))
+            print(f"  {role:<10} {curve['w_um']:>5.2f} {curve['l_um']:>5.2f} {body:>5.2f} {vth:>8.3f} {current:>9.4f} {vgs:>10.3f}")
+    passives = table["passives"]
+    print(f"  resistor {passives['resistor']['ohm_per_square']:.1f} ohm/sq, MIM {passives['capacitor']['ff_per_um2']:.3f} fF/um2")
 
 
 def main(argv=None):
+    """Characterise the default sizes of a sizing file at every corner, and optionally write a thinned fixture."""
     arguments = list(sys.argv[1:] if argv is None else argv)
-    fixture = None
-    if "--fixture" in arguments:
-        index = arguments.index("--fixture")
-        fixture = arguments[index + 1 : index + 2]
-        del arguments[index : index + 2]
-        if not fixture:
-            print("devices: --fixture needs a path", file=sys.stderr)
-            return 2
-    if len(arguments) != 2:
-        print("usage: python -m dibtap.devices SPEC BUILD [--fixture PATH]", file=sys.stderr)
+    if len(arguments) not in (3, 4):
+        print("usage: python -m dibtap.devices SPEC SIZING FOLDER [FIXTURE_CORNERS]", file=sys.stderr)
         return 2
-    spec_path, build = arguments
+    spec_path, sizing_path, folder = arguments[:3]
+    wanted = arguments[3].split(",") if len(arguments) == 4 else None
     try:
         spec = load_spec(spec_path)
-        table = characterise(spec, Path(build) / "devices", f"dibtap.devices from {spec_path}")
-    except (SpecError, DeviceError) as error:
+        sizing = json.loads(Path(sizing_path).read_text())
+        corners = [corner for corner in all_corners(spec) if wanted is None or corner.name in wanted]
+        if not corners:
+            raise DeviceError(f"no corner named {arguments[3]}")
+        command = " ".join(["python -m dibtap.devices", *arguments])
+        tables = characterise(corners, models_file(spec), sizing["devices"], folder, f"{command} (every 5th point)")
+    except (SpecError, DeviceError, OSError, json.JSONDecodeError, KeyError) as error:
         print(f"devices: {error}", file=sys.stderr)
         return 1
-    print_table(table)
-
-    # Write the thinned test fixture
-    if fixture:
-        command = " ".join(["python -m dibtap.devices", spec_path, build, "--fixture", fixture[0]])
-        thinned = thin(table, 5, f"{command} (every 5th sweep point)")
-        Path(fixture[0]).write_text(json.dumps(thinned, indent=1) + "\n")
-        print(f"devices: wrote {fixture[0]}")
+    for name, table in tables.items():
+        print_table(table)
+        target = Path(folder) / f"{name}.json"
+        target.write_text(json.dumps(thin(table, 5, table["generator"]), indent=1) + "\n")
+        print(f"devices: wrote {target}")
     return 0
 
 

@@ -1,18 +1,20 @@
 """Tap sizing."""
 
+import itertools
 import json
-import math
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from dibtap.devices import SWITCH_SOURCE_V, DeviceError, characterise, load_devices
+from dibtap.devices import DeviceError, characterise
 from dibtap.equations.headroom import overdrive_function
 from dibtap.sizing_file import SizingError, load_sizing
-from dibtap.spec import SpecError, load_spec, nominal_corner
+from dibtap.spec import SpecError, all_corners, load_spec, models_file, nominal_corner
 
 
 class DesignError(Exception):
@@ -20,6 +22,11 @@ class DesignError(Exception):
 
 
 OVERDRIVE = overdrive_function()
+MAX_PASSES = 8
+STACK_CURRENTS = (0.125, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
+STACK_TOP_UNITS = (0, 1, 2, 4)
+STACK_BOTTOM_UNITS = (1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 64)
+MARGIN_TIE_V = 0.005
 
 
 # Design equations
@@ -32,6 +39,11 @@ def class_ab_current_ua(full_scale_ua, max_modulation_index):
 
 def unit_current_ua(j_ab_ua, units):
     return j_ab_ua / units
+
+
+def unit_input_ua(unit_current, modulation_index):
+    """Input current of one unit at index m, a share of the half's 4 m J_AB."""
+    return 4.0 * modulation_index * unit_current
 
 
 def least_threshold(n_threshold_v, p_threshold_v):
@@ -57,16 +69,7 @@ def width_for_current_um(current_ua, current_per_um):
 
 def round_width_um(width_um, min_width_um):
     """Round up to the 0.01 um grid, never under the minimum width."""
-    return max(min_width_um, math.ceil(width_um * 100.0 - 1e-6) / 100.0)
-
-
-def cascode_window_v(overdrive_v, cascode_overdrive_v, memory_threshold_v, cascode_threshold_v):
-    """Cascode gate window at m = 0, measured from the memory source rail."""
-    low = overdrive_v + cascode_overdrive_v + cascode_threshold_v
-    high = overdrive_v + memory_threshold_v + cascode_threshold_v
-    if low >= high:
-        raise DesignError(f"the cascode gate window is empty ({low:.3f} V to {high:.3f} V)")
-    return low, high
+    return max(min_width_um, np.ceil(width_um * 100.0 - 1e-6) / 100.0)
 
 
 def gate_switch_width_um(transconductance_us, resistance_ratio, conductance_per_um):
@@ -78,29 +81,62 @@ def replica_current_ua(replica_units, j_ab_ua, units):
     return replica_units * j_ab_ua / units
 
 
-def check_bias(vmem_v, vcn_v, vcp_v, supply_v):
+def check_bias(vmem_v, vcn_v, vcp_v, supply_v, where=""):
+    prefix = f"{where}: " if where else ""
     if vmem_v > supply_v:
-        raise DesignError(f"vmem {vmem_v:.3f} V is above the {supply_v} V supply")
+        raise DesignError(f"{prefix}vmem {vmem_v:.3f} V is above the {supply_v} V supply")
     if vcn_v > supply_v:
-        raise DesignError(f"vcn {vcn_v:.3f} V is above the {supply_v} V supply")
+        raise DesignError(f"{prefix}vcn {vcn_v:.3f} V is above the {supply_v} V supply")
     if vcp_v < 0:
-        raise DesignError(f"vcp {vcp_v:.3f} V is below ground")
+        raise DesignError(f"{prefix}vcp {vcp_v:.3f} V is below ground")
+
+
+def window_margin_v(value, window):
+    """Distance from value to the nearer edge of window, negative outside it."""
+    low, high = window
+    return min(value - low, high - value)
 
 
 # Device table look-ups
 
 
-def current_per_um(curve, vgs_v, name):
-    """Interpolate id in log scale, only inside the swept range."""
+def row(curve, column, vsb_v=0.0):
+    """One column over the gate sweep at a source-bulk voltage, interpolated between body rows.
+
+    Currents are interpolated in log scale. A body voltage outside the
+    characterised rows is refused rather than extrapolated.
+    """
+    biases = np.asarray(curve["vsb_v"], dtype=float)
+    rows = np.asarray(curve[column], dtype=float)
+    if rows.ndim == 1:
+        rows = rows[np.newaxis, :]
+    if not biases[0] - 1e-9 <= vsb_v <= biases[-1] + 1e-9:
+        raise DesignError(f"Vsb {vsb_v:.3f} V is outside the characterised {biases[0]} to {biases[-1]} V")
+    if biases.size == 1:
+        return rows[0]
+    logarithmic = column == "id_ua_per_um"
+    values = np.log(rows) if logarithmic else rows
+    upper = int(np.clip(np.searchsorted(biases, vsb_v), 1, biases.size - 1))
+    weight = (vsb_v - biases[upper - 1]) / (biases[upper] - biases[upper - 1])
+    blended = values[upper - 1] + weight * (values[upper] - values[upper - 1])
+    return np.exp(blended) if logarithmic else blended
+
+
+def inside_sweep(curve, vgs_v, name):
     vgs = np.asarray(curve["vgs_v"])
     if not vgs[0] <= vgs_v <= vgs[-1]:
         raise DesignError(f"{name}: |Vgs| {vgs_v:.3f} V is outside the sweep ({vgs[0]} to {vgs[-1]} V)")
-    return float(np.exp(np.interp(vgs_v, vgs, np.log(curve["id_ua_per_um"]))))
+    return vgs
 
 
-def gate_voltage(curve, current_ua_per_um, name):
+def current_per_um(curve, vgs_v, name, vsb_v=0.0):
+    vgs = inside_sweep(curve, vgs_v, name)
+    return float(np.exp(np.interp(vgs_v, vgs, np.log(row(curve, "id_ua_per_um", vsb_v)))))
+
+
+def gate_voltage(curve, current_ua_per_um, name, vsb_v=0.0):
     """Invert id(Vgs), only inside the swept range."""
-    currents = np.asarray(curve["id_ua_per_um"])
+    currents = row(curve, "id_ua_per_um", vsb_v)
     if np.any(np.diff(currents) <= 0):
         raise DesignError(f"{name}: id does not rise along the sweep")
     if not currents[0] <= current_ua_per_um <= currents[-1]:
@@ -116,213 +152,454 @@ def gate_voltage(curve, current_ua_per_um, name):
     return float(brentq(excess, vgs[0], vgs[-1], xtol=1e-9))
 
 
-def transconductance_per_um(curve, vgs_v, name):
-    vgs = np.asarray(curve["vgs_v"])
-    if not vgs[0] <= vgs_v <= vgs[-1]:
-        raise DesignError(f"{name}: |Vgs| {vgs_v:.3f} V is outside the sweep")
-    return float(np.interp(vgs_v, vgs, curve["gm_us_per_um"]))
+def transconductance_per_um(curve, vgs_v, name, vsb_v=0.0):
+    vgs = inside_sweep(curve, vgs_v, name)
+    return float(np.interp(vgs_v, vgs, row(curve, "gm_us_per_um", vsb_v)))
 
 
-def threshold_v(curve, name):
+def saturation_voltage(curve, vgs_v, name, vsb_v=0.0):
+    vgs = inside_sweep(curve, vgs_v, name)
+    return float(np.interp(vgs_v, vgs, row(curve, "vdsat_v", vsb_v)))
+
+
+def threshold_v(curve, name, vsb_v=0.0):
     """Threshold read where |Vgs| equals it."""
     vgs = np.asarray(curve["vgs_v"])
-    vth = np.asarray(curve["vth_v"])
-    margin = vgs - vth
+    margin = vgs - row(curve, "vth_v", vsb_v)
     if not margin[0] < 0 < margin[-1] or np.any(np.diff(margin) <= 0):
         raise DesignError(f"{name}: the sweep does not cross the threshold")
-    return float(np.interp(0.0, margin, vth))
+    return float(np.interp(0.0, margin, row(curve, "vth_v", vsb_v)))
 
 
-# Sizing
+def switch_conductance_per_um(switch, source_v, name):
+    source = np.asarray(switch["source_v"])
+    if not source[0] <= source_v <= source[-1]:
+        raise DesignError(f"{name}: source {source_v:.3f} V is outside the sweep ({source[0]} to {source[-1]} V)")
+    return float(np.interp(source_v, source, switch["g_on_us_per_um"]))
 
 
-def size(spec, devices, spec_path="", devices_path="", say=print):
-    """Size one half of the tap and return the sizing table."""
+# Sizing at the nominal corner
+
+
+def size_devices(spec, table, say=print):
+    """Size the unit devices and switches on the nominal corner's table and return (devices, figures)."""
     signal, array, memory, switch = spec["signal"], spec["array"], spec["memory"], spec["switch"]
     minimum = spec["layout"]["min_width_um"]
     units = array["units"]
-    curves = devices["curves"]
-    for name in ("nfet_memory", "pfet_memory", "nfet_cascode_body", "pfet_cascode_body"):
-        if name not in curves:
-            raise DesignError(f"the device table has no {name} curve")
+    curves = table["curves"]
 
     def show(label, value, unit=""):
         say(f"  {label:<34} {value:>9.4f} {unit}")
 
     # Set the currents
-    say("sizing: currents")
     j_ab = class_ab_current_ua(signal["full_scale_ua"], memory["max_modulation_index"])
     unit_current = unit_current_ua(j_ab, units)
-    replica = replica_current_ua(array["replica_units"], j_ab, units)
-    show("J_AB", j_ab, "uA")
-    show("unit current", unit_current, "uA")
-    show(f"vmem replica current ({array['replica_units']} units)", replica, "uA")
 
-    # Read the thresholds
-    say("sizing: thresholds")
-    vtn = threshold_v(curves["nfet_memory"], "nfet_memory")
-    vtp = threshold_v(curves["pfet_memory"], "pfet_memory")
-    vtcn = threshold_v(curves["nfet_cascode_body"], "nfet_cascode_body")
-    vtcp = threshold_v(curves["pfet_cascode_body"], "pfet_cascode_body")
-    show("V_tN memory", vtn, "V")
-    show("|V_tP| memory", vtp, "V")
-    show("V_tc N cascode, Vsb 1 V", vtcn, "V")
-    show("|V_tc| P cascode, Vsb 1 V", vtcp, "V")
-
-    # Set the overdrives
-    say("sizing: overdrives")
+    # Read the thresholds and set the overdrives
+    vtn = threshold_v(curves["memory_n"], "memory_n")
+    vtp = threshold_v(curves["memory_p"], "memory_p")
     cascode_overdrive = memory["cascode_overdrive_v"]
     lowest, side = least_threshold(vtn, vtp)
     overdrive = memory_overdrive_v(lowest, memory["threshold_spread_v"], cascode_overdrive, memory["max_modulation_index"])
+    show("V_tN memory", vtn, "V")
+    show("|V_tP| memory", vtp, "V")
     show(f"V_gt memory (from V_t{side.upper()})", overdrive, "V")
-    show("V_gtc cascode", cascode_overdrive, "V")
 
     # Size the memory pair
-    say("sizing: memory")
-    widths = {}
-    gate_voltages = {}
-    transconductance = 0.0
-    for role, curve_name, threshold in (("memory_n", "nfet_memory", vtn), ("memory_p", "pfet_memory", vtp)):
-        curve = curves[curve_name]
-        total = width_for_current_um(j_ab, current_per_um(curve, threshold + overdrive, curve_name))
+    widths, gate_voltages, transconductance = {}, {}, 0.0
+    for role, threshold in (("memory_n", vtn), ("memory_p", vtp)):
+        curve = curves[role]
+        total = width_for_current_um(j_ab, current_per_um(curve, threshold + overdrive, role))
         widths[role] = round_width_um(total / units, minimum)
-        gate_voltages[role] = gate_voltage(curve, j_ab / (widths[role] * units), curve_name)
-        gm = transconductance_per_um(curve, gate_voltages[role], curve_name) * widths[role] * units
-        transconductance += gm
-        show(f"{role} total width at J_AB", total, "um")
+        gate_voltages[role] = gate_voltage(curve, unit_current / widths[role], role)
+        transconductance += transconductance_per_um(curve, gate_voltages[role], role) * widths[role] * units
         show(f"{role} |Vgs| at J_AB", gate_voltages[role], "V")
-        show(f"{role} gm at J_AB", gm, "uS")
 
-    # Size the cascodes
-    say("sizing: cascodes")
-    for role, curve_name, threshold in (("cascode_n", "nfet_cascode_body", vtcn), ("cascode_p", "pfet_cascode_body", vtcp)):
-        density = current_per_um(curves[curve_name], threshold + cascode_overdrive, curve_name)
+    # Size the cascodes at the memory drain of the headroom limit
+    drain = overdrive * (1.0 + memory["max_modulation_index"])
+    for role, memory_role in (("cascode_n", "memory_n"), ("cascode_p", "memory_p")):
+        curve = curves[role]
+        threshold = threshold_v(curve, role, drain)
+        density = current_per_um(curve, threshold + cascode_overdrive, role, drain)
         widths[role] = round_width_um(width_for_current_um(unit_current, density), minimum)
-        show(f"{role} unit width, unrounded", width_for_current_um(unit_current, density), "um")
+        show(f"|V_tc| {role} at Vsb {drain:.2f} V", threshold, "V")
 
-    # Set the bias voltages
-    say("sizing: bias")
-    vgsn = gate_voltages["memory_n"]
-    vmem = vgsn + gate_voltages["memory_p"]
-    n_window = cascode_window_v(overdrive, cascode_overdrive, vtn, vtcn)
-    p_offsets = cascode_window_v(overdrive, cascode_overdrive, vtp, vtcp)
-    p_window = (vmem - p_offsets[1], vmem - p_offsets[0])
-    vcn = sum(n_window) / 2.0
-    vcp = sum(p_window) / 2.0
-    check_bias(vmem, vcn, vcp, nominal_corner(spec).supply_v)
-    show("input quiescent (V_gsN)", vgsn, "V")
-    show("vmem (V_gsN + |V_gsP|)", vmem, "V")
-    show("vcn window low", n_window[0], "V")
-    show("vcn window high", n_window[1], "V")
-    show("vcn", vcn, "V")
-    show("vcp window low", p_window[0], "V")
-    show("vcp window high", p_window[1], "V")
-    show("vcp", vcp, "V")
-
-    # Size the switches
-    say("sizing: switches")
-    conductance = devices["switch"]["g_on_us_per_um"]
-    gate_width = round_width_um(
+    # Size the switches at the input quiescent voltage
+    quiescent = gate_voltages["memory_n"]
+    conductance = switch_conductance_per_um(table["switches"]["switch_gate"], quiescent, "switch_gate")
+    widths["switch_gate"] = round_width_um(
         gate_switch_width_um(transconductance, switch["gate_resistance_ratio"], conductance), minimum
     )
+    widths["switch_dummy"] = round_width_um(widths["switch_gate"] / 2.0, minimum)
     widths["switch_drain"] = switch["drain_width_um"]
-    widths["switch_gate"] = gate_width
-    widths["switch_dummy"] = round_width_um(gate_width / 2.0, minimum)
     show("G_m = gm_N + gm_P", transconductance, "uS")
-    show("gate switch on-conductance", conductance, "uS/um")
-    show("gate switch on-resistance", 1e3 / (gate_width * conductance), "kohm")
+    show("gate switch on-resistance", 1e3 / (widths["switch_gate"] * conductance), "kohm")
 
-    # Collect the devices
     models = {
         "memory_n": (memory["n_model"], memory["length_um"]),
         "memory_p": (memory["p_model"], memory["length_um"]),
-        "cascode_n": (memory["n_model"], memory["cascode_length_um"]),
+        "cascode_n": (memory["cascode_n_model"], memory["cascode_length_um"]),
         "cascode_p": (memory["p_model"], memory["cascode_length_um"]),
         "switch_drain": (switch["n_model"], switch["length_um"]),
         "switch_gate": (switch["n_model"], switch["length_um"]),
         "switch_dummy": (switch["n_model"], switch["length_um"]),
     }
-    devices_out = {
-        role: {"model": model, "w_um": widths[role], "l_um": length} for role, (model, length) in models.items()
+    devices = {role: {"model": model, "w_um": round(widths[role], 2), "l_um": length} for role, (model, length) in models.items()}
+    figures = {
+        "j_ab_ua": j_ab,
+        "unit_current_ua": unit_current,
+        "overdrive_v": overdrive,
+        "vtn_v": vtn,
+        "vtp_v": vtp,
+        "vgsn_v": gate_voltages["memory_n"],
+        "vgsp_v": gate_voltages["memory_p"],
+        "gm_total_us": transconductance,
+        "gate_switch_g_on_us_per_um": conductance,
     }
-    say(f"sizing: devices ({units} units, widths per unit, gate switches per half)")
-    say(f"  {'device':<14} {'model':<30} {'W um':>6} {'L um':>6}")
-    for role, device in devices_out.items():
-        say(f"  {role:<14} {device['model']:<30} {device['w_um']:>6.2f} {device['l_um']:>6.2f}")
-
-    def four(value):
-        return round(value, 4)
-
-    return {
-        "generator": f"dibtap.sizing from {spec_path} and {devices_path}",
-        "corner": spec["process"]["corner"],
-        "temperature_c": nominal_corner(spec).temperature_c,
-        "supply_v": nominal_corner(spec).supply_v,
-        "units": units,
-        "groups": list(array["groups"]),
-        "bias": {
-            "j_ab_ua": four(j_ab),
-            "unit_current_ua": four(unit_current),
-            "overdrive_v": four(overdrive),
-            "cascode_overdrive_v": cascode_overdrive,
-            "vmem_v": four(vmem),
-            "vcn_v": four(vcn),
-            "vcp_v": four(vcp),
-            "input_quiescent_v": four(vgsn),
-            "vmem_replica_current_ua": four(replica),
-        },
-        "windows": {"vcn_v": [four(value) for value in n_window], "vcp_v": [four(value) for value in p_window]},
-        "operating_point": {
-            "vtn_v": four(vtn),
-            "vtp_v": four(vtp),
-            "vtcn_v": four(vtcn),
-            "vtcp_v": four(vtcp),
-            "vgsp_v": four(gate_voltages["memory_p"]),
-            "gm_total_us": four(transconductance),
-        },
-        "devices": devices_out,
-    }
+    return devices, figures
 
 
-def table_matches(devices, spec):
-    process, memory, switch = spec["process"], spec["memory"], spec["switch"]
-    curves = devices.get("curves", {})
-    expected = {
-        "nfet_memory": (memory["n_model"], memory["length_um"]),
-        "pfet_memory": (memory["p_model"], memory["length_um"]),
-        "nfet_cascode_body": (memory["n_model"], memory["cascode_length_um"]),
-        "pfet_cascode_body": (memory["p_model"], memory["cascode_length_um"]),
-    }
-    return (
-        devices.get("corner") == process["corner"]
-        and devices.get("temperature_c") == nominal_corner(spec).temperature_c
-        and devices.get("models") == process["models"]
-        and all(
-            name in curves and (curves[name]["model"], curves[name]["l_um"]) == pair for name, pair in expected.items()
-        )
-        and (devices["switch"]["model"], devices["switch"]["l_um"]) == (switch["n_model"], switch["length_um"])
-        and devices["switch"].get("vgs_v") == round(nominal_corner(spec).supply_v - SWITCH_SOURCE_V, 6)
+def same_sizes(first, second):
+    return first is not None and all(
+        first[role]["w_um"] == second[role]["w_um"] and first[role]["model"] == second[role]["model"]
+        and first[role]["l_um"] == second[role]["l_um"]
+        for role in second
     )
 
 
-def device_table(spec, spec_path, build):
-    """Load the corner's device table, characterising first if it is missing, stale or for another spec."""
-    path = Path(build) / "devices" / f"{spec['process']['corner']}.json"
-    reason = None
-    if not path.is_file():
-        reason = "missing"
-    elif path.stat().st_mtime < Path(spec_path).stat().st_mtime:
-        reason = "older than the specification"
+def initial_sizes(spec):
+    """Minimum-width starting point, which the first pass replaces."""
+    memory, switch = spec["memory"], spec["switch"]
+    minimum = spec["layout"]["min_width_um"]
+    return {
+        "memory_n": {"model": memory["n_model"], "w_um": minimum, "l_um": memory["length_um"]},
+        "memory_p": {"model": memory["p_model"], "w_um": minimum, "l_um": memory["length_um"]},
+        "cascode_n": {"model": memory["cascode_n_model"], "w_um": minimum, "l_um": memory["cascode_length_um"]},
+        "cascode_p": {"model": memory["p_model"], "w_um": minimum, "l_um": memory["cascode_length_um"]},
+        "switch_drain": {"model": switch["n_model"], "w_um": switch["drain_width_um"], "l_um": switch["length_um"]},
+        "switch_gate": {"model": switch["n_model"], "w_um": minimum, "l_um": switch["length_um"]},
+        "switch_dummy": {"model": switch["n_model"], "w_um": minimum, "l_um": switch["length_um"]},
+    }
+
+
+def settle_sizes(spec, folder, say=print):
+    """Characterise and size at the nominal corner until the drawn widths are the characterised ones."""
+    corner = nominal_corner(spec)
+    models = models_file(spec)
+    sizes, seen = initial_sizes(spec), []
+    for number in range(1, MAX_PASSES + 1):
+        say(f"sizing: pass {number} at {corner.name}, characterised at " + ", ".join(
+            f"{role} {size['w_um']:g}" for role, size in sizes.items()))
+        table = characterise([corner], models, sizes, Path(folder) / f"pass{number}")[corner.name]
+        devices, figures = size_devices(spec, table, say=lambda line: None)
+        if same_sizes(sizes, devices):
+            say(f"sizing: widths settled after {number} pass(es)")
+            return devices, figures, table, number
+        if any(same_sizes(previous, devices) for previous in seen):
+            raise DesignError("the widths repeat without settling; the sizing cycles between model bins")
+        seen.append(sizes)
+        sizes = devices
+    raise DesignError(f"the widths did not settle in {MAX_PASSES} passes")
+
+
+# Bias at every corner
+
+
+def input_voltage(table, devices, vmem_v, current_ua, name):
+    """Input node voltage of one sampling unit that takes current_ua, from the N and P curves."""
+    curves = table["curves"]
+    width_n, width_p = devices["memory_n"]["w_um"], devices["memory_p"]["w_um"]
+    vgs_n = np.asarray(curves["memory_n"]["vgs_v"])
+    vgs_p = np.asarray(curves["memory_p"]["vgs_v"])
+    low = max(vgs_n[0], vmem_v - vgs_p[-1])
+    high = min(vgs_n[-1], vmem_v - vgs_p[0])
+
+    def balance(voltage):
+        sink = current_per_um(curves["memory_n"], voltage, "memory_n") * width_n
+        source = current_per_um(curves["memory_p"], vmem_v - voltage, "memory_p") * width_p
+        return sink - source - current_ua
+
+    if not low < high or balance(low) * balance(high) > 0:
+        raise DesignError(f"{name}: no input voltage carries {current_ua:.3f} uA")
+    return float(brentq(balance, low, high, xtol=1e-9))
+
+
+def state_points(table, devices, vmem_v, plus_v, minus_v, quiescent_v):
+    """Gate and drain voltages of the five states that the cascode check simulates."""
+    sampled = {"sample_minus": minus_v, "sample_zero": quiescent_v, "sample_plus": plus_v}
+    states = {name: (voltage, voltage) for name, voltage in sampled.items()}
+    states["hold_plus"] = (plus_v, minus_v)
+    states["hold_minus"] = (minus_v, plus_v)
+    curves = table["curves"]
+    points = {}
+    for name, (gate, drain) in states.items():
+        points[name] = {
+            "gate_v": gate,
+            "drain_v": drain,
+            "current_n_ua": current_per_um(curves["memory_n"], gate, "memory_n") * devices["memory_n"]["w_um"],
+            "current_p_ua": current_per_um(curves["memory_p"], vmem_v - gate, "memory_p") * devices["memory_p"]["w_um"],
+        }
+    return points
+
+
+def stack_margins(table, devices, kind, cascode_gate_v, vmem_v, state):
+    """Vds - Vdsat of the memory and the cascode of one side in one state, from the curves.
+
+    The memory drain is found where the cascode's own source-bulk voltage
+    gives it the state's current.
+    """
+    curves = table["curves"]
+    memory_role, cascode_role = f"memory_{kind}", f"cascode_{kind}"
+    current = state[f"current_{kind}_ua"]
+    density = current / devices[cascode_role]["w_um"]
+    biases = curves[cascode_role]["vsb_v"]
+    if kind == "n":
+        memory_vgs, gate_drive, room = state["gate_v"], cascode_gate_v, state["drain_v"]
     else:
+        memory_vgs, gate_drive, room = vmem_v - state["gate_v"], vmem_v - cascode_gate_v, vmem_v - state["drain_v"]
+
+    def body(across):
+        return min(max(across, biases[0]), biases[-1])
+
+    def excess(across):
+        return across + gate_voltage(curves[cascode_role], density, cascode_role, body(across)) - gate_drive
+
+    # A gate too low to carry the current starves the memory, one too high leaves no cascode drop
+    if excess(0.0) >= 0:
+        across = 0.0
+    elif excess(gate_drive) <= 0:
+        across = gate_drive
+    else:
+        across = brentq(excess, 0.0, gate_drive, xtol=1e-7)
+    sweep = curves[cascode_role]["vgs_v"]
+    cascode_vgs = min(max(gate_drive - across, sweep[0]), sweep[-1])
+    memory_margin = across - saturation_voltage(curves[memory_role], memory_vgs, memory_role)
+    cascode_margin = room - across - saturation_voltage(curves[cascode_role], cascode_vgs, cascode_role, body(across))
+    return {memory_role: float(memory_margin), cascode_role: float(cascode_margin)}
+
+
+def cascode_window(table, devices, kind, vmem_v, states, headroom_v, name):
+    """Cascode gate voltages that hold the memory and the cascode of one side saturated in every state.
+
+    The window never comes closer to the rails than the headroom that the
+    stack's own current source needs.
+    """
+    low_limit, high_limit = headroom_v, (table["supply_v"] - headroom_v if kind == "n" else vmem_v)
+
+    def least(gate, role):
+        return min(stack_margins(table, devices, kind, gate, vmem_v, state)[role] for state in states.values())
+
+    # Find where each margin crosses zero, or the rail where it never does
+    edges = []
+    for role in (f"memory_{kind}", f"cascode_{kind}"):
+        at_low, at_high = least(low_limit, role), least(high_limit, role)
+        if at_low < 0 and at_high < 0:
+            raise DesignError(f"{name}: no {kind.upper()} cascode gate voltage saturates {role} in every state")
+        if at_low >= 0 and at_high >= 0:
+            edges.append(low_limit if at_high > at_low else high_limit)
+        else:
+            edges.append(float(brentq(lambda gate: least(gate, role), low_limit, high_limit, xtol=1e-5)))
+
+    # The memory edge is the low one for vcn and the high one for vcp; an empty window comes out reversed
+    return (edges[0], edges[1]) if kind == "n" else (edges[1], edges[0])
+
+
+def stack_voltage(table, devices, kind, stack, vmem_v, name):
+    """Gate voltage of a diode-connected stack of memory units, under cascode units where it has any."""
+    curves = table["curves"]
+    memory_role, cascode_role = f"memory_{kind}", f"cascode_{kind}"
+    bottom_density = stack["current_ua"] / (stack["bottom_units"] * devices[memory_role]["w_um"])
+    bottom = gate_voltage(curves[memory_role], bottom_density, f"{name} {memory_role} stack")
+    top = 0.0
+    if stack["top_units"]:
+        top_density = stack["current_ua"] / (stack["top_units"] * devices[cascode_role]["w_um"])
+        biases = curves[cascode_role]["vsb_v"]
+        if bottom > biases[-1]:
+            raise DesignError(f"{name}: the {kind.upper()} stack's cascode unit sits beyond the characterised body bias")
+        top = gate_voltage(curves[cascode_role], top_density, f"{name} {cascode_role} stack", bottom)
+    return bottom + top if kind == "n" else vmem_v - bottom - top
+
+
+def corner_point(spec, devices, table):
+    """Replica vmem, input voltages and both cascode windows at one corner."""
+    name = table["corner"]
+    curves = table["curves"]
+    units = spec["array"]["units"]
+    j_ab = class_ab_current_ua(spec["signal"]["full_scale_ua"], spec["memory"]["max_modulation_index"])
+    unit_current = unit_current_ua(j_ab, units)
+    current = unit_input_ua(unit_current, spec["signal"]["modulation_index"])
+    headroom = spec["memory"]["bias_headroom_v"]
+
+    # Replica at the array's current density
+    vgsn = gate_voltage(curves["memory_n"], unit_current / devices["memory_n"]["w_um"], "memory_n")
+    vgsp = gate_voltage(curves["memory_p"], unit_current / devices["memory_p"]["w_um"], "memory_p")
+    vmem = vgsn + vgsp
+
+    # Sampling voltages at plus and minus m, and the five states
+    plus = input_voltage(table, devices, vmem, current, name)
+    minus = input_voltage(table, devices, vmem, -current, name)
+    states = state_points(table, devices, vmem, plus, minus, vgsn)
+    return {
+        "corner": name,
+        "crossing": bool(table.get("crossing")),
+        "vmem_v": vmem,
+        "input_quiescent_v": vgsn,
+        "input_plus_v": plus,
+        "input_minus_v": minus,
+        "states": states,
+        "vcn_window_v": cascode_window(table, devices, "n", vmem, states, headroom, name),
+        "vcp_window_v": cascode_window(table, devices, "p", vmem, states, headroom, name),
+    }
+
+
+def stack_candidates(unit_current):
+    for fraction, top, bottom in itertools.product(STACK_CURRENTS, STACK_TOP_UNITS, STACK_BOTTOM_UNITS):
+        yield {"current_ua": fraction * unit_current, "top_units": top, "bottom_units": bottom}
+
+
+def choose_stack(kind, candidates, devices, tables, points):
+    """The stack whose gate voltage stays deepest inside its window at every corner given."""
+    best, best_margin = None, None
+    for stack in candidates:
+        margins = []
         try:
-            if not table_matches(load_devices(path), spec):
-                reason = "made for another specification"
-        except DeviceError as error:
-            reason = f"unusable ({error})"
-    if reason:
-        print(f"sizing: device table {path} is {reason}, characterising")
-        characterise(spec, path.parent, f"dibtap.devices from {spec_path}")
-    return path, load_devices(path)
+            for name, table in tables.items():
+                point = points[name]
+                voltage = stack_voltage(table, devices, kind, stack, point["vmem_v"], name)
+                margins.append(window_margin_v(voltage, point[f"vc{kind}_window_v"]))
+        except DesignError:
+            continue
+        margin = min(margins)
+        size = stack["top_units"] + stack["bottom_units"]
+        if best is None or margin > best_margin + MARGIN_TIE_V or (
+            margin > best_margin - MARGIN_TIE_V and size < best["top_units"] + best["bottom_units"]
+        ):
+            best, best_margin = stack, margin
+    if best is None:
+        raise DesignError(f"no {kind.upper()} cascode bias stack has a gate voltage at every corner")
+    return best, best_margin
+
+
+def size_bias(spec, devices, tables, say=print):
+    """Choose both cascode bias stacks on the specification's corners and return the per-corner bias."""
+    points = {name: corner_point(spec, devices, table) for name, table in tables.items()}
+    spec_tables = {name: table for name, table in tables.items() if not table.get("crossing")}
+    j_ab = class_ab_current_ua(spec["signal"]["full_scale_ua"], spec["memory"]["max_modulation_index"])
+    unit_current = unit_current_ua(j_ab, spec["array"]["units"])
+    stacks = {}
+    for kind in ("n", "p"):
+        stacks[kind], margin = choose_stack(kind, stack_candidates(unit_current), devices, spec_tables, points)
+        say(f"sizing: vc{kind} stack of {stacks[kind]['bottom_units']} memory and {stacks[kind]['top_units']} cascode"
+            f" unit(s) at {stacks[kind]['current_ua']:.4f} uA, least predicted margin {margin * 1e3:.0f} mV")
+
+    # Bias that the chosen stacks give at every corner
+    for name, point in points.items():
+        for kind in ("n", "p"):
+            voltage = stack_voltage(tables[name], devices, kind, stacks[kind], point["vmem_v"], name)
+            point[f"vc{kind}_v"] = voltage
+            point[f"vc{kind}_margin_v"] = window_margin_v(voltage, point[f"vc{kind}_window_v"])
+        point["saturation_margins_v"] = {
+            f"{state_name}.{role}": value
+            for state_name, state in point["states"].items()
+            for kind in ("n", "p")
+            for role, value in stack_margins(tables[name], devices, kind, point[f"vc{kind}_v"], point["vmem_v"], state).items()
+        }
+        if not point["crossing"]:
+            check_bias(point["vmem_v"], point["vcn_v"], point["vcp_v"], tables[name]["supply_v"], name)
+    return stacks, points
+
+
+def print_corners(points, say=print):
+    say("sizing: bias at every corner (predicted from the device tables, m = plus and minus the specification's index)")
+    say(f"  {'corner':<8} {'vmem':>6} {'in 0':>6} {'in -':>6} {'in +':>6} {'vcn':>6} {'window':>13} {'margin':>6}"
+        f" {'vcp':>6} {'window':>13} {'margin':>6}")
+    for name, point in points.items():
+        label = f"{name}*" if point["crossing"] else name
+        vcn_low, vcn_high = point["vcn_window_v"]
+        vcp_low, vcp_high = point["vcp_window_v"]
+        say(f"  {label:<8} {point['vmem_v']:>6.3f} {point['input_quiescent_v']:>6.3f} {point['input_minus_v']:>6.3f}"
+            f" {point['input_plus_v']:>6.3f} {point['vcn_v']:>6.3f} {vcn_low:>6.3f}-{vcn_high:<6.3f}"
+            f" {point['vcn_margin_v']:>6.3f} {point['vcp_v']:>6.3f} {vcp_low:>6.3f}-{vcp_high:<6.3f} {point['vcp_margin_v']:>6.3f}")
+    say("  * a crossing outside the specification's corners, printed only")
+
+
+def size(spec, tables, passes=1, spec_path="", say=print):
+    """Size the tap on the nominal table and bias it at every corner; return the sizing table."""
+    corner = nominal_corner(spec)
+    if corner.name not in tables:
+        raise DesignError(f"no device table for the nominal corner {corner.name}")
+    nominal = tables[corner.name]
+    say(f"sizing: devices at {corner.describe()}")
+    devices, figures = size_devices(spec, nominal, say)
+    for name, table in tables.items():
+        for role, curve in table["curves"].items():
+            drawn = devices[role]
+            if (curve["model"], curve["w_um"], curve["l_um"]) != (drawn["model"], drawn["w_um"], drawn["l_um"]):
+                raise DesignError(f"{name}: {role} was characterised at W = {curve['w_um']} um, not the drawn {drawn['w_um']} um")
+
+    stacks, points = size_bias(spec, devices, tables, say)
+    print_corners(points, say)
+
+    # Add the stack devices, made of the memory and cascode units
+    for kind in ("n", "p"):
+        for part, role in (("bottom", f"memory_{kind}"), ("top", f"cascode_{kind}")):
+            if stacks[kind][f"{part}_units"]:
+                devices[f"bias_{kind}_{part}"] = dict(devices[role], units=stacks[kind][f"{part}_units"])
+    say(f"sizing: devices (widths per unit, stacks in units)")
+    say(f"  {'device':<14} {'model':<30} {'W um':>6} {'L um':>6} {'units':>5}")
+    for role, device in devices.items():
+        say(f"  {role:<14} {device['model']:<30} {device['w_um']:>6.2f} {device['l_um']:>6.2f} {device.get('units', 1):>5}")
+
+    def four(value):
+        return round(float(value), 4)
+
+    point = points[corner.name]
+    array = spec["array"]
+    return {
+        "generator": f"dibtap.sizing from {spec_path}",
+        "corner": corner.name,
+        "temperature_c": corner.temperature_c,
+        "supply_v": corner.supply_v,
+        "units": array["units"],
+        "groups": list(array["groups"]),
+        "passes": passes,
+        "bias": {
+            "j_ab_ua": four(figures["j_ab_ua"]),
+            "unit_current_ua": four(figures["unit_current_ua"]),
+            "overdrive_v": four(figures["overdrive_v"]),
+            "cascode_overdrive_v": spec["memory"]["cascode_overdrive_v"],
+            "vmem_v": four(point["vmem_v"]),
+            "vcn_v": four(point["vcn_v"]),
+            "vcp_v": four(point["vcp_v"]),
+            "input_quiescent_v": four(point["input_quiescent_v"]),
+            "vmem_replica_current_ua": four(replica_current_ua(array["replica_units"], figures["j_ab_ua"], array["units"])),
+            "vcn_stack_current_ua": four(stacks["n"]["current_ua"]),
+            "vcp_stack_current_ua": four(stacks["p"]["current_ua"]),
+        },
+        "operating_point": {
+            "vtn_v": four(figures["vtn_v"]),
+            "vtp_v": four(figures["vtp_v"]),
+            "vgsp_v": four(figures["vgsp_v"]),
+            "gm_total_us": four(figures["gm_total_us"]),
+            "gate_switch_g_on_us_per_um": four(figures["gate_switch_g_on_us_per_um"]),
+        },
+        "corners": {name: rounded(point, four) for name, point in points.items()},
+        "devices": devices,
+    }
+
+
+# Output
+
+
+def rounded(value, four):
+    """Round every number of a nested table, keeping its shape."""
+    if isinstance(value, dict):
+        return {key: rounded(item, four) for key, item in value.items() if key != "corner"}
+    if isinstance(value, (list, tuple)):
+        return [rounded(item, four) for item in value]
+    if isinstance(value, (bool, str)):
+        return value
+    return four(value)
 
 
 def write_sizing(sizing, target):
@@ -339,6 +616,30 @@ def write_sizing(sizing, target):
     os.replace(temporary, target)
 
 
+def run(spec_path, build, say=print):
+    """Characterise and size in a scratch folder, and move the results into build only when all succeeded."""
+    spec = load_spec(spec_path)
+    corners = all_corners(spec)
+    scratch = Path(tempfile.mkdtemp(prefix="dibtap-sizing-"))
+    try:
+        devices, _, _, passes = settle_sizes(spec, scratch / "passes", say)
+        tables = characterise(corners, models_file(spec), devices, scratch / "devices", f"dibtap.sizing from {spec_path}")
+        sizing = size(spec, tables, passes, spec_path, say)
+
+        # Keep the tables and the sizing
+        build = Path(build)
+        target = build / "devices"
+        build.mkdir(parents=True, exist_ok=True)
+        write_sizing(sizing, scratch / "tap.json")
+        if target.exists():
+            shutil.rmtree(target)
+        shutil.copytree(scratch / "devices", target)
+        write_sizing(sizing, build / "sizing" / "tap.json")
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+    return sizing
+
+
 def main(argv=None):
     arguments = list(sys.argv[1:] if argv is None else argv)
     if len(arguments) != 2:
@@ -346,16 +647,11 @@ def main(argv=None):
         return 2
     spec_path, build = arguments
     try:
-        spec = load_spec(spec_path)
-        devices_path, devices = device_table(spec, spec_path, build)
-        print(f"sizing: {spec_path} at {nominal_corner(spec).describe()} on {devices_path}")
-        sizing = size(spec, devices, spec_path, devices_path.as_posix())
-        target = Path(build) / "sizing" / "tap.json"
-        write_sizing(sizing, target)
+        run(spec_path, build)
     except (SpecError, DeviceError, DesignError, SizingError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
-    print(f"sizing: wrote {target}")
+    print(f"sizing: wrote {Path(build) / 'sizing' / 'tap.json'}")
     return 0
 
 

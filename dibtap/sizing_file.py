@@ -13,6 +13,9 @@ DEVICE_ROLES = (
     "switch_gate",
     "switch_dummy",
 )
+STACK_ROLES = ("bias_n_bottom", "bias_p_bottom")
+STACK_TOP_ROLES = ("bias_n_top", "bias_p_top")
+CORNER_KEYS = ("vmem_v", "vcn_v", "vcp_v", "input_quiescent_v", "vcn_margin_v", "vcp_margin_v")
 BIAS_KEYS = ("j_ab_ua", "unit_current_ua", "vmem_v", "vcn_v", "vcp_v", "input_quiescent_v")
 MIN_WIDTH_UM = 0.42
 
@@ -43,7 +46,7 @@ def load_sizing(path):
     devices = sizing.get("devices")
     if not isinstance(devices, dict):
         raise SizingError(f"{path}: no devices table")
-    for role in DEVICE_ROLES:
+    for role in DEVICE_ROLES + STACK_ROLES + tuple(role for role in STACK_TOP_ROLES if role in devices):
         device = devices.get(role)
         if not isinstance(device, dict):
             raise SizingError(f"{path}: device {role} is missing")
@@ -55,6 +58,10 @@ def load_sizing(path):
             raise SizingError(f"{path}: {role} is {width} um wide, under {MIN_WIDTH_UM} um")
         if length <= 0:
             raise SizingError(f"{path}: {role} has length {length} um")
+        if role in STACK_ROLES + STACK_TOP_ROLES:
+            count = device.get("units")
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise SizingError(f"{path}: {role} has no positive whole number of units")
 
     # Check the bias table
     bias = sizing.get("bias")
@@ -62,6 +69,16 @@ def load_sizing(path):
         raise SizingError(f"{path}: no bias table")
     for key in BIAS_KEYS:
         _number(bias.get(key), f"{path}: bias.{key}")
+
+    # Check the bias at every corner
+    corners = sizing.get("corners")
+    if not isinstance(corners, dict) or sizing.get("corner") not in corners:
+        raise SizingError(f"{path}: no bias table for the nominal corner")
+    for name, point in corners.items():
+        if not isinstance(point, dict):
+            raise SizingError(f"{path}: corner {name} is not a table")
+        for key in CORNER_KEYS:
+            _number(point.get(key), f"{path}: corners.{name}.{key}")
 
     units = sizing.get("units")
     if not isinstance(units, int) or units < 1:

@@ -50,6 +50,7 @@ KEYS = {
         "cascode_overdrive_v": Key("number", 0.02, 0.5),
         "threshold_spread_v": Key("number", 0.0, 0.5),
         "max_modulation_index": Key("number", 0.01, 1.0),
+        "bias_headroom_v": Key("number", 0.0, 1.0),
     },
     "switch": {
         "n_model": Key("model", prefix="sky130_fd_pr__nfet_"),
