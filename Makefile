@@ -40,7 +40,7 @@ layout: netlists | setup
 # Extract the memory group and run its hold bench
 hold: layout
 	signoff extract signoff/sitap.toml sitap_group
-	$(RUN) -m dibtap.hold $(SIZING) $(BUILD)
+	$(RUN) -m dibtap.hold $(SPEC) $(SIZING) $(BUILD)
 
 # Run the tests and the sign-off
 test: tap

@@ -7,12 +7,12 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from dibtap.corners import CornerError, model_header
 from dibtap.render import environment
-from dibtap.sim import SimulationError, models_path, run_deck
+from dibtap.sim import SimulationError, run_deck
 from dibtap.sizing_file import SizingError, load_sizing
+from dibtap.spec import SpecError, load_spec, models_file, nominal_corner
 
-MODULATION_INDEX = 0.5
-SUPPLY_V = 3.3
 CASES = (
     ("plus", 1, "quiescent"),
     ("minus", -1, "quiescent"),
@@ -21,7 +21,6 @@ CASES = (
     ("minus_reference", -1, "sampled"),
 )
 OPERATING_CASES = (("zero", 0), ("plus", 1), ("minus", -1))
-CLOCK_STEPS_V = {"to_in": -SUPPLY_V, "to_dump": SUPPLY_V}
 GATES = (("gn", "memory_n", "cascode_n", "memn"), ("gp", "memory_p", "cascode_p", "memp"))
 TIMING = {
     "gate_open_ns": 200,
@@ -66,6 +65,11 @@ def hold_error(held_plus_ua, held_minus_ua, current_ua):
     return (held_plus_ua - held_minus_ua) / (2.0 * current_ua) - 1.0
 
 
+def clock_steps_v(supply_v):
+    """Swing of each drain switch track at the hold edge."""
+    return {"to_in": -supply_v, "to_dump": supply_v}
+
+
 # Extracted wiring
 
 CAPACITOR = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.I)
@@ -101,19 +105,35 @@ def net_total(capacitance, net):
 # Decks
 
 
-def bench_values(sizing, sizing_path, cell_netlist):
+def bench_corner(spec, sizing):
+    """The specification's nominal corner, which must be the one the sizing was made at."""
+    corner = nominal_corner(spec)
+    name, temperature, supply = (sizing.get(key) for key in ("corner", "temperature_c", "supply_v"))
+    numbers = [value for value in (temperature, supply)
+               if isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)]
+    if not isinstance(name, str) or len(numbers) != 2:
+        raise HoldError(f"the sizing has no usable corner, temperature_c and supply_v ({name!r}, {temperature!r}, {supply!r})")
+    if name != corner.name or not math.isclose(temperature, corner.temperature_c) or not math.isclose(supply, corner.supply_v):
+        raise HoldError(
+            f"the sizing was made at {name}, {temperature:g} C, {supply:g} V and the specification's corner is"
+            f" {corner.name}, {corner.temperature_c:g} C, {corner.supply_v:g} V (run make sizing)"
+        )
+    return corner
+
+
+def bench_values(spec, sizing, sizing_path, cell_netlist):
+    corner = bench_corner(spec, sizing)
     bias = sizing["bias"]
     return {
-        "corner": sizing["corner"],
-        "temperature_c": sizing["temperature_c"],
-        "models": models_path().as_posix(),
+        "corner": corner.describe(),
+        "model_lines": model_header(corner, models_file(spec)),
         "sizing_path": Path(sizing_path).as_posix(),
         "cell_netlist": Path(cell_netlist).resolve().as_posix(),
-        "supply_v": SUPPLY_V,
+        "supply_v": corner.supply_v,
         "vmem_v": bias["vmem_v"],
         "vcn_v": bias["vcn_v"],
         "vcp_v": bias["vcp_v"],
-        "quiescent_v": bias["input_quiescent_v"],
+        "start_v": bias["input_quiescent_v"],
     }
 
 
@@ -121,11 +141,11 @@ def render(template, values):
     return environment().get_template(f"benches/{template}").render(**values)
 
 
-def run_hold(sizing, sizing_path, cell_netlist, folder):
-    """Sample plus, minus and zero input on the cell netlist and return the held currents."""
-    current = input_current_ua(sizing["bias"]["unit_current_ua"], MODULATION_INDEX)
+def run_hold(spec, sizing, sizing_path, cell_netlist, folder):
+    """Sample plus, minus and zero input on the cell netlist and return the held currents and sampled voltages."""
+    current = input_current_ua(sizing["bias"]["unit_current_ua"], spec["signal"]["modulation_index"])
     cases = [{"name": name, "current_ua": round(sign * current, 6), "dump": dump} for name, sign, dump in CASES]
-    values = dict(bench_values(sizing, sizing_path, cell_netlist), cases=cases, **TIMING)
+    values = dict(bench_values(spec, sizing, sizing_path, cell_netlist), cases=cases, **TIMING)
     expected = [f"held_ua_{name}" for name, *_ in CASES] + [f"sampled_{name}" for name, *_ in CASES]
     print(f"hold: running the hold bench on {cell_netlist} in {folder}")
     figures = run_deck(render("group_hold.sp.j2", values), folder, "group_hold", expected)
@@ -134,27 +154,30 @@ def run_hold(sizing, sizing_path, cell_netlist, folder):
     return current, held, sampled
 
 
-def run_operating_point(sizing, sizing_path, cell_netlist, folder, current):
-    """Read the stack's small-signal values in the sampling state at plus, minus and zero input."""
+def run_operating_point(spec, sizing, sizing_path, cell_netlist, folder, cases):
+    """Read the stack's small-signal values in the sampling state, one point for each (name, input uA) case."""
     devices = [
         {"name": name, "instance": instance, "model": sizing["devices"][role]["model"]}
         for name, instance, role in OPERATING_DEVICES
     ]
-    cases = [{"name": name, "current_ua": round(sign * current, 6)} for name, sign in OPERATING_CASES]
-    values = dict(bench_values(sizing, sizing_path, cell_netlist), devices=devices, parameters=PARAMETERS, cases=cases)
+    cases = [{"name": name, "current_ua": round(current, 6)} for name, current in cases]
+    values = dict(bench_values(spec, sizing, sizing_path, cell_netlist), devices=devices, parameters=PARAMETERS,
+                  cases=cases)
     names = ["v_in"] + [f"{name}_{parameter}" for name, _, _ in OPERATING_DEVICES for parameter in PARAMETERS]
-    expected = [f"{case}_{name}" for case, _ in OPERATING_CASES for name in names]
+    expected = [f"{case['name']}_{name}" for case in cases for name in names]
     print(f"hold: running the operating points on {cell_netlist} in {folder}")
     figures = run_deck(render("group_op.sp.j2", values), folder, "group_op", expected)
     return {
-        case: {name: figures[f"{case}_{name}"][-1] if name == "v_in" else abs(figures[f"{case}_{name}"][-1])
-               for name in names}
-        for case, _ in OPERATING_CASES
+        case["name"]: {
+            name: figures[f"{case['name']}_{name}"][-1] if name == "v_in" else abs(figures[f"{case['name']}_{name}"][-1])
+            for name in names
+        }
+        for case in cases
     }
 
 
-def hand_values(points, capacitance, current_ua, quiescent_v):
-    """Conductance and injection parts of the hold error, from the two sampling points and the wiring.
+def hand_values(points, capacitance, current_ua, quiescent_v, supply_v):
+    """Conductance and injection parts of the hold error and the offset, from the sampling points and the wiring.
 
     At each sign the drain steps from the sampled input voltage to the dump
     voltage. The step reaches the held current through the cascoded output
@@ -180,7 +203,7 @@ def hand_values(points, capacitance, current_ua, quiescent_v):
             direct = capacitance[gate, "drain"] + capacitance[gate, "in"]
             through = (point[f"{memory}_cgd"] + capacitance[gate, middle]) / gain
             coupling += point[f"{memory}_gm"] * (direct + through) / total
-            clock = sum(step_v * capacitance[gate, line] for line, step_v in CLOCK_STEPS_V.items()) / total
+            clock = sum(step_v * capacitance[gate, line] for line, step_v in clock_steps_v(supply_v).items()) / total
 
             # A rising P gate lowers the P current, which adds to the sink like a rising N gate
             kicks[case] += point[f"{memory}_gm"] * clock
@@ -192,12 +215,17 @@ def hand_values(points, capacitance, current_ua, quiescent_v):
         "conductance": conductance,
         "output_conductance": output_only,
         "injection": injection,
-        "offset_na": kicks["zero"] * 1e9,
+        "offset_na": (kicks["zero"] + steps["zero"][0]) * 1e9,
+        "offset_step_na": steps["zero"][0] * 1e9,
     }
 
 
-def characterise_hold(sizing_path, build):
+# Characterisation
+
+
+def characterise_hold(spec_path, sizing_path, build):
     build = Path(build)
+    spec = load_spec(spec_path)
     sizing = load_sizing(sizing_path)
     extracted = build / "extracted" / "sitap_group.spice"
     schematic = build / "netlist" / "sitap_group.spice"
@@ -205,12 +233,18 @@ def characterise_hold(sizing_path, build):
         if not path.is_file():
             raise HoldError(f"no netlist {path} ({remedy})")
 
-    # Simulate the extracted cell and read the schematic's operating point
+    # Simulate the extracted cell and read the schematic's operating points
     folder = build / "hold"
+    corner = bench_corner(spec, sizing)
+    target = folder / "sitap_group.json"
+    target.unlink(missing_ok=True)
     capacitance = wiring_capacitance(extracted.read_text())
-    current, held, sampled = run_hold(sizing, sizing_path, extracted, folder / "extracted")
-    points = run_operating_point(sizing, sizing_path, schematic, folder / "schematic", current)
-    hand = hand_values(points, capacitance, current, sizing["bias"]["input_quiescent_v"])
+    current, held, sampled = run_hold(spec, sizing, sizing_path, extracted, folder / "extracted")
+    cases = [(name, sign * current) for name, sign in OPERATING_CASES]
+    points = run_operating_point(spec, sizing, sizing_path, schematic, folder / "schematic", cases)
+    supply = corner.supply_v
+    quiescent = sampled["zero"]
+    hand = hand_values(points, capacitance, current, quiescent, supply)
 
     # Split the hold error into its conductance and injection parts
     total = hold_error(held["plus"], held["minus"], current)
@@ -220,12 +254,16 @@ def characterise_hold(sizing_path, build):
         if hand[name] == 0:
             raise HoldError(f"the hand value of the {name} part is zero")
 
+    modulation_index = spec["signal"]["modulation_index"]
     result = {
-        "generator": f"dibtap.hold from {Path(sizing_path).as_posix()} and {extracted.as_posix()}",
-        "corner": sizing["corner"],
-        "temperature_c": sizing["temperature_c"],
-        "modulation_index": MODULATION_INDEX,
+        "generator": f"dibtap.hold from {Path(spec_path).as_posix()}, {Path(sizing_path).as_posix()}"
+                     f" and {extracted.as_posix()}",
+        "corner": corner.name,
+        "temperature_c": corner.temperature_c,
+        "supply_v": supply,
+        "modulation_index": modulation_index,
         "input_current_ua": current,
+        "quiescent_v": quiescent,
         "held_ua": held,
         "sampled_v": sampled,
         "offset_na": held["zero"] * 1e3,
@@ -237,34 +275,35 @@ def characterise_hold(sizing_path, build):
         "injection_ratio": injection / hand["injection"],
         "offset_ratio": held["zero"] * 1e3 / hand["offset_na"],
     }
-    target = folder / "sitap_group.json"
-    target.write_text(json.dumps(result, indent=2) + "\n")
 
     # Print the table
-    print(f"hold: sitap_group at {sizing['corner']}, m = {MODULATION_INDEX}, i = {current:.4f} uA")
+    print(f"hold: sitap_group at {corner.describe()}, {supply:g} V, m = {modulation_index}, i = {current:.4f} uA,"
+          f" held at {quiescent:.4f} V")
     print(f"  {'figure':<28} {'extracted':>11} {'hand':>11} {'ratio':>7}")
     print(f"  {'held, plus input uA':<28} {held['plus']:>11.6f}")
     print(f"  {'held, minus input uA':<28} {held['minus']:>11.6f}")
-    print(f"  {'offset nA':<28} {held['zero'] * 1e3:>11.3f} {hand['offset_na']:>11.3f}"
-          f" {held['zero'] * 1e3 / hand['offset_na']:>7.3f}")
+    print(f"  {'offset nA':<28} {result['offset_na']:>11.3f} {hand['offset_na']:>11.3f} {result['offset_ratio']:>7.3f}")
+    print(f"  {'  of which drain step':<28} {'':>11} {hand['offset_step_na']:>11.3f}")
     print(f"  {'hold error %':<28} {total * 100:>11.4f}")
     print(f"  {'conductance part %':<28} {conductance * 100:>11.4f} {hand['conductance'] * 100:>11.4f}"
-          f" {conductance / hand['conductance']:>7.3f}")
+          f" {result['conductance_ratio']:>7.3f}")
     print(f"  {'  of which output conductance':<28} {'':>11} {hand['output_conductance'] * 100:>11.4f}")
     print(f"  {'injection part %':<28} {injection * 100:>11.4f} {hand['injection'] * 100:>11.4f}"
-          f" {injection / hand['injection']:>7.3f}")
+          f" {result['injection_ratio']:>7.3f}")
+
+    target.write_text(json.dumps(result, indent=2) + "\n")
     print(f"hold: wrote {target}")
     return result
 
 
 def main(argv=None):
     arguments = list(sys.argv[1:] if argv is None else argv)
-    if len(arguments) != 2:
-        print("usage: python -m dibtap.hold SIZING BUILD", file=sys.stderr)
+    if len(arguments) != 3:
+        print("usage: python -m dibtap.hold SPEC SIZING BUILD", file=sys.stderr)
         return 2
     try:
         characterise_hold(*arguments)
-    except (HoldError, SimulationError, SizingError) as error:
+    except (HoldError, SimulationError, SizingError, SpecError, CornerError) as error:
         print(f"hold: {error}", file=sys.stderr)
         return 1
     return 0

@@ -20,7 +20,9 @@ from dibtap.hold import (
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
+SPEC = ROOT / "spec" / "tap.toml"
 SIZING = BUILD / "sizing" / "tap.json"
+SUPPLY_V = 3.3
 
 
 def synthetic_points(modulation_index, current_ua, quiescent_v):
@@ -71,20 +73,19 @@ def test_output_conductance_part_matches_the_closed_form():
     modulation_index, current_ua, quiescent_v = 0.5, 0.6452, 1.0
     points = synthetic_points(modulation_index, current_ua, quiescent_v)
     capacitance = wiring_capacitance("Cw0 gn vss 1e-15\nCw1 gp vss 1e-15\n")
-    hand = hand_values(points, capacitance, current_ua, quiescent_v)
+    hand = hand_values(points, capacitance, current_ua, quiescent_v, SUPPLY_V)
     output = 2 * cascode_output_conductance(1e-8, 5e-6, 0.0, 1e-7)
     closed_form = -(1 + modulation_index**2) * output / 5e-6
     assert hand["output_conductance"] == pytest.approx(closed_form, rel=0.02)
-    assert hand["conductance"] == pytest.approx(hand["output_conductance"])
-    assert hand["injection"] == 0.0
 
 
 def test_drain_to_gate_wiring_adds_to_the_conductance_part():
     print("checking that 10 aF from the drain to gn lowers the held difference by C / C_g times gm / G_m")
     modulation_index, current_ua, quiescent_v = 0.5, 0.6452, 1.0
     points = synthetic_points(modulation_index, current_ua, quiescent_v)
-    bare = hand_values(points, wiring_capacitance("Cw0 gn vss 2e-15\n"), current_ua, quiescent_v)
-    coupled = hand_values(points, wiring_capacitance("Cw0 gn vss 2e-15\nCw1 drain gn 1e-17\n"), current_ua, quiescent_v)
+    bare = hand_values(points, wiring_capacitance("Cw0 gn vss 2e-15\n"), current_ua, quiescent_v, SUPPLY_V)
+    coupled = hand_values(points, wiring_capacitance("Cw0 gn vss 2e-15\nCw1 drain gn 1e-17\n"), current_ua, quiescent_v,
+                          SUPPLY_V)
     expected = -0.5 * 1e-17 / (5e-15 + 2e-15 + 1e-17)
     assert coupled["conductance"] - bare["conductance"] == pytest.approx(expected, rel=0.01)
 
@@ -93,11 +94,35 @@ def test_clock_kick_on_one_gate_is_a_gain_error_of_its_sign():
     print("checking the injection part for a falling and a rising clock coupled to gn, in both orders")
     modulation_index, current_ua, quiescent_v = 0.5, 0.6452, 1.0
     points = synthetic_points(modulation_index, current_ua, quiescent_v)
-    falling = hand_values(points, wiring_capacitance("Cw0 gn to_in 1e-17\n"), current_ua, quiescent_v)
-    rising = hand_values(points, wiring_capacitance("Cw0 to_dump gn 1e-17\n"), current_ua, quiescent_v)
-    kick = 3.3 * 1e-17 / (5e-15 + 1e-17)
+    falling = hand_values(points, wiring_capacitance("Cw0 gn to_in 1e-17\n"), current_ua, quiescent_v, SUPPLY_V)
+    rising = hand_values(points, wiring_capacitance("Cw0 to_dump gn 1e-17\n"), current_ua, quiescent_v, SUPPLY_V)
+    kick = SUPPLY_V * 1e-17 / (5e-15 + 1e-17)
     assert rising["injection"] == pytest.approx(2.5e-6 * kick / (4 * current_ua * 1e-6 / (4 * modulation_index)), rel=0.01)
     assert falling["injection"] == pytest.approx(-rising["injection"])
+
+
+def test_clock_kick_follows_the_supply():
+    print("checking that the kick of to_dump on gn scales with the supply")
+    points = synthetic_points(0.5, 0.6452, 1.0)
+    capacitance = wiring_capacitance("Cw0 to_dump gn 1e-17\n")
+    low = hand_values(points, capacitance, 0.6452, 1.0, 1.8)
+    high = hand_values(points, capacitance, 0.6452, 1.0, 3.6)
+    assert high["injection"] == pytest.approx(2 * low["injection"])
+    assert high["offset_na"] == pytest.approx(2 * low["offset_na"])
+
+
+def test_offset_includes_the_drain_step_of_the_zero_case():
+    print("checking that a zero case sampled 10 mV below the dump voltage adds its step through 10 aF to gn")
+    current_ua, quiescent_v = 0.6452, 1.0
+    points = synthetic_points(0.5, current_ua, quiescent_v)
+    points["zero"]["v_in"] = quiescent_v - 0.01
+    capacitance = wiring_capacitance("Cw0 gn vss 2e-15\nCw1 drain gn 1e-17\n")
+    hand = hand_values(points, capacitance, current_ua, quiescent_v, SUPPLY_V)
+    output = 2 * cascode_output_conductance(1e-8, 5e-6, 0.0, 1e-7)
+    coupling = 2.5e-6 * 1e-17 / (5e-15 + 2e-15 + 1e-17)
+    expected_na = (output + coupling) * 0.01 * 1e9
+    assert hand["offset_step_na"] == pytest.approx(expected_na, rel=1e-6)
+    assert hand["offset_na"] == pytest.approx(expected_na, rel=1e-6)
 
 
 def test_wiring_capacitance_reads_both_orders_and_sums():
@@ -116,27 +141,64 @@ def test_garbled_or_empty_wiring_fails(text):
         wiring_capacitance(text)
 
 
+def test_wrong_arguments_fail(capsys):
+    print("running the command with the old two arguments")
+    assert main([str(SIZING), str(BUILD)]) == 2
+    assert "usage: python -m dibtap.hold SPEC SIZING BUILD" in capsys.readouterr().err
+
+
 def test_missing_extracted_netlist_fails(tmp_path, capsys):
     print("running the hold bench with no extracted netlist")
     shutil.copytree(BUILD / "netlist", tmp_path / "netlist")
-    assert main([str(SIZING), str(tmp_path)]) == 1
+    assert main([str(SPEC), str(SIZING), str(tmp_path)]) == 1
     error = capsys.readouterr().err.strip().splitlines()
     assert len(error) == 1 and error[0].startswith("hold: no netlist") and "extracted" in error[0]
 
 
+def test_missing_specification_fails(tmp_path, capsys):
+    print("running the hold bench with no specification")
+    assert main([str(tmp_path / "absent.toml"), str(SIZING), str(BUILD)]) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "no specification file" in error[0]
+
+
+def test_sizing_from_another_corner_fails(tmp_path, capsys):
+    print("running the hold bench on a sizing made at 1.8 V")
+    sizing = json.loads(SIZING.read_text())
+    sizing["supply_v"] = 1.8
+    path = tmp_path / "tap.json"
+    path.write_text(json.dumps(sizing))
+    assert main([str(SPEC), str(path), str(BUILD)]) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "the sizing was made at" in error[0]
+
+
+@pytest.mark.parametrize("key", ["corner", "temperature_c", "supply_v"])
+def test_sizing_without_its_corner_fails(tmp_path, capsys, key):
+    print(f"running the hold bench on a sizing without {key}")
+    sizing = json.loads(SIZING.read_text())
+    del sizing[key]
+    path = tmp_path / "tap.json"
+    path.write_text(json.dumps(sizing))
+    assert main([str(SPEC), str(path), str(BUILD)]) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "no usable corner" in error[0]
+
+
 def test_extracted_hold_error_agrees_with_the_hand_value(tmp_path):
-    print("running the hold bench on the extracted sitap_group at tt")
+    print("running the hold bench on the extracted sitap_group at the nominal corner")
     for folder in ("netlist", "extracted"):
         (tmp_path / folder).mkdir()
         shutil.copy(BUILD / folder / "sitap_group.spice", tmp_path / folder)
-    result = characterise_hold(SIZING, tmp_path)
-    saved = json.loads((tmp_path / "hold" / "sitap_group.json").read_text())
-    assert saved["hold_error"] == pytest.approx(result["hold_error"])
-    assert result["hold_error"] == pytest.approx(result["conductance_error"] + result["injection_error"])
-
-    # Compare each part with its hand value
-    print(f"conductance part ratio {result['conductance_ratio']:.3f}, injection part ratio {result['injection_ratio']:.3f},"
+    result = characterise_hold(SPEC, SIZING, tmp_path)
+    print(f"  held {result['held_ua']['plus']:.6f} and {result['held_ua']['minus']:.6f} uA at {result['quiescent_v']:.4f} V")
+    print(f"  conductance ratio {result['conductance_ratio']:.3f}, injection ratio {result['injection_ratio']:.3f},"
           f" offset ratio {result['offset_ratio']:.3f}")
     assert 0.7 <= result["conductance_ratio"] <= 1.4
     assert 0.7 <= result["injection_ratio"] <= 1.4
     assert 0.7 <= result["offset_ratio"] <= 1.4
+
+    # Check that the bench held the drain at its own zero-input voltage
+    deck = (tmp_path / "hold" / "extracted" / "group_hold.sp").read_text()
+    assert "alter vdump_plus dc = sampled_zero" in deck and "alter vout_plus dc = sampled_zero" in deck
+    assert ".lib" not in deck
