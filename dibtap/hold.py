@@ -40,6 +40,8 @@ OPERATING_DEVICES = (
     ("memory_p", "xmp", "memory_p"),
 )
 PARAMETERS = ("gm", "gds", "gmbs", "cgg", "cgd")
+AGREEMENT_BAND = (0.7, 1.4)
+RATIOS = ("conductance_ratio", "injection_ratio", "offset_ratio")
 
 
 class HoldError(Exception):
@@ -220,6 +222,26 @@ def hand_values(points, capacitance, current_ua, quiescent_v, supply_v):
     }
 
 
+# Checks
+
+
+def number(figures, name, what):
+    value = figures.get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise HoldError(f"no usable {what}: {value!r}")
+    return float(value)
+
+
+def check_agreement(figures):
+    """Fail unless every ratio of a simulated part to its hand value lies in the agreement band."""
+    low, high = AGREEMENT_BAND
+    for name in RATIOS:
+        figure = name.replace("_", " ")
+        ratio = number(figures, name, figure)
+        if not low <= ratio <= high:
+            raise HoldError(f"the {figure} is {ratio:.3f}, outside {low} to {high}")
+
+
 # Characterisation
 
 
@@ -291,6 +313,8 @@ def characterise_hold(spec_path, sizing_path, build):
     print(f"  {'injection part %':<28} {injection * 100:>11.4f} {hand['injection'] * 100:>11.4f}"
           f" {result['injection_ratio']:>7.3f}")
 
+    # Write the figures only when they agree with the hand values
+    check_agreement(result)
     target.write_text(json.dumps(result, indent=2) + "\n")
     print(f"hold: wrote {target}")
     return result

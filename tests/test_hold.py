@@ -6,10 +6,13 @@ from pathlib import Path
 
 import pytest
 
+import dibtap.hold
 from dibtap.hold import (
+    RATIOS,
     HoldError,
     cascode_output_conductance,
     characterise_hold,
+    check_agreement,
     hand_values,
     hold_error,
     input_current_ua,
@@ -141,6 +144,47 @@ def test_garbled_or_empty_wiring_fails(text):
         wiring_capacitance(text)
 
 
+def in_band():
+    return {name: 1.0 for name in RATIOS}
+
+
+@pytest.mark.parametrize("name", RATIOS)
+@pytest.mark.parametrize("value", [0.701, 1.399])
+def test_ratio_just_inside_the_band_passes(name, value):
+    print(f"checking a {name.replace('_', ' ')} of {value}")
+    check_agreement(dict(in_band(), **{name: value}))
+
+
+@pytest.mark.parametrize("name", RATIOS)
+@pytest.mark.parametrize("value", [0.699, 1.401, float("nan"), None, "1.0"])
+def test_ratio_outside_the_band_or_unusable_fails(name, value):
+    print(f"checking a {name.replace('_', ' ')} of {value!r}")
+    with pytest.raises(HoldError, match=name.replace("_", " ")):
+        check_agreement(dict(in_band(), **{name: value}))
+
+
+@pytest.mark.parametrize("name", RATIOS)
+def test_missing_ratio_fails(name):
+    print(f"checking figures without the {name.replace('_', ' ')}")
+    figures = in_band()
+    del figures[name]
+    with pytest.raises(HoldError, match=name.replace("_", " ")):
+        check_agreement(figures)
+
+
+def test_ratio_outside_the_band_stops_the_command(monkeypatch, capsys):
+    print("running the command on figures whose offset ratio is 1.5")
+
+    # Replace the simulation by a result that fails the product check
+    def characterise(*arguments):
+        check_agreement(dict(in_band(), offset_ratio=1.5))
+
+    monkeypatch.setattr(dibtap.hold, "characterise_hold", characterise)
+    assert main([str(SPEC), str(SIZING), str(BUILD)]) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and error[0].startswith("hold: the offset ratio is 1.500")
+
+
 def test_wrong_arguments_fail(capsys):
     print("running the command with the old two arguments")
     assert main([str(SIZING), str(BUILD)]) == 2
@@ -194,9 +238,7 @@ def test_extracted_hold_error_agrees_with_the_hand_value(tmp_path):
     print(f"  held {result['held_ua']['plus']:.6f} and {result['held_ua']['minus']:.6f} uA at {result['quiescent_v']:.4f} V")
     print(f"  conductance ratio {result['conductance_ratio']:.3f}, injection ratio {result['injection_ratio']:.3f},"
           f" offset ratio {result['offset_ratio']:.3f}")
-    assert 0.7 <= result["conductance_ratio"] <= 1.4
-    assert 0.7 <= result["injection_ratio"] <= 1.4
-    assert 0.7 <= result["offset_ratio"] <= 1.4
+    check_agreement(result)
 
     # Check that the bench held the drain at its own zero-input voltage
     deck = (tmp_path / "hold" / "extracted" / "group_hold.sp").read_text()
