@@ -39,9 +39,11 @@ OPERATING_DEVICES = (
     ("cascode_p", "xmpc", "cascode_p"),
     ("memory_p", "xmp", "memory_p"),
 )
-PARAMETERS = ("gm", "gds", "gmbs", "cgg", "cgd")
+PARAMETERS = ("gm", "gds", "gmbs", "cgg", "cgd", "id")
 AGREEMENT_BAND = (0.7, 1.4)
 RATIOS = ("conductance_ratio", "injection_ratio", "offset_ratio")
+CURRENT_TOLERANCE = 0.05
+VOLTAGE_TOLERANCE_V = 0.010
 
 
 class HoldError(Exception):
@@ -240,6 +242,34 @@ def check_agreement(figures):
         ratio = number(figures, name, figure)
         if not low <= ratio <= high:
             raise HoldError(f"the {figure} is {ratio:.3f}, outside {low} to {high}")
+
+
+def check_quiescent(point, unit_current_ua, quiescent_v):
+    """Fail unless the zero-input point carries the unit current and sits at the sized input voltage."""
+    for name, _, _ in OPERATING_DEVICES:
+        current_ua = number(point, f"{name}_id", f"{name} current") * 1e6
+        deviation = current_ua / unit_current_ua - 1.0
+        if abs(deviation) > CURRENT_TOLERANCE:
+            raise HoldError(
+                f"the {name} current at zero input is {current_ua:.4f} uA, {deviation:+.1%} from the unit current of"
+                f" {unit_current_ua} uA (limit {CURRENT_TOLERANCE:.0%})"
+            )
+    voltage = number(point, "v_in", "input voltage")
+    offset_mv = (voltage - quiescent_v) * 1e3
+    if abs(offset_mv) > VOLTAGE_TOLERANCE_V * 1e3:
+        raise HoldError(
+            f"the input voltage at zero input is {voltage:.4f} V, {offset_mv:+.1f} mV from the sized {quiescent_v} V"
+            f" (limit {VOLTAGE_TOLERANCE_V * 1e3:g} mV)"
+        )
+
+
+def quiescent_point(spec_path, sizing_path, cell_netlist, folder):
+    """Operating point of a cell netlist at zero input with the sized biases."""
+    spec = load_spec(spec_path)
+    sizing = load_sizing(sizing_path)
+    if not Path(cell_netlist).is_file():
+        raise HoldError(f"no netlist {cell_netlist} (run make netlists)")
+    return run_operating_point(spec, sizing, sizing_path, cell_netlist, folder, [("zero", 0.0)])["zero"]
 
 
 # Characterisation
