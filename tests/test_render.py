@@ -37,7 +37,24 @@ def test_every_cell_renders(tmp_path):
         assert not re.search(r"^X\S*\s.*\bsitap\w*\b.*\bm\s*=", text, re.M)
 
 
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_device_has_its_bulk_on_the_rail(cell):
+    sizing = load_sizing(EXAMPLE)
+    lines = subcircuit_lines(render_cell(cell, sizing, "example"), cell)
+    devices = [line.split() for line in lines[1:]]
+    print(f"checking the bulk of {len(devices)} devices of {cell}")
+    assert devices, f"{cell} has no devices"
+    for name, _, _, _, bulk, model, *_ in devices:
+        if model.startswith("sky130_fd_pr__nfet_"):
+            assert bulk == "vss", f"{cell} {name} is an N device with its bulk on {bulk}"
+        elif model.startswith("sky130_fd_pr__pfet_"):
+            assert bulk == "vmem", f"{cell} {name} is a P device with its bulk on {bulk}"
+        else:
+            pytest.fail(f"{cell} {name} has the model {model}, neither N nor P")
+
+
 def test_group_has_the_memory_stack_and_three_switches():
+    print("checking the ports, memory stack and drain switches of sitap_group")
     sizing = load_sizing(EXAMPLE)
     lines = subcircuit_lines(render_cell("sitap_group", sizing, "example"), "sitap_group")
     header = lines[0].split()
@@ -51,6 +68,7 @@ def test_group_has_the_memory_stack_and_three_switches():
 
 
 def test_gate_switch_dummy_is_half_size_on_the_gate_side():
+    print("checking the dummy of sitap_gsw against its switch")
     sizing = load_sizing(EXAMPLE)
     lines = subcircuit_lines(render_cell("sitap_gsw", sizing, "example"), "sitap_gsw")
     devices = {line.split()[0]: line.split() for line in lines[1:]}
@@ -62,12 +80,14 @@ def test_gate_switch_dummy_is_half_size_on_the_gate_side():
 
 
 def test_missing_sizing_file_fails(tmp_path, capsys):
+    print("rendering from a sizing file that does not exist")
     assert main([str(tmp_path / "absent.json"), str(tmp_path / "out")]) == 1
     assert "no sizing file" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
 
 
 def test_garbled_sizing_file_fails(tmp_path, capsys):
+    print("rendering from a sizing file cut off mid-table")
     path = tmp_path / "tap.json"
     path.write_text('{"devices": {"memory_n": ')
     assert main([str(path), str(tmp_path / "out")]) == 1
@@ -85,11 +105,13 @@ def test_garbled_sizing_file_fails(tmp_path, capsys):
     ],
 )
 def test_incomplete_sizing_file_fails(tmp_path, change, message):
+    print(f"reading a sizing file that must fail with '{message}'")
     path = write_copy(tmp_path, change)
     with pytest.raises(SizingError, match=message):
         load_sizing(path)
 
 
 def test_width_at_the_minimum_passes(tmp_path):
+    print("reading a sizing file with memory_n at the minimum width of 0.42 um")
     path = write_copy(tmp_path, lambda s: s["devices"]["memory_n"].update(w_um=0.42))
     assert load_sizing(path)["devices"]["memory_n"]["w_um"] == 0.42
