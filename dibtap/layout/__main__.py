@@ -11,6 +11,24 @@ from dibtap.layout.prototype import draw_prototypes
 from dibtap.sizing_file import SizingError, load_sizing
 
 
+def drawn_extent(gds_path, cell):
+    """Width and height in um of the bounding box of a written cell, as signoff measures its area."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise LayoutError(f"{gds_path}: unreadable GDS: {error}") from None
+    tops = [top.name for top in layout.top_cells()]
+    if tops != [cell]:
+        raise LayoutError(f"{gds_path}: the top cells are {', '.join(tops) or 'none'}, not {cell}")
+    box = layout.top_cells()[0].dbbox()
+    if box.empty() or box.width() <= 0 or box.height() <= 0:
+        raise LayoutError(f"{gds_path}: {cell} is empty")
+    return box.width(), box.height()
+
+
 def build(sizing_path, build_folder, cells=None):
     sizing = load_sizing(sizing_path)
     build_folder = Path(build_folder).resolve()
@@ -36,10 +54,8 @@ def build(sizing_path, build_folder, cells=None):
         run_magic(cell_script(plan, gds_path), work, plan.name)
         if not gds_path.is_file():
             raise LayoutError(f"{plan.name}: Magic wrote no GDS")
-        outline = plan.outline
-        area = (outline.right - outline.left) * (outline.top - outline.bottom)
-        print(f"layout: {plan.name} {outline.right - outline.left:.2f} um x {outline.top - outline.bottom:.2f} um"
-              f" ({area:.0f} um2), wrote {gds_path}")
+        width, height = drawn_extent(gds_path, plan.name)
+        print(f"layout: {plan.name} {width:.3f} um x {height:.3f} um ({width * height:.2f} um2), wrote {gds_path}")
         written.append(gds_path)
     return written
 
