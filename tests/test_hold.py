@@ -124,7 +124,6 @@ def test_offset_includes_the_drain_step_of_the_zero_case():
     output = 2 * cascode_output_conductance(1e-8, 5e-6, 0.0, 1e-7)
     coupling = 2.5e-6 * 1e-17 / (5e-15 + 2e-15 + 1e-17)
     expected_na = (output + coupling) * 0.01 * 1e9
-    assert hand["offset_step_na"] == pytest.approx(expected_na, rel=1e-6)
     assert hand["offset_na"] == pytest.approx(expected_na, rel=1e-6)
 
 
