@@ -3,7 +3,9 @@
 import json
 import math
 import os
+import shutil
 import sys
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -206,6 +208,15 @@ def passives_from_figures(figures):
     }
 
 
+def kit_relative(path):
+    """Name a kit file from $PDK_ROOT, so a table does not carry this machine's path."""
+    root = os.environ.get("PDK_ROOT")
+    text = Path(path).as_posix()
+    if root and text.startswith(root.rstrip("/") + "/"):
+        return "$PDK_ROOT" + text[len(root.rstrip("/")):]
+    return text
+
+
 def characterise_corner(corner, models, sizes, folder, generator="dibtap.devices"):
     """Run every sweep of one corner in one ngspice process and write CORNER.json beside its run folder."""
     folder = Path(folder)
@@ -230,7 +241,7 @@ def characterise_corner(corner, models, sizes, folder, generator="dibtap.devices
         "res": corner.res,
         "cap": corner.cap,
         "crossing": corner.crossing,
-        "models": str(models),
+        "models": kit_relative(models),
         "vds_v": VDS_V,
         "magnitudes": "id, vth, vdsat and cgd are magnitudes, pfet voltages are |Vgs| and |Vds|, per um of drawn width",
         "curves": curves_from_vectors(sizes, vectors),
@@ -356,28 +367,31 @@ def print_table(table):
 
 
 def main(argv=None):
-    """Characterise the default sizes of a sizing file at every corner, and optionally write a thinned fixture."""
+    """Characterise the drawn sizes of a sizing file at some corners and write thinned tables as test fixtures."""
     arguments = list(sys.argv[1:] if argv is None else argv)
-    if len(arguments) not in (3, 4):
-        print("usage: python -m dibtap.devices SPEC SIZING FOLDER [FIXTURE_CORNERS]", file=sys.stderr)
+    if len(arguments) != 4:
+        print("usage: python -m dibtap.devices SPEC SIZING FOLDER CORNER[,CORNER...]", file=sys.stderr)
         return 2
-    spec_path, sizing_path, folder = arguments[:3]
-    wanted = arguments[3].split(",") if len(arguments) == 4 else None
+    spec_path, sizing_path, folder, wanted = arguments
+    scratch = Path(tempfile.mkdtemp(prefix="dibtap-devices-"))
     try:
         spec = load_spec(spec_path)
         sizing = json.loads(Path(sizing_path).read_text())
-        corners = [corner for corner in all_corners(spec) if wanted is None or corner.name in wanted]
+        corners = [corner for corner in all_corners(spec) if corner.name in wanted.split(",")]
         if not corners:
-            raise DeviceError(f"no corner named {arguments[3]}")
+            raise DeviceError(f"no corner named {wanted}")
         command = " ".join(["python -m dibtap.devices", *arguments])
-        tables = characterise(corners, models_file(spec), sizing["devices"], folder, f"{command} (every 5th point)")
+        tables = characterise(corners, models_file(spec), sizing["devices"], scratch, f"{command} (every 2nd point)")
     except (SpecError, DeviceError, OSError, json.JSONDecodeError, KeyError) as error:
         print(f"devices: {error}", file=sys.stderr)
         return 1
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+    Path(folder).mkdir(parents=True, exist_ok=True)
     for name, table in tables.items():
         print_table(table)
         target = Path(folder) / f"{name}.json"
-        target.write_text(json.dumps(thin(table, 5, table["generator"]), indent=1) + "\n")
+        target.write_text(json.dumps(thin(table, 2, table["generator"]), separators=(",", ":")) + "\n")
         print(f"devices: wrote {target}")
     return 0
 

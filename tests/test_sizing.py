@@ -12,8 +12,9 @@ from dibtap import sizing
 from dibtap.devices import load_devices
 from dibtap.sizing import (
     DesignError,
-    cascode_window_v,
+    cascode_window,
     check_bias,
+    choose_stack,
     class_ab_current_ua,
     current_per_um,
     gate_switch_width_um,
@@ -22,10 +23,16 @@ from dibtap.sizing import (
     memory_overdrive_v,
     replica_current_ua,
     round_width_um,
+    row,
+    saturation_voltage,
+    settle_sizes,
     size,
+    size_devices,
+    stack_margins,
     threshold_v,
     transconductance_per_um,
     unit_current_ua,
+    window_margin_v,
     write_sizing,
 )
 from dibtap.sizing_file import SizingError, load_sizing
@@ -34,7 +41,7 @@ from dibtap.spec import load_spec
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec" / "tap.toml"
 CASES = Path(__file__).parent / "cases"
-FIXTURE = CASES / "devices_tt.json"
+FIXTURES = CASES / "devices"
 EXAMPLE = CASES / "sizing_example.json"
 
 
@@ -45,14 +52,8 @@ def synthetic_curve():
         "id_ua_per_um": (1e-3 * np.exp(5.0 * vgs)).tolist(),
         "gm_us_per_um": (5e-3 * np.exp(5.0 * vgs)).tolist(),
         "vth_v": (0.6 + 0.1 * vgs).tolist(),
+        "vsb_v": [0.0],
     }
-
-
-@pytest.fixture(scope="module")
-def sized():
-    spec = load_spec(SPEC)
-    devices = load_devices(FIXTURE)
-    return spec, devices, size(spec, devices, str(SPEC), str(FIXTURE), say=lambda line: None)
 
 
 # Design equations
@@ -92,19 +93,6 @@ def test_least_threshold_in_both_orders():
     print("picking the lower threshold with n lower, then p lower")
     assert least_threshold(0.8, 1.0) == (0.8, "n")
     assert least_threshold(1.0, 0.8) == (0.8, "p")
-
-
-def test_cascode_window():
-    print("cascode window for V_gt 0.27, V_gtc 0.1, V_t 0.8, V_tc 1.13")
-    low, high = cascode_window_v(0.27, 0.1, 0.8, 1.13)
-    assert low == pytest.approx(1.5, abs=1e-9)
-    assert high == pytest.approx(2.2, abs=1e-9)
-
-
-def test_empty_cascode_window_fails():
-    print("cascode window with V_gtc equal to the memory V_t")
-    with pytest.raises(DesignError, match="window is empty"):
-        cascode_window_v(0.27, 0.8, 0.8, 1.13)
 
 
 @pytest.mark.parametrize(
@@ -197,76 +185,198 @@ def test_gate_voltage_on_a_falling_current_fails():
         gate_voltage(curve, 1.0, "synthetic")
 
 
-# Sizing on the fixture
+@pytest.mark.parametrize(
+    "value, expected",
+    [(1.5, 0.2), (1.3, 0.0), (1.299, -0.001), (1.701, -0.001), (1.65, 0.05)],
+)
+def test_window_margin(value, expected):
+    print(f"margin of {value} V in the window 1.3 to 1.7 V")
+    assert window_margin_v(value, (1.3, 1.7)) == pytest.approx(expected, abs=1e-9)
+
+
+# Body rows
+
+
+def body_curve():
+    """Two body rows: id doubles and vth rises by 0.2 V from Vsb 0 to 1 V."""
+    curve = synthetic_curve()
+    curve["vsb_v"] = [0.0, 1.0]
+    for column in ("id_ua_per_um", "gm_us_per_um"):
+        curve[column] = [curve[column], (2 * np.asarray(curve[column])).tolist()]
+    curve["vth_v"] = [curve["vth_v"], (np.asarray(curve["vth_v"]) + 0.2).tolist()]
+    curve["vdsat_v"] = [[0.1] * 201, [0.3] * 201]
+    return curve
+
+
+def test_row_interpolates_currents_in_log_scale():
+    print("reading id half way between two body rows that differ by a factor of 2")
+    curve = body_curve()
+    assert current_per_um(curve, 1.0, "body", 0.5) == pytest.approx(1e-3 * np.exp(5.0) * np.sqrt(2), rel=1e-6)
+    assert saturation_voltage(curve, 1.0, "body", 0.25) == pytest.approx(0.15, abs=1e-9)
+
+
+def test_body_bias_raises_the_threshold():
+    print("reading the threshold at Vsb 0 and 1 V")
+    curve = body_curve()
+    assert threshold_v(curve, "body", 1.0) > threshold_v(curve, "body", 0.0)
+
+
+@pytest.mark.parametrize("vsb", [-0.01, 1.01])
+def test_body_bias_outside_the_rows_fails(vsb):
+    print(f"reading a row at Vsb {vsb} V")
+    with pytest.raises(DesignError, match="outside the characterised"):
+        row(body_curve(), "id_ua_per_um", vsb)
+
+
+# Sizing on the fixtures
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return {name: load_devices(FIXTURES / f"{name}.json") for name in ("tt", "ff_hot")}
+
+
+@pytest.fixture(scope="module")
+def sized(tables):
+    spec = load_spec(SPEC)
+    return spec, size(spec, tables, 1, str(SPEC), say=lambda line: None)
+
+
+def test_fixtures_are_at_the_drawn_widths(sized, tables):
+    print("checking that the fixtures were characterised at the widths the sizing draws")
+    _, sizing = sized
+    for table in tables.values():
+        for role, curve in table["curves"].items():
+            assert curve["w_um"] == sizing["devices"][role]["w_um"], role
 
 
 def test_widths_are_at_least_the_minimum(sized):
-    _, _, result = sized
-    print("widths:", ", ".join(f"{role} {device['w_um']}" for role, device in result["devices"].items()))
-    assert all(device["w_um"] >= 0.42 for device in result["devices"].values())
+    _, sizing = sized
+    print("widths:", {role: device["w_um"] for role, device in sizing["devices"].items()})
+    assert all(device["w_um"] >= 0.42 for device in sizing["devices"].values())
 
 
-def test_vmem_is_the_sum_of_the_gate_voltages(sized):
-    _, _, result = sized
-    bias, point = result["bias"], result["operating_point"]
-    print(f"vmem {bias['vmem_v']} V from {bias['input_quiescent_v']} V and {point['vgsp_v']} V")
-    assert bias["vmem_v"] == pytest.approx(bias["input_quiescent_v"] + point["vgsp_v"], abs=1e-3)
+def test_vmem_is_the_sum_of_the_gate_voltages(sized, tables):
+    spec, sizing = sized
+    curves = tables["tt"]["curves"]
+    unit = sizing["bias"]["unit_current_ua"]
+    vgsn = gate_voltage(curves["memory_n"], unit / sizing["devices"]["memory_n"]["w_um"], "memory_n")
+    vgsp = gate_voltage(curves["memory_p"], unit / sizing["devices"]["memory_p"]["w_um"], "memory_p")
+    print(f"vmem {sizing['bias']['vmem_v']} V against {vgsn:.4f} + {vgsp:.4f} V")
+    assert sizing["bias"]["vmem_v"] == pytest.approx(vgsn + vgsp, abs=2e-4)
+    assert sizing["bias"]["input_quiescent_v"] == pytest.approx(vgsn, abs=2e-4)
 
 
-def test_cascode_gates_sit_inside_their_windows(sized):
-    _, _, result = sized
-    for key in ("vcn_v", "vcp_v"):
-        low, high = result["windows"][key]
-        print(f"{key} {result['bias'][key]} V in {low} V to {high} V")
-        assert low < result["bias"][key] < high
+def test_cascode_gates_sit_inside_their_windows_at_every_corner(sized):
+    _, sizing = sized
+    for name, point in sizing["corners"].items():
+        print(f"{name}: vcn {point['vcn_v']} in {point['vcn_window_v']}, vcp {point['vcp_v']} in {point['vcp_window_v']}")
+        assert point["vcn_window_v"][0] < point["vcn_v"] < point["vcn_window_v"][1]
+        assert point["vcp_window_v"][0] < point["vcp_v"] < point["vcp_window_v"][1]
+        assert all(value > 0 for value in point["saturation_margins_v"].values())
 
 
-def test_memory_pair_carries_the_class_ab_current(sized):
-    spec, devices, result = sized
-    units = result["units"]
-    gates = {"memory_n": result["bias"]["input_quiescent_v"], "memory_p": result["operating_point"]["vgsp_v"]}
-    transconductance = 0.0
-    for role, curve_name in (("memory_n", "nfet_memory"), ("memory_p", "pfet_memory")):
-        curve = devices["curves"][curve_name]
-        width = result["devices"][role]["w_um"] * units
-        current = current_per_um(curve, gates[role], curve_name) * width
-        print(f"{role} carries {current:.3f} uA over {width:.2f} um")
-        assert current == pytest.approx(result["bias"]["j_ab_ua"], rel=2e-3)
-        transconductance += transconductance_per_um(curve, gates[role], curve_name) * width
-    print(f"G_m {transconductance:.3f} uS against {result['operating_point']['gm_total_us']} uS")
-    assert result["operating_point"]["gm_total_us"] == pytest.approx(transconductance, rel=2e-3)
+def test_window_edges_are_where_a_margin_reaches_zero(tables, sized):
+    spec, sizing = sized
+    point = sizing["corners"]["tt"]
+    devices = sizing["devices"]
+    states = point["states"]
+    print("reading the stack margins at both edges of the tt vcn window")
+    low, high = point["vcn_window_v"]
+    at_low = min(stack_margins(tables["tt"], devices, "n", low, point["vmem_v"], state)["memory_n"] for state in states.values())
+    at_high = min(stack_margins(tables["tt"], devices, "n", high, point["vmem_v"], state)["cascode_n"] for state in states.values())
+    assert at_low == pytest.approx(0.0, abs=1e-3) and at_high == pytest.approx(0.0, abs=1e-3)
+    window = cascode_window(tables["tt"], devices, "p", point["vmem_v"], states, 0.25, "tt")
+    assert window == pytest.approx(point["vcp_window_v"], abs=1e-3)
 
 
-def test_thresholds_come_from_the_fixture(sized):
-    _, _, result = sized
-    point = result["operating_point"]
-    print(f"V_tN {point['vtn_v']} V, |V_tP| {point['vtp_v']} V, overdrive {result['bias']['overdrive_v']} V")
-    lowest = min(point["vtn_v"], point["vtp_v"])
-    assert result["bias"]["overdrive_v"] == pytest.approx((lowest - 0.16 - 0.1) / 2, abs=2e-4)
+def test_table_at_another_width_fails(tables):
+    spec = load_spec(SPEC)
+    wide = json.loads(json.dumps(tables))
+    wide["ff_hot"]["curves"]["memory_p"]["w_um"] = 10.0
+    print("sizing on an ff_hot table whose P memory was characterised at 10 um")
+    with pytest.raises(DesignError, match="ff_hot: memory_p was characterised at W = 10.0 um"):
+        size(spec, wide, 1, say=lambda line: None)
 
 
 def test_sizing_output_passes_the_reader(sized, tmp_path):
-    _, _, result = sized
-    target = tmp_path / "sizing" / "tap.json"
-    print("writing and reading", target)
-    write_sizing(result, target)
-    assert load_sizing(target)["devices"] == result["devices"]
+    _, sizing = sized
+    path = tmp_path / "tap.json"
+    print("writing and reading back the sizing table")
+    write_sizing(sizing, path)
+    assert load_sizing(path)["corners"].keys() == {"tt", "ff_hot"}
 
 
-def test_sizing_without_headroom_fails():
-    print("sizing with a 0.5 V spread and 0.5 V cascode overdrive")
+def test_sizing_without_headroom_fails(tables):
     spec = load_spec(SPEC)
-    spec["memory"] = dict(spec["memory"], threshold_spread_v=0.5, cascode_overdrive_v=0.5)
+    spec["memory"]["threshold_spread_v"] = 0.9
+    print("sizing with a threshold spread of 0.9 V")
     with pytest.raises(DesignError, match="no headroom"):
-        size(spec, load_devices(FIXTURE), say=lambda line: None)
+        size_devices(spec, tables["tt"], say=lambda line: None)
 
 
-def test_sizing_without_a_curve_fails():
-    print("sizing on a table without the pfet memory curve")
-    devices = load_devices(FIXTURE)
-    del devices["curves"]["pfet_memory"]
-    with pytest.raises(DesignError, match="no pfet_memory curve"):
-        size(load_spec(SPEC), devices, say=lambda line: None)
+# Stack choice
+
+
+def test_stack_choice_takes_the_deepest_margin_in_both_orders(monkeypatch):
+    voltages = {1: {"tt": 1.50, "hot": 1.40}, 2: {"tt": 1.60, "hot": 1.45}}
+    points = {"tt": {"vmem_v": 2.2, "vcn_window_v": (1.30, 1.70)}, "hot": {"vmem_v": 2.0, "vcn_window_v": (1.35, 1.60)}}
+    monkeypatch.setattr(sizing, "stack_voltage", lambda table, devices, kind, stack, vmem, name: voltages[stack["bottom_units"]][name])
+    for order in ((1, 2), (2, 1)):
+        candidates = [{"current_ua": 0.1, "top_units": 1, "bottom_units": units} for units in order]
+        print(f"choosing between stacks {order}: least margins 50 mV and 100 mV")
+        best, margin = choose_stack("n", candidates, {}, {"tt": {}, "hot": {}}, points)
+        assert best["bottom_units"] == 2 and margin == pytest.approx(0.10)
+
+
+def test_stack_choice_prefers_the_smaller_stack_on_a_tie(monkeypatch):
+    points = {"tt": {"vmem_v": 2.2, "vcn_window_v": (1.30, 1.70)}}
+    monkeypatch.setattr(sizing, "stack_voltage",
+                        lambda table, devices, kind, stack, vmem, name: 1.5 + 0.001 * stack["bottom_units"])
+    candidates = [{"current_ua": 0.1, "top_units": 1, "bottom_units": units} for units in (4, 1, 2)]
+    print("choosing among three stacks whose margins lie within 5 mV")
+    assert choose_stack("n", candidates, {}, {"tt": {}}, points)[0]["bottom_units"] == 1
+
+
+def test_stack_choice_with_no_usable_stack_fails(monkeypatch):
+    def refuse(*arguments):
+        raise DesignError("outside the sweep")
+
+    monkeypatch.setattr(sizing, "stack_voltage", refuse)
+    print("choosing among stacks that all leave the sweep")
+    with pytest.raises(DesignError, match="no P cascode bias stack"):
+        choose_stack("p", [{"current_ua": 0.1, "top_units": 0, "bottom_units": 1}], {}, {"tt": {}},
+                     {"tt": {"vmem_v": 2.2, "vcp_window_v": (0.3, 0.6)}})
+
+
+# Settling the widths
+
+
+def fake_pass(monkeypatch, widths):
+    """Each pass returns the next memory_p width of the list."""
+    sequence = iter(widths)
+
+    def fake_size(spec, table, say):
+        devices = sizing.initial_sizes(spec)
+        devices["memory_p"] = dict(devices["memory_p"], w_um=next(sequence))
+        return devices, {}
+
+    monkeypatch.setattr(sizing, "characterise", lambda corners, models, sizes, folder: {corners[0].name: {}})
+    monkeypatch.setattr(sizing, "size_devices", fake_size)
+
+
+def test_widths_settle_when_a_pass_repeats_its_input(monkeypatch, tmp_path):
+    fake_pass(monkeypatch, [0.9, 1.07, 1.07])
+    print("settling widths that go 0.42, 0.9, 1.07, 1.07")
+    devices, _, _, passes = settle_sizes(load_spec(SPEC), tmp_path, say=lambda line: None)
+    assert devices["memory_p"]["w_um"] == 1.07 and passes == 3
+
+
+def test_widths_that_cycle_fail(monkeypatch, tmp_path):
+    fake_pass(monkeypatch, [0.9, 1.07, 0.9, 1.07])
+    print("settling widths that cycle between 0.9 and 1.07 um")
+    with pytest.raises(DesignError, match="repeat without settling"):
+        settle_sizes(load_spec(SPEC), tmp_path, say=lambda line: None)
 
 
 # Command line and output file
@@ -283,25 +393,32 @@ def test_bad_spec_fails_in_one_line(tmp_path, capsys):
     assert not build.exists()
 
 
-def test_good_spec_sizes_on_a_fresh_table(tmp_path, capsys):
+def no_solution_spec(tmp_path):
     spec_path = tmp_path / "tap.toml"
-    shutil.copy(SPEC, spec_path)
-    table = tmp_path / "build" / "devices" / "tt.json"
-    table.parent.mkdir(parents=True)
-    shutil.copy(FIXTURE, table)
+    text = SPEC.read_text().replace("threshold_spread_v = 0.16", "threshold_spread_v = 0.5")
+    spec_path.write_text(text.replace("cascode_overdrive_v = 0.1", "cascode_overdrive_v = 0.5"))
+    return spec_path
 
-    # Date the table after the specification, so no characterisation is started
-    stamp = spec_path.stat().st_mtime + 10
-    os.utime(table, (stamp, stamp))
 
-    print("sizing from a copy of the default specification on the fixture")
-    assert sizing.main([str(spec_path), str(tmp_path / "build")]) == 0
-    output = capsys.readouterr()
-    assert output.err == ""
-    assert "characterising" not in output.out
-    assert not (table.parent / "tt").exists()
-    written = load_sizing(tmp_path / "build" / "sizing" / "tap.json")
-    assert written["corner"] == "tt" and written["units"] == 31
+def test_spec_without_a_solution_writes_nothing(tmp_path, capsys):
+    build = tmp_path / "build"
+    print("sizing from a specification that the reader takes but that has no headroom")
+    assert sizing.main([str(no_solution_spec(tmp_path)), str(build)]) == 1
+    error = capsys.readouterr().err
+    assert len(error.splitlines()) == 1 and "no headroom" in error, error
+    assert not build.exists()
+
+
+def test_failed_run_never_replaces_a_good_sizing(tmp_path, capsys):
+    build = tmp_path / "build"
+    target = build / "sizing" / "tap.json"
+    target.parent.mkdir(parents=True)
+    shutil.copy(EXAMPLE, target)
+    good = target.read_text()
+    print("sizing without a solution over a build that holds a good sizing")
+    assert sizing.main([str(no_solution_spec(tmp_path)), str(build)]) == 1
+    assert target.read_text() == good
+    assert sorted(path.name for path in build.rglob("*")) == ["sizing", "tap.json"]
 
 
 def test_bad_table_never_replaces_a_good_file(tmp_path):
