@@ -20,7 +20,7 @@ VDS_V = 1.2
 GATE_SWEEP_V = (0.0, 2.0, 0.01)
 SOURCE_SWEEP_V = (0.2, 2.0, 0.02)
 SWITCH_VDS_V = 0.01
-CASCODE_BODY_V = (0.0, 0.25, 0.5, 0.75, 1.0, 1.25, 1.5)
+CASCODE_BODY_V = tuple(step * 0.125 for step in range(13))
 PARAMETERS = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgd")
 COLUMNS = ("id_ua_per_um", "gm_us_per_um", "gds_us_per_um", "vth_v", "vdsat_v", "cgg_ff_per_um", "cgd_ff_per_um")
 CURVE_ROLES = ("memory_n", "memory_p", "cascode_n", "cascode_p")
@@ -186,6 +186,8 @@ def switches_from_vectors(sizes, vectors):
     for role in SWITCH_ROLES:
         size = sizes[role]
         current = np.abs(finite_vector(vectors, f"{role}_id", source.size))
+        if not np.all(current > 0):
+            raise DeviceError(f"switch {role} does not conduct over the whole source sweep")
         switches[role] = {
             "model": size["model"], "w_um": size["w_um"], "l_um": size["l_um"], "vds_v": SWITCH_VDS_V,
             "source_v": [round(value, 6) for value in source.tolist()],
@@ -219,15 +221,18 @@ def kit_relative(path):
 
 def characterise_corner(corner, models, sizes, folder, generator="dibtap.devices"):
     """Run every sweep of one corner in one ngspice process and write CORNER.json beside its run folder."""
-    folder = Path(folder)
-    run_folder = folder / corner.name
     try:
-        deck = build_deck(corner, models, sizes)
-        figures = run_deck(deck, run_folder, "devices", expected=("resistor_ohm", "resistor_ohm_per_square", "capacitor_ff"))
-        raw = read_raw(run_folder / "devices.raw")
-        switch_raw = read_raw(run_folder / "switches.raw")
-    except (SimulationError, CornerError) as error:
+        return measure_corner(corner, models, sizes, Path(folder), generator)
+    except (SimulationError, CornerError, DeviceError) as error:
         raise DeviceError(f"{corner.name}: {error}") from None
+
+
+def measure_corner(corner, models, sizes, folder, generator):
+    run_folder = folder / corner.name
+    deck = build_deck(corner, models, sizes)
+    figures = run_deck(deck, run_folder, "devices", expected=("resistor_ohm", "resistor_ohm_per_square", "capacitor_ff"))
+    raw = read_raw(run_folder / "devices.raw")
+    switch_raw = read_raw(run_folder / "switches.raw")
     names = ["vgs"] + [f"{role}_{index}_{parameter}" for role in CURVE_ROLES
                        for index in range(len(body_biases(role))) for parameter in PARAMETERS]
     vectors = {name: trace(raw, name) for name in names}
@@ -248,7 +253,7 @@ def characterise_corner(corner, models, sizes, folder, generator="dibtap.devices
         "switches": switches_from_vectors(sizes, switch_vectors),
         "passives": passives_from_figures(figures),
     }
-    check_table(table, f"characterisation at {corner.name}")
+    check_table(table, "characterisation")
     target = folder / f"{corner.name}.json"
     target.write_text(json.dumps(table, indent=1) + "\n")
     return table
@@ -293,6 +298,10 @@ def check_table(table, where):
         for key in ("model", "w_um", "l_um", "vsb_v", "vgs_v") + COLUMNS:
             if key not in curve:
                 raise DeviceError(f"{where}: curve {role} has no {key}")
+        lengths = {len(item) for column in COLUMNS if isinstance(curve[column], list)
+                   for item in curve[column] if isinstance(item, list)}
+        if len(lengths) > 1:
+            raise DeviceError(f"{where}: curve {role} has columns of unequal or too few points")
         try:
             vgs = np.asarray(curve["vgs_v"], dtype=float)
             vsb = np.asarray(curve["vsb_v"], dtype=float)
@@ -319,13 +328,19 @@ def check_table(table, where):
             raise DeviceError(f"{where}: switch {role} has no usable conductance curve") from None
         if source.ndim != 1 or source.size < 2 or conductance.shape != source.shape:
             raise DeviceError(f"{where}: switch {role} has columns of unequal or too few points")
+        if not np.all(np.isfinite(source)) or np.any(np.diff(source) <= 0):
+            raise DeviceError(f"{where}: switch {role} has a source voltage that does not rise")
         if not np.all(np.isfinite(conductance)) or not np.all(conductance > 0):
             raise DeviceError(f"{where}: switch {role} has a conductance that is not a positive number")
     passives = table["passives"]
-    for name, key in (("resistor", "ohm_per_square"), ("capacitor", "ff_per_um2")):
-        value = passives.get(name, {}).get(key) if isinstance(passives, dict) else None
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise DeviceError(f"{where}: {name} {key} = {value!r} is not a positive number")
+    for name, keys in (("resistor", ("ohm", "ohm_per_square")), ("capacitor", ("ff", "ff_per_um2"))):
+        passive = passives.get(name) if isinstance(passives, dict) else None
+        if not isinstance(passive, dict):
+            raise DeviceError(f"{where}: no {name} table")
+        for key in keys:
+            value = passive.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or not value > 0:
+                raise DeviceError(f"{where}: {name} {key} = {value!r} is not a positive number")
 
 
 def load_devices(path):
@@ -377,16 +392,17 @@ def main(argv=None):
     try:
         spec = load_spec(spec_path)
         sizing = json.loads(Path(sizing_path).read_text())
-        corners = [corner for corner in all_corners(spec) if corner.name in wanted.split(",")]
-        if not corners:
-            raise DeviceError(f"no corner named {wanted}")
+        known = {corner.name: corner for corner in all_corners(spec)}
+        unknown = [name for name in wanted.split(",") if name not in known]
+        if unknown:
+            raise DeviceError(f"no corner named {', '.join(unknown)}")
+        corners = [known[name] for name in wanted.split(",")]
         command = " ".join(["python -m dibtap.devices", *arguments])
         tables = characterise(corners, models_file(spec), sizing["devices"], scratch, f"{command} (every 2nd point)")
     except (SpecError, DeviceError, OSError, json.JSONDecodeError, KeyError) as error:
-        print(f"devices: {error}", file=sys.stderr)
+        print(f"devices: {error} (runs kept in {scratch})", file=sys.stderr)
         return 1
-    finally:
-        shutil.rmtree(scratch, ignore_errors=True)
+    shutil.rmtree(scratch, ignore_errors=True)
     Path(folder).mkdir(parents=True, exist_ok=True)
     for name, table in tables.items():
         print_table(table)

@@ -617,7 +617,11 @@ def write_sizing(sizing, target):
 
 
 def run(spec_path, build, say=print):
-    """Characterise and size in a scratch folder, and move the results into build only when all succeeded."""
+    """Characterise and size in a scratch folder, and copy the results into build only when all succeeded.
+
+    A failed run leaves its scratch folder in place, so the logs that its
+    error names can still be read.
+    """
     spec = load_spec(spec_path)
     corners = all_corners(spec)
     scratch = Path(tempfile.mkdtemp(prefix="dibtap-sizing-"))
@@ -635,8 +639,9 @@ def run(spec_path, build, say=print):
             shutil.rmtree(target)
         shutil.copytree(scratch / "devices", target)
         write_sizing(sizing, build / "sizing" / "tap.json")
-    finally:
-        shutil.rmtree(scratch, ignore_errors=True)
+    except (DeviceError, DesignError, SizingError) as error:
+        raise type(error)(f"{error} (runs kept in {scratch})") from None
+    shutil.rmtree(scratch, ignore_errors=True)
     return sizing
 
 

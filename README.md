@@ -34,7 +34,7 @@ Two cells are built so far. The rest of the tap (the half, bias, clock generator
 You need ngspice, Magic, netgen, KLayout and the sign-off command `signoff` on the PATH, the sky130A kit under `$PDK_ROOT`, and Python 3.11. Two commands do everything on a fresh checkout:
 
 ```
-make tap      # size, render, lay out and extract the cells, and run the hold bench on spec/tap.toml
+make tap      # size at every corner, render, check the cascodes, lay out and extract the cells, and run the hold bench on spec/tap.toml
 make check    # make tap, then the tests and signoff run signoff/sitap.toml
 ```
 
@@ -44,29 +44,60 @@ The first target makes a virtual environment in `.venv` from `requirements.txt` 
 
 | Target | Does | Writes |
 |---|---|---|
-| `sizing` | characterises the devices in one ngspice run at the specification's corner, then sizes the memory from the report's equations 3 to 9 | `build/devices/tt.json`, `build/sizing/tap.json` |
+| `sizing` | characterises every device at the width and length that the layout draws, sizes at the nominal corner until the drawn widths are the characterised ones, then characterises all corners and biases the cascodes at each | `build/devices/CORNER.json`, `build/sizing/tap.json` |
 | `netlists` | renders `templates/cells/*.spice.j2` | `build/netlist/*.spice` |
-| `layout` | writes Magic Tcl that draws every device with the kit's generators, places the rows in guard rings and routes them | `build/gds/*.gds` |
-| `hold` | extracts `sitap_group` with `signoff extract` and runs its hold bench at tt | `build/extracted/sitap_group.spice`, `build/hold/sitap_group.json` |
+| `cascodes` | simulates the rendered `sitap_group` with its bias stacks and `vmem` replica at every corner and fails if a device of the stack leaves saturation at a corner of the specification | `build/cascodes/report.json` |
+| `layout` | writes Magic Tcl that draws every device with the kit's generators, places the rows in guard rings and routes them, and prints each cell's area as the bounding box of its GDS, which is the figure `signoff` reports | `build/gds/*.gds` |
+| `hold` | extracts `sitap_group` with `signoff extract` and runs its hold bench at the nominal corner | `build/extracted/sitap_group.spice`, `build/hold/sitap_group.json` |
 
-A bad specification stops the sizing with one line that names the problem, and nothing is written.
+A bad specification stops the sizing with one line that names the problem. The sizing works in a scratch folder and copies its tables and `tap.json` into `build/` only when every step has passed, so a failed run writes nothing and never replaces a good sizing.
+
+## Specification and corners
+
+`spec/tap.toml` names the model library, the corner table and the nominal corner. The corners are the `[[corner]]` tables of `signoff/sitap.limits.toml`, the same ones that `signoff` simulates, with the resistor and capacitor corners that each names. The sizing adds the crossings sf and fs at -40 and 125 C, which it prints but does not gate on. Every simulation of the project loads the kit as `signoff` does, one parameter and model file at a time, so that the resistor and capacitor corner can differ from the transistors' corner.
+
+## Sizing and bias
+
+The device table of each corner holds, per um of drawn width, the current, gm, gds, threshold, saturation voltage and capacitances of each unit device against its gate voltage (0 to 2 V in 10 mV steps, Vds 1.2 V). The cascodes are swept at source-bulk voltages from 0 to 1.5 V in 0.25 V steps, and the sizing interpolates between these rows to read each cascode at its own operating point. The switches are characterised for on-conductance against their source voltage, so the gate switch is read at the input's quiescent voltage. The table also holds the sheet resistance of `res_high_po` and the area capacitance of `cap_mim_m3_1` at each corner, for the CTLE.
+
+`vmem` is set by a replica of `replica_units` unit pairs at the array's current density, so it is the sum of the N and P gate voltages at the unit current. The cascode gates come from diode-connected stacks. `vcn` is taken from one N memory unit under four N cascode units at 40.3 nA, referred to ground. `vcp` is taken from one P memory unit, diode-connected from `vmem`, at 2.58 uA. The sizing chooses these stacks from a grid of unit counts and currents. It predicts, at each corner of the specification, the window of gate voltages in which the memory and the cascode of each side stay saturated in all five states: sampling at minus, zero and plus m, and holding each sign with the drain at the other sign's input voltage. It then keeps the stack that sits deepest inside every window, and never closer than `bias_headroom_v` (0.25 V) to the rail that its own current source needs.
+
+`make cascodes` then simulates the rendered cell in those five states with the stacks and replica at transistor level, at every corner. The bias stacks, the replica and the `vmem` copy are bench circuits until `sitap_bias` is built. Results of `make tap` at commit 74ad784 (m = 0.5, windows predicted from the tables, voltages and margins simulated):
+
+| Corner | vmem V | input at zero V | vcn V | vcn window V | vcp V | vcp window V | least cascode margin mV | least memory margin mV |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.245 | 1.042 | 1.785 | 1.362 to 1.877 | 0.515 | 0.250 to 0.695 | 82 (cascode_n, sample_minus) | 137 (memory_p, hold_minus) |
+| tt_cold | 2.376 | 1.088 | 1.993 | 1.344 to 2.057 | 0.635 | 0.250 to 0.791 | 59 (cascode_n, sample_minus) | 119 (memory_p, hold_minus) |
+| tt_hot | 2.048 | 0.972 | 1.472 | 1.378 to 1.614 | 0.355 | 0.262 to 0.562 | 79 (cascode_p, sample_plus) | 56 (memory_n, hold_plus) |
+| ss_cold | 2.470 | 1.139 | 2.094 | 1.418 to 2.164 | 0.670 | 0.250 to 0.823 | 64 (cascode_n, sample_minus) | 117 (memory_p, hold_minus) |
+| ss_hot | 2.149 | 1.028 | 1.581 | 1.465 to 1.730 | 0.392 | 0.277 to 0.597 | 98 (cascode_p, sample_plus) | 74 (memory_n, hold_plus) |
+| ff_cold | 2.284 | 1.040 | 1.891 | 1.273 to 1.951 | 0.599 | 0.250 to 0.761 | 56 (cascode_n, sample_minus) | 123 (memory_p, hold_minus) |
+| ff_hot | 1.951 | 0.919 | 1.362 | 1.295 to 1.499 | 0.320 | 0.252 to 0.530 | 56 (cascode_p, sample_plus) | 35 (memory_n, hold_plus) |
+| sf_cold (crossing) | 2.374 | 1.005 | 1.771 | 1.225 to 1.833 | 0.548 | 0.250 to 0.692 | 57 (cascode_n, sample_minus) | 110 (memory_p, hold_minus) |
+| sf_hot (crossing) | 2.046 | 0.888 | 1.245 | 1.254 to 1.383 | 0.267 | 0.250 to 0.461 | 119 (cascode_n, sample_minus) | -28 (memory_n, hold_plus) |
+| fs_cold (crossing) | 2.377 | 1.171 | 2.215 | 1.463 to 2.282 | 0.722 | 0.250 to 0.891 | 62 (cascode_n, sample_minus) | 128 (memory_p, hold_minus) |
+| fs_hot (crossing) | 2.051 | 1.056 | 1.699 | 1.501 to 1.843 | 0.444 | 0.460 to 0.664 | -1 (cascode_p, sample_plus) | 138 (memory_n, hold_plus) |
+
+Every device stays saturated at the seven corners of the specification. Two crossings miss, and both are listed in `signoff/pending`. At sf 125 C the N memory leaves saturation while it holds plus m, and at fs 125 C the P cascode leaves it by 1 mV while the cell samples plus m. At tt the simulated margins agree with the predicted ones within 16 mV, and `vmem`, `vcn` and `vcp` within 9 mV (`tests/test_cascodes.py`).
+
+At tt the rendered cell, with the sized biases as ideal sources, carries 0.3184 uA at zero input against the designed 0.3226 uA (-1.3 %), and its input sits 0.6 mV from the sized 1.0411 V (`tests/test_group_dc.py`, which fails outside 5 % and 10 mV).
 
 ## Hold bench
 
-The hold bench samples a DC current of m = 0.5 (4 m J_AB / 31 = 0.645 uA) into the extracted `sitap_group` with ideal gate switches, holds it with the drain on the dump node at the quiescent input voltage, and reads the held current. The hold error is the held difference of a plus and a minus sample against the input, so the common offset drops out. A second pair of samples, held with the dump node at each sample's own input voltage, separates the injection part from the conductance part. The hand values come from the operating points of the schematic at both samples and the extracted wiring capacitance.
+The hold bench samples a DC current of m = 0.5 (4 m J_AB / 31 = 0.645 uA) into the extracted `sitap_group` with ideal gate switches, holds it with the drain on the dump node at the cell's own zero-input voltage, and reads the held current. It takes the supply, m and the models from the specification. The hold error is the held difference of a plus and a minus sample against the input, so the common offset drops out. A second pair of samples, held with the dump node at each sample's own input voltage, separates the injection part from the conductance part. The hand values come from the operating points of the schematic at both samples and the extracted wiring capacitance.
 
-Results of `make tap` at tt, 27 C, on this layout:
+Results of `make tap` at commit 74ad784, at tt, 27 C, with the drain held at 1.0405 V:
 
 | Figure | Extracted | Hand | Ratio |
 |---|---|---|---|
-| held, plus input | 0.6372 uA | | |
-| held, minus input | -0.6471 uA | | |
-| offset | -4.80 nA | -4.79 nA | 1.00 |
-| hold error | -0.471 % | | |
-| conductance part | -0.167 % | -0.135 % | 1.24 |
-| injection part | -0.304 % | -0.323 % | 0.94 |
+| held, plus input | 0.6379 uA | | |
+| held, minus input | -0.6464 uA | | |
+| offset | -4.07 nA | -4.32 nA | 0.94 |
+| hold error | -0.470 % | | |
+| conductance part | -0.140 % | -0.120 % | 1.17 |
+| injection part | -0.330 % | -0.351 % | 0.94 |
 
-The conductance part is mostly the drain step reaching the N gate through wiring. The output conductance of the cascoded stack alone gives -0.010 %. The offset is the kick of the falling `to_in` and rising `to_dump` tracks on the N gate. The test fails if any ratio leaves 0.7 to 1.4.
+The conductance part is mostly the drain step reaching the N gate through wiring. The output conductance of the cascoded stack alone gives -0.011 %. The offset is the kick of the falling `to_in` and rising `to_dump` tracks on the N gate. `python -m dibtap.hold` fails if any ratio leaves 0.7 to 1.4.
 
 ## Sign-off
 
