@@ -2,12 +2,17 @@ Design review
 =============
 
 This table follows the findings of the plan's design review (R1 to R12), the
-cases of the second review of the plan (C1 to C5), and what the memory group's
-own benches have shown since (B1). For each you find the failing case in short,
-its severity, the fix, and the test or run that covers it. "Not built yet"
-means that the part the fix lives in does not exist in the project yet, so
-nothing covers the finding. The fix then stands here as the rule that part
-must follow.
+cases of the second review of the plan (C1 to C5), and what the project's own
+benches and checks have shown since (B1 to B7). For each you find the failing
+case in short, its severity, the fix, and the test or run that covers it. "Not
+built yet" means that the part the fix lives in does not exist in the project
+yet, so nothing covers the finding. The fix then stands here as the rule that
+part must follow.
+
+The figures in the failing cases of R1 to R12 and C1 to C5 come from the plan's
+reviews, which worked by hand calculation and short ngspice runs outside the
+project. They were not repeated here. Every figure of B1 to B7 names the run of
+the project that made it.
 
 Findings of the plan
 --------------------
@@ -29,8 +34,10 @@ Findings of the plan
      - The replica holds n N and n P units fed with n J_AB / 31. The sizing
        writes that current (``vmem_replica_current_ua``).
      - ``tests/test_sizing.py::test_unit_and_replica_currents`` for the
-       current per unit. The `supply` bench and the per-half DC check at all
-       corners are not built yet.
+       current per unit. ``make cascodes`` sets `vmem` at every corner from a
+       bench replica of ``replica_units`` unit groups at the array's current
+       density. The `supply` bench and the per-half DC check at all corners
+       are not built yet.
    * - R2
      - blocker
      - With nothing taking the input current outside sampling, a continuous
@@ -104,15 +111,21 @@ Findings of the plan
        to +36 %.
      - The resistor and capacitor are characterised per corner with the
        devices.
-     - Not built yet (the CTLE).
+     - ``make sizing`` characterises ``res_high_po`` and ``cap_mim_m3_1`` in
+       each corner's device table, with the resistor and capacitor corner
+       that the corner names. ``tests/test_devices.py`` compares both with the
+       kit's own parameters at tt. The CTLE and its `.ac` comparison are not
+       built yet.
    * - R12
      - minor
      - P wells tied to `vdd` raise `vmem` by 0.20 to 0.29 V through body
        effect.
      - The P memory and cascode sit in an n-well ring tied to `vmem`.
-     - `signoff` LVS of `sitap_group` (bulk terminals) and
-       ``tests/test_layout.py::test_plan_matches_the_netlist``. The `supply`
-       bench at ss_cold is not built yet.
+     - `signoff` LVS of `sitap_group` (bulk terminals),
+       ``tests/test_layout.py::test_plan_matches_the_netlist`` and
+       ``tests/test_render.py``, which checks the bulk of every device. The
+       `vmem` operating point at ss_cold is simulated by ``make cascodes``
+       (2.470 V at commit d4419ea). The `supply` bench is not built yet.
 
 Cases of the second review
 --------------------------
@@ -199,10 +212,83 @@ Findings of the project's benches
        is a gain error of the class-AB pair as well as an offset.
      - The phase tracks are placed on the far side of a `vss` shield track and
        port tracks end at their last device, so gate wiring and phase wiring
-       no longer run side by side. The hold error is now -0.47 %, of which
-       -0.30 % is clock coupling of a few aF and -0.17 % is the drain step
+       no longer run side by side. The hold error is now -0.470 %, of which
+       -0.330 % is clock coupling of a few aF and -0.140 % is the drain step
        reaching the N gate, mostly through about 10 aF of wiring that bypasses
-       the cascode. The output conductance itself gives only -0.010 % (hold bench of make tap at tt, listed in the README).
+       the cascode. The output conductance itself gives only -0.011 % (hold
+       bench of ``make tap`` at commit d4419ea, tt, listed in the README). The
+       +1.4 % came from the first layout's hold bench, which is not kept.
      - ``tests/test_hold.py::test_extracted_hold_error_agrees_with_the_hand_value``.
        The remaining coupling counts against the transmission error of the
        tap, which is not built yet.
+   * - B2
+     - blocker
+     - The devices were characterised at W = 10 um while the units are drawn
+       0.42 to 1.07 um wide, where the kit's models fall in other bins. The
+       rendered `sitap_group` at tt with the sized biases carried 0.3882 uA
+       against the designed 0.3226 uA (+20.3 %) and sat 40.1 mV above the
+       sized input voltage (``tests/test_group_dc.py`` on the sizing of commit
+       1c68269).
+     - Every device is characterised at its drawn width and length. The
+       sizing repeats the nominal corner until the widths it draws are the
+       widths it characterised (3 passes).
+     - ``tests/test_group_dc.py``: 0.3184 uA (-1.3 %) and -0.6 mV at commit
+       d4419ea, against limits of 5 % and 10 mV.
+       ``tests/test_devices.py`` holds the table against single operating
+       points of the same devices within 10 mV and 2 %.
+   * - B3
+     - major
+     - `vcn` and `vcp` were fixed voltages from a tt window whose cascode
+       thresholds were read at a source-bulk voltage of 1 V instead of the
+       cell's own. The review of the landed sizing found the N cascode out of
+       saturation at sf and ff 125 C and the P cascode at fs 125 C.
+     - The windows are read at every corner at each operating point's own
+       source-bulk voltage, interpolated between body rows 0.125 V apart. The
+       cascode gates come from diode-connected stacks whose sizes are chosen
+       so that one circuit stays inside the window at all 7 corners.
+     - ``make cascodes`` simulates the rendered group with its stacks at the
+       7 corners and the 4 crossings, and fails a corner of the
+       specification where a device of the stack leaves saturation. Least
+       cascode margin 56 mV (ff_cold and ff_hot), least memory margin 35 mV
+       (ff_hot), at commit d4419ea. ``tests/test_cascodes.py``.
+   * - B4
+     - major
+     - The window of the report's equation 34 assumes that the N cascode is
+       tightest while the cell holds plus m with its drain at the minus
+       input. The simulated check shows the tightest state to be sampling
+       at minus m, where the small current raises the memory drain: 82 mV
+       against 105 mV in the hold state at tt (``make cascodes`` at commit
+       d4419ea).
+     - The predicted windows cover all five states, sampling at minus, zero
+       and plus m and holding either sign.
+     - ``tests/test_cascodes.py::test_simulated_margins_agree_with_the_sizing_at_tt``:
+       simulated and predicted margins within 16 mV, against a limit of
+       25 mV.
+   * - B5
+     - major
+     - At the cold corners the `vcp` window reaches ground, and a stack of
+       weakly inverted P units chosen there put `vcp` at 55 mV, too low for
+       its own current sink. Such a stack's drop also falls by about 0.45 V
+       from cold to hot, twice what the windows allow.
+     - The windows stop 0.25 V from the rail that the stack's current source
+       needs (``bias_headroom_v``). `vcp` comes from one P memory unit,
+       diode-connected from `vmem` at 2.58 uA, whose drop follows the
+       window over temperature. The 2.58 uA counts against the quiescent
+       current budget.
+     - ``make cascodes`` at every corner. `vcp` lies 320 to 670 mV above
+       ground over the 7 corners at commit d4419ea.
+   * - B6
+     - minor
+     - A specification that the reader takes but that has no solution left
+       the device table, deck, raw file and log in `build/` before failing.
+     - The sizing works in a scratch folder and copies its results into
+       `build/` only when every step has passed.
+     - ``tests/test_sizing.py::test_spec_without_a_solution_writes_nothing``
+       and ``test_failed_run_never_replaces_a_good_sizing``.
+   * - B7
+     - minor
+     - At two crossings outside the specification's corners a device leaves
+       saturation: the N memory by 28 mV while holding plus m at sf 125 C,
+       and the P cascode by 2 mV while sampling plus m at fs 125 C.
+     - None yet. Both are listed as ``dibtap:miss`` rows in signoff/pending.
+     - ``make cascodes`` at commit d4419ea.

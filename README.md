@@ -62,23 +62,23 @@ The device table of each corner holds, per um of drawn width, the current, gm, g
 
 `vmem` is set by a replica of `replica_units` unit pairs at the array's current density, so it is the sum of the N and P gate voltages at the unit current. The cascode gates come from diode-connected stacks. `vcn` is taken from one N memory unit under four N cascode units at 40.3 nA, referred to ground. `vcp` is taken from one P memory unit, diode-connected from `vmem`, at 2.58 uA. The sizing chooses these stacks from a grid of unit counts and currents. It predicts, at each corner of the specification, the window of gate voltages in which the memory and the cascode of each side stay saturated in all five states: sampling at minus, zero and plus m, and holding each sign with the drain at the other sign's input voltage. It then keeps the stack that sits deepest inside every window, and never closer than `bias_headroom_v` (0.25 V) to the rail that its own current source needs.
 
-`make cascodes` then simulates the rendered cell in those five states with the stacks and replica at transistor level, at every corner. The bias stacks, the replica and the `vmem` copy are bench circuits until `sitap_bias` is built. Results of `make tap` at commit 74ad784 (m = 0.5, windows predicted from the tables, voltages and margins simulated):
+`make cascodes` then simulates the rendered cell in those five states with the stacks and replica at transistor level, at every corner. The bias stacks, the replica and the `vmem` copy are bench circuits until `sitap_bias` is built. Results of `make tap` at commit d4419ea (m = 0.5, windows predicted from the tables, voltages and margins simulated):
 
 | Corner | vmem V | input at zero V | vcn V | vcn window V | vcp V | vcp window V | least cascode margin mV | least memory margin mV |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.245 | 1.042 | 1.785 | 1.362 to 1.877 | 0.515 | 0.250 to 0.695 | 82 (cascode_n, sample_minus) | 137 (memory_p, hold_minus) |
-| tt_cold | 2.376 | 1.088 | 1.993 | 1.344 to 2.057 | 0.635 | 0.250 to 0.791 | 59 (cascode_n, sample_minus) | 119 (memory_p, hold_minus) |
-| tt_hot | 2.048 | 0.972 | 1.472 | 1.378 to 1.614 | 0.355 | 0.262 to 0.562 | 79 (cascode_p, sample_plus) | 56 (memory_n, hold_plus) |
-| ss_cold | 2.470 | 1.139 | 2.094 | 1.418 to 2.164 | 0.670 | 0.250 to 0.823 | 64 (cascode_n, sample_minus) | 117 (memory_p, hold_minus) |
-| ss_hot | 2.149 | 1.028 | 1.581 | 1.465 to 1.730 | 0.392 | 0.277 to 0.597 | 98 (cascode_p, sample_plus) | 74 (memory_n, hold_plus) |
-| ff_cold | 2.284 | 1.040 | 1.891 | 1.273 to 1.951 | 0.599 | 0.250 to 0.761 | 56 (cascode_n, sample_minus) | 123 (memory_p, hold_minus) |
-| ff_hot | 1.951 | 0.919 | 1.362 | 1.295 to 1.499 | 0.320 | 0.252 to 0.530 | 56 (cascode_p, sample_plus) | 35 (memory_n, hold_plus) |
-| sf_cold (crossing) | 2.374 | 1.005 | 1.771 | 1.225 to 1.833 | 0.548 | 0.250 to 0.692 | 57 (cascode_n, sample_minus) | 110 (memory_p, hold_minus) |
-| sf_hot (crossing) | 2.046 | 0.888 | 1.245 | 1.254 to 1.383 | 0.267 | 0.250 to 0.461 | 119 (cascode_n, sample_minus) | -28 (memory_n, hold_plus) |
-| fs_cold (crossing) | 2.377 | 1.171 | 2.215 | 1.463 to 2.282 | 0.722 | 0.250 to 0.891 | 62 (cascode_n, sample_minus) | 128 (memory_p, hold_minus) |
-| fs_hot (crossing) | 2.051 | 1.056 | 1.699 | 1.501 to 1.843 | 0.444 | 0.460 to 0.664 | -1 (cascode_p, sample_plus) | 138 (memory_n, hold_plus) |
+| tt | 2.245 | 1.042 | 1.785 | 1.360 to 1.878 | 0.515 | 0.250 to 0.696 | 82 (cascode_n, sample_minus) | 137 (memory_p, hold_minus) |
+| tt_cold | 2.376 | 1.088 | 1.993 | 1.343 to 2.058 | 0.635 | 0.250 to 0.792 | 59 (cascode_n, sample_minus) | 119 (memory_p, hold_minus) |
+| tt_hot | 2.048 | 0.972 | 1.472 | 1.376 to 1.614 | 0.355 | 0.261 to 0.563 | 79 (cascode_p, sample_plus) | 56 (memory_n, hold_plus) |
+| ss_cold | 2.470 | 1.139 | 2.094 | 1.417 to 2.164 | 0.670 | 0.250 to 0.824 | 64 (cascode_n, sample_minus) | 117 (memory_p, hold_minus) |
+| ss_hot | 2.149 | 1.028 | 1.581 | 1.464 to 1.730 | 0.392 | 0.276 to 0.597 | 98 (cascode_p, sample_plus) | 74 (memory_n, hold_plus) |
+| ff_cold | 2.284 | 1.040 | 1.891 | 1.273 to 1.953 | 0.599 | 0.250 to 0.761 | 56 (cascode_n, sample_minus) | 123 (memory_p, hold_minus) |
+| ff_hot | 1.951 | 0.919 | 1.362 | 1.293 to 1.500 | 0.320 | 0.252 to 0.531 | 56 (cascode_p, sample_plus) | 35 (memory_n, hold_plus) |
+| sf_cold (crossing) | 2.374 | 1.005 | 1.771 | 1.225 to 1.834 | 0.548 | 0.250 to 0.693 | 57 (cascode_n, sample_minus) | 110 (memory_p, hold_minus) |
+| sf_hot (crossing) | 2.046 | 0.888 | 1.245 | 1.253 to 1.385 | 0.267 | 0.250 to 0.461 | 119 (cascode_n, sample_minus) | -28 (memory_n, hold_plus) |
+| fs_cold (crossing) | 2.377 | 1.171 | 2.215 | 1.462 to 2.282 | 0.722 | 0.250 to 0.892 | 62 (cascode_n, sample_minus) | 128 (memory_p, hold_minus) |
+| fs_hot (crossing) | 2.051 | 1.056 | 1.699 | 1.500 to 1.843 | 0.444 | 0.460 to 0.665 | -2 (cascode_p, sample_plus) | 138 (memory_n, hold_plus) |
 
-Every device stays saturated at the seven corners of the specification. Two crossings miss, and both are listed in `signoff/pending`. At sf 125 C the N memory leaves saturation while it holds plus m, and at fs 125 C the P cascode leaves it by 1 mV while the cell samples plus m. At tt the simulated margins agree with the predicted ones within 16 mV, and `vmem`, `vcn` and `vcp` within 9 mV (`tests/test_cascodes.py`).
+Every device stays saturated at the seven corners of the specification. Two crossings miss, and both are listed in `signoff/pending`. At sf 125 C the N memory leaves saturation while it holds plus m, and at fs 125 C the P cascode leaves it by 2 mV while the cell samples plus m. At tt the simulated margins agree with the predicted ones within 14 mV, and `vmem`, `vcn` and `vcp` within 9 mV (`tests/test_cascodes.py`).
 
 At tt the rendered cell, with the sized biases as ideal sources, carries 0.3184 uA at zero input against the designed 0.3226 uA (-1.3 %), and its input sits 0.6 mV from the sized 1.0411 V (`tests/test_group_dc.py`, which fails outside 5 % and 10 mV).
 
@@ -86,7 +86,7 @@ At tt the rendered cell, with the sized biases as ideal sources, carries 0.3184 
 
 The hold bench samples a DC current of m = 0.5 (4 m J_AB / 31 = 0.645 uA) into the extracted `sitap_group` with ideal gate switches, holds it with the drain on the dump node at the cell's own zero-input voltage, and reads the held current. It takes the supply, m and the models from the specification. The hold error is the held difference of a plus and a minus sample against the input, so the common offset drops out. A second pair of samples, held with the dump node at each sample's own input voltage, separates the injection part from the conductance part. The hand values come from the operating points of the schematic at both samples and the extracted wiring capacitance.
 
-Results of `make tap` at commit 74ad784, at tt, 27 C, with the drain held at 1.0405 V:
+Results of `make tap` at commit d4419ea, at tt, 27 C, with the drain held at 1.0405 V:
 
 | Figure | Extracted | Hand | Ratio |
 |---|---|---|---|
