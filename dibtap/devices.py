@@ -28,6 +28,7 @@ SWITCH_ROLES = ("switch_gate", "switch_dummy", "switch_drain")
 RESISTOR = {"model": "sky130_fd_pr__res_high_po", "w_um": 1.0, "l_um": 10.0}
 CAPACITOR = {"model": "sky130_fd_pr__cap_mim_m3_1", "w_um": 10.0, "l_um": 10.0}
 CAPACITOR_FREQUENCY_HZ = 1e6
+NATIVE_GATE_OFFSET_V = -0.5
 
 
 class DeviceError(Exception):
@@ -36,6 +37,11 @@ class DeviceError(Exception):
 
 def polarity(model):
     return "pfet" if "__pfet_" in model else "nfet"
+
+
+def gate_offset(model):
+    """Native devices conduct at zero gate voltage, so their sweep starts lower."""
+    return NATIVE_GATE_OFFSET_V if model.endswith("_nvt") else 0.0
 
 
 def body_biases(role):
@@ -66,17 +72,19 @@ def build_deck(corner, models, sizes):
     lines = [f"Device characterisation at {corner.describe()}", *model_header(corner, models), ""]
 
     # Gate sweep, pfet side mirrored below ground
-    lines += ["* gate sweep", "vgate gn 0 0", "egate gp 0 gn 0 -1", f"vdn dn 0 {VDS_V}", f"vdp dp 0 {-VDS_V}"]
+    lines += ["* gate sweep", "vgate gn 0 0", "egate gp 0 gn 0 -1", f"vdn dn 0 {VDS_V}", f"vdp dp 0 {-VDS_V}",
+              f"vnative gnative gn {NATIVE_GATE_OFFSET_V}"]
     for index, body in enumerate(CASCODE_BODY_V):
         lines += [f"vbn{index} bn{index} 0 {-body}", f"vbp{index} bp{index} 0 {body}"]
     saves, lets, names = [], [], ["vgs"]
     for role in CURVE_ROLES:
         size = sizes[role]
         side = polarity(size["model"])[0]
+        gate = "gnative" if gate_offset(size["model"]) else f"g{side}"
         for index, body in enumerate(body_biases(role)):
             instance = f"x{role}_{index}"
             bulk = f"b{side}{CASCODE_BODY_V.index(body)}"
-            lines.append(f"{instance} d{side} g{side} 0 {bulk} {size['model']} w={size['w_um']} l={size['l_um']}")
+            lines.append(f"{instance} d{side} {gate} 0 {bulk} {size['model']} w={size['w_um']} l={size['l_um']}")
             for parameter in PARAMETERS:
                 saves.append(probe(instance, size["model"], parameter))
                 lets.append(f"let {role}_{index}_{parameter} = {saves[-1]}")
@@ -156,15 +164,17 @@ def curves_from_vectors(sizes, vectors):
     for role in CURVE_ROLES:
         size = sizes[role]
         biases = body_biases(role)
+        offset = gate_offset(size["model"])
         curve = {"model": size["model"], "w_um": size["w_um"], "l_um": size["l_um"], "vsb_v": list(biases),
-                 "vgs_v": [round(value, 6) for value in vgs.tolist()]}
+                 "vgs_v": [round(value + offset, 6) for value in vgs.tolist()]}
         for parameter, column in zip(PARAMETERS, COLUMNS):
             rows = []
             for index in range(len(biases)):
                 values = finite_vector(vectors, f"{role}_{index}_{parameter}", vgs.size)
 
-                # Store magnitudes per um, so both polarities read alike
-                if parameter in ("id", "vth", "vdsat", "cgd"):
+                # Store magnitudes per um, so both polarities read alike, but keep the sign of an N threshold,
+                # which a native device takes below zero
+                if parameter in ("id", "vdsat", "cgd") or (parameter == "vth" and polarity(size["model"]) == "pfet"):
                     values = np.abs(values)
                 if parameter in ("vth", "vdsat"):
                     scale = 1.0
@@ -248,7 +258,7 @@ def measure_corner(corner, models, sizes, folder, generator):
         "crossing": corner.crossing,
         "models": kit_relative(models),
         "vds_v": VDS_V,
-        "magnitudes": "id, vth, vdsat and cgd are magnitudes, pfet voltages are |Vgs| and |Vds|, per um of drawn width",
+        "magnitudes": "id, vdsat and cgd are magnitudes, pfet voltages and thresholds are |Vgs|, |Vds| and |Vth|, per um of drawn width",
         "curves": curves_from_vectors(sizes, vectors),
         "switches": switches_from_vectors(sizes, switch_vectors),
         "passives": passives_from_figures(figures),

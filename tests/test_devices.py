@@ -713,3 +713,39 @@ def test_main_failure_keeps_the_log_it_names(tmp_path, capsys, sizing_file):
     logs = re.findall(r"see (\S+\.log)", error)
     assert logs, f"the error names no log: {error.strip()}"
     assert all(Path(log).is_file() for log in logs), f"the log named in the error is gone: {logs}"
+
+
+# Native cascode
+
+
+def native_sizes():
+    sizes = fixture_sizes()
+    sizes["cascode_n"] = {"model": "sky130_fd_pr__nfet_03v3_nvt", "w_um": 0.42, "l_um": 0.6}
+    return sizes
+
+
+def test_native_cascode_is_swept_from_below_zero():
+    print("writing a deck with a native N cascode at L = 0.6 um")
+    lines = build_deck(corner_named("tt"), models_file(spec()), native_sizes()).splitlines()
+    assert "vnative gnative gn -0.5" in lines
+    native = [line for line in lines if line.startswith("xcascode_n")]
+    assert native and all(line.split()[2] == "gnative" for line in native)
+    assert all(line.split()[2] == "gn" for line in lines if line.startswith("xmemory_n"))
+
+
+def test_native_curve_carries_its_own_gate_voltages():
+    sizes = dict(SYNTHETIC_SIZES, cascode_n={"model": "sky130_fd_pr__nfet_03v3_nvt", "w_um": 0.42, "l_um": 0.6})
+    print("turning synthetic vectors of a native cascode into curves")
+    curves = curves_from_vectors(sizes, synthetic_vectors())
+    assert curves["cascode_n"]["vgs_v"][0] == pytest.approx(-0.5)
+    assert curves["memory_n"]["vgs_v"][0] == pytest.approx(0.0)
+
+
+def test_native_cascode_characterises_at_tt(tmp_path):
+    print("characterising a native N cascode at L = 0.6 um at tt")
+    table = characterise([corner_named("tt")], models_file(spec()), native_sizes(), tmp_path)["tt"]
+    curve = table["curves"]["cascode_n"]
+    threshold = threshold_v(curve, "cascode_n")
+    print(f"native threshold {threshold:.3f} V at Vsb 0")
+    assert -0.3 < threshold < 0.3
+    assert threshold_v(curve, "cascode_n", 1.0) > threshold
