@@ -382,7 +382,8 @@ def cascode_window(table, devices, kind, vmem_v, states, headroom_v, name):
     """Cascode gate voltages that hold the memory and the cascode of one side saturated in every state.
 
     The window never comes closer to the rails than the headroom that the
-    stack's own current source needs.
+    stack's own current source needs. A crossing that has no window gets an
+    empty one, reversed, because crossings are printed and never gate.
     """
     low_limit, high_limit = headroom_v, (table["supply_v"] - headroom_v if kind == "n" else vmem_v)
 
@@ -393,6 +394,8 @@ def cascode_window(table, devices, kind, vmem_v, states, headroom_v, name):
     edges = []
     for role in (f"memory_{kind}", f"cascode_{kind}"):
         at_low, at_high = least(low_limit, role), least(high_limit, role)
+        if at_low < 0 and at_high < 0 and table.get("crossing"):
+            return (high_limit, low_limit)
         if at_low < 0 and at_high < 0:
             raise DesignError(f"{name}: no {kind.upper()} cascode gate voltage saturates {role} in every state")
         if at_low >= 0 and at_high >= 0:

@@ -442,3 +442,14 @@ def test_headroom_reduces_to_the_report_without_cascode_or_spread():
     print("checking V_gt <= V_t / 2m with no cascode and no threshold spread")
     limit = overdrive_limit().subs({cascode_overdrive: 0, spread: 0})
     assert sympy.simplify(limit - threshold / (2 * modulation_index)) == 0
+
+
+def test_crossing_without_a_window_gets_an_empty_one(tables, sized):
+    _, sizing = sized
+    point = sizing["corners"]["ff_hot"]
+    table = dict(tables["ff_hot"], crossing=True)
+    print("asking for a vcp window at ff_hot that must stay 0.6 V above ground, first as a crossing, then as a corner")
+    window = cascode_window(table, sizing["devices"], "p", point["vmem_v"], point["states"], 0.6, "ff_hot")
+    assert window[0] > window[1]
+    with pytest.raises(DesignError, match="ff_hot: no P cascode gate voltage saturates memory_p"):
+        cascode_window(tables["ff_hot"], sizing["devices"], "p", point["vmem_v"], point["states"], 0.6, "ff_hot")
