@@ -12,7 +12,9 @@ import numpy as np
 from scipy.optimize import brentq
 
 from dibtap.devices import DeviceError, characterise
+from dibtap.equations.constant_gm import width_ratio_function
 from dibtap.equations.headroom import overdrive_function
+from dibtap.equations.input_range import peak_input, quiescent, quiescent_function
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, all_corners, load_spec, models_file, nominal_corner
 
@@ -22,6 +24,9 @@ class DesignError(Exception):
 
 
 OVERDRIVE = overdrive_function()
+QUIESCENT = quiescent_function()
+PEAK_RATIO = float(peak_input() / quiescent)
+WIDTH_RATIO = width_ratio_function()
 MAX_PASSES = 8
 STACK_CURRENTS = (0.125, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
 STACK_TOP_UNITS = (0, 1, 2, 4)
@@ -34,7 +39,7 @@ MARGIN_TIE_V = 0.005
 
 def class_ab_current_ua(full_scale_ua, max_modulation_index):
     """Quiescent current J_AB, with the peak input at 4 J_AB for m = 1."""
-    return full_scale_ua / (4.0 * max_modulation_index)
+    return QUIESCENT(full_scale_ua, max_modulation_index)
 
 
 def unit_current_ua(j_ab_ua, units):
@@ -43,7 +48,7 @@ def unit_current_ua(j_ab_ua, units):
 
 def unit_input_ua(unit_current, modulation_index):
     """Input current of one unit at index m, a share of the half's 4 m J_AB."""
-    return 4.0 * modulation_index * unit_current
+    return PEAK_RATIO * modulation_index * unit_current
 
 
 def least_threshold(n_threshold_v, p_threshold_v):
@@ -205,12 +210,17 @@ def size_devices(spec, table, say=print):
     show("|V_tP| memory", vtp, "V")
     show(f"V_gt memory (from V_t{side.upper()})", overdrive, "V")
 
-    # Size the memory pair
+    # Size the memory pair at equal beta, the P width from the constant-gm ratio
+    densities = {role: current_per_um(curves[role], threshold + overdrive, role)
+                 for role, threshold in (("memory_n", vtn), ("memory_p", vtp))}
+    ratio = WIDTH_RATIO(densities["memory_n"], densities["memory_p"])
+    totals = {"memory_n": width_for_current_um(j_ab, densities["memory_n"])}
+    totals["memory_p"] = totals["memory_n"] * ratio
+    show("W_P / W_N for equal beta", ratio)
     widths, gate_voltages, transconductance = {}, {}, 0.0
-    for role, threshold in (("memory_n", vtn), ("memory_p", vtp)):
+    for role in ("memory_n", "memory_p"):
         curve = curves[role]
-        total = width_for_current_um(j_ab, current_per_um(curve, threshold + overdrive, role))
-        widths[role] = round_width_um(total / units, minimum)
+        widths[role] = round_width_um(totals[role] / units, minimum)
         gate_voltages[role] = gate_voltage(curve, unit_current / widths[role], role)
         transconductance += transconductance_per_um(curve, gate_voltages[role], role) * widths[role] * units
         show(f"{role} |Vgs| at J_AB", gate_voltages[role], "V")
@@ -255,6 +265,7 @@ def size_devices(spec, table, say=print):
         "vgsp_v": gate_voltages["memory_p"],
         "gm_total_us": transconductance,
         "gate_switch_g_on_us_per_um": conductance,
+        "width_ratio": ratio,
     }
     return devices, figures
 
@@ -585,6 +596,7 @@ def size(spec, tables, passes=1, spec_path="", say=print):
             "vgsp_v": four(figures["vgsp_v"]),
             "gm_total_us": four(figures["gm_total_us"]),
             "gate_switch_g_on_us_per_um": four(figures["gate_switch_g_on_us_per_um"]),
+            "width_ratio_p_to_n": four(figures["width_ratio"]),
         },
         "corners": {name: rounded(point, four) for name, point in points.items()},
         "devices": devices,

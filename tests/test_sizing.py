@@ -453,3 +453,14 @@ def test_crossing_without_a_window_gets_an_empty_one(tables, sized):
     assert window[0] > window[1]
     with pytest.raises(DesignError, match="ff_hot: no P cascode gate voltage saturates memory_p"):
         cascode_window(tables["ff_hot"], sizing["devices"], "p", point["vmem_v"], point["states"], 0.6, "ff_hot")
+
+
+def test_sizing_follows_the_full_scale_input(tables):
+    spec = load_spec(SPEC)
+    print("sizing at 40 uA and 80 uA full scale on the tt fixture")
+    base, base_figures = size_devices(spec, tables["tt"], say=lambda line: None)
+    spec["signal"]["full_scale_ua"] = 80.0
+    doubled, doubled_figures = size_devices(spec, tables["tt"], say=lambda line: None)
+    assert doubled_figures["j_ab_ua"] == pytest.approx(2 * base_figures["j_ab_ua"])
+    assert doubled["memory_p"]["w_um"] == pytest.approx(2 * base["memory_p"]["w_um"], abs=0.02)
+    assert doubled_figures["width_ratio"] == pytest.approx(base_figures["width_ratio"])
