@@ -12,6 +12,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from dibtap.devices import DeviceError, characterise
+from dibtap.equations.cascode_snr import snr_ratio_function
 from dibtap.equations.constant_gm import width_ratio_function
 from dibtap.equations.headroom import overdrive_function
 from dibtap.equations.input_range import peak_input, quiescent, quiescent_function
@@ -27,6 +28,8 @@ OVERDRIVE = overdrive_function()
 QUIESCENT = quiescent_function()
 PEAK_RATIO = float(peak_input() / quiescent)
 WIDTH_RATIO = width_ratio_function()
+SNR_RATIO = snr_ratio_function()
+REPORT_SNR_RATIO = 0.45
 MAX_PASSES = 8
 STACK_CURRENTS = (0.125, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
 STACK_TOP_UNITS = (0, 1, 2, 4)
@@ -209,6 +212,8 @@ def size_devices(spec, table, say=print):
     show("V_tN memory", vtn, "V")
     show("|V_tP| memory", vtp, "V")
     show(f"V_gt memory (from V_t{side.upper()})", overdrive, "V")
+    snr_ratio = SNR_RATIO(lowest, cascode_overdrive)
+    say(f"  {'SNR cascoded / plain class AB':<34} {snr_ratio:>9.4f}   (the report gives {REPORT_SNR_RATIO} for its process)")
 
     # Size the memory pair at equal beta, the P width from the constant-gm ratio
     densities = {role: current_per_um(curves[role], threshold + overdrive, role)
@@ -266,6 +271,7 @@ def size_devices(spec, table, say=print):
         "gm_total_us": transconductance,
         "gate_switch_g_on_us_per_um": conductance,
         "width_ratio": ratio,
+        "snr_ratio": snr_ratio,
     }
     return devices, figures
 
@@ -597,6 +603,7 @@ def size(spec, tables, passes=1, spec_path="", say=print):
             "gm_total_us": four(figures["gm_total_us"]),
             "gate_switch_g_on_us_per_um": four(figures["gate_switch_g_on_us_per_um"]),
             "width_ratio_p_to_n": four(figures["width_ratio"]),
+            "cascode_snr_ratio": four(figures["snr_ratio"]),
         },
         "corners": {name: rounded(point, four) for name, point in points.items()},
         "devices": devices,

@@ -57,3 +57,19 @@ def test_total_transconductance_moves_for_unequal_beta():
 def test_width_ratio_equalises_the_current_per_unit(n_density, p_density, expected):
     print(f"W_P / W_N for {n_density} and {p_density} uA/um at the same overdrive")
     assert constant_gm.width_ratio_function()(n_density, p_density) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("cascode, expected", [(0.1, (0.7 / 0.8) ** 2), (0.4, 0.25), (0.0, 1.0)])
+def test_cascode_snr_ratio(cascode, expected):
+    from dibtap.equations.cascode_snr import snr_ratio_function
+
+    print(f"SNR ratio of a cascoded memory with V_t 0.8 V and V_gtc {cascode} V")
+    assert snr_ratio_function()(0.8, cascode) == pytest.approx(expected, rel=1e-12)
+
+
+def test_cascode_snr_ratio_is_independent_of_the_capacitance_and_index():
+    from dibtap.equations import cascode_snr
+
+    print("checking that C_g, kT and m drop out of the SNR ratio")
+    symbols = cascode_snr.snr_ratio().free_symbols
+    assert {cascode_snr.gate_capacitance, cascode_snr.boltzmann_temperature, cascode_snr.modulation_index}.isdisjoint(symbols)
