@@ -60,7 +60,7 @@ A bad specification stops the sizing with one line that names the problem. The s
 
 The device table of each corner holds, per um of drawn width, the current, gm, gds, threshold, saturation voltage and capacitances of each unit device against its gate voltage (0 to 2 V in 10 mV steps, Vds 1.2 V). The cascodes are swept at source-bulk voltages from 0 to 1.5 V in 0.25 V steps, and the sizing interpolates between these rows to read each cascode at its own operating point. The switches are characterised for on-conductance against their source voltage, so the gate switch is read at the input's quiescent voltage. You can name `sky130_fd_pr__nfet_03v3_nvt` as `cascode_n_model` for cascodes from 0.5 to 0.9 um long, the only lengths it has models for, and the reader refuses it at any other length. Its gate sweep starts at -0.5 V because its threshold lies near zero. The table also holds the sheet resistance of `res_high_po` and the area capacitance of `cap_mim_m3_1` at each corner, for the CTLE.
 
-The sizing takes its relations from `dibtap/equations/`, where each is derived in sympy from square-law statements and tested against a hand value: the input range (the P device cuts off at an input of 4 J_AB, report section 4.2.1, equations 3 to 5) sets J_AB from the full-scale input, the constant total gm (equations 10 to 15) sets the P width for equal beta, and the headroom relation sets the memory overdrive.
+The sizing takes its relations from `dibtap/equations/`, where each is derived in sympy from square-law statements and tested against a hand value: the input range (the P device cuts off at an input of 4 J_AB, report section 4.2.1, equations 3 to 5) sets J_AB from the full-scale input, the constant total gm (equations 10 to 15) sets the P width for equal beta, and the headroom relation sets the memory overdrive. The sizing also prints the SNR of the cascoded memory over a plain class-AB one at the same threshold, ((V_t - V_gtc) / V_t)^2, beside the 0.45 that the report gives for its process, and never gates on it. It is 0.76 at tt (`make sizing` at commit 60f590d).
 
 `vmem` is set by a replica of `replica_units` unit pairs at the array's current density, so it is the sum of the N and P gate voltages at the unit current. The cascode gates come from diode-connected stacks. `vcn` is taken from one N memory unit under four N cascode units at 40.3 nA, referred to ground. `vcp` is taken from one P memory unit, diode-connected from `vmem`, at 2.58 uA. The sizing chooses these stacks from a grid of unit counts and currents. It predicts, at each corner of the specification, the window of gate voltages in which the memory and the cascode of each side stay saturated in all five states: sampling at minus, zero and plus m, and holding each sign with the drain at the other sign's input voltage. It then keeps the stack that sits deepest inside every window, and never closer than `bias_headroom_v` (0.25 V) to the rail that its own current source needs.
 
