@@ -2,6 +2,7 @@
 
 import copy
 import json
+import tempfile
 import math
 import os
 import re
@@ -681,7 +682,8 @@ def sizing_file(tmp_path):
 
 
 @pytest.mark.parametrize("count", [0, 3, 5])
-def test_main_with_a_wrong_argument_count_fails(tmp_path, capsys, sizing_file, count):
+def test_main_with_a_wrong_argument_count_fails(tmp_path, monkeypatch, capsys, sizing_file, count):
+    monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
     target = tmp_path / "fixtures"
     arguments = [str(SPEC), str(sizing_file(fixture_sizes())), str(target), "tt", "ff_hot"][:count]
     print(f"running the command line with {count} arguments")
@@ -695,7 +697,8 @@ def test_main_with_a_wrong_argument_count_fails(tmp_path, capsys, sizing_file, c
     [("nocorner", False, "no corner named nocorner"), ("tt,nocorner", False, "nocorner"), ("tt", True, "tt: ")],
     ids=["unknown corner", "unknown corner in a list", "corner that fails"],
 )
-def test_main_failure_writes_nothing(tmp_path, capsys, sizing_file, corners, broken, message):
+def test_main_failure_writes_nothing(tmp_path, monkeypatch, capsys, sizing_file, corners, broken, message):
+    monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
     target = tmp_path / "fixtures"
     sizing = sizing_file(nokit_sizes() if broken else fixture_sizes())
     print(f"running the command line at {corners}, expecting: {message}")
@@ -705,7 +708,8 @@ def test_main_failure_writes_nothing(tmp_path, capsys, sizing_file, corners, bro
     assert not target.exists()
 
 
-def test_main_failure_keeps_the_log_it_names(tmp_path, capsys, sizing_file):
+def test_main_failure_keeps_the_log_it_names(tmp_path, monkeypatch, capsys, sizing_file):
+    monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
     target = tmp_path / "fixtures"
     print("running the command line at tt with the made-up model sky130_fd_pr__nfet_nokit")
     assert devices.main([str(SPEC), str(sizing_file(nokit_sizes())), str(target), "tt"]) == 1

@@ -1,6 +1,7 @@
 """Tap sizing."""
 
 import json
+import tempfile
 import os
 import shutil
 from pathlib import Path
@@ -382,7 +383,8 @@ def test_widths_that_cycle_fail(monkeypatch, tmp_path):
 # Command line and output file
 
 
-def test_bad_spec_fails_in_one_line(tmp_path, capsys):
+def test_bad_spec_fails_in_one_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
     spec_path = tmp_path / "tap.toml"
     spec_path.write_text(SPEC.read_text().replace('corner = "tt"\n', ""))
     build = tmp_path / "build"
@@ -400,7 +402,8 @@ def no_solution_spec(tmp_path):
     return spec_path
 
 
-def test_spec_without_a_solution_writes_nothing(tmp_path, capsys):
+def test_spec_without_a_solution_writes_nothing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
     build = tmp_path / "build"
     print("sizing from a specification that the reader takes but that has no headroom")
     assert sizing.main([str(no_solution_spec(tmp_path)), str(build)]) == 1
@@ -409,7 +412,8 @@ def test_spec_without_a_solution_writes_nothing(tmp_path, capsys):
     assert not build.exists()
 
 
-def test_failed_run_never_replaces_a_good_sizing(tmp_path, capsys):
+def test_failed_run_never_replaces_a_good_sizing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
     build = tmp_path / "build"
     target = build / "sizing" / "tap.json"
     target.parent.mkdir(parents=True)
