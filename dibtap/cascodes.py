@@ -99,9 +99,13 @@ def build_deck(spec, sizing, sizing_path, cell_netlist, corner):
     return environment().get_template("benches/cascode_check.sp.j2").render(**values)
 
 
+def bias_figures():
+    return ["vmem_v", "vcn_v", "vcp_v", "unit_current_ua"] + [f"{name}_input_v" for name, _ in SAMPLING]
+
+
 def expected_figures():
-    names = ["vmem_v", "vcn_v", "vcp_v", "unit_current_ua"] + [f"{name}_input_v" for name, _ in SAMPLING]
-    return names + [f"{state}_{device}_{suffix}" for state in STATES for device, *_ in DEVICES for suffix in ("vds", "vdsat")]
+    return bias_figures() + [f"{state}_{device}_{suffix}" for state in STATES for device, *_ in DEVICES
+                             for suffix in ("vds", "vdsat")]
 
 
 def check_corner(spec, sizing, sizing_path, cell_netlist, corner, folder):
@@ -117,7 +121,7 @@ def check_corner(spec, sizing, sizing_path, cell_netlist, corner, folder):
         "margins": {f"{state}.{device}": value for (state, device), value in found.items()},
         "worst_cascode": {"margin_v": least[0], "state": least[1], "device": least[2]},
         "worst_memory": dict(zip(("margin_v", "state", "device"), worst(found, ("memory_n", "memory_p")))),
-        "figures": {key: figures[key][-1] for key in expected_figures()[:7]},
+        "figures": {key: figures[key][-1] for key in bias_figures()},
     }
 
 

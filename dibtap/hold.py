@@ -10,6 +10,7 @@ from pathlib import Path
 from dibtap.corners import CornerError, model_header
 from dibtap.render import environment
 from dibtap.sim import SimulationError, run_deck
+from dibtap.sizing import unit_input_ua
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, load_spec, models_file, nominal_corner
 
@@ -51,11 +52,6 @@ class HoldError(Exception):
 
 
 # Conductance relation
-
-
-def input_current_ua(unit_current_ua, modulation_index):
-    """Peak input of one unit, which is 4 J m for the class-AB pair."""
-    return 4.0 * modulation_index * unit_current_ua
 
 
 def cascode_output_conductance(gds_memory, gm_cascode, gmbs_cascode, gds_cascode):
@@ -147,7 +143,7 @@ def render(template, values):
 
 def run_hold(spec, sizing, sizing_path, cell_netlist, folder):
     """Sample plus, minus and zero input on the cell netlist and return the held currents and sampled voltages."""
-    current = input_current_ua(sizing["bias"]["unit_current_ua"], spec["signal"]["modulation_index"])
+    current = unit_input_ua(sizing["bias"]["unit_current_ua"], spec["signal"]["modulation_index"])
     cases = [{"name": name, "current_ua": round(sign * current, 6), "dump": dump} for name, sign, dump in CASES]
     values = dict(bench_values(spec, sizing, sizing_path, cell_netlist), cases=cases, **TIMING)
     expected = [f"held_ua_{name}" for name, *_ in CASES] + [f"sampled_{name}" for name, *_ in CASES]

@@ -49,6 +49,12 @@ def unit_current_ua(j_ab_ua, units):
     return j_ab_ua / units
 
 
+def spec_currents(spec):
+    """J_AB and the unit current that the specification's full scale sets."""
+    j_ab = class_ab_current_ua(spec["signal"]["full_scale_ua"], spec["memory"]["max_modulation_index"])
+    return j_ab, unit_current_ua(j_ab, spec["array"]["units"])
+
+
 def unit_input_ua(unit_current, modulation_index):
     """Input current of one unit at index m, a share of the half's 4 m J_AB."""
     return PEAK_RATIO * modulation_index * unit_current
@@ -191,17 +197,16 @@ def switch_conductance_per_um(switch, source_v, name):
 
 def size_devices(spec, table, say=print):
     """Size the unit devices and switches on the nominal corner's table and return (devices, figures)."""
-    signal, array, memory, switch = spec["signal"], spec["array"], spec["memory"], spec["switch"]
+    memory, switch = spec["memory"], spec["switch"]
     minimum = spec["layout"]["min_width_um"]
-    units = array["units"]
+    units = spec["array"]["units"]
     curves = table["curves"]
 
     def show(label, value, unit=""):
         say(f"  {label:<34} {value:>9.4f} {unit}")
 
     # Set the currents
-    j_ab = class_ab_current_ua(signal["full_scale_ua"], memory["max_modulation_index"])
-    unit_current = unit_current_ua(j_ab, units)
+    j_ab, unit_current = spec_currents(spec)
 
     # Read the thresholds and set the overdrives
     vtn = threshold_v(curves["memory_n"], "memory_n")
@@ -277,7 +282,7 @@ def size_devices(spec, table, say=print):
 
 
 def same_sizes(first, second):
-    return first is not None and all(
+    return all(
         first[role]["w_um"] == second[role]["w_um"] and first[role]["model"] == second[role]["model"]
         and first[role]["l_um"] == second[role]["l_um"]
         for role in second
@@ -308,10 +313,10 @@ def settle_sizes(spec, folder, say=print):
         say(f"sizing: pass {number} at {corner.name}, characterised at " + ", ".join(
             f"{role} {size['w_um']:g}" for role, size in sizes.items()))
         table = characterise([corner], models, sizes, Path(folder) / f"pass{number}")[corner.name]
-        devices, figures = size_devices(spec, table, say=lambda line: None)
+        devices, _ = size_devices(spec, table, say=lambda line: None)
         if same_sizes(sizes, devices):
             say(f"sizing: widths settled after {number} pass(es)")
-            return devices, figures, table, number
+            return devices, number
         if any(same_sizes(previous, devices) for previous in seen):
             raise DesignError("the widths repeat without settling; the sizing cycles between model bins")
         seen.append(sizes)
@@ -444,9 +449,7 @@ def corner_point(spec, devices, table):
     """Replica vmem, input voltages and both cascode windows at one corner."""
     name = table["corner"]
     curves = table["curves"]
-    units = spec["array"]["units"]
-    j_ab = class_ab_current_ua(spec["signal"]["full_scale_ua"], spec["memory"]["max_modulation_index"])
-    unit_current = unit_current_ua(j_ab, units)
+    _, unit_current = spec_currents(spec)
     current = unit_input_ua(unit_current, spec["signal"]["modulation_index"])
     headroom = spec["memory"]["bias_headroom_v"]
 
@@ -504,8 +507,7 @@ def size_bias(spec, devices, tables, say=print):
     """Choose both cascode bias stacks on the specification's corners and return the per-corner bias."""
     points = {name: corner_point(spec, devices, table) for name, table in tables.items()}
     spec_tables = {name: table for name, table in tables.items() if not table.get("crossing")}
-    j_ab = class_ab_current_ua(spec["signal"]["full_scale_ua"], spec["memory"]["max_modulation_index"])
-    unit_current = unit_current_ua(j_ab, spec["array"]["units"])
+    _, unit_current = spec_currents(spec)
     stacks = {}
     for kind in ("n", "p"):
         stacks[kind], margin = choose_stack(kind, stack_candidates(unit_current), devices, spec_tables, points)
@@ -648,7 +650,7 @@ def run(spec_path, build, say=print):
     corners = all_corners(spec)
     scratch = Path(tempfile.mkdtemp(prefix="dibtap-sizing-"))
     try:
-        devices, _, _, passes = settle_sizes(spec, scratch / "passes", say)
+        devices, passes = settle_sizes(spec, scratch / "passes", say)
         tables = characterise(corners, models_file(spec), devices, scratch / "devices", f"dibtap.sizing from {spec_path}")
         sizing = size(spec, tables, passes, spec_path, say)
 

@@ -231,7 +231,7 @@ Findings of the project's benches
        1c68269).
      - Every device is characterised at its drawn width and length. The
        sizing repeats the nominal corner until the widths it draws are the
-       widths it characterised (3 passes).
+       widths it characterised (3 passes in ``make tap`` at commit d4419ea).
      - ``tests/test_group_dc.py``: 0.3184 uA (-1.3 %) and -0.6 mV at commit
        d4419ea, against limits of 5 % and 10 mV.
        ``tests/test_devices.py`` holds the table against single operating
@@ -269,7 +269,9 @@ Findings of the project's benches
      - At the cold corners the `vcp` window reaches ground, and a stack of
        weakly inverted P units chosen there put `vcp` at 55 mV, too low for
        its own current sink. Such a stack's drop also falls by about 0.45 V
-       from cold to hot, twice what the windows allow.
+       from cold to hot, twice what the windows allow. Both figures come from
+       `make cascodes` runs of intermediate versions of the sizing made while
+       the bias was designed, which were not committed.
      - The windows stop 0.25 V from the rail that the stack's current source
        needs (``bias_headroom_v``). `vcp` comes from one P memory unit,
        diode-connected from `vmem` at 2.58 uA, whose drop follows the

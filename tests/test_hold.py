@@ -15,11 +15,11 @@ from dibtap.hold import (
     check_agreement,
     hand_values,
     hold_error,
-    input_current_ua,
     main,
     net_total,
     wiring_capacitance,
 )
+from dibtap.sizing import unit_input_ua
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -52,7 +52,7 @@ def synthetic_points(modulation_index, current_ua, quiescent_v):
 
 def test_input_current_is_four_j_m():
     print("checking the unit input current at m = 0.5")
-    assert input_current_ua(0.3226, 0.5) == pytest.approx(0.6452)
+    assert unit_input_ua(0.3226, 0.5) == pytest.approx(0.6452)
 
 
 def test_cascode_output_conductance_by_hand():

@@ -369,7 +369,7 @@ def fake_pass(monkeypatch, widths):
 def test_widths_settle_when_a_pass_repeats_its_input(monkeypatch, tmp_path):
     fake_pass(monkeypatch, [0.9, 1.07, 1.07])
     print("settling widths that go 0.42, 0.9, 1.07, 1.07")
-    devices, _, _, passes = settle_sizes(load_spec(SPEC), tmp_path, say=lambda line: None)
+    devices, passes = settle_sizes(load_spec(SPEC), tmp_path, say=lambda line: None)
     assert devices["memory_p"]["w_um"] == 1.07 and passes == 3
 
 

@@ -62,7 +62,7 @@ The device table of each corner holds, per um of drawn width, the current, gm, g
 
 The sizing takes its relations from `dibtap/equations/`, where each is derived in sympy from square-law statements and tested against a hand value: the input range (the P device cuts off at an input of 4 J_AB, report section 4.2.1, equations 3 to 5) sets J_AB from the full-scale input, the constant total gm (equations 10 to 15) sets the P width for equal beta, and the headroom relation sets the memory overdrive. The sizing also prints the SNR of the cascoded memory over a plain class-AB one at the same threshold, ((V_t - V_gtc) / V_t)^2, beside the 0.45 that the report gives for its process, and never gates on it. It is 0.76 at tt (`make sizing` at commit 60f590d).
 
-`vmem` is set by a replica of `replica_units` unit pairs at the array's current density, so it is the sum of the N and P gate voltages at the unit current. The cascode gates come from diode-connected stacks. `vcn` is taken from one N memory unit under four N cascode units at 40.3 nA, referred to ground. `vcp` is taken from one P memory unit, diode-connected from `vmem`, at 2.58 uA. The sizing chooses these stacks from a grid of unit counts and currents. It predicts, at each corner of the specification, the window of gate voltages in which the memory and the cascode of each side stay saturated in all five states: sampling at minus, zero and plus m, and holding each sign with the drain at the other sign's input voltage. It then keeps the stack that sits deepest inside every window, and never closer than `bias_headroom_v` (0.25 V) to the rail that its own current source needs.
+`vmem` is set by a replica of `replica_units` unit pairs at the array's current density, so it is the sum of the N and P gate voltages at the unit current. The cascode gates come from diode-connected stacks. `vcn` is taken from one N memory unit under four N cascode units at 40.3 nA, referred to ground. `vcp` is taken from one P memory unit, diode-connected from `vmem`, at 2.58 uA. The sizing chooses these stacks from a grid of unit counts and currents. It predicts, at each corner of the specification, the window of gate voltages in which the memory and the cascode of each side stay saturated in all five states: sampling at minus, zero and plus m, and holding each sign with the drain at the other sign's input voltage. It then keeps the stack that sits deepest inside every window, and never closer than `bias_headroom_v` (0.25 V) to the rail that its own current source needs. The two stacks above are the ones that `make tap` at commit d4419ea chose.
 
 `make cascodes` then simulates the rendered cell in those five states with the stacks and replica at transistor level, at every corner. The bias stacks, the replica and the `vmem` copy are bench circuits until `sitap_bias` is built. Results of `make tap` at commit d4419ea (m = 0.5, windows predicted from the tables, voltages and margins simulated):
 
