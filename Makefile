@@ -9,9 +9,9 @@ BUILD ?= build
 SIZING := $(BUILD)/sizing/tap.json
 CELLS := sitap_group sitap_gsw
 
-.PHONY: tap setup sizing netlists cascodes layout hold test signoff check clean
+.PHONY: tap setup sizing netlists cascodes predict layout hold test signoff check clean
 
-tap: cascodes hold
+tap: cascodes predict hold
 
 # Set up the environment
 setup: $(VENV)/.installed
@@ -36,6 +36,10 @@ $(CELLS:%=$(BUILD)/netlist/%.spice) &: $(SIZING) $(CELLS:%=templates/cells/%.spi
 # Check the cascodes in saturation at every corner
 cascodes: netlists
 	$(RUN) -m dibtap.cascodes $(SPEC) $(SIZING) $(BUILD)
+
+# Hold the relations' predictions against ngspice at every corner
+predict: netlists
+	$(RUN) -m dibtap.predict $(SPEC) $(SIZING) $(BUILD)
 
 # Draw the layouts
 layout: netlists | setup

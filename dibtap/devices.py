@@ -17,6 +17,7 @@ from dibtap.sim import SimulationError, read_raw, run_deck
 from dibtap.spec import SpecError, all_corners, load_spec, models_file
 
 VDS_V = 1.2
+OUTPUT_VDS_V = (0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0)
 GATE_SWEEP_V = (0.0, 2.0, 0.01)
 SOURCE_SWEEP_V = (0.2, 2.0, 0.02)
 SWITCH_VDS_V = 0.01
@@ -24,7 +25,12 @@ CASCODE_BODY_V = tuple(step * 0.125 for step in range(13))
 PARAMETERS = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgd")
 COLUMNS = ("id_ua_per_um", "gm_us_per_um", "gds_us_per_um", "vth_v", "vdsat_v", "cgg_ff_per_um", "cgd_ff_per_um")
 CURVE_ROLES = ("memory_n", "memory_p", "cascode_n", "cascode_p")
+MEMORY_ROLES = ("memory_n", "memory_p")
+COUPLING_VGS_V = (0.7, 0.9, 1.1, 1.3, 1.5)
+COUPLING_FREQUENCY_HZ = 1e6
 SWITCH_ROLES = ("switch_gate", "switch_dummy", "switch_drain")
+SWITCH_PARAMETERS = ("id", "cgg", "vth")
+SWITCH_COLUMNS = ("source_v", "g_on_us_per_um", "cgg_ff_per_um", "vth_v")
 RESISTOR = {"model": "sky130_fd_pr__res_high_po", "w_um": 1.0, "l_um": 10.0}
 CAPACITOR = {"model": "sky130_fd_pr__cap_mim_m3_1", "w_um": 10.0, "l_um": 10.0}
 CAPACITOR_FREQUENCY_HZ = 1e6
@@ -76,6 +82,8 @@ def build_deck(corner, models, sizes):
               f"vnative gnative gn {NATIVE_GATE_OFFSET_V}"]
     for index, body in enumerate(CASCODE_BODY_V):
         lines += [f"vbn{index} bn{index} 0 {-body}", f"vbp{index} bp{index} 0 {body}"]
+    for step, drain in enumerate(OUTPUT_VDS_V):
+        lines += [f"vdn{step} dn{step} 0 {drain}", f"vdp{step} dp{step} 0 {-drain}"]
     saves, lets, names = [], [], ["vgs"]
     for role in CURVE_ROLES:
         size = sizes[role]
@@ -90,6 +98,27 @@ def build_deck(corner, models, sizes):
                 lets.append(f"let {role}_{index}_{parameter} = {saves[-1]}")
                 names.append(f"{role}_{index}_{parameter}")
 
+            # Output conductance at lower drain voltages, where the stack operates
+            for step in range(len(OUTPUT_VDS_V)):
+                extra = f"{instance}_d{step}"
+                lines.append(f"{extra} d{side}{step} {gate} 0 {bulk} {size['model']} w={size['w_um']} l={size['l_um']}")
+                saves.append(probe(extra, size["model"], "gds"))
+                lets.append(f"let {role}_{index}_d{step}_gds = {saves[-1]}")
+                names.append(f"{role}_{index}_d{step}_gds")
+
+    # Drain-to-gate capacitance of the memories, from the gate current with the drain driven
+    coupling_names = []
+    lines += ["", "* drain-to-gate capacitance, 1 V AC on each drain"]
+    for role in MEMORY_ROLES:
+        size = sizes[role]
+        sign = -1 if polarity(size["model"]) == "pfet" else 1
+        for row, gate in enumerate(COUPLING_VGS_V):
+            for step, drain in enumerate(OUTPUT_VDS_V + (VDS_V,)):
+                name = f"{role}_{row}_{step}"
+                lines += [f"vcg_{name} cg_{name} 0 {sign * gate}", f"vcd_{name} cd_{name} 0 dc {sign * drain} ac 1",
+                          f"xc_{name} cd_{name} cg_{name} 0 0 {size['model']} w={size['w_um']} l={size['l_um']}"]
+                coupling_names.append(name)
+
     # Switches fully on, source swept
     lines += ["", "* switches at a gate of the supply", f"vsgate sg 0 {corner.supply_v}", "vsource ss 0 0",
               "esdrain sdx 0 ss 0 1", f"vsdrain sd sdx {SWITCH_VDS_V}"]
@@ -97,8 +126,9 @@ def build_deck(corner, models, sizes):
     for role in SWITCH_ROLES:
         size = sizes[role]
         lines.append(f"x{role} sd sg ss 0 {size['model']} w={size['w_um']} l={size['l_um']}")
-        switch_saves.append(probe(f"x{role}", size["model"], "id"))
-        switch_names.append(f"{role}_id")
+        for parameter in SWITCH_PARAMETERS:
+            switch_saves.append(probe(f"x{role}", size["model"], parameter))
+            switch_names.append(f"{role}_{parameter}")
 
     # Passives
     resistor_ohm_per_square = RESISTOR["l_um"] / RESISTOR["w_um"]
@@ -119,11 +149,16 @@ def build_deck(corner, models, sizes):
         f"ac lin 1 {CAPACITOR_FREQUENCY_HZ:g} {CAPACITOR_FREQUENCY_HZ:g}",
         f"let capacitor_ff = 1e15 * abs(imag(i(vcap))) / (2 * 3.14159265358979 * {CAPACITOR_FREQUENCY_HZ:g})",
         "print capacitor_ff",
+    ]
+    for name in coupling_names:
+        lines += [f"let cdg_{name} = 1e15 * abs(imag(i(vcg_{name}))) / (2 * 3.14159265358979 * {COUPLING_FREQUENCY_HZ:g})",
+                  f"print cdg_{name}"]
+    lines += [
         f"save v(ss) {' '.join(switch_saves)}",
         f"dc vsource {SOURCE_SWEEP_V[0]} {SOURCE_SWEEP_V[1]} {SOURCE_SWEEP_V[2]}",
         "let vsource = v(ss)",
     ]
-    lines += [f"let {role}_id = {save}" for role, save in zip(SWITCH_ROLES, switch_saves)]
+    lines += [f"let {name} = {save}" for name, save in zip(switch_names[1:], switch_saves)]
     lines += [f"write switches.raw {' '.join(switch_names)}"]
     lines += [f"save v(gn) {' '.join(saves)}",
               f"dc vgate {GATE_SWEEP_V[0]} {GATE_SWEEP_V[1]} {GATE_SWEEP_V[2]}",
@@ -184,6 +219,12 @@ def curves_from_vectors(sizes, vectors):
                     scale = 1e15 / size["w_um"]
                 rows.append(significant(values * scale))
             curve[column] = rows
+        curve["gds_vds_v"] = list(OUTPUT_VDS_V) + [VDS_V]
+        curve["gds_by_vds_us_per_um"] = [
+            [significant(finite_vector(vectors, f"{role}_{index}_d{step}_gds", vgs.size) * 1e6 / size["w_um"])
+             for step in range(len(OUTPUT_VDS_V))] + [curve["gds_us_per_um"][index]]
+            for index in range(len(biases))
+        ]
         curves[role] = curve
     return curves
 
@@ -202,8 +243,26 @@ def switches_from_vectors(sizes, vectors):
             "model": size["model"], "w_um": size["w_um"], "l_um": size["l_um"], "vds_v": SWITCH_VDS_V,
             "source_v": [round(value, 6) for value in source.tolist()],
             "g_on_us_per_um": significant(current / SWITCH_VDS_V * 1e6 / size["w_um"]),
+            "cgg_ff_per_um": significant(np.abs(finite_vector(vectors, f"{role}_cgg", source.size)) * 1e15 / size["w_um"]),
+            "vth_v": significant(finite_vector(vectors, f"{role}_vth", source.size)),
         }
     return switches
+
+
+def coupling_from_figures(sizes, figures, curves):
+    """Add each memory's drain-to-gate capacitance per um against |Vgs| and |Vds| to its curve."""
+    drains = OUTPUT_VDS_V + (VDS_V,)
+    for role in MEMORY_ROLES:
+        rows = []
+        for row in range(len(COUPLING_VGS_V)):
+            values = []
+            for step in range(len(drains)):
+                found = figures.get(f"cdg_{role}_{row}_{step}")
+                if not found or not math.isfinite(found[-1]) or not found[-1] > 0:
+                    raise DeviceError(f"no usable drain-to-gate capacitance for {role} at row {row}, step {step}")
+                values.append(found[-1] / sizes[role]["w_um"])
+            rows.append(significant(values))
+        curves[role].update(cdg_vgs_v=list(COUPLING_VGS_V), cdg_vds_v=list(drains), cdg_ff_per_um=rows)
 
 
 def passives_from_figures(figures):
@@ -245,8 +304,11 @@ def measure_corner(corner, models, sizes, folder, generator):
     switch_raw = read_raw(run_folder / "switches.raw")
     names = ["vgs"] + [f"{role}_{index}_{parameter}" for role in CURVE_ROLES
                        for index in range(len(body_biases(role))) for parameter in PARAMETERS]
+    names += [f"{role}_{index}_d{step}_gds" for role in CURVE_ROLES
+              for index in range(len(body_biases(role))) for step in range(len(OUTPUT_VDS_V))]
     vectors = {name: trace(raw, name) for name in names}
-    switch_vectors = {name: trace(switch_raw, name) for name in ["vsource"] + [f"{role}_id" for role in SWITCH_ROLES]}
+    switch_names = ["vsource"] + [f"{role}_{parameter}" for role in SWITCH_ROLES for parameter in SWITCH_PARAMETERS]
+    switch_vectors = {name: trace(switch_raw, name) for name in switch_names}
     table = {
         "generator": generator,
         "corner": corner.name,
@@ -263,6 +325,7 @@ def measure_corner(corner, models, sizes, folder, generator):
         "switches": switches_from_vectors(sizes, switch_vectors),
         "passives": passives_from_figures(figures),
     }
+    coupling_from_figures(sizes, figures, table["curves"])
     check_table(table, "characterisation")
     target = folder / f"{corner.name}.json"
     target.write_text(json.dumps(table, indent=1) + "\n")
@@ -326,6 +389,28 @@ def check_table(table, where):
             raise DeviceError(f"{where}: curve {role} holds NaN or infinite values")
         if np.any(np.diff(vgs) <= 0) or np.any(np.diff(vsb) <= 0):
             raise DeviceError(f"{where}: curve {role} has a gate or body voltage that does not rise")
+        try:
+            drains = np.asarray(curve["gds_vds_v"], dtype=float)
+            output = np.asarray(curve["gds_by_vds_us_per_um"], dtype=float)
+        except (KeyError, TypeError, ValueError):
+            raise DeviceError(f"{where}: curve {role} has no usable output conductance against Vds") from None
+        if drains.ndim != 1 or drains.size < 2 or np.any(np.diff(drains) <= 0) or not np.all(np.isfinite(drains)):
+            raise DeviceError(f"{where}: curve {role} has drain voltages that do not rise")
+        if output.shape != (vsb.size, drains.size, vgs.size) or not np.all(np.isfinite(output)):
+            raise DeviceError(f"{where}: curve {role} has an output conductance table of the wrong shape or with NaN")
+        if role in MEMORY_ROLES:
+            try:
+                gates = np.asarray(curve["cdg_vgs_v"], dtype=float)
+                coupling_drains = np.asarray(curve["cdg_vds_v"], dtype=float)
+                coupling = np.asarray(curve["cdg_ff_per_um"], dtype=float)
+            except (KeyError, TypeError, ValueError):
+                raise DeviceError(f"{where}: curve {role} has no usable drain-to-gate capacitance") from None
+            if gates.ndim != 1 or gates.size < 2 or np.any(np.diff(gates) <= 0) or coupling_drains.ndim != 1 \
+                    or coupling_drains.size < 2 or np.any(np.diff(coupling_drains) <= 0):
+                raise DeviceError(f"{where}: curve {role} has coupling voltages that do not rise")
+            if coupling.shape != (gates.size, coupling_drains.size) or not np.all(np.isfinite(coupling)) \
+                    or not np.all(coupling > 0):
+                raise DeviceError(f"{where}: curve {role} has a drain-to-gate capacitance table of the wrong shape")
     switches = table["switches"]
     for role in SWITCH_ROLES:
         switch = switches.get(role) if isinstance(switches, dict) else None
@@ -334,10 +419,14 @@ def check_table(table, where):
         try:
             source = np.asarray(switch["source_v"], dtype=float)
             conductance = np.asarray(switch["g_on_us_per_um"], dtype=float)
+            capacitance = np.asarray(switch["cgg_ff_per_um"], dtype=float)
+            threshold = np.asarray(switch["vth_v"], dtype=float)
         except (KeyError, TypeError, ValueError):
-            raise DeviceError(f"{where}: switch {role} has no usable conductance curve") from None
-        if source.ndim != 1 or source.size < 2 or conductance.shape != source.shape:
+            raise DeviceError(f"{where}: switch {role} has no usable conductance, capacitance or threshold curve") from None
+        if source.ndim != 1 or source.size < 2 or any(column.shape != source.shape for column in (conductance, capacitance, threshold)):
             raise DeviceError(f"{where}: switch {role} has columns of unequal or too few points")
+        if not np.all(np.isfinite(capacitance)) or not np.all(capacitance > 0) or not np.all(np.isfinite(threshold)):
+            raise DeviceError(f"{where}: switch {role} has a capacitance or threshold that is not a usable number")
         if not np.all(np.isfinite(source)) or np.any(np.diff(source) <= 0):
             raise DeviceError(f"{where}: switch {role} has a source voltage that does not rise")
         if not np.all(np.isfinite(conductance)) or not np.all(conductance > 0):
@@ -371,10 +460,11 @@ def thin(table, every, generator):
     thinned = dict(table, generator=generator, curves={}, switches={})
     for role, curve in table["curves"].items():
         thinned["curves"][role] = dict(curve, vgs_v=curve["vgs_v"][::every],
-                                       **{column: [row[::every] for row in curve[column]] for column in COLUMNS})
+                                       **{column: [row[::every] for row in curve[column]] for column in COLUMNS},
+                                       gds_by_vds_us_per_um=[[values[::every] for values in rows]
+                                                             for rows in curve["gds_by_vds_us_per_um"]])
     for role, switch in table["switches"].items():
-        thinned["switches"][role] = dict(switch, source_v=switch["source_v"][::every],
-                                         g_on_us_per_um=switch["g_on_us_per_um"][::every])
+        thinned["switches"][role] = dict(switch, **{key: switch[key][::every] for key in SWITCH_COLUMNS})
     return thinned
 
 

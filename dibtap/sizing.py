@@ -12,9 +12,12 @@ import numpy as np
 from scipy.optimize import brentq
 
 from dibtap.devices import DeviceError, characterise
-from dibtap.equations.cascode_snr import snr_ratio_function
+from dibtap.equations.cascode_snr import snr_ratio_function, tap_snr_function
+from dibtap.equations.charge_injection import relative_error_function
+from dibtap.equations.conductance_error import output_conductance_function
 from dibtap.equations.constant_gm import width_ratio_function
-from dibtap.equations.headroom import overdrive_function
+from dibtap.equations.headroom import overdrive_function, window_function
+from dibtap.equations.settling import settling_time
 from dibtap.equations.input_range import peak_input, quiescent, quiescent_function
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, all_corners, load_spec, models_file, nominal_corner
@@ -29,12 +32,24 @@ QUIESCENT = quiescent_function()
 PEAK_RATIO = float(peak_input() / quiescent)
 WIDTH_RATIO = width_ratio_function()
 SNR_RATIO = snr_ratio_function()
+WINDOW = window_function()
+OUTPUT_CONDUCTANCE = output_conductance_function()
+INJECTION = relative_error_function()
+TAP_SNR = tap_snr_function()
+BOLTZMANN_J_PER_K = 1.380649e-23
 REPORT_SNR_RATIO = 0.45
 MAX_PASSES = 8
 STACK_CURRENTS = (0.125, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
 STACK_TOP_UNITS = (0, 1, 2, 4)
 STACK_BOTTOM_UNITS = (1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 64)
 MARGIN_TIE_V = 0.005
+BODY_STEP_V = 0.0625
+STEP_POINTS = 9
+LENGTH_GRID_UM = 0.5
+MAX_LENGTH_ROUNDS = 3
+# Outline of a drawn device beyond its gate, from the kit generator's prototypes
+OUTLINE_LENGTH_UM = 0.95
+OUTLINE_WIDTH_UM = 0.7
 
 
 # Design equations
@@ -83,12 +98,14 @@ def width_for_current_um(current_ua, current_per_um):
 
 def round_width_um(width_um, min_width_um):
     """Round up to the 0.01 um grid, never under the minimum width."""
-    return max(min_width_um, np.ceil(width_um * 100.0 - 1e-6) / 100.0)
+    return float(max(min_width_um, np.ceil(width_um * 100.0 - 1e-6) / 100.0))
 
 
-def gate_switch_width_um(transconductance_us, resistance_ratio, conductance_per_um):
-    """Width whose on-resistance is resistance_ratio / G_m."""
-    return transconductance_us / resistance_ratio / conductance_per_um
+def charge_balance_width_um(conductance_error, injection_per_um):
+    """Gate switch width whose signal-dependent injection cancels the conductance error of one transfer."""
+    if injection_per_um <= 0:
+        raise DesignError(f"the injection error per um of switch is {injection_per_um:.3g}, so no width cancels the conductance error")
+    return max(0.0, -conductance_error / injection_per_um)
 
 
 def replica_current_ua(replica_units, j_ab_ua, units):
@@ -120,15 +137,19 @@ def row(curve, column, vsb_v=0.0):
     Currents are interpolated in log scale. A body voltage outside the
     characterised rows is refused rather than extrapolated.
     """
-    biases = np.asarray(curve["vsb_v"], dtype=float)
     rows = np.asarray(curve[column], dtype=float)
     if rows.ndim == 1:
         rows = rows[np.newaxis, :]
+    return blend_body(curve, rows, vsb_v, column == "id_ua_per_um")
+
+
+def blend_body(curve, rows, vsb_v, logarithmic=False):
+    """Interpolate rows that run along the curve's body voltages."""
+    biases = np.asarray(curve["vsb_v"], dtype=float)
     if not biases[0] - 1e-9 <= vsb_v <= biases[-1] + 1e-9:
         raise DesignError(f"Vsb {vsb_v:.3f} V is outside the characterised {biases[0]} to {biases[-1]} V")
     if biases.size == 1:
         return rows[0]
-    logarithmic = column == "id_ua_per_um"
     values = np.log(rows) if logarithmic else rows
     upper = int(np.clip(np.searchsorted(biases, vsb_v), 1, biases.size - 1))
     weight = (vsb_v - biases[upper - 1]) / (biases[upper] - biases[upper - 1])
@@ -185,11 +206,187 @@ def threshold_v(curve, name, vsb_v=0.0):
     return float(np.interp(0.0, margin, row(curve, "vth_v", vsb_v)))
 
 
+def output_conductance_per_um(curve, vgs_v, vds_v, name, vsb_v=0.0):
+    """gds at the device's own drain voltage, interpolated in log scale between the characterised drain voltages."""
+    vgs = inside_sweep(curve, vgs_v, name)
+    drains = np.asarray(curve["gds_vds_v"], dtype=float)
+    if not drains[0] - 1e-9 <= vds_v <= drains[-1] + 1e-9:
+        raise DesignError(f"{name}: |Vds| {vds_v:.3f} V is outside the characterised {drains[0]} to {drains[-1]} V")
+    table = np.asarray(curve["gds_by_vds_us_per_um"], dtype=float)
+    at_drain = [np.interp(vgs_v, vgs, blend_body(curve, table[:, step, :], vsb_v, True)) for step in range(drains.size)]
+    return float(np.exp(np.interp(vds_v, drains, np.log(at_drain))))
+
+
+def drain_gate_capacitance_per_um(curve, vgs_v, vds_v, name):
+    """C_dg of a memory, from AC gate current, interpolated over |Vgs| and |Vds|."""
+    gates = np.asarray(curve["cdg_vgs_v"], dtype=float)
+    drains = np.asarray(curve["cdg_vds_v"], dtype=float)
+    if not gates[0] <= vgs_v <= gates[-1] or not drains[0] - 1e-9 <= vds_v <= drains[-1] + 1e-9:
+        raise DesignError(f"{name}: |Vgs| {vgs_v:.3f} V, |Vds| {vds_v:.3f} V is outside the coupling table")
+    table = np.asarray(curve["cdg_ff_per_um"], dtype=float)
+    at_gate = [np.interp(vds_v, drains, values) for values in table]
+    return float(np.interp(vgs_v, gates, at_gate))
+
+
+def body_transconductance_per_um(curve, vgs_v, name, vsb_v):
+    """gmb from the change of current between body voltages at a fixed gate voltage."""
+    biases = curve["vsb_v"]
+    low, high = max(biases[0], vsb_v - BODY_STEP_V), min(biases[-1], vsb_v + BODY_STEP_V)
+    if high <= low:
+        raise DesignError(f"{name}: only one body voltage is characterised")
+    return (current_per_um(curve, vgs_v, name, low) - current_per_um(curve, vgs_v, name, high)) / (high - low)
+
+
+def column_at(curve, column, vgs_v, name, vsb_v=0.0):
+    vgs = inside_sweep(curve, vgs_v, name)
+    return float(np.interp(vgs_v, vgs, row(curve, column, vsb_v)))
+
+
+def switch_column(switch, column, source_v, name):
+    source = np.asarray(switch["source_v"])
+    if not source[0] <= source_v <= source[-1]:
+        raise DesignError(f"{name}: source {source_v:.3f} V is outside the sweep ({source[0]} to {source[-1]} V)")
+    return float(np.interp(source_v, source, switch[column]))
+
+
+def switch_body_slope(switch, source_v, name):
+    """d V_t / d V_s of the switch at its source voltage."""
+    switch_column(switch, "vth_v", source_v, name)
+    return float(np.interp(source_v, switch["source_v"], np.gradient(switch["vth_v"], switch["source_v"])))
+
+
 def switch_conductance_per_um(switch, source_v, name):
     source = np.asarray(switch["source_v"])
     if not source[0] <= source_v <= source[-1]:
         raise DesignError(f"{name}: source {source_v:.3f} V is outside the sweep ({source[0]} to {source[-1]} V)")
     return float(np.interp(source_v, source, switch["g_on_us_per_um"]))
+
+
+# Error, settling, noise and area figures
+
+
+def device_models(spec):
+    memory, switch = spec["memory"], spec["switch"]
+    return {
+        "memory_n": (memory["n_model"], memory["length_um"]),
+        "memory_p": (memory["p_model"], memory["length_um"]),
+        "cascode_n": (memory["cascode_n_model"], memory["cascode_length_um"]),
+        "cascode_p": (memory["p_model"], memory["cascode_length_um"]),
+        "switch_drain": (switch["n_model"], switch["length_um"]),
+        "switch_gate": (switch["n_model"], switch["length_um"]),
+        "switch_dummy": (switch["n_model"], switch["length_um"]),
+    }
+
+
+def memory_side(table, devices, kind, gate_v, vmem_v):
+    """gm and C_g of one memory unit at a gate voltage, with the drain at the curves' Vds."""
+    role = f"memory_{kind}"
+    curve = table["curves"][role]
+    vgs = gate_v if kind == "n" else vmem_v - gate_v
+    width = devices[role]["w_um"]
+    return {
+        "gm_us": transconductance_per_um(curve, vgs, role) * width,
+        "cgg_ff": column_at(curve, "cgg_ff_per_um", vgs, role) * width,
+    }
+
+
+def conductance_errors(table, devices, point, spec):
+    """Relative error of each holding sign from the cascoded output conductance relation, for one transfer.
+
+    The drain steps from the sampled input voltage to the other sign's. The
+    conductance is integrated along that step, because the cascode's gain
+    falls steeply as its drain nears the end of the step.
+    """
+    _, unit_current = spec_currents(spec)
+    current = unit_input_ua(unit_current, spec["signal"]["modulation_index"])
+    errors = {}
+    for name, sign in (("hold_plus", 1.0), ("hold_minus", -1.0)):
+        state = point["states"][name]
+        drains = np.linspace(state["gate_v"], state["drain_v"], STEP_POINTS)
+        conductances = [output_conductance_us(table, devices, point, dict(state, drain_v=drain)) for drain in drains]
+        step = float(np.sum((drains[1:] - drains[:-1]) * (np.asarray(conductances[1:]) + conductances[:-1]) / 2))
+        errors[name] = step / (sign * current)
+    return errors
+
+
+def output_conductance_us(table, devices, point, state):
+    """Output conductance of one holding unit, N and P sides, each device at its own gate, drain and body voltage."""
+    curves = table["curves"]
+    total = 0.0
+    for kind in ("n", "p"):
+        memory_role, cascode_role = f"memory_{kind}", f"cascode_{kind}"
+        stack = stack_point(table, devices, kind, point[f"vc{kind}_v"], point["vmem_v"], state)
+        memory = memory_side(table, devices, kind, state["gate_v"], point["vmem_v"])
+        memory_width, cascode_width = devices[memory_role]["w_um"], devices[cascode_role]["w_um"]
+        memory_gds = output_conductance_per_um(curves[memory_role], stack["memory_vgs"], stack["memory_vds"], memory_role)
+        coupling = drain_gate_capacitance_per_um(curves[memory_role], stack["memory_vgs"], stack["memory_vds"], memory_role)
+        cascode = curves[cascode_role]
+        cascode_gm = transconductance_per_um(cascode, stack["cascode_vgs"], cascode_role, stack["body"])
+        cascode_gmb = body_transconductance_per_um(cascode, stack["cascode_vgs"], cascode_role, stack["body"])
+        cascode_gds = output_conductance_per_um(cascode, stack["cascode_vgs"], stack["cascode_vds"], cascode_role,
+                                                stack["body"])
+        total += OUTPUT_CONDUCTANCE(
+            memory["gm_us"], memory_gds * memory_width, cascode_gm * cascode_width, cascode_gmb * cascode_width,
+            cascode_gds * cascode_width, memory["cgg_ff"], coupling * memory_width,
+        )
+    return total
+
+
+def injection_error(table, devices, point, switch_width_um, dummy_ratio, split, units):
+    """Relative error of one transfer from the gate switches' charge, summed over the N and P gates."""
+    switch = table["switches"]["switch_gate"]
+    source = point["input_quiescent_v"]
+    channel = switch_column(switch, "cgg_ff_per_um", source, "switch_gate") * switch_width_um
+    slope = switch_body_slope(switch, source, "switch_gate")
+    sides = [memory_side(table, devices, kind, source, point["vmem_v"]) for kind in ("n", "p")]
+    transconductance = units * sum(side["gm_us"] for side in sides)
+    return sum(INJECTION(units * side["gm_us"], transconductance, units * side["cgg_ff"], channel, slope, split,
+                         dummy_ratio) for side in sides)
+
+
+def half_figures(table, devices, point, units):
+    """G_m and C_g of a half at rest."""
+    sides = [memory_side(table, devices, kind, point["input_quiescent_v"], point["vmem_v"]) for kind in ("n", "p")]
+    return units * sum(side["gm_us"] for side in sides), units * sum(side["cgg_ff"] for side in sides)
+
+
+def settling_ns(spec, table, devices, point, units, switch_width_um, scale=1.0):
+    """Settling of a half to 0.1 % through both gate switches, at the highest input voltage, with C_g scaled."""
+    transconductance, capacitance = half_figures(table, devices, point, units)
+    conductance = 2 * switch_width_um * switch_conductance_per_um(
+        table["switches"]["switch_gate"], point["input_plus_v"], "switch_gate")
+    return 1e9 * settling_time(transconductance * 1e-6, conductance * 1e-6, capacitance * scale * 1e-15,
+                               spec["memory"]["input_node_ff"] * 1e-15)
+
+
+def settling_width_um(spec, table, devices, point, units):
+    """Narrowest gate switch on the 0.01 um grid that settles within the budget, or the widest tried."""
+    budget = spec["budget"]["settling_ns"]
+    for width in np.arange(spec["layout"]["min_width_um"], 20.0, 0.01):
+        if settling_ns(spec, table, devices, point, units, width) <= budget:
+            return float(round(width, 2))
+    raise DesignError(f"{table['corner']}: no gate switch up to 20 um settles within {budget} ns")
+
+
+def snr_db(spec, table, devices, point, units, scale=1.0):
+    _, capacitance = half_figures(table, devices, point, units)
+    overdrive = point["input_quiescent_v"] - threshold_v(table["curves"]["memory_n"], "memory_n")
+    kelvin = table["temperature_c"] + 273.15
+    ratio = TAP_SNR(spec["signal"]["modulation_index"], overdrive, capacitance * scale * 1e-15,
+                    spec["memory"]["noise_factor"], BOLTZMANN_J_PER_K * kelvin)
+    return 10 * np.log10(ratio)
+
+
+def outline_area_um2(devices, spec, scale=1.0):
+    """Summed outlines of every device of the tap, with the memory W and L scaled together."""
+    units = 2 * spec["array"]["units"] + spec["array"]["replica_units"]
+
+    def outline(device, factor=1.0):
+        return (device["l_um"] * factor + OUTLINE_LENGTH_UM) * (device["w_um"] * factor + OUTLINE_WIDTH_UM)
+
+    group = outline(devices["memory_n"], scale) + outline(devices["memory_p"], scale) + outline(devices["cascode_n"]) \
+        + outline(devices["cascode_p"]) + 3 * outline(devices["switch_drain"])
+    return units * group + 4 * (outline(devices["switch_gate"]) + outline(devices["switch_dummy"]))
 
 
 # Sizing at the nominal corner
@@ -244,26 +441,34 @@ def size_devices(spec, table, say=print):
         widths[role] = round_width_um(width_for_current_um(unit_current, density), minimum)
         show(f"|V_tc| {role} at Vsb {drain:.2f} V", threshold, "V")
 
-    # Size the switches at the input quiescent voltage
-    quiescent = gate_voltages["memory_n"]
-    conductance = switch_conductance_per_um(table["switches"]["switch_gate"], quiescent, "switch_gate")
-    widths["switch_gate"] = round_width_um(
-        gate_switch_width_um(transconductance, switch["gate_resistance_ratio"], conductance), minimum
-    )
+    show("G_m = gm_N + gm_P", transconductance, "uS")
+
+    # Bias the cascodes mid-window and read the conductance error of one transfer
+    partial = {role: {"model": model, "w_um": round(widths[role], 2), "l_um": length}
+               for role, (model, length) in device_models(spec).items() if role in widths}
+    point = corner_point(spec, partial, table)
+    for kind in ("n", "p"):
+        point[f"vc{kind}_v"] = sum(point[f"vc{kind}_window_v"]) / 2.0
+    conductance_error = sum(conductance_errors(table, partial, point, spec).values()) / 2.0
+    show("conductance error per transfer", 100 * conductance_error, "%")
+
+    # Size the gate switch by its charge, then bound its on-resistance by settling
+    switch_table = table["switches"]["switch_gate"]
+    per_um = injection_error(table, partial, point, switch_table["w_um"], 0.5, switch["charge_to_gate"], units)
+    per_um /= switch_table["w_um"]
+    charge_width = charge_balance_width_um(conductance_error, per_um)
+    settle_width = settling_width_um(spec, table, partial, point, units)
+    widths["switch_gate"] = round_width_um(max(min(charge_width, switch["max_gate_width_um"]), 2 * minimum, settle_width),
+                                           minimum)
     widths["switch_dummy"] = round_width_um(widths["switch_gate"] / 2.0, minimum)
     widths["switch_drain"] = switch["drain_width_um"]
-    show("G_m = gm_N + gm_P", transconductance, "uS")
+    show("injection error per um of switch", 100 * per_um, "%")
+    show("switch width cancelling the error", charge_width, "um")
+    show("switch width for the settling budget", settle_width, "um")
+    conductance = switch_conductance_per_um(switch_table, point["input_plus_v"], "switch_gate")
     show("gate switch on-resistance", 1e3 / (widths["switch_gate"] * conductance), "kohm")
 
-    models = {
-        "memory_n": (memory["n_model"], memory["length_um"]),
-        "memory_p": (memory["p_model"], memory["length_um"]),
-        "cascode_n": (memory["cascode_n_model"], memory["cascode_length_um"]),
-        "cascode_p": (memory["p_model"], memory["cascode_length_um"]),
-        "switch_drain": (switch["n_model"], switch["length_um"]),
-        "switch_gate": (switch["n_model"], switch["length_um"]),
-        "switch_dummy": (switch["n_model"], switch["length_um"]),
-    }
+    models = device_models(spec)
     devices = {role: {"model": model, "w_um": round(widths[role], 2), "l_um": length} for role, (model, length) in models.items()}
     figures = {
         "j_ab_ua": j_ab,
@@ -275,6 +480,10 @@ def size_devices(spec, table, say=print):
         "vgsp_v": gate_voltages["memory_p"],
         "gm_total_us": transconductance,
         "gate_switch_g_on_us_per_um": conductance,
+        "conductance_error": conductance_error,
+        "injection_per_um": per_um,
+        "charge_width_um": charge_width,
+        "settling_width_um": settle_width,
         "width_ratio": ratio,
         "snr_ratio": snr_ratio,
     }
@@ -364,14 +573,14 @@ def state_points(table, devices, vmem_v, plus_v, minus_v, quiescent_v):
     return points
 
 
-def stack_margins(table, devices, kind, cascode_gate_v, vmem_v, state):
-    """Vds - Vdsat of the memory and the cascode of one side in one state, from the curves.
+def stack_point(table, devices, kind, cascode_gate_v, vmem_v, state):
+    """Voltages across the memory and the cascode of one side in one state, from the curves.
 
     The memory drain is found where the cascode's own source-bulk voltage
-    gives it the state's current.
+    gives it the state's current. P voltages are measured down from vmem.
     """
     curves = table["curves"]
-    memory_role, cascode_role = f"memory_{kind}", f"cascode_{kind}"
+    cascode_role = f"cascode_{kind}"
     current = state[f"current_{kind}_ua"]
     density = current / devices[cascode_role]["w_um"]
     biases = curves[cascode_role]["vsb_v"]
@@ -394,39 +603,77 @@ def stack_margins(table, devices, kind, cascode_gate_v, vmem_v, state):
     else:
         across = brentq(excess, 0.0, gate_drive, xtol=1e-7)
     sweep = curves[cascode_role]["vgs_v"]
-    cascode_vgs = min(max(gate_drive - across, sweep[0]), sweep[-1])
-    memory_margin = across - saturation_voltage(curves[memory_role], memory_vgs, memory_role)
-    cascode_margin = room - across - saturation_voltage(curves[cascode_role], cascode_vgs, cascode_role, body(across))
+    return {
+        "current_ua": current,
+        "memory_vgs": memory_vgs,
+        "memory_vds": across,
+        "cascode_vgs": min(max(gate_drive - across, sweep[0]), sweep[-1]),
+        "cascode_vds": room - across,
+        "body": body(across),
+    }
+
+
+def stack_margins(table, devices, kind, cascode_gate_v, vmem_v, state):
+    """Vds - Vdsat of the memory and the cascode of one side in one state, from the curves."""
+    curves = table["curves"]
+    memory_role, cascode_role = f"memory_{kind}", f"cascode_{kind}"
+    point = stack_point(table, devices, kind, cascode_gate_v, vmem_v, state)
+    memory_margin = point["memory_vds"] - saturation_voltage(curves[memory_role], point["memory_vgs"], memory_role)
+    cascode_margin = point["cascode_vds"] - saturation_voltage(
+        curves[cascode_role], point["cascode_vgs"], cascode_role, point["body"])
     return {memory_role: float(memory_margin), cascode_role: float(cascode_margin)}
+
+
+def state_window(table, devices, kind, vmem_v, state):
+    """Both edges of one state's cascode gate window from the headroom relation, measured from the stack's foot.
+
+    The relation's saturation voltages and cascode gate-source voltages are
+    read from the curves, each cascode at the body voltage of its own source.
+    """
+    curves = table["curves"]
+    memory_role, cascode_role = f"memory_{kind}", f"cascode_{kind}"
+    curve = curves[cascode_role]
+    density = state[f"current_{kind}_ua"] / devices[cascode_role]["w_um"]
+    biases = curve["vsb_v"]
+    if kind == "n":
+        memory_vgs, room = state["gate_v"], state["drain_v"]
+    else:
+        memory_vgs, room = vmem_v - state["gate_v"], vmem_v - state["drain_v"]
+
+    def body(source):
+        return min(max(source, biases[0]), biases[-1])
+
+    def cascode_gate(source):
+        return gate_voltage(curve, density, cascode_role, body(source))
+
+    def cascode_room(source):
+        return room - source - saturation_voltage(curve, cascode_gate(source), cascode_role, body(source))
+
+    # Memory at its saturation edge for the lower edge, cascode at its own for the upper
+    memory_saturation = saturation_voltage(curves[memory_role], memory_vgs, memory_role)
+    source = 0.0 if cascode_room(0.0) <= 0 else float(brentq(cascode_room, 0.0, room, xtol=1e-7))
+    cascode_saturation = room - source
+    return WINDOW(memory_saturation, cascode_gate(memory_saturation), room, cascode_saturation, cascode_gate(source))
 
 
 def cascode_window(table, devices, kind, vmem_v, states, headroom_v, name):
     """Cascode gate voltages that hold the memory and the cascode of one side saturated in every state.
 
     The window never comes closer to the rails than the headroom that the
-    stack's own current source needs. A crossing that has no window gets an
-    empty one, reversed, because crossings are printed and never gate.
+    stack's own current source needs. A crossing may have an empty window,
+    which comes out reversed, because crossings are printed and never gate.
     """
     low_limit, high_limit = headroom_v, (table["supply_v"] - headroom_v if kind == "n" else vmem_v)
-
-    def least(gate, role):
-        return min(stack_margins(table, devices, kind, gate, vmem_v, state)[role] for state in states.values())
-
-    # Find where each margin crosses zero, or the rail where it never does
-    edges = []
-    for role in (f"memory_{kind}", f"cascode_{kind}"):
-        at_low, at_high = least(low_limit, role), least(high_limit, role)
-        if at_low < 0 and at_high < 0 and table.get("crossing"):
-            return (high_limit, low_limit)
-        if at_low < 0 and at_high < 0:
-            raise DesignError(f"{name}: no {kind.upper()} cascode gate voltage saturates {role} in every state")
-        if at_low >= 0 and at_high >= 0:
-            edges.append(low_limit if at_high > at_low else high_limit)
-        else:
-            edges.append(float(brentq(lambda gate: least(gate, role), low_limit, high_limit, xtol=1e-5)))
-
-    # The memory edge is the low one for vcn and the high one for vcp; an empty window comes out reversed
-    return (edges[0], edges[1]) if kind == "n" else (edges[1], edges[0])
+    edges = [state_window(table, devices, kind, vmem_v, state) for state in states.values()]
+    if kind == "n":
+        low, high = max(edge[0] for edge in edges), min(edge[1] for edge in edges)
+    else:
+        low, high = vmem_v - min(edge[1] for edge in edges), vmem_v - max(edge[0] for edge in edges)
+    low, high = max(low, low_limit), min(high, high_limit)
+    if low > high and not table.get("crossing"):
+        raise DesignError(f"{name}: no {kind.upper()} cascode gate voltage saturates the stack in every state"
+                          f" ({low:.3f} V over {high:.3f} V)")
+    return low, high
 
 
 def stack_voltage(table, devices, kind, stack, vmem_v, name):
@@ -531,6 +778,77 @@ def size_bias(spec, devices, tables, say=print):
     return stacks, points
 
 
+def predict_corner(spec, devices, table, point):
+    """The relations' figures for a half at one corner: gm, quiescent current, errors of two transfers, settling and SNR."""
+    units = spec["array"]["units"]
+    transconductance, capacitance = half_figures(table, devices, point, units)
+    quiescent = units * current_per_um(table["curves"]["memory_n"], point["input_quiescent_v"], "memory_n") \
+        * devices["memory_n"]["w_um"]
+    conductance = sum(conductance_errors(table, devices, point, spec).values())
+    ratio = devices["switch_dummy"]["w_um"] / devices["switch_gate"]["w_um"]
+    injection = 2 * injection_error(table, devices, point, devices["switch_gate"]["w_um"], ratio,
+                                    spec["switch"]["charge_to_gate"], units)
+    return {
+        "gm_us": transconductance,
+        "quiescent_ua": quiescent,
+        "gate_capacitance_ff": capacitance,
+        "conductance_error_pct": 100 * conductance,
+        "injection_error_pct": 100 * injection,
+        "error_pct": 100 * (conductance + injection),
+        "settling_ns": settling_ns(spec, table, devices, point, units, devices["switch_gate"]["w_um"]),
+        "snr_db": snr_db(spec, table, devices, point, units),
+    }
+
+
+def choose_length(spec, devices, tables, points, shortest_um, say=print):
+    """Longest memory on the grid whose settling and area stay within budget, with W and L scaled together.
+
+    A longer memory at the same W/L keeps gm and the overdrive and raises C_g
+    with L squared, which buys SNR, matching and less injection against
+    settling and area.
+    """
+    budget = spec["budget"]
+    units = spec["array"]["units"]
+    length = devices["memory_n"]["l_um"]
+    nominal = nominal_corner(spec).name
+    candidates = []
+    for candidate in np.arange(shortest_um, spec["memory"]["max_length_um"] + 1e-9, LENGTH_GRID_UM):
+        scale = candidate / length
+        settling = max(settling_ns(spec, tables[name], devices, points[name], units, devices["switch_gate"]["w_um"], scale**2)
+                       for name, table in tables.items() if not table.get("crossing"))
+        area = spec["layout"]["packing_factor"] * outline_area_um2(devices, spec, scale)
+        snr = snr_db(spec, tables[nominal], devices, points[nominal], units, scale**2)
+        fits = settling <= budget["settling_ns"] and area <= budget["area_um2"]
+        candidates.append({"length_um": round(float(candidate), 2), "settling_ns": settling, "area_um2": area,
+                           "snr_db": snr, "fits": fits})
+    fitting = [candidate for candidate in candidates if candidate["fits"]]
+    chosen = fitting[-1] if fitting else candidates[0]
+    say(f"sizing: memory length against the budgets of {budget['settling_ns']:g} ns, {budget['area_um2']:g} um2 and"
+        f" {budget['snr_db']:g} dB, scaled from L = {length:g} um")
+    say(f"  {'L um':>5} {'settling ns':>11} {'area um2':>9} {'SNR dB':>7}")
+    for candidate in candidates:
+        mark = " chosen" if candidate is chosen else ""
+        say(f"  {candidate['length_um']:>5.2f} {candidate['settling_ns']:>11.1f} {candidate['area_um2']:>9.0f}"
+            f" {candidate['snr_db']:>7.1f}{mark}")
+    if not fitting:
+        say("sizing: no memory length meets both the settling and the area budget, so the shortest is kept")
+    return chosen["length_um"], candidates
+
+
+def print_predictions(spec, predictions, say=print):
+    budget = spec["budget"]["error_per_transfer_pct"]
+    say("sizing: relations at every corner (per half; errors of two transfers, differential, at m ="
+        f" {spec['signal']['modulation_index']})")
+    say(f"  {'corner':<8} {'G_m uS':>7} {'J_AB uA':>8} {'C_g fF':>7} {'cond. %':>8} {'inj. %':>7} {'total %':>8}"
+        f" {'settle ns':>9} {'SNR dB':>7}")
+    for name, figures in predictions.items():
+        over = abs(figures["error_pct"]) / 2 > budget
+        say(f"  {name:<8} {figures['gm_us']:>7.1f} {figures['quiescent_ua']:>8.3f} {figures['gate_capacitance_ff']:>7.1f}"
+            f" {figures['conductance_error_pct']:>8.4f} {figures['injection_error_pct']:>7.4f} {figures['error_pct']:>8.4f}"
+            f" {figures['settling_ns']:>9.1f} {figures['snr_db']:>7.1f}{'  over the error budget' if over else ''}")
+    say(f"  the error budget is {budget} % a transfer for conductance and injection together")
+
+
 def print_corners(points, say=print):
     say("sizing: bias at every corner (predicted from the device tables, m = plus and minus the specification's index)")
     say(f"  {'corner':<8} {'vmem':>6} {'in 0':>6} {'in -':>6} {'in +':>6} {'vcn':>6} {'window':>13} {'margin':>6}"
@@ -545,8 +863,8 @@ def print_corners(points, say=print):
     say("  * a crossing outside the specification's corners, printed only")
 
 
-def size(spec, tables, passes=1, spec_path="", say=print):
-    """Size the tap on the nominal table and bias it at every corner; return the sizing table."""
+def size(spec, tables, passes=1, spec_path="", say=print, shortest_um=None):
+    """Size the tap on the nominal table and bias it at every corner; return the sizing table and the chosen memory length."""
     corner = nominal_corner(spec)
     if corner.name not in tables:
         raise DesignError(f"no device table for the nominal corner {corner.name}")
@@ -557,10 +875,18 @@ def size(spec, tables, passes=1, spec_path="", say=print):
         for role, curve in table["curves"].items():
             drawn = devices[role]
             if (curve["model"], curve["w_um"], curve["l_um"]) != (drawn["model"], drawn["w_um"], drawn["l_um"]):
-                raise DesignError(f"{name}: {role} was characterised at W = {curve['w_um']} um, not the drawn {drawn['w_um']} um")
+                raise DesignError(f"{name}: {role} was characterised at W = {curve['w_um']} um, L = {curve['l_um']} um,"
+                                  f" not the drawn {drawn['w_um']} um, {drawn['l_um']} um")
 
     stacks, points = size_bias(spec, devices, tables, say)
     print_corners(points, say)
+    predictions = {name: predict_corner(spec, devices, tables[name], point)
+                   for name, point in points.items() if not point["crossing"]}
+    print_predictions(spec, predictions, say)
+    for name, prediction in predictions.items():
+        points[name]["prediction"] = prediction
+    shortest = spec["memory"]["length_um"] if shortest_um is None else shortest_um
+    chosen_length, candidates = choose_length(spec, devices, tables, points, shortest, say)
 
     # Add the stack devices, made of the memory and cascode units
     for kind in ("n", "p"):
@@ -577,7 +903,8 @@ def size(spec, tables, passes=1, spec_path="", say=print):
 
     point = points[corner.name]
     array = spec["array"]
-    return {
+    nominal_prediction = predictions[corner.name]
+    sizing = {
         "generator": f"dibtap.sizing from {spec_path}",
         "corner": corner.name,
         "temperature_c": corner.temperature_c,
@@ -607,9 +934,26 @@ def size(spec, tables, passes=1, spec_path="", say=print):
             "width_ratio_p_to_n": four(figures["width_ratio"]),
             "cascode_snr_ratio": four(figures["snr_ratio"]),
         },
+        "switch": {
+            "conductance_error_per_transfer_pct": four(100 * figures["conductance_error"]),
+            "injection_per_um_pct": four(100 * figures["injection_per_um"]),
+            "charge_balance_width_um": four(figures["charge_width_um"]),
+            "settling_width_um": four(figures["settling_width_um"]),
+            "charge_to_gate": spec["switch"]["charge_to_gate"],
+        },
+        "budget": {
+            "memory_length_um": devices["memory_n"]["l_um"],
+            "gate_capacitance_pf": four(nominal_prediction["gate_capacitance_ff"] / 1e3),
+            "snr_db": four(nominal_prediction["snr_db"]),
+            "settling_ns": four(max(prediction["settling_ns"] for prediction in predictions.values())),
+            "area_um2": four(spec["layout"]["packing_factor"] * outline_area_um2(devices, spec)),
+            "error_per_transfer_pct": four(max(abs(prediction["error_pct"]) / 2 for prediction in predictions.values())),
+            "length_candidates": rounded(candidates, four),
+        },
         "corners": {name: rounded(point, four) for name, point in points.items()},
         "devices": devices,
     }
+    return sizing, chosen_length
 
 
 # Output
@@ -621,7 +965,7 @@ def rounded(value, four):
         return {key: rounded(item, four) for key, item in value.items() if key != "corner"}
     if isinstance(value, (list, tuple)):
         return [rounded(item, four) for item in value]
-    if isinstance(value, (bool, str)):
+    if isinstance(value, (bool, str)) or value is None:
         return value
     return four(value)
 
@@ -640,19 +984,41 @@ def write_sizing(sizing, target):
     os.replace(temporary, target)
 
 
+def with_length(spec, length_um):
+    changed = dict(spec, memory=dict(spec["memory"], length_um=length_um))
+    return changed
+
+
 def run(spec_path, build, say=print):
     """Characterise and size in a scratch folder, and copy the results into build only when all succeeded.
 
-    A failed run leaves its scratch folder in place, so the logs that its
-    error names can still be read.
+    The memory length is chosen against the budgets on the tables of one
+    length, so a new choice is characterised and sized again. A failed run
+    leaves its scratch folder in place, so the logs that its error names can
+    still be read.
     """
     spec = load_spec(spec_path)
     corners = all_corners(spec)
     scratch = Path(tempfile.mkdtemp(prefix="dibtap-sizing-"))
+    shortest = spec["memory"]["length_um"]
     try:
-        devices, passes = settle_sizes(spec, scratch / "passes", say)
-        tables = characterise(corners, models_file(spec), devices, scratch / "devices", f"dibtap.sizing from {spec_path}")
-        sizing = size(spec, tables, passes, spec_path, say)
+        length, tried = shortest, []
+        for number in range(1, MAX_LENGTH_ROUNDS + 1):
+            say(f"sizing: round {number} with memory length {length:g} um")
+            tried.append(length)
+            round_spec = with_length(spec, length)
+            round_folder = scratch / f"round{number}"
+            devices, passes = settle_sizes(round_spec, round_folder / "passes", say)
+            tables = characterise(corners, models_file(spec), devices, round_folder / "devices",
+                                  f"dibtap.sizing from {spec_path}")
+            sizing, chosen = size(round_spec, tables, passes, spec_path, say, shortest)
+            if chosen == length:
+                break
+            if chosen in tried:
+                raise DesignError(f"the memory length choice returns to {chosen:g} um after {', '.join(f'{value:g}' for value in tried)}")
+            length = chosen
+        else:
+            raise DesignError(f"the memory length did not settle in {MAX_LENGTH_ROUNDS} rounds")
 
         # Keep the tables and the sizing
         build = Path(build)
@@ -661,7 +1027,7 @@ def run(spec_path, build, say=print):
         write_sizing(sizing, scratch / "tap.json")
         if target.exists():
             shutil.rmtree(target)
-        shutil.copytree(scratch / "devices", target)
+        shutil.copytree(round_folder / "devices", target)
         write_sizing(sizing, build / "sizing" / "tap.json")
     except (DeviceError, DesignError, SizingError) as error:
         raise type(error)(f"{error} (runs kept in {scratch})") from None

@@ -46,20 +46,31 @@ KEYS = {
         "p_model": Key("model", prefix="sky130_fd_pr__pfet_"),
         "cascode_n_model": Key("model", prefix="sky130_fd_pr__nfet_"),
         "length_um": Key("number", 0.5, 20.0),
+        "max_length_um": Key("number", 0.5, 20.0),
         "cascode_length_um": Key("number", 0.5, 20.0),
         "cascode_overdrive_v": Key("number", 0.02, 0.5),
         "threshold_spread_v": Key("number", 0.0, 0.5),
         "max_modulation_index": Key("number", 0.01, 1.0),
         "bias_headroom_v": Key("number", 0.0, 1.0),
+        "input_node_ff": Key("number", 0.0, 10000.0),
+        "noise_factor": Key("number", 0.1, 10.0),
     },
     "switch": {
         "n_model": Key("model", prefix="sky130_fd_pr__nfet_"),
         "length_um": Key("number", 0.5, 20.0),
         "drain_width_um": Key("number", 0.42, 100.0),
-        "gate_resistance_ratio": Key("number", 0.001, 1.0),
+        "charge_to_gate": Key("number", 0.0, 1.0),
+        "max_gate_width_um": Key("number", 0.42, 100.0),
+    },
+    "budget": {
+        "error_per_transfer_pct": Key("number", 0.001, 10.0),
+        "settling_ns": Key("number", 1.0, 1000.0),
+        "snr_db": Key("number", 0.0, 120.0),
+        "area_um2": Key("number", 100.0, 1e6),
     },
     "layout": {
         "min_width_um": Key("number", 0.1, 10.0),
+        "packing_factor": Key("number", 1.0, 100.0),
     },
 }
 MODEL_NAME = re.compile(r"^[a-z0-9_]+$")
@@ -166,7 +177,11 @@ def load_spec(path):
         raise SpecError(f"{path}: [signal] modulation_index is above [memory] max_modulation_index")
     if spec["switch"]["drain_width_um"] < spec["layout"]["min_width_um"]:
         raise SpecError(f"{path}: [switch] drain_width_um is under [layout] min_width_um")
+    if spec["switch"]["max_gate_width_um"] < 2 * spec["layout"]["min_width_um"]:
+        raise SpecError(f"{path}: [switch] max_gate_width_um leaves no room for a half-size dummy of the minimum width")
     memory = spec["memory"]
+    if memory["max_length_um"] < memory["length_um"]:
+        raise SpecError(f"{path}: [memory] max_length_um is under length_um")
     low, high = NATIVE_LENGTHS_UM
     if memory["cascode_n_model"] == NATIVE_MODEL and not low <= memory["cascode_length_um"] <= high:
         raise SpecError(

@@ -19,7 +19,10 @@ from dibtap.devices import (
     CAPACITOR,
     CASCODE_BODY_V,
     COLUMNS,
+    COUPLING_VGS_V,
     CURVE_ROLES,
+    MEMORY_ROLES,
+    OUTPUT_VDS_V,
     PARAMETERS,
     RESISTOR,
     SWITCH_ROLES,
@@ -28,6 +31,7 @@ from dibtap.devices import (
     body_biases,
     build_deck,
     characterise,
+    coupling_from_figures,
     curves_from_vectors,
     kit_relative,
     load_devices,
@@ -243,6 +247,20 @@ BROKEN_TABLES = {
     "missing ff": (lambda t: t["passives"]["capacitor"].pop("ff"), "capacitor ff"),
     "missing ff_per_um2": (lambda t: t["passives"]["capacitor"].pop("ff_per_um2"), "capacitor ff_per_um2"),
     "passive not a table": (lambda t: t["passives"].__setitem__("resistor", []), "resistor"),
+    "missing gds against Vds": (lambda t: t["curves"]["cascode_p"].pop("gds_by_vds_us_per_um"),
+                                "cascode_p has no usable output conductance"),
+    "short gds row": (lambda t: t["curves"]["cascode_n"]["gds_by_vds_us_per_um"][2][1].pop(),
+                      "cascode_n has no usable output conductance"),
+    "falling drain voltages": (lambda t: t["curves"]["memory_n"]["gds_vds_v"].reverse(),
+                               "memory_n has drain voltages that do not rise"),
+    "missing coupling": (lambda t: t["curves"]["memory_p"].pop("cdg_ff_per_um"),
+                         "memory_p has no usable drain-to-gate capacitance"),
+    "zero coupling": (lambda t: t["curves"]["memory_n"]["cdg_ff_per_um"][1].__setitem__(2, 0.0),
+                      "memory_n has a drain-to-gate capacitance table of the wrong shape"),
+    "missing switch capacitance": (lambda t: t["switches"]["switch_gate"].pop("cgg_ff_per_um"),
+                                   "switch_gate has no usable conductance, capacitance or threshold"),
+    "nan switch threshold": (lambda t: t["switches"]["switch_dummy"]["vth_v"].__setitem__(2, math.nan),
+                             "switch_dummy has a capacitance or threshold that is not a usable number"),
 }
 
 
@@ -266,6 +284,8 @@ def synthetic_vectors(points=5):
             for parameter in PARAMETERS:
                 sign = -1.0 if pfet and parameter in NEGATIVE_FOR_PFET else 1.0
                 vectors[f"{role}_{index}_{parameter}"] = sign * MAGNITUDES[parameter] * (index + 1) * ramp
+            for step in range(len(OUTPUT_VDS_V)):
+                vectors[f"{role}_{index}_d{step}_gds"] = MAGNITUDES["gds"] * (index + 1) * (len(OUTPUT_VDS_V) + 1 - step) * ramp
     return vectors
 
 
@@ -290,6 +310,11 @@ def test_curves_are_scaled_by_the_drawn_width(two_body_rows):
                 scale = SCALES[parameter]
                 expected = magnitude if scale is None else magnitude * scale / width
                 np.testing.assert_allclose(values, expected, rtol=1e-5, err_msg=f"{role} row {index} {column}")
+        assert curve["gds_vds_v"] == list(OUTPUT_VDS_V) + [devices.VDS_V]
+        for index, rows in enumerate(curve["gds_by_vds_us_per_um"]):
+            assert len(rows) == len(OUTPUT_VDS_V) + 1
+            np.testing.assert_allclose(rows[0], vectors[f"{role}_{index}_d0_gds"] * 1e6 / width, rtol=1e-5)
+            assert rows[-1] == curve["gds_us_per_um"][index]
 
 
 def test_curve_units():
@@ -302,7 +327,7 @@ def test_curve_units():
     assert curve["vdsat_v"][0][-1] == pytest.approx(0.2, rel=1e-6)
 
 
-@pytest.mark.parametrize("missing", ["vgs", "memory_n_0_id", "cascode_p_1_cgd"])
+@pytest.mark.parametrize("missing", ["vgs", "memory_n_0_id", "cascode_p_1_cgd", "cascode_n_1_d3_gds"])
 def test_curves_without_a_vector_fail(two_body_rows, missing):
     vectors = synthetic_vectors()
     del vectors[missing]
@@ -323,6 +348,8 @@ def switch_vectors(points=4):
     vectors = {"vsource": np.linspace(0.2, 2.0, points)}
     for index, role in enumerate(SWITCH_ROLES):
         vectors[f"{role}_id"] = -1e-6 * (index + 1) * np.linspace(2.0, 1.0, points)
+        vectors[f"{role}_cgg"] = 1e-15 * (index + 1) * np.linspace(1.2, 1.0, points)
+        vectors[f"{role}_vth"] = np.linspace(0.8, 1.1, points)
     return vectors
 
 
@@ -339,6 +366,8 @@ def test_switches_from_vectors():
         assert switch["source_v"] == pytest.approx(vectors["vsource"].tolist())
         expected = np.abs(vectors[f"{role}_id"]) / SWITCH_VDS_V * 1e6 / width
         np.testing.assert_allclose(switch["g_on_us_per_um"], expected, rtol=1e-5, err_msg=role)
+        np.testing.assert_allclose(switch["cgg_ff_per_um"], vectors[f"{role}_cgg"] * 1e15 / width, rtol=1e-5, err_msg=role)
+        np.testing.assert_allclose(switch["vth_v"], vectors[f"{role}_vth"], rtol=1e-5, err_msg=role)
 
 
 BROKEN_SWITCH_VECTORS = {
@@ -346,7 +375,37 @@ BROKEN_SWITCH_VECTORS = {
     "no current": (lambda v: v.pop("switch_dummy_id"), "no vector switch_dummy_id"),
     "nan current": (lambda v: v["switch_gate_id"].__setitem__(1, math.nan), "switch_gate_id holds NaN"),
     "zero current": (lambda v: v["switch_drain_id"].__setitem__(slice(None), 0.0), "switch_drain"),
+    "no capacitance": (lambda v: v.pop("switch_gate_cgg"), "no vector switch_gate_cgg"),
+    "nan threshold": (lambda v: v["switch_dummy_vth"].__setitem__(0, math.nan), "switch_dummy_vth holds NaN"),
 }
+
+
+def coupling_figures():
+    drains = len(OUTPUT_VDS_V) + 1
+    return {f"cdg_{role}_{row}_{step}": [0.1 * (row + 1) + 0.01 * step]
+            for role in MEMORY_ROLES for row in range(len(COUPLING_VGS_V)) for step in range(drains)}
+
+
+def test_coupling_is_scaled_by_the_drawn_width():
+    curves = {role: {} for role in MEMORY_ROLES}
+    print("turning synthetic drain-to-gate capacitances into fF per um")
+    coupling_from_figures(SYNTHETIC_SIZES, coupling_figures(), curves)
+    for role in MEMORY_ROLES:
+        width = SYNTHETIC_SIZES[role]["w_um"]
+        assert curves[role]["cdg_vgs_v"] == list(COUPLING_VGS_V)
+        assert curves[role]["cdg_ff_per_um"][1][2] == pytest.approx(0.22 / width, rel=1e-6)
+
+
+@pytest.mark.parametrize("value", [None, math.nan, 0.0])
+def test_coupling_without_a_usable_figure_fails(value):
+    figures = coupling_figures()
+    if value is None:
+        del figures["cdg_memory_p_2_3"]
+    else:
+        figures["cdg_memory_p_2_3"] = [value]
+    print(f"turning capacitances with cdg_memory_p_2_3 = {value}")
+    with pytest.raises(DeviceError, match="memory_p at row 2, step 3"):
+        coupling_from_figures(SYNTHETIC_SIZES, figures, {role: {} for role in MEMORY_ROLES})
 
 
 @pytest.mark.parametrize("change, message", BROKEN_SWITCH_VECTORS.values(), ids=BROKEN_SWITCH_VECTORS.keys())
@@ -425,6 +484,10 @@ def test_deck_draws_every_device_at_its_size(ff_hot_deck):
     instances = {line.split()[0]: line.split() for line in lines if line.startswith("x") and " sky130_fd_pr__" in line}
     print(f"checking {len(instances)} instances against their drawn sizes")
     expected = {f"x{role}_{index}": role for role in CURVE_ROLES for index in range(len(body_biases(role)))}
+    expected.update({f"x{role}_{index}_d{step}": role for role in CURVE_ROLES for index in range(len(body_biases(role)))
+                     for step in range(len(OUTPUT_VDS_V))})
+    expected.update({f"xc_{role}_{row}_{step}": role for role in MEMORY_ROLES for row in range(len(COUPLING_VGS_V))
+                     for step in range(len(OUTPUT_VDS_V) + 1)})
     expected.update({f"x{role}": role for role in SWITCH_ROLES})
     assert set(expected) <= set(instances)
     assert len([name for name in instances if name not in ("xres", "xcap")]) == len(expected)

@@ -63,7 +63,7 @@ def test_group_has_the_memory_stack_and_three_switches():
     assert devices["XMN"][1:5] == ["memn", "gn", "vss", "vss"]
     assert devices["XMP"][1:5] == ["memp", "gp", "vmem", "vmem"]
     assert devices["XMPC"][4] == "vmem", "the P cascode body must sit at vmem"
-    assert devices["XMN"][6:] == [f"w={sizing['devices']['memory_n']['w_um']}", "l=4.0"]
+    assert devices["XMN"][6:] == [f"w={sizing['devices']['memory_n']['w_um']}", f"l={sizing['devices']['memory_n']['l_um']}"]
     assert {devices[name][3] for name in ("XSIN", "XSOUT", "XSDUMP")} == {"in", "out", "dump"}
 
 

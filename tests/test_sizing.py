@@ -18,7 +18,7 @@ from dibtap.sizing import (
     choose_stack,
     class_ab_current_ua,
     current_per_um,
-    gate_switch_width_um,
+    charge_balance_width_um,
     gate_voltage,
     least_threshold,
     memory_overdrive_v,
@@ -105,9 +105,17 @@ def test_round_width(width, expected):
     assert round_width_um(width, 0.42) == pytest.approx(expected, abs=1e-9)
 
 
-def test_gate_switch_width():
-    print("gate switch width for G_m 150 uS, ratio 0.1, 300 uS/um")
-    assert gate_switch_width_um(150.0, 0.1, 300.0) == pytest.approx(5.0, rel=1e-9)
+@pytest.mark.parametrize("error, per_um, expected", [(-0.002, 0.001, 2.0), (-0.001, 0.002, 0.5), (0.001, 0.001, 0.0)])
+def test_charge_balance_width(error, per_um, expected):
+    print(f"switch width that cancels a conductance error of {error} with {per_um} per um of injection")
+    assert charge_balance_width_um(error, per_um) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("per_um", [0.0, -1e-4])
+def test_charge_balance_without_injection_fails(per_um):
+    print(f"switch width for an injection of {per_um} per um")
+    with pytest.raises(DesignError, match="no width cancels"):
+        charge_balance_width_um(-0.002, per_um)
 
 
 def test_bias_at_the_limits_passes():
@@ -237,10 +245,15 @@ def tables():
     return {name: load_devices(FIXTURES / f"{name}.json") for name in ("tt", "ff_hot")}
 
 
+def fixture_spec(tables):
+    """The specification at the memory length the fixtures were characterised at."""
+    return sizing.with_length(load_spec(SPEC), tables["tt"]["curves"]["memory_n"]["l_um"])
+
+
 @pytest.fixture(scope="module")
 def sized(tables):
-    spec = load_spec(SPEC)
-    return spec, size(spec, tables, 1, str(SPEC), say=lambda line: None)
+    spec = fixture_spec(tables)
+    return spec, size(spec, tables, 1, str(SPEC), say=lambda line: None, shortest_um=4.0)[0]
 
 
 def test_fixtures_are_at_the_drawn_widths(sized, tables):
@@ -292,7 +305,7 @@ def test_window_edges_are_where_a_margin_reaches_zero(tables, sized):
 
 
 def test_table_at_another_width_fails(tables):
-    spec = load_spec(SPEC)
+    spec = fixture_spec(tables)
     wide = json.loads(json.dumps(tables))
     wide["ff_hot"]["curves"]["memory_p"]["w_um"] = 10.0
     print("sizing on an ff_hot table whose P memory was characterised at 10 um")
@@ -309,7 +322,7 @@ def test_sizing_output_passes_the_reader(sized, tmp_path):
 
 
 def test_sizing_without_headroom_fails(tables):
-    spec = load_spec(SPEC)
+    spec = fixture_spec(tables)
     spec["memory"]["threshold_spread_v"] = 0.9
     print("sizing with a threshold spread of 0.9 V")
     with pytest.raises(DesignError, match="no headroom"):
@@ -455,12 +468,12 @@ def test_crossing_without_a_window_gets_an_empty_one(tables, sized):
     print("asking for a vcp window at ff_hot that must stay 0.6 V above ground, first as a crossing, then as a corner")
     window = cascode_window(table, sizing["devices"], "p", point["vmem_v"], point["states"], 0.6, "ff_hot")
     assert window[0] > window[1]
-    with pytest.raises(DesignError, match="ff_hot: no P cascode gate voltage saturates memory_p"):
+    with pytest.raises(DesignError, match="ff_hot: no P cascode gate voltage saturates the stack"):
         cascode_window(tables["ff_hot"], sizing["devices"], "p", point["vmem_v"], point["states"], 0.6, "ff_hot")
 
 
 def test_sizing_follows_the_full_scale_input(tables):
-    spec = load_spec(SPEC)
+    spec = fixture_spec(tables)
     print("sizing at 40 uA and 80 uA full scale on the tt fixture")
     base, base_figures = size_devices(spec, tables["tt"], say=lambda line: None)
     spec["signal"]["full_scale_ua"] = 80.0

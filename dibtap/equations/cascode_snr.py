@@ -8,8 +8,13 @@ gate_capacitance, noise_factor, boltzmann_temperature = sympy.symbols("C_g m_th 
 
 
 def signal_to_noise(overdrive):
-    """SNR of a class-AB memory at index m: signal power (m V_gt)^2 against (8/3) m_th kT / C_g (report equation 38)."""
-    return (modulation_index * overdrive) ** 2 / (sympy.Rational(8, 3) * noise_factor * boltzmann_temperature / gate_capacitance)
+    """SNR of a class-AB memory at index m: (m V_gt)^2 against its sampled noise (2/3) m_th kT / C_g (report equation 38)."""
+    return (modulation_index * overdrive) ** 2 / (sympy.Rational(2, 3) * noise_factor * boltzmann_temperature / gate_capacitance)
+
+
+def cascoded_full_scale_snr():
+    """Report equation 38 at m = 1 with the largest overdrive: (V_t - V_gtc)^2 / ((8/3) m_th kT / C_g)."""
+    return sympy.simplify(signal_to_noise(overdrive_limit().subs(spread, 0)).subs(modulation_index, 1))
 
 
 def snr_ratio():
@@ -26,3 +31,15 @@ def snr_ratio():
 
 def snr_ratio_function():
     return sympy.lambdify((threshold, cascode_overdrive), snr_ratio(), "math")
+
+
+def tap_snr():
+    """SNR of the differential tap: the halves' signals add, their independent noise powers add."""
+    overdrive = sympy.Symbol("V_gt", positive=True)
+    single = signal_to_noise(overdrive)
+    return sympy.simplify((2 * modulation_index * overdrive) ** 2 / (2 * (modulation_index * overdrive) ** 2 / single))
+
+
+def tap_snr_function():
+    overdrive = sympy.Symbol("V_gt", positive=True)
+    return sympy.lambdify((modulation_index, overdrive, gate_capacitance, noise_factor, boltzmann_temperature), tap_snr(), "math")
