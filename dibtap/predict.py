@@ -20,13 +20,16 @@ FIGURES = (
     ("gm_us", "G_m", "uS"),
     ("quiescent_ua", "quiescent current", "uA"),
     ("conductance_error_pct", "conductance part of the two-transfer error", "%"),
+    ("injection_error_pct", "injection part of the two-transfer error", "%"),
 )
 AGREEMENT_BAND = (0.8, 1.2)
 SIGNS = (("plus", 1), ("minus", -1))
+GATE_SWITCHES = (("", "ideal"), ("_real", "sitap_gsw"))
 SWEEP_POINTS = 5
 SWEEP_SHARE = 0.01
 TIMING = {
     "edge_ns": 1.0,
+    "edge_points": 25,
     "gap_ns": 3.0,
     "advance_ns": 3.0,
     "keeper_lead_ns": 2.0,
@@ -80,14 +83,16 @@ def worst_row(rows):
     return max(rows, key=distance)
 
 
-def transfer_error_pct(out_plus_ua, out_minus_ua, current_ua):
+def transfer_error_pct(out_plus_ua, out_minus_ua, current_ua, switches="ideal"):
     """Differential error of the two transfers in percent, after checking the sign of each chain."""
     if current_ua <= 0:
         raise PredictError(f"the input current is {current_ua} uA")
     if out_plus_ua <= 0:
-        raise PredictError(f"the plus chain delivered {out_plus_ua:.6g} uA into the load, not a positive current")
+        raise PredictError(f"the plus chain with {switches} gate switches delivered {out_plus_ua:.6g} uA into the load,"
+                           " not a positive current")
     if out_minus_ua >= 0:
-        raise PredictError(f"the minus chain delivered {out_minus_ua:.6g} uA into the load, not a negative current")
+        raise PredictError(f"the minus chain with {switches} gate switches delivered {out_minus_ua:.6g} uA into the load,"
+                           " not a negative current")
     return 100.0 * ((out_plus_ua - out_minus_ua) / (2.0 * current_ua) - 1.0)
 
 
@@ -114,15 +119,21 @@ def prediction(sizing, name):
 # Decks
 
 
-def wave(supply_v, start_high, *toggles_ns):
-    """Piecewise-linear phase that starts high or low and toggles at each time, with edges of edge_ns."""
+def wave(supply_v, start_high, *toggles_ns, edge_points=1):
+    """Piecewise-linear phase that starts high or low and toggles at each time, with edges of edge_ns.
+
+    Each edge is a straight ramp through edge_points steps.
+    """
     edge = TIMING["edge_ns"]
     level = supply_v if start_high else 0.0
     points = [f"0 {level:g}"]
     for toggle in toggles_ns:
         points.append(f"{toggle:g}n {level:g}")
-        level = 0.0 if level else supply_v
-        points.append(f"{toggle + edge:g}n {level:g}")
+        target = 0.0 if level else supply_v
+        for step in range(1, edge_points + 1):
+            share = step / edge_points
+            points.append(f"{round(toggle + share * edge, 4):g}n {level + share * (target - level):g}")
+        level = target
     return f"pwl({' '.join(points)})"
 
 
@@ -131,9 +142,16 @@ def phases(clock_mhz, supply_v):
 
     Each interval fills half a clock period less one edge and the gap. The gate
     switches open advance_ns before their cell's drain switch, and the keepers
-    close in between.
+    close in between. The real gate switches take the gate phases, and their
+    dummies the inverse, with the same edge.
     """
     edge, gap, advance, lead = (TIMING[key] for key in ("edge_ns", "gap_ns", "advance_ns", "keeper_lead_ns"))
+
+    # Break the real switches' edges into short ramps
+    # Every corner of a PWL wave is a time point, so the steps stay short through the edge. The
+    # injected charge needs steps of about 0.04 ns there, and the rest of the run does not.
+    points = TIMING["edge_points"]
+
     window = TIMING["window_ns"]
     interval = round(1e3 / (2.0 * clock_mhz) - edge - gap, 1)
     if interval < 2 * window:
@@ -146,11 +164,15 @@ def phases(clock_mhz, supply_v):
     waves = {
         "to_in_a": wave(supply_v, True, end_1),
         "gate_a": wave(supply_v, True, round(end_1 - advance, 3)),
+        "switch_a": wave(supply_v, True, round(end_1 - advance, 3), edge_points=points),
+        "dummy_a": wave(supply_v, False, round(end_1 - advance, 3), edge_points=points),
         "keep_input": wave(supply_v, False, round(end_1 - lead, 3)),
         "to_out_a": wave(supply_v, False, start_2, end_2),
         "to_dump_a": wave(supply_v, False, start_3),
         "to_in_b": wave(supply_v, True, end_2),
         "gate_b": wave(supply_v, True, round(end_2 - advance, 3)),
+        "switch_b": wave(supply_v, True, round(end_2 - advance, 3), edge_points=points),
+        "dummy_b": wave(supply_v, False, round(end_2 - advance, 3), edge_points=points),
         "keep_bus": wave(supply_v, False, round(end_2 - lead, 3)),
         "to_out_b": wave(supply_v, False, start_3),
     }
@@ -178,8 +200,21 @@ def input_current_ua(spec, sizing):
     return round(unit_input_ua(sizing["bias"]["unit_current_ua"], spec["signal"]["modulation_index"]), 6)
 
 
+def switch_netlist(cell_netlist):
+    """The gate switch's netlist, which must lie beside the group's."""
+    path = Path(cell_netlist).with_name("sitap_gsw.spice")
+    if not path.is_file():
+        raise PredictError(f"no netlist {path} (run make netlists)")
+    return path
+
+
+def chain_names():
+    return [f"{name}{suffix}" for suffix, _ in GATE_SWITCHES for name, _ in SIGNS]
+
+
 def build_deck(spec, sizing, sizing_path, cell_netlist, corner):
     point = sizing["corners"][corner.name]
+    switch_cell = switch_netlist(cell_netlist)
     input_ua = input_current_ua(spec, sizing)
     start, stop, step = sweep_ua(input_ua)
     times, waves, reads = phases(spec["signal"]["clock_mhz"], corner.supply_v)
@@ -193,6 +228,8 @@ def build_deck(spec, sizing, sizing_path, cell_netlist, corner):
         header=model_header(corner, models_file(spec)),
         sizing_path=Path(sizing_path).as_posix(),
         cell_netlist=Path(cell_netlist).resolve().as_posix(),
+        switch_netlist=switch_cell.resolve().as_posix(),
+        units=sizing["units"],
         supply_v=corner.supply_v,
         vmem_v=point["vmem_v"],
         vcn_v=point["vcn_v"],
@@ -202,23 +239,25 @@ def build_deck(spec, sizing, sizing_path, cell_netlist, corner):
         sweep_start_ua=start,
         sweep_stop_ua=stop,
         sweep_step_ua=step,
-        chains=[{"name": name, "current_ua": sign * input_ua} for name, sign in SIGNS],
+        chains=[{"name": f"{name}{suffix}", "current_ua": sign * input_ua, "switches": switches}
+                for suffix, switches in GATE_SWITCHES for name, sign in SIGNS],
     )
     return environment().get_template("benches/group_predict.sp.j2").render(**values)
 
 
 def expected_figures():
     names = ["quiescent_ua_unit", "input_v", "sweep_points", "gm_us_unit"]
-    for name, _ in SIGNS:
+    for name in chain_names():
         names += [f"sampled_v_{name}", f"bus_v_{name}", f"load_v_{name}", f"out_ua_{name}"]
     return names
 
 
 def simulated_figures(figures, units, input_ua):
-    """The three figures of a half from one corner's printed figures.
+    """The four figures of a half from one corner's printed figures.
 
     Every unit of a half is the same cell in parallel with the others, so the
-    unit's G_m and quiescent current are scaled by the unit count exactly.
+    unit's G_m and quiescent current are scaled by the unit count exactly. The
+    injection part is what the real gate switches add to the ideal chains' error.
     """
     values = {}
     for name in expected_figures():
@@ -230,11 +269,16 @@ def simulated_figures(figures, units, input_ua):
         raise PredictError(f"the G_m sweep has {values['sweep_points']:g} points, not {SWEEP_POINTS}")
     if values["gm_us_unit"] <= 0 or values["quiescent_ua_unit"] <= 0:
         raise PredictError(f"the unit has G_m {values['gm_us_unit']:.4g} uS and current {values['quiescent_ua_unit']:.4g} uA")
+    errors = {switches: transfer_error_pct(values[f"out_ua_plus{suffix}"], values[f"out_ua_minus{suffix}"], input_ua,
+                                           switches)
+              for suffix, switches in GATE_SWITCHES}
     simulated = {
         "gm_us": values["gm_us_unit"] * units,
         "quiescent_ua": values["quiescent_ua_unit"] * units,
-        "conductance_error_pct": transfer_error_pct(values["out_ua_plus"], values["out_ua_minus"], input_ua),
+        "conductance_error_pct": errors["ideal"],
+        "injection_error_pct": errors["sitap_gsw"] - errors["ideal"],
     }
+    values.update({f"error_pct_{switches}": error for switches, error in errors.items()})
     return simulated, values
 
 
@@ -267,9 +311,12 @@ def table_rows(predicted, simulated, band=AGREEMENT_BAND):
 def markdown(rows, command, band=AGREEMENT_BAND):
     low, high = band
     lines = [
-        "# Predicted and simulated figures of sitap_group",
+        "# Predicted and simulated figures of sitap_group and sitap_gsw",
         "",
         f"This file is generated by `{command}`.",
+        "",
+        "The injection part is the two-transfer error of the chains with sitap_gsw gate switches less that of the"
+        " chains with ideal ones.",
         "",
         "| Corner | Figure | Predicted | Simulated | Ratio | Verdict |",
         "|---|---|---|---|---|---|",
@@ -297,6 +344,7 @@ def run(spec_path, sizing_path, build, say=print):
     cell_netlist = Path(build) / "netlist" / "sitap_group.spice"
     if not cell_netlist.is_file():
         raise PredictError(f"no netlist {cell_netlist} (run make netlists)")
+    switch_netlist(cell_netlist)
     corners = spec_corners(spec)
 
     # Check the bias, the predictions and the phases before simulating
@@ -312,7 +360,7 @@ def run(spec_path, sizing_path, build, say=print):
     for name in ("table.md", "table.json"):
         (folder / name).unlink(missing_ok=True)
     workers = max(1, min(len(corners), os.cpu_count() or 1))
-    say(f"predict: simulating sitap_group at {len(corners)} corners on {workers} worker(s) in {folder}")
+    say(f"predict: simulating sitap_group and sitap_gsw at {len(corners)} corners on {workers} worker(s) in {folder}")
     started = time.monotonic()
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(workers) as pool:

@@ -12,6 +12,7 @@ from dibtap.predict import (
     AGREEMENT_BAND,
     FIGURES,
     PredictError,
+    build_deck,
     compare,
     expected_figures,
     phases,
@@ -31,10 +32,12 @@ SPEC = ROOT / "spec" / "tap.toml"
 BUILD = ROOT / "build"
 SIZING = BUILD / "sizing" / "tap.json"
 NETLIST = BUILD / "netlist" / "sitap_group.spice"
+SWITCH_NETLIST = BUILD / "netlist" / "sitap_gsw.spice"
 CASES = ROOT / "tests" / "cases" / "predict"
 UNITS = 31
 INPUT_UA = 0.6452
 HAND_TOLERANCE = 0.05
+PREDICTED = {"gm_us": 144.0, "quiescent_ua": 10.0, "conductance_error_pct": -0.3, "injection_error_pct": 0.2}
 
 
 def built(path):
@@ -44,9 +47,10 @@ def built(path):
 
 
 def build_copy(folder, predictions=None):
-    """Copy the built sizing and group netlist into folder, with only the given predictions entered."""
+    """Copy the built sizing and cell netlists into folder, with only the given predictions entered."""
     (folder / "netlist").mkdir(parents=True)
     shutil.copy(built(NETLIST), folder / "netlist")
+    shutil.copy(built(SWITCH_NETLIST), folder / "netlist")
     sizing = json.loads(built(SIZING).read_text())
     for point in sizing["corners"].values():
         point.pop("prediction", None)
@@ -62,7 +66,7 @@ def rough_predictions():
 
 
 def figures_text():
-    return (CASES / "group_predict_tt.log").read_text()
+    return (CASES / "group_predict_tt.txt").read_text()
 
 
 # Comparison
@@ -132,14 +136,14 @@ def test_chain_of_the_wrong_sign_fails(plus, minus, sign):
 
 
 def test_prediction_is_read_per_corner():
-    sizing = {"corners": {"tt": {"prediction": {"gm_us": 144.0, "quiescent_ua": 10, "conductance_error_pct": -0.3}}}}
+    sizing = {"corners": {"tt": {"prediction": dict(PREDICTED, quiescent_ua=10, error_pct=-0.1)}}}
     print("reading the prediction at tt")
-    assert prediction(sizing, "tt") == {"gm_us": 144.0, "quiescent_ua": 10.0, "conductance_error_pct": -0.3}
+    assert prediction(sizing, "tt") == PREDICTED
 
 
 @pytest.mark.parametrize("key", [key for key, _, _ in FIGURES])
 def test_missing_prediction_key_fails(key):
-    values = {"gm_us": 144.0, "quiescent_ua": 10.0, "conductance_error_pct": -0.3}
+    values = dict(PREDICTED)
     del values[key]
     print(f"reading a prediction without {key}")
     with pytest.raises(PredictError, match=f"corners.tt.prediction.{key}"):
@@ -149,7 +153,7 @@ def test_missing_prediction_key_fails(key):
 @pytest.mark.parametrize("value", ["144", float("nan"), None, True])
 def test_unusable_prediction_fails(value):
     print(f"reading a predicted G_m of {value!r}")
-    values = {"gm_us": value, "quiescent_ua": 10.0, "conductance_error_pct": -0.3}
+    values = dict(PREDICTED, gm_us=value)
     with pytest.raises(PredictError, match="corners.tt.prediction.gm_us"):
         prediction({"corners": {"tt": {"prediction": values}}}, "tt")
 
@@ -158,17 +162,24 @@ def test_printed_figures_give_the_half():
     print("reading the figures of a tt run")
     simulated, unit = simulated_figures(parse_figures(figures_text(), expected_figures()), UNITS, INPUT_UA)
     print(f"  G_m {simulated['gm_us']:.2f} uS, J_AB {simulated['quiescent_ua']:.3f} uA,"
-          f" error {simulated['conductance_error_pct']:.4f} %")
-    assert simulated["gm_us"] == pytest.approx(UNITS * 4.569594)
-    assert simulated["quiescent_ua"] == pytest.approx(UNITS * 0.3184457)
-    assert simulated["conductance_error_pct"] == pytest.approx(100 * ((0.643049 + 0.64305) / (2 * INPUT_UA) - 1))
+          f" conductance part {simulated['conductance_error_pct']:.4f} %,"
+          f" injection part {simulated['injection_error_pct']:.4f} %")
+    ideal = 100 * ((0.643223 + 0.643225) / (2 * INPUT_UA) - 1)
+    real = 100 * ((0.6374501 + 0.653465) / (2 * INPUT_UA) - 1)
+    assert simulated["gm_us"] == pytest.approx(UNITS * 4.459365)
+    assert simulated["quiescent_ua"] == pytest.approx(UNITS * 0.3188248)
+    assert simulated["conductance_error_pct"] == pytest.approx(ideal)
+    assert simulated["injection_error_pct"] == pytest.approx(real - ideal)
+    assert unit["error_pct_sitap_gsw"] == pytest.approx(real)
 
 
 @pytest.mark.parametrize("line, garbled", [
-    ("gm_us_unit = 4.569594e+00", "gm_us_unit = 4.569594e+00i"),
-    ("gm_us_unit = 4.569594e+00", "gm_us_unit = nan"),
-    ("out_ua_minus = -6.43050e-01", "out_ua_minus = -6.43050e-01,-1.0e+00"),
-    ("input_v = 1.040541e+00", "input_v = "),
+    ("gm_us_unit = 4.459365e+00", "gm_us_unit = 4.459365e+00i"),
+    ("gm_us_unit = 4.459365e+00", "gm_us_unit = nan"),
+    ("out_ua_minus = -6.43225e-01", "out_ua_minus = -6.43225e-01,-1.0e+00"),
+    ("input_v = 1.055331e+00", "input_v = "),
+    ("out_ua_plus_real = 6.374501e-01", "out_ua_plus_real = 6.374501e-01i"),
+    ("sampled_v_minus_real=  9.093922e-01", "sampled_v_minus_real=  nan"),
 ])
 def test_garbled_figure_text_fails(line, garbled):
     print(f"reading a log where '{line}' reads '{garbled}'")
@@ -178,10 +189,14 @@ def test_garbled_figure_text_fails(line, garbled):
 
 
 @pytest.mark.parametrize("line, changed, message", [
-    ("gm_us_unit = 4.569594e+00", "gm_us_unit = 1e999", "not a finite number"),
+    ("gm_us_unit = 4.459365e+00", "gm_us_unit = 1e999", "not a finite number"),
     ("sweep_points = 5.000000e+00", "sweep_points = 4.000000e+00", "4 points"),
-    ("out_ua_plus = 6.430490e-01", "", "printed no out_ua_plus"),
-    ("out_ua_minus = -6.43050e-01", "out_ua_minus = 6.43050e-01", "the minus chain"),
+    ("out_ua_plus = 6.432230e-01", "", "printed no out_ua_plus"),
+    ("out_ua_minus = -6.43225e-01", "out_ua_minus = 6.43225e-01", "the minus chain with ideal"),
+    ("out_ua_minus_real = -6.53465e-01", "", "printed no out_ua_minus_real"),
+    ("bus_v_plus_real     =  9.144277e-01", "", "printed no bus_v_plus_real"),
+    ("out_ua_plus_real = 6.374501e-01", "out_ua_plus_real = -6.374501e-01", "the plus chain with sitap_gsw"),
+    ("out_ua_minus_real = -6.53465e-01", "out_ua_minus_real = 1e999", "not a finite number"),
 ])
 def test_unusable_printed_figure_fails(line, changed, message):
     print(f"reading a log where '{line}' reads '{changed}'")
@@ -198,6 +213,11 @@ def test_phases_keep_their_order():
     assert waves["gate_a"] == "pwl(0 3.3 123.2n 3.3 124.2n 0)"
     assert waves["keep_input"] == "pwl(0 0 124.2n 0 125.2n 3.3)"
     assert waves["to_in_a"] == "pwl(0 3.3 126.2n 3.3 127.2n 0)"
+    for cell in ("a", "b"):
+        gate, switch, dummy = (waves[f"{name}_{cell}"][4:-1].split() for name in ("gate", "switch", "dummy"))
+        assert switch[:4] == gate[:4] and switch[-2:] == gate[-2:]
+        assert dummy[:4] == ["0", "0", gate[2], "0"] and dummy[-2:] == [gate[-2], "3.3"]
+        assert len(switch) == len(dummy) == 4 + 2 * predict.TIMING["edge_points"]
     assert reads["stop"] == f"{times['end_3']:g}n"
 
 
@@ -205,6 +225,26 @@ def test_too_fast_clock_fails():
     print("laying out the phases at 20 MHz")
     with pytest.raises(PredictError, match="too short"):
         phases(20.0, 3.3)
+
+
+def test_deck_holds_ideal_and_real_chains(tmp_path):
+    sizing_path = build_copy(tmp_path)
+    spec, sizing = load_spec(SPEC), load_sizing(sizing_path)
+    print("rendering the prediction deck at the nominal corner")
+    deck = build_deck(spec, sizing, sizing_path, tmp_path / "netlist" / "sitap_group.spice", nominal_corner(spec))
+    lines = deck.splitlines()
+    switches = [line.split() for line in lines if line.endswith(" sitap_gsw")]
+    print(f"  {len(switches)} sitap_gsw instances")
+    assert f'.include "{(tmp_path / "netlist" / "sitap_gsw.spice").resolve().as_posix()}"' in lines
+    assert sorted(words[0] for words in switches) == sorted(f"xg{side}_{cell}_{sign}_real" for side in "np"
+                                                            for cell in "ab" for sign in ("plus", "minus"))
+    for words in switches:
+        cell = words[0].split("_")[1]
+        assert words[3:6] == [f"switch_{cell}", f"dummy_{cell}", "0"]
+    assert f"fshare node 0 vcopy {1 / sizing['units']:.9g}" in lines
+    for sign in ("plus", "minus"):
+        assert f"sgn_a_{sign} gn_a_{sign} src_{sign} gate_a 0 bench_switch" in lines
+        assert not any(line.startswith(f"sgn_a_{sign}_real ") for line in lines)
 
 
 # Command
@@ -222,6 +262,16 @@ def test_missing_netlist_fails(tmp_path, capsys):
     assert predict.main([str(SPEC), str(sizing), str(tmp_path)]) == 1
     error = capsys.readouterr().err.strip().splitlines()
     assert len(error) == 1 and "no netlist" in error[0]
+
+
+def test_missing_switch_netlist_fails(tmp_path, capsys):
+    sizing = build_copy(tmp_path, rough_predictions())
+    (tmp_path / "netlist" / "sitap_gsw.spice").unlink()
+    print("running the command on a build without the gate switch's netlist")
+    assert predict.main([str(SPEC), str(sizing), str(tmp_path)]) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert error == [f"predict: no netlist {tmp_path / 'netlist' / 'sitap_gsw.spice'} (run make netlists)"]
+    assert not (tmp_path / "predict").exists()
 
 
 def test_sizing_without_a_prediction_fails(tmp_path, capsys):
@@ -285,10 +335,14 @@ def test_nominal_bench_gives_usable_figures(nominal_run):
     for name, value in unit.items():
         print(f"  {name} = {value:.6g}")
     print(f"  G_m {simulated['gm_us']:.2f} uS, J_AB {simulated['quiescent_ua']:.3f} uA,"
-          f" conductance part {simulated['conductance_error_pct']:.4f} %")
+          f" conductance part {simulated['conductance_error_pct']:.4f} %,"
+          f" injection part {simulated['injection_error_pct']:.4f} %")
     j_ab = sizing["bias"]["j_ab_ua"]
     assert simulated["quiescent_ua"] == pytest.approx(j_ab, rel=0.05)
     assert -2.0 < simulated["conductance_error_pct"] < 0.0
+    assert -2.0 < simulated["injection_error_pct"] < 2.0
+    for sign in ("plus", "minus"):
+        assert unit[f"sampled_v_{sign}_real"] == pytest.approx(unit[f"sampled_v_{sign}"], abs=0.002)
     assert result["input_ua"] == pytest.approx(unit_input_ua(sizing["bias"]["unit_current_ua"],
                                                              spec["signal"]["modulation_index"]))
 

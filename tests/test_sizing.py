@@ -19,6 +19,7 @@ from dibtap.sizing import (
     class_ab_current_ua,
     current_per_um,
     charge_balance_width_um,
+    choose_length,
     gate_voltage,
     least_threshold,
     memory_overdrive_v,
@@ -481,3 +482,90 @@ def test_sizing_follows_the_full_scale_input(tables):
     assert doubled_figures["j_ab_ua"] == pytest.approx(2 * base_figures["j_ab_ua"])
     assert doubled["memory_p"]["w_um"] == pytest.approx(2 * base["memory_p"]["w_um"], abs=0.02)
     assert doubled_figures["width_ratio"] == pytest.approx(base_figures["width_ratio"])
+
+
+# Relations that move the sizing
+
+
+def test_more_charge_on_the_gate_narrows_the_switch(tables):
+    spec = fixture_spec(tables)
+    print("sizing the gate switch with 58 % and 66 % of its channel charge reaching the gate")
+    _, figures = size_devices(spec, tables["tt"], say=lambda line: None)
+    spec["switch"]["charge_to_gate"] = 0.66
+    _, doubled = size_devices(spec, tables["tt"], say=lambda line: None)
+    print(f"  cancelling widths {figures['charge_width_um']:.3f} and {doubled['charge_width_um']:.3f} um")
+    assert doubled["injection_per_um"] == pytest.approx(2 * figures["injection_per_um"], rel=0.02)
+    assert doubled["charge_width_um"] == pytest.approx(figures["charge_width_um"] / 2, rel=0.02)
+
+
+def test_widest_switch_caps_the_charge_balance(tables):
+    spec = fixture_spec(tables)
+    spec["switch"]["max_gate_width_um"] = 1.0
+    print("sizing the gate switch with its width capped at 1 um")
+    devices, figures = size_devices(spec, tables["tt"], say=lambda line: None)
+    assert figures["charge_width_um"] > 1.0
+    assert devices["switch_gate"]["w_um"] == 1.0 and devices["switch_dummy"]["w_um"] == 0.5
+
+
+def test_tighter_settling_budget_shortens_the_memory(tables, sized):
+    spec, sizing_table = sized
+    devices = sizing_table["devices"]
+    points = {name: dict(point, crossing=False) for name, point in sizing_table["corners"].items()}
+    print("choosing the memory length at settling budgets of 35 ns and 27 ns")
+    loose, _ = choose_length(spec, devices, tables, points, 4.0, say=lambda line: None)
+    spec = dict(spec, budget=dict(spec["budget"], settling_ns=27.0))
+    tight, candidates = choose_length(spec, devices, tables, points, 4.0, say=lambda line: None)
+    print(f"  chosen {loose} and {tight} um")
+    assert tight < loose
+    assert all(candidate["settling_ns"] > 27.0 for candidate in candidates if candidate["length_um"] > tight)
+
+
+def fake_settling(monkeypatch, values):
+    """Settling by corner and length scale, and an area that grows with the scale."""
+    monkeypatch.setattr(sizing, "settling_ns", lambda spec, table, devices, point, units, width, scale=1.0:
+                        values[table["corner"]] * scale)
+    monkeypatch.setattr(sizing, "outline_area_um2", lambda devices, spec, scale=1.0: 1000.0 * scale)
+    monkeypatch.setattr(sizing, "snr_db", lambda *arguments, **options: 60.0)
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_length_choice_takes_the_slowest_corner_in_both_orders(monkeypatch, order):
+    fake_settling(monkeypatch, {"tt": 20.0, "ff_hot": 25.0})
+    spec = load_spec(SPEC)
+    devices = {"memory_n": {"l_um": 4.0}, "switch_gate": {"w_um": 1.0}}
+    tables = {name: {"corner": name} for name in order}
+    print(f"choosing a length with corners in the order {order}, settling 20 and 25 ns at L = 4 um")
+    length, candidates = choose_length(spec, devices, tables, {name: {} for name in order}, 4.0, say=lambda line: None)
+    assert candidates[0]["settling_ns"] == pytest.approx(25.0)
+    assert length == 4.5 and candidates[1]["settling_ns"] == pytest.approx(25.0 * (4.5 / 4.0) ** 2)
+
+
+@pytest.mark.parametrize("budget, expected", [(30.0 * (4.5 / 4.0) ** 2, 4.5), (30.0 * (4.5 / 4.0) ** 2 - 1e-6, 4.0)])
+def test_length_choice_at_the_settling_budget(monkeypatch, budget, expected):
+    fake_settling(monkeypatch, {"tt": 30.0})
+    spec = load_spec(SPEC)
+    spec = dict(spec, budget=dict(spec["budget"], settling_ns=budget))
+    devices = {"memory_n": {"l_um": 4.0}, "switch_gate": {"w_um": 1.0}}
+    print(f"choosing a length at a settling budget of {budget:.6f} ns")
+    length, _ = choose_length(spec, devices, {"tt": {"corner": "tt"}}, {"tt": {}}, 4.0, say=lambda line: None)
+    assert length == expected
+
+
+def test_length_choice_keeps_the_shortest_when_nothing_fits(monkeypatch):
+    fake_settling(monkeypatch, {"tt": 50.0})
+    lines = []
+    devices = {"memory_n": {"l_um": 4.0}, "switch_gate": {"w_um": 1.0}}
+    print("choosing a length when even 4 um settles in 50 ns against 35 ns")
+    length, candidates = choose_length(load_spec(SPEC), devices, {"tt": {"corner": "tt"}}, {"tt": {}}, 4.0, say=lines.append)
+    assert length == 4.0 and not any(candidate["fits"] for candidate in candidates)
+    assert any("no memory length meets" in line for line in lines)
+
+
+def test_area_budget_bounds_the_memory_length(monkeypatch):
+    fake_settling(monkeypatch, {"tt": 1.0})
+    spec = load_spec(SPEC)
+    spec = dict(spec, budget=dict(spec["budget"], area_um2=1000.0 * 1.5 * spec["layout"]["packing_factor"]))
+    devices = {"memory_n": {"l_um": 4.0}, "switch_gate": {"w_um": 1.0}}
+    print("choosing a length whose area may reach 1.5 times the one at 4 um")
+    length, _ = choose_length(spec, devices, {"tt": {"corner": "tt"}}, {"tt": {}}, 4.0, say=lambda line: None)
+    assert length == 6.0

@@ -212,3 +212,33 @@ def test_unset_environment_variable_fails(tmp_path, monkeypatch):
     print("loading models from an unset variable")
     monkeypatch.delenv("NOKIT_ROOT", raising=False)
     fails(edited(tmp_path, "$PDK_ROOT/", "$NOKIT_ROOT/"), "unset environment variable")
+
+
+@pytest.mark.parametrize("length, passes", [("3.99", False), ("4.0", True)])
+def test_longest_memory_at_least_the_shortest(tmp_path, length, passes):
+    path = edited(tmp_path, "max_length_um = 8.0", f"max_length_um = {length}")
+    print(f"loading a specification whose memory may grow from 4.0 to {length} um")
+    if passes:
+        assert load_spec(path)["memory"]["max_length_um"] == float(length)
+    else:
+        fails(path, "max_length_um is under length_um")
+
+
+@pytest.mark.parametrize("width, passes", [("0.83", False), ("0.84", True)])
+def test_widest_gate_switch_leaves_room_for_its_dummy(tmp_path, width, passes):
+    path = edited(tmp_path, "max_gate_width_um = 2.0", f"max_gate_width_um = {width}")
+    print(f"loading a specification whose gate switch may be {width} um wide")
+    if passes:
+        assert load_spec(path)["switch"]["max_gate_width_um"] == float(width)
+    else:
+        fails(path, "no room for a half-size dummy")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("settling_ns = 35.0", "settling_ns = 0.5", r"\[budget\] settling_ns = 0.5 is out of range"),
+    ("charge_to_gate = 0.58", "charge_to_gate = 1.5", r"\[switch\] charge_to_gate = 1.5 is out of range"),
+    ("packing_factor = 5.0", 'packing_factor = "five"', r"\[layout\] packing_factor must be a finite number"),
+])
+def test_budget_and_design_figures_are_checked(tmp_path, old, new, message):
+    print(f"loading a specification with {new}")
+    fails(edited(tmp_path, old, new), message)

@@ -34,10 +34,15 @@ def snr_ratio_function():
 
 
 def tap_snr():
-    """SNR of the differential tap: the halves' signals add, their independent noise powers add."""
+    """SNR of the differential tap for a sine of peak index m, signal power over noise power.
+
+    The halves' peak signals add to 2 m V_gt, whose sine carries half its
+    peak squared, and the halves' independent noise powers add. The result is
+    the report's peak-based figure of one memory.
+    """
     overdrive = sympy.Symbol("V_gt", positive=True)
-    single = signal_to_noise(overdrive)
-    return sympy.simplify((2 * modulation_index * overdrive) ** 2 / (2 * (modulation_index * overdrive) ** 2 / single))
+    noise = (modulation_index * overdrive) ** 2 / signal_to_noise(overdrive)
+    return sympy.simplify((2 * modulation_index * overdrive) ** 2 / 2 / (2 * noise))
 
 
 def tap_snr_function():

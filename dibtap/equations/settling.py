@@ -55,6 +55,9 @@ def step_error(time_s, first, second):
 
 def settling_time(gm_s, switch_s, gate_f, drain_f, accuracy=1e-3):
     """Time after which the step response stays within accuracy of its final value."""
+    values = (gm_s, switch_s, gate_f, drain_f, accuracy)
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise ValueError(f"settling needs positive finite values, not {values}")
     first, second = poles(gm_s, switch_s, gate_f, drain_f)
     if abs(first - second) < 1e-9 * abs(first):
         second = first * (1 + 1e-6)
