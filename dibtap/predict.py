@@ -23,6 +23,13 @@ FIGURES = (
     ("injection_error_pct", "injection part of the two-transfer error", "%"),
 )
 AGREEMENT_BAND = (0.8, 1.2)
+# Known causes of a miss, found by taking the bench's charges apart at tt
+MISS_REASONS = {
+    "injection_error_pct": "the relation holds each memory's g_m constant and sends one share of the switch's channel"
+                           " charge to both gates; at tt the bench puts 0.71 to 1.04 of it on the gates, and the"
+                           " class-AB g_m swing on the common pedestal adds about -0.6 % of two transfers",
+}
+UNKNOWN_REASON = "not yet found"
 SIGNS = (("plus", 1), ("minus", -1))
 GATE_SWITCHES = (("", "ideal"), ("_real", "sitap_gsw"))
 SWEEP_POINTS = 5
@@ -324,6 +331,11 @@ def markdown(rows, command, band=AGREEMENT_BAND):
     for row in rows:
         lines.append(f"| {row['corner']} | {row['label']} ({row['unit']}) | {row['predicted']:.4g} | {row['simulated']:.4g}"
                      f" | {row['ratio']:.3f} | {row['verdict']} |")
+    missed = sorted({row["figure"] for row in rows if row["verdict"] == "miss"}, key=[key for key, _, _ in FIGURES].index)
+    if missed:
+        lines += ["", "Reasons for the misses:", ""]
+        labels = {key: label for key, label, _ in FIGURES}
+        lines += [f"- {labels[key]}: {MISS_REASONS.get(key, UNKNOWN_REASON)}." for key in missed]
     worst = worst_row(rows)
     misses = sum(row["verdict"] == "miss" for row in rows)
     lines += [

@@ -364,3 +364,23 @@ def test_nominal_gm_agrees_with_the_device_table(nominal_run):
     simulated = result["simulated"]["gm_us"]
     print(f"  G_m simulated {simulated:.2f} uS, by hand {hand:.2f} uS, ratio {simulated / hand:.3f}")
     assert math.isfinite(hand) and simulated == pytest.approx(hand, rel=HAND_TOLERANCE)
+
+
+def reason_rows(verdicts):
+    return [{"corner": "tt", "figure": key, "label": label, "unit": unit, "predicted": 1.0, "simulated": 1.0,
+             "ratio": 1.0 if verdict == "pass" else 2.0, "verdict": verdict}
+            for (key, label, unit), verdict in zip(predict.FIGURES, verdicts)]
+
+
+def test_table_gives_the_reason_of_each_missed_figure():
+    print("writing a table whose G_m and injection rows miss")
+    text = predict.markdown(reason_rows(["miss", "pass", "pass", "miss"]), "command")
+    reasons = [line for line in text.splitlines() if line.startswith("- ")]
+    print("\n".join(reasons))
+    assert reasons == [f"- G_m: {predict.UNKNOWN_REASON}.",
+                       f"- injection part of the two-transfer error: {predict.MISS_REASONS['injection_error_pct']}."]
+
+
+def test_table_without_a_miss_gives_no_reasons():
+    print("writing a table in which every row passes")
+    assert "Reasons for the misses" not in predict.markdown(reason_rows(["pass"] * 4), "command")
