@@ -26,8 +26,8 @@ AGREEMENT_BAND = (0.8, 1.2)
 # Known causes of a miss, found by taking the bench's charges apart at tt
 MISS_REASONS = {
     "injection_error_pct": "the relation holds each memory's g_m constant and sends one share of the switch's channel"
-                           " charge to both gates; at tt the bench puts 0.71 to 1.04 of it on the gates, and the"
-                           " class-AB g_m swing on the common pedestal adds about -0.6 % of two transfers",
+                           " charge to both gates, while in the bench that share differs between the N and P gates and"
+                           " the class-AB g_m swing on the common pedestal adds a term of the opposite sign",
 }
 UNKNOWN_REASON = "not yet found"
 SIGNS = (("plus", 1), ("minus", -1))

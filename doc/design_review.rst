@@ -90,15 +90,23 @@ Findings of the plan
        and injection parts nearly cancel at tt.
      - Both terms are divided by the cascode gain, and the two parts are
        predicted and compared separately.
-     - For one group: ``tests/test_hold.py::test_extracted_hold_error_agrees_with_the_hand_value``
-       compares the extracted conductance part and injection part, each with
-       its hand value. The `twocell` prediction table is not built yet.
+     - ``make predict`` (``doc/prediction.md``): the conductance part with
+       ideal gate switches agrees with the relation within 20 % at all 7
+       corners (worst ratio 1.16 at tt_hot), and the injection part with the
+       rendered ``sitap_gsw`` misses at every corner (listed in
+       ``signoff/pending``). For one extracted group,
+       ``tests/test_hold.py::test_extracted_hold_error_agrees_with_the_hand_value``
+       compares the conductance and injection parts, each with its hand
+       value. The tap's `twocell` is not built yet.
    * - R9
      - minor
      - SNR was budgeted at a C_g near 1 pF while settling and area used
        0.47 pF.
      - SNR, settling and area are budgeted at one chosen C_g.
-     - Not built yet (the full sizing of the next issue).
+     - The sizing chooses the memory length, and so C_g, against the
+       `[budget]` figures and prints SNR, settling and area at that one
+       length (``tests/test_sizing.py`` tests for the length choice). The
+       `noise` and `settle` benches are not built yet.
    * - R10
      - minor
      - An unfolded row of 64 memory devices at L = 4 um makes the tap larger

@@ -34,7 +34,7 @@ Two cells are built so far. The rest of the tap (the half, bias, clock generator
 You need ngspice, Magic, netgen, KLayout and the sign-off command `signoff` on the PATH, the sky130A kit under `$PDK_ROOT`, and Python 3.11. Two commands do everything on a fresh checkout:
 
 ```
-make tap      # size at every corner, render, check the cascodes, lay out and extract the cells, and run the hold bench on spec/tap.toml
+make tap      # size at every corner, render, check the cascodes, predict, lay out and extract the cells, and run the hold bench on spec/tap.toml
 make check    # make tap, then the tests and signoff run signoff/sitap.toml
 ```
 
@@ -44,9 +44,10 @@ The first target makes a virtual environment in `.venv` from `requirements.txt` 
 
 | Target | Does | Writes |
 |---|---|---|
-| `sizing` | characterises every device at the width and length that the layout draws, sizes at the nominal corner until the drawn widths are the characterised ones, then characterises all corners and biases the cascodes at each | `build/devices/CORNER.json`, `build/sizing/tap.json` |
+| `sizing` | characterises every device at the width and length that the layout draws, sizes at the nominal corner until the drawn widths are the characterised ones, then characterises all corners, biases the cascodes at each, predicts the errors, settling and SNR, and sizes again if the budgets choose another memory length | `build/devices/CORNER.json`, `build/sizing/tap.json` |
 | `netlists` | renders `templates/cells/*.spice.j2` | `build/netlist/*.spice` |
 | `cascodes` | simulates the rendered `sitap_group` with its bias stacks and `vmem` replica at every corner and fails if a device of the stack leaves saturation at a corner of the specification | `build/cascodes/report.json` |
+| `predict` | simulates the rendered `sitap_group` and `sitap_gsw` at every corner and holds G_m, the quiescent current and both parts of the transmission error against the sizing's prediction | `build/predict/table.md`, `build/predict/table.json` |
 | `layout` | writes Magic Tcl that draws every device with the kit's generators, places the rows in guard rings and routes them, and prints each cell's area as the bounding box of its GDS, which is the figure `signoff` reports | `build/gds/*.gds` |
 | `hold` | extracts `sitap_group` with `signoff extract` and runs its hold bench at the nominal corner | `build/extracted/sitap_group.spice`, `build/hold/sitap_group.json` |
 
@@ -58,48 +59,96 @@ A bad specification stops the sizing with one line that names the problem. The s
 
 ## Sizing and bias
 
-The device table of each corner holds, per um of drawn width, the current, gm, gds, threshold, saturation voltage and capacitances of each unit device against its gate voltage (0 to 2 V in 10 mV steps, Vds 1.2 V). The cascodes are swept at source-bulk voltages from 0 to 1.5 V in 0.25 V steps, and the sizing interpolates between these rows to read each cascode at its own operating point. The switches are characterised for on-conductance against their source voltage, so the gate switch is read at the input's quiescent voltage. You can name `sky130_fd_pr__nfet_03v3_nvt` as `cascode_n_model` for cascodes from 0.5 to 0.9 um long, the only lengths it has models for, and the reader refuses it at any other length. Its gate sweep starts at -0.5 V because its threshold lies near zero. The table also holds the sheet resistance of `res_high_po` and the area capacitance of `cap_mim_m3_1` at each corner, for the CTLE.
+The device table of each corner holds, per um of drawn width, the current, gm, gds, threshold, saturation voltage and capacitances of each unit device against its gate voltage (0 to 2 V in 10 mV steps, Vds 1.2 V). The cascodes are swept at source-bulk voltages from 0 to 1.5 V in 0.125 V steps, and the sizing interpolates between these rows to read each cascode at its own operating point. Because a stack's devices sit only 0.3 to 0.8 V above their saturation voltage, where gds is several times its value at 1.2 V, gds is also taken at drain voltages from 0.1 to 1.2 V. The drain-to-gate capacitance of each memory comes from the gate current with 1 V AC on the drain, at gate voltages from 0.7 to 1.5 V and the same drain voltages, because the capacitance that the operating point reports misses the overlap. The switches are characterised for on-conductance, gate capacitance and threshold against their source voltage. You can name `sky130_fd_pr__nfet_03v3_nvt` as `cascode_n_model` for cascodes from 0.5 to 0.9 um long, the only lengths it has models for, and the reader refuses it at any other length. Its gate sweep starts at -0.5 V because its threshold lies near zero. The table also holds the sheet resistance of `res_high_po` and the area capacitance of `cap_mim_m3_1` at each corner, for the CTLE.
 
-The sizing takes its relations from `dibtap/equations/`, where each is derived in sympy from square-law statements and tested against a hand value: the input range (the P device cuts off at an input of 4 J_AB, report section 4.2.1, equations 3 to 5) sets J_AB from the full-scale input, the constant total gm (equations 10 to 15) sets the P width for equal beta, and the headroom relation sets the memory overdrive. The sizing also prints the SNR of the cascoded memory over a plain class-AB one at the same threshold, ((V_t - V_gtc) / V_t)^2, beside the 0.45 that the report gives for its process, and never gates on it. It is 0.76 at tt (`make sizing` at commit 60f590d).
+### Relations
 
-`vmem` is set by a replica of `replica_units` unit pairs at the array's current density, so it is the sum of the N and P gate voltages at the unit current. The cascode gates come from diode-connected stacks. `vcn` is taken from one N memory unit under four N cascode units at 40.3 nA, referred to ground. `vcp` is taken from one P memory unit, diode-connected from `vmem`, at 2.58 uA. The sizing chooses these stacks from a grid of unit counts and currents. It predicts, at each corner of the specification, the window of gate voltages in which the memory and the cascode of each side stay saturated in all five states: sampling at minus, zero and plus m, and holding each sign with the drain at the other sign's input voltage. It then keeps the stack that sits deepest inside every window, and never closer than `bias_headroom_v` (0.25 V) to the rail that its own current source needs. The two stacks above are the ones that `make tap` at commit d4419ea chose.
+The sizing takes its relations from `dibtap/equations/`. Each is derived in sympy from device-level statements (square law, node balance, charge balance), generalised to unequal N and P thresholds, and tested against a hand value in `tests/test_equations.py`.
 
-`make cascodes` then simulates the rendered cell in those five states with the stacks and replica at transistor level, at every corner. The bias stacks, the replica and the `vmem` copy are bench circuits until `sitap_bias` is built. Results of `make tap` at commit d4419ea (m = 0.5, windows predicted from the tables, voltages and margins simulated):
+| Relation | Report section 4.2 | Module | The sizing uses it for |
+|---|---|---|---|
+| Input range, the P device cuts off at 4 J_AB | equations 3 to 5 | `input_range` | J_AB from the full-scale input |
+| Constant total gm for equal beta | equations 10 to 15 | `constant_gm` | the P width |
+| Saturation headroom and the cascode gate windows | equations 6 to 9, 34 to 37 | `headroom` | the overdrive, and the `vcn` and `vcp` windows at every corner and state |
+| Conductance error, both terms divided by the cascode gain | equations 16 to 24 | `conductance_error` | the error of each transfer at every corner |
+| Charge injection with a half-size dummy | equations 28 to 33 | `charge_injection` | the gate switch width |
+| Settling of the sampling memory | equations 25 to 27 | `settling` | the switch's on-resistance bound and the memory length |
+| SNR and the cascode's penalty | equations 36 to 38 | `cascode_snr` | the memory length |
+
+The report's equations 36 and 37 are missing from its text. The window relation gives them: the N and P windows close where V_gt = (V_t - V_gtc) / 2m. The window edges are evaluated with the curves' saturation voltages and with each cascode's gate-source voltage at its own body voltage. The SNR of the cascoded memory over a plain class-AB one at the same threshold is ((V_t - V_gtc) / V_t)^2. The sizing prints it beside the 0.45 that the report gives for its process and never gates on it. It is 0.76 at tt. The tap's SNR is the report's equation 38, with `noise_factor` as its process constant m_th. It leaves out the switches' noise, which the `noise` bench will add.
+
+### Gate switch and memory length
+
+The gate switch is sized by its charge. The sizing reads the conductance error of one transfer at tt, with the cascodes biased mid-window, and picks the width whose signal-dependent injection cancels it. `charge_to_gate` is the share of the switch's channel charge that the relation sends to the gate, fitted to the study "Gate switch injection in the two-cell delay line" for switches of 0.6 to 2 um, so the width is capped at `max_gate_width_um` (2 um). The on-resistance only has to meet the settling budget, which any switch of the minimum width already does. The relation asks for 3.02 um, so the cap sets the switch at 2.00/0.5 um with a 1.00/0.5 um dummy. That is the study's 2.0 um point, between its best point of 1.5 um (-0.12 % for two cells at tt) and the 5.5 um of an on-resistance of 0.1/G_m (+2.2 %). The study measured -0.01 % at tt for two transfers at 2.0 um. The prediction bench gives -0.306 % for the conductance part and +0.346 % for the injection part at tt, a sum of +0.04 %.
+
+The memory length sets C_g, and the SNR, settling and area are budgeted at one C_g (`[budget]` in the specification). The sizing scales W and L together from the characterised length, so the overdrive and G_m stay and C_g grows with L squared. It keeps the longest length on a 0.5 um grid whose settling at the slowest corner stays within 35 ns and whose area stays within 9,500 um2. A new length is characterised and sized again. The area is the summed outlines of the drawn devices times `packing_factor`, a planning figure until the tap is drawn. Results of `make tap` at commit 3756b84, scaled from the characterised 4.5 um:
+
+| L um | Settling at the slowest corner ns | Area um2 | SNR at tt dB |
+|---|---|---|---|
+| 4.0 | 25.5 | 8,326 | 63.2 |
+| 4.5 (chosen) | 30.9 | 9,122 | 64.2 |
+| 5.0 | 36.8 | 9,977 | 65.1 |
+
+At the chosen length the relations give, per half at m = 0.5 (`make tap` at commit 3756b84):
+
+| Corner | G_m uS | C_g fF | Conductance part % | Injection part % | Settling ns | SNR dB |
+|---|---|---|---|---|---|---|
+| tt | 140.2 | 420 | -0.308 | +0.219 | 25.1 | 64.2 |
+| tt_cold | 164.4 | 426 | -0.230 | +0.218 | 21.7 | 63.8 |
+| tt_hot | 117.9 | 413 | -0.710 | +0.219 | 29.4 | 64.6 |
+| ss_cold | 156.7 | 428 | -0.205 | +0.216 | 22.8 | 64.5 |
+| ss_hot | 112.7 | 415 | -0.630 | +0.216 | 30.9 | 65.3 |
+| ff_cold | 171.8 | 423 | -0.258 | +0.221 | 20.7 | 63.2 |
+| ff_hot | 122.8 | 411 | -0.820 | +0.221 | 28.2 | 64.0 |
+
+The error parts are those of two transfers, differential. The sizing flags ff_hot, where the relations put conductance and injection together at 0.30 % a transfer against the plan's 0.25 %.
+
+### Prediction table
+
+`make predict` holds the relations' G_m, quiescent current and both error parts against ngspice at the 7 corners. It simulates one unit group, whose figures scale exactly to the 31 identical units of a half. G_m is the slope of the input current against the input voltage around zero input. The error parts come from two-transfer runs with DC inputs of plus and minus m and `reltol=1e-5`. One pair of chains has ideal gate switches, used only here, and gives the conductance part. A second pair has the rendered `sitap_gsw`, and the injection part is the difference. A ratio outside 0.8 to 1.2 is a miss and stays in the table with its reason. `doc/prediction.md` holds the table of `make tap` at commit 3756b84.
+
+G_m, the quiescent current and the conductance part agree at every corner. The worst ratio is 1.162 (the conductance part at tt_hot). The injection part misses at every corner, with ratios from -1.40 to 6.02. The relation holds each memory's g_m constant and sends one share of the switch's charge to both gates. A charge accounting of the tt deck, made once and not kept, put 0.71 to 1.04 of the switch's channel charge on the gates and found that the class-AB g_m swing on the common pedestal adds about -0.6 % of two transfers. At the hot corners the simulated injection part is 1.1 to 1.3 %, five times the prediction.
+
+### Bias
+
+`vmem` is set by a replica of `replica_units` unit pairs at the array's current density, so it is the sum of the N and P gate voltages at the unit current. The cascode gates come from diode-connected stacks. `vcn` is taken from 24 N memory units under one N cascode unit at 0.161 uA, referred to ground. `vcp` is taken from one P memory unit, diode-connected from `vmem`, at 2.58 uA. The sizing chooses these stacks from a grid of unit counts and currents. It predicts, at each corner of the specification, the window of gate voltages in which the memory and the cascode of each side stay saturated in all five states: sampling at minus, zero and plus m, and holding each sign with the drain at the other sign's input voltage. It then keeps the stack that sits deepest inside every window, and never closer than `bias_headroom_v` (0.25 V) to the rail that its own current source needs. The two stacks above are the ones that `make tap` at commit 3756b84 chose.
+
+`make cascodes` then simulates the rendered cell in those five states with the stacks and replica at transistor level, at every corner. The bias stacks, the replica and the `vmem` copy are bench circuits until `sitap_bias` is built. Results of `make tap` at commit 3756b84 (m = 0.5, windows predicted from the tables, voltages and margins simulated):
 
 | Corner | vmem V | input at zero V | vcn V | vcn window V | vcp V | vcp window V | least cascode margin mV | least memory margin mV |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.245 | 1.042 | 1.785 | 1.360 to 1.878 | 0.515 | 0.250 to 0.696 | 82 (cascode_n, sample_minus) | 137 (memory_p, hold_minus) |
-| tt_cold | 2.376 | 1.088 | 1.993 | 1.343 to 2.058 | 0.635 | 0.250 to 0.792 | 59 (cascode_n, sample_minus) | 119 (memory_p, hold_minus) |
-| tt_hot | 2.048 | 0.972 | 1.472 | 1.376 to 1.614 | 0.355 | 0.261 to 0.563 | 79 (cascode_p, sample_plus) | 56 (memory_n, hold_plus) |
-| ss_cold | 2.470 | 1.139 | 2.094 | 1.417 to 2.164 | 0.670 | 0.250 to 0.824 | 64 (cascode_n, sample_minus) | 117 (memory_p, hold_minus) |
-| ss_hot | 2.149 | 1.028 | 1.581 | 1.464 to 1.730 | 0.392 | 0.276 to 0.597 | 98 (cascode_p, sample_plus) | 74 (memory_n, hold_plus) |
-| ff_cold | 2.284 | 1.040 | 1.891 | 1.273 to 1.953 | 0.599 | 0.250 to 0.761 | 56 (cascode_n, sample_minus) | 123 (memory_p, hold_minus) |
-| ff_hot | 1.951 | 0.919 | 1.362 | 1.293 to 1.500 | 0.320 | 0.252 to 0.531 | 56 (cascode_p, sample_plus) | 35 (memory_n, hold_plus) |
-| sf_cold (crossing) | 2.374 | 1.005 | 1.771 | 1.225 to 1.834 | 0.548 | 0.250 to 0.693 | 57 (cascode_n, sample_minus) | 110 (memory_p, hold_minus) |
-| sf_hot (crossing) | 2.046 | 0.888 | 1.245 | 1.253 to 1.385 | 0.267 | 0.250 to 0.461 | 119 (cascode_n, sample_minus) | -28 (memory_n, hold_plus) |
-| fs_cold (crossing) | 2.377 | 1.171 | 2.215 | 1.462 to 2.282 | 0.722 | 0.250 to 0.892 | 62 (cascode_n, sample_minus) | 128 (memory_p, hold_minus) |
-| fs_hot (crossing) | 2.051 | 1.056 | 1.699 | 1.500 to 1.843 | 0.444 | 0.460 to 0.665 | -2 (cascode_p, sample_plus) | 138 (memory_n, hold_plus) |
+| tt | 2.270 | 1.056 | 1.799 | 1.379 to 1.895 | 0.526 | 0.250 to 0.721 | 85 (cascode_n, sample_minus) | 148 (memory_p, hold_minus) |
+| tt_cold | 2.397 | 1.100 | 2.005 | 1.359 to 2.074 | 0.646 | 0.250 to 0.815 | 63 (cascode_n, sample_minus) | 128 (memory_p, hold_minus) |
+| tt_hot | 2.079 | 0.987 | 1.491 | 1.399 to 1.634 | 0.365 | 0.286 to 0.591 | 67 (cascode_p, sample_plus) | 54 (memory_n, hold_plus) |
+| ss_cold | 2.491 | 1.151 | 2.103 | 1.433 to 2.180 | 0.684 | 0.250 to 0.847 | 69 (cascode_n, sample_minus) | 125 (memory_p, hold_minus) |
+| ss_hot | 2.180 | 1.042 | 1.597 | 1.486 to 1.750 | 0.403 | 0.301 to 0.625 | 87 (cascode_p, sample_plus) | 69 (memory_n, hold_plus) |
+| ff_cold | 2.306 | 1.052 | 1.906 | 1.288 to 1.969 | 0.610 | 0.250 to 0.784 | 58 (cascode_n, sample_minus) | 132 (memory_p, hold_minus) |
+| ff_hot | 1.982 | 0.934 | 1.385 | 1.316 to 1.521 | 0.329 | 0.277 to 0.558 | 43 (cascode_p, sample_plus) | 36 (memory_n, hold_plus) |
+| sf_cold (crossing) | 2.398 | 1.019 | 1.786 | 1.240 to 1.853 | 0.561 | 0.250 to 0.717 | 60 (cascode_n, sample_minus) | 119 (memory_p, hold_minus) |
+| sf_hot (crossing) | 2.079 | 0.904 | 1.267 | 1.275 to 1.407 | 0.278 | 0.250 to 0.491 | 121 (cascode_n, sample_minus) | -28 (memory_n, hold_plus) |
+| fs_cold (crossing) | 2.397 | 1.181 | 2.224 | 1.478 to 2.295 | 0.731 | 0.250 to 0.912 | 65 (cascode_n, sample_minus) | 137 (memory_p, hold_minus) |
+| fs_hot (crossing) | 2.080 | 1.070 | 1.715 | 1.523 to 1.861 | 0.452 | 0.483 to 0.691 | -12 (cascode_p, sample_plus) | 134 (memory_n, hold_plus) |
 
-Every device stays saturated at the seven corners of the specification. Two crossings miss, and both are listed in `signoff/pending`. At sf 125 C the N memory leaves saturation while it holds plus m, and at fs 125 C the P cascode leaves it by 2 mV while the cell samples plus m. At tt the simulated margins agree with the predicted ones within 14 mV, and `vmem`, `vcn` and `vcp` within 9 mV (`tests/test_cascodes.py`).
+Every device stays saturated at the seven corners of the specification. Two crossings miss, and both are listed in `signoff/pending`. At sf 125 C the N memory leaves saturation while it holds plus m, and at fs 125 C the P cascode leaves it by 12 mV while the cell samples plus m.
 
-At tt the rendered cell, with the sized biases as ideal sources, carries 0.3184 uA at zero input against the designed 0.3226 uA (-1.3 %), and its input sits 0.6 mV from the sized 1.0411 V (`tests/test_group_dc.py`, which fails outside 5 % and 10 mV).
+At tt the rendered cell, with the sized biases as ideal sources, carries 0.3188 uA at zero input against the designed 0.3226 uA (-1.2 %) (`tests/test_group_dc.py`, which fails outside 5 % and 10 mV).
 
 ## Hold bench
 
 The hold bench samples a DC current of m = 0.5 (4 m J_AB / 31 = 0.645 uA) into the extracted `sitap_group` with ideal gate switches, holds it with the drain on the dump node at the cell's own zero-input voltage, and reads the held current. It takes the supply, m and the models from the specification. The hold error is the held difference of a plus and a minus sample against the input, so the common offset drops out. A second pair of samples, held with the dump node at each sample's own input voltage, separates the injection part from the conductance part. The hand values come from the operating points of the schematic at both samples and the extracted wiring capacitance.
 
-Results of `make tap` at commit d4419ea, at tt, 27 C, with the drain held at 1.0405 V:
+Results of `make tap` at commit 3756b84, at tt, 27 C, with the drain held at 1.0553 V:
 
 | Figure | Extracted | Hand | Ratio |
 |---|---|---|---|
-| held, plus input | 0.6379 uA | | |
-| held, minus input | -0.6464 uA | | |
-| offset | -4.07 nA | -4.32 nA | 0.94 |
-| hold error | -0.470 % | | |
-| conductance part | -0.140 % | -0.120 % | 1.17 |
-| injection part | -0.330 % | -0.351 % | 0.94 |
+| held, plus input | 0.6392 uA | | |
+| held, minus input | -0.6462 uA | | |
+| offset | -3.25 nA | -3.43 nA | 0.95 |
+| hold error | -0.393 % | | |
+| conductance part | -0.137 % | -0.118 % | 1.16 |
+| injection part | -0.255 % | -0.270 % | 0.95 |
 
-The conductance part is mostly the drain step reaching the N gate through wiring. The output conductance of the cascoded stack alone gives -0.011 %. The offset is the kick of the falling `to_in` and rising `to_dump` tracks on the N gate. `python -m dibtap.hold` fails if any ratio leaves 0.7 to 1.4.
+The conductance part is mostly the drain step reaching the N gate through wiring. The output conductance of the cascoded stack alone gives -0.010 %. The offset is the kick of the falling `to_in` and rising `to_dump` tracks on the N gate. `python -m dibtap.hold` fails if any ratio leaves 0.7 to 1.4.
 
 ## Sign-off
 
