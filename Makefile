@@ -7,11 +7,11 @@ RUN := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PYTHON)
 SPEC ?= spec/tap.toml
 BUILD ?= build
 SIZING := $(BUILD)/sizing/tap.json
-CELLS := sitap_group sitap_gsw
+CELLS := sitap_group sitap_gsw sitap_half sitap_dump sitap_cross sitap_keep sitap_bias sitap_core
 
-.PHONY: tap setup sizing netlists cascodes predict layout hold test signoff check clean
+.PHONY: tap setup sizing netlists cascodes predict bias benches layout hold test signoff check clean
 
-tap: cascodes predict hold
+tap: cascodes predict bias benches hold
 
 # Set up the environment
 setup: $(VENV)/.installed
@@ -30,7 +30,7 @@ $(SIZING): $(SPEC) signoff/sitap.limits.toml $(wildcard dibtap/*.py dibtap/equat
 # Render the cell netlists
 netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-$(CELLS:%=$(BUILD)/netlist/%.spice) &: $(SIZING) $(CELLS:%=templates/cells/%.spice.j2) dibtap/render.py
+$(CELLS:%=$(BUILD)/netlist/%.spice) &: $(SIZING) $(CELLS:%=templates/cells/%.spice.j2) dibtap/render.py dibtap/bias.py
 	$(RUN) -m dibtap.render $(SIZING) $(BUILD)/netlist
 
 # Check the cascodes in saturation at every corner
@@ -40,6 +40,14 @@ cascodes: netlists
 # Hold the relations' predictions against ngspice at every corner
 predict: netlists
 	$(RUN) -m dibtap.predict $(SPEC) $(SIZING) $(BUILD)
+
+# Check the bias cell at every corner
+bias: netlists
+	$(RUN) -m dibtap.bias $(SPEC) $(SIZING) $(BUILD)
+
+# Write the core's benches, then check J_AB at every corner and a long hold
+benches: netlists
+	$(RUN) -m dibtap.benches $(SPEC) $(SIZING) $(BUILD)
 
 # Draw the layouts
 layout: netlists | setup

@@ -10,6 +10,7 @@ from dibtap.sizing_file import SizingError, load_sizing
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
 CELLS = ("sitap_group", "sitap_gsw")
+CORE_CELLS = ("sitap_half", "sitap_dump", "sitap_cross", "sitap_keep", "sitap_bias", "sitap_core")
 
 
 def environment():
@@ -20,9 +21,24 @@ def environment():
     )
 
 
+def control_ports(groups):
+    """Phase and bit lines of a half: gate switches, input switches, then each group's output and dump switches."""
+    bits = range(len(groups))
+    return ["gate", "gate_b", "to_in"] + [f"to_out{bit}" for bit in bits] + [f"to_dump{bit}" for bit in bits]
+
+
 def render_cell(cell, sizing, sizing_path, units=1):
+    """Render one cell. The unit cells take units as a width multiple, the others the half's unit count."""
     template = environment().get_template(f"cells/{cell}.spice.j2")
-    return template.render(sizing=sizing, devices=sizing["devices"], units=units, sizing_path=sizing_path)
+    values = dict(sizing=sizing, devices=sizing["devices"], units=units, sizing_path=sizing_path)
+    if cell in CORE_CELLS:
+        values.update(units=sizing["units"], groups=sizing["groups"], control_ports=control_ports(sizing["groups"]),
+                      taps=sizing.get("bus_taps", 2), dump_units=sizing.get("dump_units", sizing["units"]))
+    if cell == "sitap_bias":
+        from dibtap.bias import bias_values
+
+        values.update(bias_values(sizing))
+    return template.render(**values)
 
 
 def render_cells(sizing_path, output_folder):
@@ -30,7 +46,7 @@ def render_cells(sizing_path, output_folder):
     output_folder = Path(output_folder)
     output_folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for cell in CELLS:
+    for cell in CELLS + CORE_CELLS:
         target = output_folder / f"{cell}.spice"
         target.write_text(render_cell(cell, sizing, Path(sizing_path).as_posix()))
         print(f"render: wrote {target}")

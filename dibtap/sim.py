@@ -51,11 +51,12 @@ def parse_figures(text, expected=()):
     return figures
 
 
-def run_deck(deck, folder, name, expected=()):
+def run_deck(deck, folder, name, expected=(), usage=None):
     """Run one deck in batch mode in its own folder and return its printed figures.
 
     The deck must carry its own .control block. Every name in expected must be
-    printed at least once, otherwise the run counts as failed.
+    printed at least once, otherwise the run counts as failed. A dict given as
+    usage receives the run's own CPU seconds.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -65,7 +66,8 @@ def run_deck(deck, folder, name, expected=()):
 
     # Run with one thread
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    process = subprocess.run(
+    # Wait for this child alone, so its CPU time is its own even with other runs in parallel threads
+    process = subprocess.Popen(
         [ngspice_command(), "-b", deck_path.name],
         cwd=folder,
         env=environment,
@@ -73,17 +75,23 @@ def run_deck(deck, folder, name, expected=()):
         stderr=subprocess.STDOUT,
         text=True,
     )
-    log_path.write_text(process.stdout)
+    output = process.stdout.read()
+    process.stdout.close()
+    _, status, resources = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if usage is not None:
+        usage["cpu_s"] = resources.ru_utime + resources.ru_stime
+    log_path.write_text(output)
     if process.returncode != 0:
         raise SimulationError(f"{deck_path}: ngspice exited with {process.returncode}, see {log_path}")
     markers = ("could not find a valid modelname", "Error:", "error:", "doAnalyses:", "simulation(s) aborted", "ignored!")
     for marker in markers:
-        if marker in process.stdout:
+        if marker in output:
             raise SimulationError(f"{deck_path}: ngspice reported '{marker.strip(':')}', see {log_path}")
 
     # Check the figures
     try:
-        figures = parse_figures(process.stdout, expected)
+        figures = parse_figures(output, expected)
     except SimulationError as error:
         raise SimulationError(f"{deck_path}: {error}, see {log_path}") from None
     missing = [key for key in expected if key not in figures]

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
+from dibtap.bias import BiasError, bias_devices
 from dibtap.devices import DeviceError, characterise
 from dibtap.equations.cascode_snr import snr_ratio_function, tap_snr_function
 from dibtap.equations.charge_injection import relative_error_function
@@ -39,7 +40,8 @@ TAP_SNR = tap_snr_function()
 BOLTZMANN_J_PER_K = 1.380649e-23
 REPORT_SNR_RATIO = 0.45
 MAX_PASSES = 8
-STACK_CURRENTS = (0.125, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
+# Multiples of half the unit current, which the bias mirror gives exactly from ibias
+STACK_CURRENTS = (0.5, 1.0, 2.0, 4.0, 8.0)
 STACK_TOP_UNITS = (0, 1, 2, 4)
 STACK_BOTTOM_UNITS = (1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 64)
 MARGIN_TIE_V = 0.005
@@ -778,6 +780,26 @@ def size_bias(spec, devices, tables, say=print):
     return stacks, points
 
 
+def core_switches(spec, table, point):
+    """Crossing and keeper switches and the keeper's logic devices.
+
+    A crossing switch passes a whole half's output, so it is as wide as the
+    largest group's drain switches together. The keeper's on-resistance is
+    set at the input's quiescent voltage.
+    """
+    switch, minimum = spec["switch"], spec["layout"]["min_width_um"]
+    model, length = switch["n_model"], switch["length_um"]
+    conductance = switch_conductance_per_um(table["switches"]["switch_drain"], point["input_quiescent_v"], "switch_drain")
+    return {
+        "switch_cross": {"model": model, "w_um": round_width_um(switch["drain_width_um"] * max(spec["array"]["groups"]), minimum),
+                         "l_um": length},
+        "switch_keep": {"model": model, "w_um": round_width_um(1e3 / (switch["keeper_kohm"] * conductance), minimum),
+                        "l_um": length},
+        "logic_n": {"model": model, "w_um": minimum, "l_um": length},
+        "logic_p": {"model": spec["memory"]["p_model"], "w_um": round_width_um(2 * minimum, minimum), "l_um": length},
+    }
+
+
 def predict_corner(spec, devices, table, point):
     """The relations' figures for a half at one corner: gm, quiescent current, errors of two transfers, settling and SNR."""
     units = spec["array"]["units"]
@@ -893,6 +915,7 @@ def size(spec, tables, passes=1, spec_path="", say=print, shortest_um=None):
         for part, role in (("bottom", f"memory_{kind}"), ("top", f"cascode_{kind}")):
             if stacks[kind][f"{part}_units"]:
                 devices[f"bias_{kind}_{part}"] = dict(devices[role], units=stacks[kind][f"{part}_units"])
+    devices.update(core_switches(spec, nominal, points[corner.name]))
     say(f"sizing: devices (widths per unit, stacks in units)")
     say(f"  {'device':<14} {'model':<30} {'W um':>6} {'L um':>6} {'units':>5}")
     for role, device in devices.items():
@@ -911,6 +934,8 @@ def size(spec, tables, passes=1, spec_path="", say=print, shortest_um=None):
         "supply_v": corner.supply_v,
         "units": array["units"],
         "groups": list(array["groups"]),
+        "bus_taps": array["bus_taps"],
+        "dump_units": array["dump_units"],
         "passes": passes,
         "bias": {
             "j_ab_ua": four(figures["j_ab_ua"]),
@@ -953,6 +978,12 @@ def size(spec, tables, passes=1, spec_path="", say=print, shortest_um=None):
         "corners": {name: rounded(point, four) for name, point in points.items()},
         "devices": devices,
     }
+
+    # Size the bias cell's mirrors, regulator and switches from the currents just set
+    try:
+        devices.update(bias_devices(sizing, spec))
+    except BiasError as error:
+        raise DesignError(str(error)) from None
     return sizing, chosen_length
 
 

@@ -40,6 +40,8 @@ KEYS = {
         "units": Key("integer", 1, 1024),
         "groups": Key("integers", 1, 1024),
         "replica_units": Key("integer", 1, 64),
+        "bus_taps": Key("integer", 1, 16),
+        "dump_units": Key("integer", 1, 1024),
     },
     "memory": {
         "n_model": Key("model", prefix="sky130_fd_pr__nfet_"),
@@ -61,6 +63,10 @@ KEYS = {
         "drain_width_um": Key("number", 0.42, 100.0),
         "charge_to_gate": Key("number", 0.0, 1.0),
         "max_gate_width_um": Key("number", 0.42, 100.0),
+        "keeper_kohm": Key("number", 0.01, 1000.0),
+    },
+    "bias": {
+        "ibias_ua": Key("number", 0.1, 100.0),
     },
     "budget": {
         "error_per_transfer_pct": Key("number", 0.001, 10.0),

@@ -1,0 +1,294 @@
+"""Benches of the analog core."""
+
+import math
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from dibtap import benches
+from dibtap.benches import (BENCHES, CORE_NETLISTS, FIGURES, BenchError, check_hold, check_quiescent, local_deck, main,
+                            render_bench, run_bench, write_benches)
+from dibtap.corners import Corner
+from dibtap.sim import SimulationError
+from dibtap.sizing_file import load_sizing
+from dibtap.spec import load_spec, models_file, spec_corners
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "spec" / "tap.toml"
+EXAMPLE = Path(__file__).parent / "cases" / "sizing_example.json"
+BUILD = ROOT / "build"
+J_AB_UA = 10.0
+SUPPLY_V = 3.3
+HOLD = {"held_change_pct": 0.2, "inp_low": 1.0, "inp_high": 1.2, "inn_low": 0.9, "inn_high": 1.1}
+TINY = """tiny: divider from the supply
+vs top 0 {vdd}
+r1 top mid 1k
+r2 mid 0 1k
+.control
+set num_threads=1
+op
+LAST
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return load_spec(SPEC)
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return load_sizing(EXAMPLE)
+
+
+@pytest.fixture(scope="module")
+def decks(spec, sizing):
+    return {name: render_bench(name, spec, sizing, EXAMPLE.relative_to(ROOT).as_posix()) for name in BENCHES}
+
+
+def control_block(deck):
+    match = re.search(r"^\.control\n(.*?)^\.endc", deck, re.S | re.M)
+    assert match, "no .control block"
+    return match.group(1).splitlines()
+
+
+def project_instances(deck):
+    """Subcircuit instances of the project's cells, as (line, cell)."""
+    found = []
+    for line in deck.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        cell = [word for word in words if "=" not in word][-1]
+        if cell.startswith("sitap"):
+            found.append((line, cell))
+    return found
+
+
+# Quiescent check
+
+
+@pytest.mark.parametrize(
+    "half_a, half_b, failing",
+    [
+        (10.99, 10.99, []),
+        (9.01, 9.01, []),
+        (11.01, 11.01, ["a", "b"]),
+        (8.99, 8.99, ["a", "b"]),
+        (10.0, 11.5, ["b"]),
+        (11.5, 10.0, ["a"]),
+        (10.0, 8.5, ["b"]),
+        (8.5, 10.0, ["a"]),
+        (math.nan, 10.0, ["a"]),
+    ],
+)
+def test_check_quiescent(half_a, half_b, failing):
+    print(f"halves of {half_a} and {half_b} uA against J_AB {J_AB_UA} uA, expecting {failing or 'no'} failure")
+    failures = check_quiescent({"half_a_ua": half_a, "half_b_ua": half_b}, J_AB_UA, "tt")
+    assert len(failures) == len(failing), failures
+    for half, failure in zip(failing, failures):
+        assert f"half {half} " in failure and "tt" in failure
+
+
+# Hold check
+
+
+@pytest.mark.parametrize(
+    "changes, failing",
+    [
+        ({"held_change_pct": 0.99}, None),
+        ({"held_change_pct": -0.99}, None),
+        ({"held_change_pct": 1.01}, "held output"),
+        ({"held_change_pct": -1.01}, "held output"),
+        ({"held_change_pct": math.nan}, "held output"),
+        ({"inp_low": -0.001}, "inp"),
+        ({"inp_high": SUPPLY_V + 0.001}, "inp"),
+        ({"inn_low": -0.001}, "inn"),
+        ({"inn_high": SUPPLY_V + 0.001}, "inn"),
+    ],
+)
+def test_check_hold(changes, failing):
+    print(f"hold figures with {changes}, expecting {failing or 'no'} failure")
+    failures = check_hold(dict(HOLD, **changes), SUPPLY_V, "ss_cold")
+    if failing is None:
+        assert failures == []
+    else:
+        assert len(failures) == 1 and failing in failures[0] and "ss_cold" in failures[0], failures
+
+
+# Rendered decks
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_deck_has_title_and_supply(decks, name):
+    lines = decks[name].splitlines()
+    print(f"{name}: title '{lines[0]}'")
+    assert lines[0].strip() and not lines[0].startswith(".") and name in lines[0]
+    supplies = [line for line in lines if re.match(r"^v\S* vdd 0 ", line, re.I)]
+    assert supplies == ["vvdd vdd 0 {vdd}"]
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_deck_includes_every_core_netlist(decks, name):
+    included = [line.split('"')[1] for line in decks[name].splitlines() if line.startswith(".include")]
+    cells = {cell for _, cell in project_instances(decks[name])}
+    print(f"{name}: {len(included)} includes, instances of {', '.join(sorted(cells))}")
+    assert included == [f"build/netlist/{cell}.spice" for cell in CORE_NETLISTS]
+    assert cells <= set(CORE_NETLISTS)
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_deck_has_no_multiplier_on_project_cells(decks, name):
+    instances = project_instances(decks[name])
+    print(f"{name}: {len(instances)} instances of project cells")
+    assert instances
+    for line, _ in instances:
+        assert not re.search(r"\bm\s*=", line, re.I), line
+
+
+@pytest.mark.parametrize("name", BENCHES)
+def test_deck_prints_every_figure_with_one_thread(decks, name):
+    control = control_block(decks[name])
+    printed = {word for line in control if line.split()[:1] == ["print"] for word in line.split()[1:]}
+    print(f"{name}: prints {', '.join(sorted(printed))}")
+    assert set(FIGURES[name]) <= printed
+    assert "set num_threads=1" in [line.strip() for line in control]
+
+
+def test_write_benches_writes_every_deck(tmp_path):
+    print(f"writing every bench from {EXAMPLE.name} into {tmp_path}")
+    written = write_benches(SPEC, EXAMPLE, tmp_path)
+    assert sorted(path.name for path in written) == sorted(f"{name}.sp" for name in BENCHES)
+    assert all(path.read_text().startswith("* ") for path in written)
+
+
+# Local deck
+
+
+def test_local_deck_adds_models_supply_and_paths(decks, monkeypatch, tmp_path):
+    header = ["* models of nokit", ".temp 27"]
+    monkeypatch.setattr(benches, "model_header", lambda corner, models: header)
+    corner = Corner("fake", "tt", 27.0, 3.0)
+    deck = local_deck(decks["supply"], corner, tmp_path / "nokit.lib.spice", root=tmp_path)
+    lines = deck.splitlines()
+    print(f"supply deck at 3 V with {len(header)} model lines and root {tmp_path}")
+    assert lines[0] == decks["supply"].splitlines()[0]
+    assert lines[1:3] == header
+    assert "{vdd}" not in deck and "vvdd vdd 0 3" in lines
+    includes = [line.split('"')[1] for line in lines if line.startswith(".include")]
+    assert includes == [(tmp_path / "build" / "netlist" / f"{cell}.spice").as_posix() for cell in CORE_NETLISTS]
+
+
+# Runs of a tiny deck
+
+
+@pytest.fixture
+def tiny_bench(monkeypatch):
+    monkeypatch.setattr(benches, "model_header", lambda corner, models: [])
+    monkeypatch.setitem(FIGURES, "tiny", ("level",))
+    return Corner("fake", "tt", 27.0, 2.0)
+
+
+def test_run_bench_reads_a_figure(tiny_bench, tmp_path):
+    deck = TINY.replace("LAST", "let level = v(mid)\nprint level")
+    values, cpu = run_bench("tiny", deck, tiny_bench, tmp_path / "nokit.lib.spice", tmp_path)
+    print(f"tiny divider from 2 V: level {values['level']:g} V in {cpu:.2f} s CPU")
+    assert values == {"level": pytest.approx(1.0, rel=1e-6)}
+    assert cpu >= 0
+
+
+@pytest.mark.parametrize(
+    "last",
+    ['echo "level = nan"', "let level = log(v(mid) - v(mid))\nprint level", "let other = v(mid)\nprint other"],
+    ids=["nan", "minus infinity", "no figure"],
+)
+def test_run_bench_refuses_a_bad_figure(tiny_bench, tmp_path, last):
+    print(f"tiny divider ending with {last.splitlines()[-1]!r}")
+    with pytest.raises((BenchError, SimulationError)):
+        run_bench("tiny", TINY.replace("LAST", last), tiny_bench, tmp_path / "nokit.lib.spice", tmp_path)
+
+
+# Command line
+
+
+@pytest.mark.parametrize("arguments", [[], ["spec/tap.toml"], ["spec/tap.toml", "sizing.json"]])
+def test_main_needs_three_arguments(arguments, capsys):
+    print(f"main with {arguments}")
+    assert main(arguments) == 2
+    assert "usage" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("extra", [["nobench"], ["supply", "nocorner"], ["nobench", "tt"]])
+def test_main_refuses_unknown_bench_or_corner(extra, tmp_path, capsys):
+    print(f"main with {extra}")
+    assert main([str(SPEC), str(EXAMPLE), str(tmp_path), *extra]) == 1
+    errors = capsys.readouterr().err.splitlines()
+    assert len(errors) == 1 and errors[0].startswith("benches: "), errors
+
+
+# Supply bench at tt
+
+
+def test_supply_at_tt(spec, monkeypatch, tmp_path):
+    # Copy the build, which a running sign-off may rewrite
+    files = [BUILD / "sizing" / "tap.json", *(BUILD / "netlist" / f"{cell}.spice" for cell in CORE_NETLISTS)]
+    missing = [path.as_posix() for path in files if not path.is_file()]
+    assert not missing, f"build incomplete, run make tap first: {', '.join(missing)}"
+    for path in files:
+        target = tmp_path / path.relative_to(ROOT)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(path, target)
+    sizing_path = tmp_path / "build" / "sizing" / "tap.json"
+
+    # Render and run against the copy
+    deck = render_bench("supply", spec, load_sizing(sizing_path), sizing_path.as_posix())
+    original = benches.local_deck
+    monkeypatch.setattr(benches, "local_deck", lambda text, corner, models: original(text, corner, models, root=tmp_path))
+    corner = next(corner for corner in spec_corners(spec) if corner.name == "tt")
+    print(f"running supply at {corner.describe()} in {tmp_path}")
+    values, cpu = run_bench("supply", deck, corner, models_file(spec), tmp_path / "runs")
+    print(f"supply at tt: iq_ua {values['iq_ua']:.3f}, ipd_na {values['ipd_na']:.4g} ({cpu:.1f} s CPU)")
+    assert 20.0 < values["iq_ua"] < 80.0
+    assert values["ipd_na"] < 100.0
+
+
+# Own rows
+
+
+ROWS = {"single.gain_plus": (0.995, 1.005), "bus.holding_change_pct": (-0.5, 0.5)}
+
+
+@pytest.mark.parametrize("value, fails", [(0.995, False), (1.005, False), (0.9949, True), (1.0051, True)])
+def test_own_row_at_its_limits(value, fails):
+    print(f"judging single.gain_plus = {value} against 0.995 to 1.005")
+    failures = benches.check_rows("single", {"gain_plus": value}, ROWS, "tt")
+    assert bool(failures) == fails, failures
+
+
+def test_own_row_without_its_figure_fails():
+    print("judging a bus run that printed no holding_change_pct")
+    assert benches.check_rows("bus", {"share": 1.0}, ROWS, "tt")
+
+
+def test_bench_without_a_row_fails():
+    print("judging hold8 figures against rows that name none of them")
+    assert "no row of the configuration" in benches.check_rows("hold8", {"held_change_pct": 0.0}, ROWS, "tt")[0]
+
+
+def test_own_rows_of_the_configuration():
+    limits = benches.own_rows()
+    print("rows of signoff/sitap.toml:", limits)
+    assert limits["single.gain_minus"] == (-1.005, -0.995) and limits["bus.share"] == (0.995, 1.005)
+
+
+@pytest.mark.parametrize("text, message", [("[[spec]\nname = 1", "sitap.toml"), ("[[spec]]\nname = \"x\"\n", "without a figure")])
+def test_garbled_configuration_fails(tmp_path, text, message):
+    path = tmp_path / "sitap.toml"
+    path.write_text(text)
+    print("reading own rows from", repr(text))
+    with pytest.raises(benches.BenchError, match=message):
+        benches.own_rows(path)
