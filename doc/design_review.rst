@@ -2,16 +2,17 @@ Design review
 =============
 
 This table follows the findings of the plan's design review (R1 to R12), the
-cases of the second review of the plan (C1 to C5), and what the project's own
-benches and checks have shown since (B1 to B7). For each you find the failing
+cases of the second review of the plan (C1 to C5), the review of its fixes
+(D1 to D4), and what the project's own benches and checks have shown since
+(B1 to B9). For each you find the failing
 case in short, its severity, the fix, and the test or run that covers it. "Not
 built yet" means that the part the fix lives in does not exist in the project
 yet, so nothing covers the finding. The fix then stands here as the rule that
 part must follow.
 
-The figures in the failing cases of R1 to R12 and C1 to C5 come from the plan's
+The figures in the failing cases of R1 to R12, C1 to C5 and D1 to D4 come from the plan's
 reviews, which worked by hand calculation and short ngspice runs outside the
-project. They were not repeated here. Every figure of B1 to B7 names the run of
+project. They were not repeated here. Every figure of B1 to B9 names the run of
 the project that made it.
 
 Findings of the plan
@@ -34,10 +35,12 @@ Findings of the plan
      - The replica holds n N and n P units fed with n J_AB / 31. The sizing
        writes that current (``vmem_replica_current_ua``).
      - ``tests/test_sizing.py::test_unit_and_replica_currents`` for the
-       current per unit. ``make cascodes`` sets `vmem` at every corner from a
-       bench replica of ``replica_units`` unit groups at the array's current
-       density. The `supply` bench and the per-half DC check at all corners
-       are not built yet.
+       current per unit. `sitap_bias` feeds the replica of
+       ``replica_units`` unit groups from its mirror, and ``make bias``
+       holds `vmem` within 7.1 mV of the prediction at all 7 corners. The
+       `core_dc` check of ``make benches`` finds each half at 9.59 to
+       10.12 uA against J_AB = 10 uA, and `supply` reads 32.8 to 34.3 uA a
+       tap (``doc/core.md``, at commit f3ad3e8).
    * - R2
      - blocker
      - With nothing taking the input current outside sampling, a continuous
@@ -46,8 +49,12 @@ Findings of the plan
      - The input node is tied to the dump node whenever the half is not
        sampling, and `ibias` is steered to `vss` when `en` is low. C1 moves
        the tie out of the tap.
-     - Not built yet (`sitap_half`, `sitap_bias`). The group's hold bench ties
-       its input node to the dump node in the same way.
+     - The `hold8` check of ``make benches`` holds one sample for 8 periods
+       with `sel` low and the input driven at tt, ss_cold and ff_hot. The
+       held output moves by at most -0.087 % and both input nodes stay
+       between 0.57 and 1.42 V (``doc/core.md``, at commit f3ad3e8). Every
+       bench of the core fails when `inp` or `inn` leaves the rails. With
+       `en` low, `sitap_bias` pulls `ibias` to `vdd` (see D4).
    * - R3
      - blocker
      - The full bench set at 7 corners costs about 77 minutes on 2 cores,
@@ -97,7 +104,8 @@ Findings of the plan
        ``signoff/pending``). For one extracted group,
        ``tests/test_hold.py::test_extracted_hold_error_agrees_with_the_hand_value``
        compares the conductance and injection parts, each with its hand
-       value. The tap's `twocell` is not built yet.
+       value. `twocell` on the schematic of two cores reads 0.08 to 0.60 %
+       for two transfers at the 7 corners (``doc/core.md``).
    * - R9
      - minor
      - SNR was budgeted at a C_g near 1 pF while settling and area used
@@ -132,20 +140,8 @@ Findings of the plan
      - `signoff` LVS of `sitap_group` (bulk terminals),
        ``tests/test_layout.py::test_plan_matches_the_netlist`` and
        ``tests/test_render.py``, which checks the bulk of every device. The
-       `vmem` operating point at ss_cold is simulated by ``make cascodes``
-       (2.470 V at commit d4419ea). The `supply` bench is not built yet.
-
-Cases of the second review
---------------------------
-
-These cases were reasoned from the plan. None of the parts they concern is
-built yet, so no simulation could show them, and each stands in
-signoff/pending as a ``dibtap:miss`` row until its bench passes.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 8 30 30 27
-
+       `vmem` that `sitap_bias` regulates at ss_cold is 2.487 V
+       (``make bias`` at commit f3ad3e8), and `supply` runs at every corner.
    * - ID
      - Severity
      - Failing case
@@ -159,8 +155,11 @@ signoff/pending as a ``dibtap:miss`` row until its bench passes.
      - The tap has no tie of its own on `inp` and `inn`. Each input bus has
        one keeper, outside the taps, closed only while no tap on that bus
        samples. This replaces the in-tap tie of R2.
-     - Not built yet. A bench of two transistor-level taps on one bus must
-       show the sampling tap receiving the whole signal.
+     - The `bus` bench: two cores and one `sitap_keep` on one bus. The
+       sampling tap holds 1.0017 of the input and the holding tap's sample
+       moves by 0.014 % at tt (``doc/core.md``). The rows are stretch rows of
+       ``signoff/sitap.toml`` until the core is laid out, and ``make
+       benches`` fails outside their limits.
    * - C2
      - major
      - `sel` from a controller clocked by `clk` falls about 2 ns after the
@@ -186,10 +185,10 @@ signoff/pending as a ``dibtap:miss`` row until its bench passes.
        two inversions and cannot see it.
      - Positive current flows into `inp` and out of `outp`. Code 011111 uses
        the swapped crossing.
-     - The group's half of the case is shown by the hold bench: 0.645 uA into
-       `in` is held as 0.637 uA flowing into the group from the dump node,
-       the same direction as the input (make tap at tt, see the README). The
-       crossing switch and a single-tap sign check are not built yet.
+     - The `single` bench: gain +1.0013 at code 011111 and -1.0013 at 111111
+       at tt (``doc/core.md``). The rows are stretch rows of
+       ``signoff/sitap.toml`` until the core is laid out, and ``make
+       benches`` fails outside their limits.
    * - C5
      - major
      - A disabled tap with its clock held still can stay in phase 2 on a live
@@ -199,6 +198,49 @@ signoff/pending as a ``dibtap:miss`` row until its bench passes.
        whatever `clk`, `phase` and `c` are.
      - Not built yet. A bench must put a disabled tap on a live tap's output
        bus.
+
+Review of the second review's fixes
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - blocker
+     - A keeper timed from `clk` either steals current from gates that still
+       sample or leaves the bus open.
+     - Each tap drives `samp` until its advanced phase 1 ends, and the keeper
+       closes on the NOR of the `samp` inputs, so the hand-over is
+       make-before-break.
+     - `sitap_keep` takes one `samp` a tap, and every bench with a continuous
+       source drives `samp` with the advanced phase 1 (``dibtap/phases.py``).
+       `bus` covers the case at tt (see C1). The skewed `twocell` is not
+       built yet.
+   * - D2
+     - major
+     - A `sel` latch transparent in phase 2 passes a `sel` that changes 2 ns
+       after the edge.
+     - `sel` and `c` are registered by flip-flops on the buffered `clk` edge.
+     - Not built yet (`sitap_logic`).
+   * - D3
+     - major
+     - The 65-period `code` short form costs 87 to 148 CPU-minutes.
+     - The short form samples once and evaluates the codes in a `.dc`.
+     - Not built yet (`code`).
+   * - D4
+     - minor
+     - With `ibias` steered to `vss` in power-down, the 5 uA keeps flowing.
+     - With `en` low the tap pulls the `ibias` pin to `vdd`, and the bench's
+       reference is a PMOS output device.
+     - `sitap_bias` and the `supply` bench: `ipd_na` is 0.09 to 1.62 nA at
+       the 7 corners on the schematic (``doc/core.md``, at commit f3ad3e8),
+       and the pin sits at 3.300 V with `en` low (``make bias``).
 
 Findings of the project's benches
 ---------------------------------
@@ -299,6 +341,25 @@ Findings of the project's benches
      - minor
      - At two crossings outside the specification's corners a device leaves
        saturation: the N memory by 28 mV while holding plus m at sf 125 C,
-       and the P cascode by 2 mV while sampling plus m at fs 125 C.
+       and the P cascode by 12 mV while sampling plus m at fs 125 C.
      - None yet. Both are listed as ``dibtap:miss`` rows in signoff/pending.
-     - ``make cascodes`` at commit d4419ea.
+     - ``make cascodes`` at commit f3ad3e8.
+   * - B8
+     - major
+     - With the regulated `vmem` of `sitap_bias` and nothing else on it, the
+       gate switch edges kicked `vmem` by up to 140 mV, faster than the
+       follower loop answers. The P memories sample against a disturbed
+       `vmem`, and one tap at code 011111 gave a gain of 0.992 at tt
+       (``make benches`` at an uncommitted version of the cell).
+     - About 2 pF of N gates in inversion decouple `vmem` to `vss` inside
+       `sitap_bias`. The follower's step response still settles without
+       ringing above 11 % (``make bias``).
+     - `single` at tt, gain 1.0013 (``doc/core.md``, at commit f3ad3e8).
+   * - B9
+     - major
+     - The injection relation of the report holds g_m constant and sends one
+       share of the switch's charge to both gates. Against the real gate
+       switches it misses at every corner, by ratios of -1.40 to 6.02.
+     - None yet. The conductance part and the real two-transfer error are
+       judged instead, and the miss is listed in signoff/pending.
+     - ``make predict`` (``doc/prediction.md``).
