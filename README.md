@@ -2,12 +2,34 @@
 
 Dibtap sizes, simulates and lays out a switched-current equaliser tap on the SKY130 3.3 V and 5 V devices. The tap is the class-AB cascode sample-and-hold with a built-in 6-bit multiplier from the report 'Design of an efficient VLSI architecture for blind multiuser detection in a DS-CDMA system' (sections 4.2.1 to 4.2.3). Each half of the pseudo-differential tap stores its input current on the gates of an N and a P memory device and replays it through five binary-weighted groups of unit devices.
 
-Two cells are built so far. The rest of the tap (the half, bias, clock generator, code logic and crossing switch) is not built yet.
+The analog core and the bus keeper are built. `sitap_group` and `sitap_gsw` are laid out. The other cells exist as schematics only, and the clock generator and code logic are not built yet, so the benches drive the phase and bit lines.
 
 | Cell | Contents |
 |---|---|
 | `sitap_group` | One unit of the memory: N memory, N cascode, P cascode and P memory in series from `vss` to `vmem`, and the drain switches to the input node, the output bus and the dump node |
 | `sitap_gsw` | NMOS gate switch with a half-size dummy driven by the opposite phase |
+| `sitap_half` | One half: 31 units in groups of 1, 2, 4, 8 and 16 that share the memory gates, and one `sitap_gsw` for each gate |
+| `sitap_bias` | The `ibias` mirror, the `vmem` replica of 4 units with its flipped voltage follower and 2 pF of decoupling, the `vcn` and `vcp` stacks, and the power-down switches |
+| `sitap_dump` | The dump replica, 8 sampling units that hold the dump node at the quiescent input voltage |
+| `sitap_cross` | The sign crossing from the half output buses to `outp` and `outn` |
+| `sitap_core` | Both halves, the bias cell, the dump replica and the crossing, with the phase and bit lines as ports |
+| `sitap_keep` | The bus keeper: two switches from `inp` and `inn` to a tap's `dump`, closed by the NOR of one `samp` input for each tap on the bus |
+
+### Ports of `sitap_core`
+
+| Port | Function |
+|---|---|
+| `inp`, `inn` | differential input, positive into `inp` |
+| `outp`, `outn` | differential output, positive out of `outp` |
+| `dump` | the dump node, for the keeper of the input bus |
+| `ibias` | 5 uA sunk from a sourcing reference, pulled to `vdd` while `en` is low |
+| `en` | high enables the bias cell |
+| `gate`, `gate_b` | advanced phase 1 for the gate switches, and its complement for their dummies |
+| `to_in` | phase 1 of a sampling period, for every group's input switch |
+| `to_out0` to `to_out4` | phase 2 and bit k of the code, for group k's output switch |
+| `to_dump0` to `to_dump4` | group k's dump switch, closed whenever the group neither samples nor outputs |
+| `direct`, `swap` | the sign crossing, `swap` for a positive code |
+| `vdd`, `vss` | supply and ground |
 
 ### Ports of `sitap_group`
 
@@ -48,6 +70,8 @@ The first target makes a virtual environment in `.venv` from `requirements.txt` 
 | `netlists` | renders `templates/cells/*.spice.j2` | `build/netlist/*.spice` |
 | `cascodes` | simulates the rendered `sitap_group` with its bias stacks and `vmem` replica at every corner and fails if a device of the stack leaves saturation at a corner of the specification | `build/cascodes/report.json` |
 | `predict` | simulates the rendered `sitap_group` and `sitap_gsw` at every corner and holds G_m, the quiescent current and both parts of the transmission error against the sizing's prediction | `build/predict/table.md`, `build/predict/table.json` |
+| `bias` | simulates the rendered `sitap_bias` at every corner with a load on `vmem` and fails if `vmem`, `vcn`, `vcp`, a mirror current, a load step or the power-down current leaves its limit | `build/bias/report.json` |
+| `benches` | writes the core's benches for `signoff`, then runs the DC check of J_AB at every corner, the long hold at tt, ss_cold and ff_hot, and `single` and `bus` at tt | `build/benches/*.sp`, `build/core/report.json` |
 | `layout` | writes Magic Tcl that draws every device with the kit's generators, places the rows in guard rings and routes them, and prints each cell's area as the bounding box of its GDS, which is the figure `signoff` reports | `build/gds/*.gds` |
 | `hold` | extracts `sitap_group` with `signoff extract` and runs its hold bench at the nominal corner | `build/extracted/sitap_group.spice`, `build/hold/sitap_group.json` |
 
@@ -149,6 +173,25 @@ Results of `make tap` at commit 3756b84, at tt, 27 C, with the drain held at 1.0
 | injection part | -0.255 % | -0.270 % | 0.95 |
 
 The conductance part is mostly the drain step reaching the N gate through wiring. The output conductance of the cascoded stack alone gives -0.010 %. The offset is the kick of the falling `to_in` and rising `to_dump` tracks on the N gate. `python -m dibtap.hold` fails if any ratio leaves 0.7 to 1.4.
+
+## Analog core
+
+A tap is `sitap_core` driven by the clock generator, which is not built yet. Until it is, `dibtap/phases.py` draws the lines as the plan's generator will: after every clock edge the advanced phase 1 ends first (0.5 ns), then phase 1 (1.5 ns), then phase 2 (3.5 ns), and every phase starts 4.5 ns after the edge, all with 1 ns edges. The dummies switch on the gate switches' own edges, and each group's dump switch takes over on the same edges as its input and output switches, so a drain never floats. `samp` is the advanced phase 1 of a sampling period.
+
+The benches are plain decks in `build/benches/` that `signoff` runs on the schematic until the core is laid out. Each takes its supply from `{vdd}`, feeds `ibias` from a PMOS output device, and fails when `inp` or `inn` leaves the rails.
+
+| Bench | Stimulus | Figures |
+|---|---|---|
+| `twocell` | two taps at code 011111 in a delay line, DC inputs of plus and minus m = 0.5, the last tap held into the two halves of a following tap held sampling | `error_pct`, the magnitude of the two-transfer error, and `error_signed_pct` |
+| `supply` | one tap sampling every period at zero input, then `en` and every array line low | `iq_ua`, `ipd_na` |
+| `single` | one tap at 011111 and one at 111111, DC input of m = 0.5 | `gain_plus`, `gain_minus` |
+| `bus` | two taps and one keeper on one bus, each sampling while the other holds | `share`, `holding_change_pct` |
+| `core_dc` | one tap sampling at zero input | the current of each half |
+| `hold8` | one sample of m = 0.5 held for 8 periods with the input driven | the change of the held output, the range of both input nodes |
+
+`single` and `bus` are rows of the project's own in `signoff/sitap.toml`, with limits of 0.5 %, the share of one transfer in the two-transfer limit. They are stretch rows while the core has no layout, because `signoff` fails a row whose cells are not laid out, and `make benches` fails outside the same limits. `core_dc` must find each half within 10 % of J_AB, and `hold8` must keep the held output within 1 % and the inputs between the rails.
+
+`doc/core.md` holds the results at every corner and the commit that made them. In short, the schematic gives a two-transfer error of 0.08 to 0.60 % (worst at ff_cold) against the 1 % limit, 32.8 to 34.3 uA a tap against 80 uA, 0.09 to 1.6 nA with `en` low, a gain of +1.0013 and -1.0013, and a bus share of 1.0017.
 
 ## Sign-off
 
