@@ -7,11 +7,11 @@ RUN := PYTHONPATH=$(CURDIR) OMP_NUM_THREADS=1 $(PYTHON)
 SPEC ?= spec/tap.toml
 BUILD ?= build
 SIZING := $(BUILD)/sizing/tap.json
-CELLS := sitap_group sitap_gsw sitap_half sitap_dump sitap_cross sitap_keep sitap_bias sitap_core
+CELLS := sitap_group sitap_gsw sitap_half sitap_dump sitap_cross sitap_keep sitap_bias sitap_core sitap_clk sitap_logic sitap
 
-.PHONY: tap setup sizing netlists cascodes predict bias benches layout hold test signoff check clean
+.PHONY: tap setup sizing netlists cascodes predict bias clock logic benches layout hold test signoff check clean
 
-tap: cascodes predict bias benches hold
+tap: cascodes predict bias clock logic benches hold
 
 # Set up the environment
 setup: $(VENV)/.installed
@@ -30,7 +30,7 @@ $(SIZING): $(SPEC) signoff/sitap.limits.toml $(wildcard dibtap/*.py dibtap/equat
 # Render the cell netlists
 netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-$(CELLS:%=$(BUILD)/netlist/%.spice) &: $(SIZING) $(CELLS:%=templates/cells/%.spice.j2) dibtap/render.py dibtap/bias.py
+$(CELLS:%=$(BUILD)/netlist/%.spice) &: $(SIZING) $(CELLS:%=templates/cells/%.spice.j2) dibtap/render.py dibtap/bias.py dibtap/clock.py dibtap/logic.py
 	$(RUN) -m dibtap.render $(SIZING) $(BUILD)/netlist
 
 # Check the cascodes in saturation at every corner
@@ -45,7 +45,14 @@ predict: netlists
 bias: netlists
 	$(RUN) -m dibtap.bias $(SPEC) $(SIZING) $(BUILD)
 
-# Write the core's benches, then check J_AB at every corner and a long hold
+# Check the clock generator and the code logic at every corner
+clock: netlists
+	$(RUN) -m dibtap.clock $(SPEC) $(BUILD)
+
+logic: netlists
+	$(RUN) -m dibtap.logic $(SPEC) $(BUILD)
+
+# Write the tap's benches, then check J_AB at every corner and a long hold
 benches: netlists
 	$(RUN) -m dibtap.benches $(SPEC) $(SIZING) $(BUILD)
 
@@ -64,6 +71,7 @@ test: tap
 
 signoff: tap
 	signoff run signoff/sitap.toml
+	$(RUN) -m dibtap.benches --judge $(BUILD)/signoff/sitap/spec/values.csv
 
 check: test signoff
 

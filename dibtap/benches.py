@@ -9,7 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from dibtap.corners import CornerError, model_header
-from dibtap.phases import PhaseError, Timing, tap_lines
+from dibtap.stimulus import CONTROLLER_DELAY_NS, FIRST_EDGE_NS, StimulusError, clock, controls, start_edges
+from dibtap.measure import MeasureError, enable_time_us
 from dibtap.render import control_ports, environment
 from dibtap.sim import SimulationError, run_deck
 from dibtap.sizing import unit_input_ua
@@ -18,7 +19,7 @@ from dibtap.spec import SpecError, load_spec, models_file, spec_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE_NETLISTS = ("sitap_group", "sitap_gsw", "sitap_half", "sitap_dump", "sitap_cross", "sitap_keep", "sitap_bias",
-                 "sitap_core")
+                 "sitap_core", "sitap_clk", "sitap_logic", "sitap")
 REFERENCE = {"model": "sky130_fd_pr__pfet_g5v0d10v5", "w_um": 2.0, "l_um": 2.0}
 FULL_CODE = 0b011111
 TIMING = {"step_ns": 0.05, "max_step_ns": 0.5, "window_ns": 20.0}
@@ -30,9 +31,18 @@ FIGURES = {
     "bus": ("share", "holding_change_pct"),
     "core_dc": ("half_a_ua", "half_b_ua"),
     "hold8": ("held_change_pct", "inp_low", "inp_high", "inn_low", "inn_high"),
+    "twocell_skew_high": ("error_pct",),
+    "twocell_skew_low": ("error_pct",),
+    "latch": ("held_change_pct",),
+    "disabled": ("live_change_pct",),
+    "enable": ("enable_at", "held0", "held_at0"),
 }
 HOLD_PERIODS = 8
-CHECKS = {"core_dc": None, "hold8": ("tt", "ss_cold", "ff_hot"), "single": ("tt",), "bus": ("tt",)}
+ENABLE_PERIODS = 12
+SKEW_NS = 1.0
+# The signal current rises after the first clock edge, while the keeper holds the bus, so the run starts from a quiet point
+INPUT_RAMP_NS = 4.0
+CHECKS = {"core_dc": None, "hold8": ("tt", "ss_cold", "ff_hot")}
 CONFIGURATION = ROOT / "signoff" / "sitap.toml"
 QUIESCENT_TOLERANCE = 0.10
 # A long hold may cost no more than the transmission error allows two transfers
@@ -60,87 +70,136 @@ def common_values(spec, sizing, sizing_path):
         "control_ports": control_ports(sizing["groups"]),
         "step_ns": TIMING["step_ns"],
         "max_step_ns": TIMING["max_step_ns"],
+        "ramp_ns": (FIRST_EDGE_NS, FIRST_EDGE_NS + INPUT_RAMP_NS),
     }
 
 
-def timing(spec):
-    return Timing(period_ns=1e3 / spec["signal"]["clock_mhz"])
+def period_ns(spec):
+    return 1e3 / spec["signal"]["clock_mhz"]
 
 
-def twocell_values(spec, sizing, sizing_path, supply_v="{vdd}"):
+def tap(spec, phase, samples, codes, clock_node="clk"):
+    """One tap's phase, clock node and controller lines."""
+    return {"phase": phase, "clock_node": clock_node, "lines": controls(period_ns(spec), phase, samples, codes)}
+
+
+def end_of(spec, phase, period, skew_ns=0.0):
+    """Time at which the phase 2 that follows period's sampling is read, just before it ends."""
+    return round(start_edges(period_ns(spec), phase, period + 1)[-1] + period_ns(spec) + skew_ns, 4)
+
+
+def window(end_ns):
+    return (round(end_ns - TIMING["window_ns"], 4), round(end_ns, 4))
+
+
+def twocell_values(spec, sizing, sizing_path):
     """Two taps at code +31: the first samples while clk is high, the second while it is low."""
-    clock = timing(spec)
-    periods = 2
-    first, _ = tap_lines(clock, 0, [True] * periods, [FULL_CODE] * periods, supply_v)
-    second, _ = tap_lines(clock, 1, [True] * periods, [FULL_CODE] * periods, supply_v)
-
-    # The second tap holds the first period's sample into the load from 1.5 periods on
-    read = 1.5 * clock.period_ns
-    return dict(common_values(spec, sizing, sizing_path), code="011111", taps={"1": first, "2": second},
-                stop_ns=round(read + 1.0, 3), window_ns=(round(read - TIMING["window_ns"], 3), round(read, 3)))
+    read = end_of(spec, 1, 0)
+    taps = {"1": tap(spec, 0, [True] * 2, [FULL_CODE] * 2), "2": tap(spec, 1, [True] * 2, [FULL_CODE] * 2)}
+    return dict(common_values(spec, sizing, sizing_path), code="011111", taps=taps, clock=clock(period_ns(spec)),
+                stop_ns=round(read + 1.0, 4), window_ns=window(read))
 
 
-def supply_values(spec, sizing, sizing_path, supply_v="{vdd}"):
+def skew_values(order):
+    """One delay line at code +31 whose receiver's clock is SKEW_NS late, the first tap on the given clock half."""
+    first = 0 if order == "high" else 1
+
+    def values(spec, sizing, sizing_path):
+        receiver = 1 - first
+        periods = 2 + first
+        taps = {"1": tap(spec, first, [True] * 2, [FULL_CODE] * 2),
+                "2": tap(spec, receiver, [True] * periods, [FULL_CODE] * periods, "clklate")}
+        read = end_of(spec, receiver, first, SKEW_NS)
+        return dict(common_values(spec, sizing, sizing_path), taps=taps, order=order, skew_ns=SKEW_NS,
+                    clock=clock(period_ns(spec)), late_clock=clock(period_ns(spec), SKEW_NS),
+                    window_ns=window(read), stop_ns=round(read + 1.0, 4))
+
+    return values
+
+
+def supply_values(spec, sizing, sizing_path):
     """One tap sampling every period at zero input, averaged over the third period."""
-    clock = timing(spec)
     periods = 3
-    lines, _ = tap_lines(clock, 0, [True] * periods, [FULL_CODE] * periods, supply_v)
-    start = 2 * clock.period_ns
-    return dict(common_values(spec, sizing, sizing_path), code="011111", lines=lines,
-                stop_ns=round(start + clock.period_ns, 3), window_ns=(round(start, 3), round(start + clock.period_ns, 3)))
+    edges = start_edges(period_ns(spec), 0, periods)
+    return dict(common_values(spec, sizing, sizing_path), code="011111", clock=clock(period_ns(spec)),
+                tap=tap(spec, 0, [True] * periods, [FULL_CODE] * periods),
+                stop_ns=round(edges[-1] + period_ns(spec), 4),
+                window_ns=(round(edges[-1], 4), round(edges[-1] + period_ns(spec), 4)))
 
 
-def single_values(spec, sizing, sizing_path, supply_v="{vdd}"):
+def single_values(spec, sizing, sizing_path):
     """One tap at +1 and one at -1, each sampling once and read at the end of its phase 2."""
-    clock = timing(spec)
-    taps, codes = {}, {}
-    for name, code in (("plus", FULL_CODE), ("minus", NEGATIVE_CODE)):
-        taps[name], _ = tap_lines(clock, 0, [True], [code], supply_v)
-        codes[name] = format(code, "06b")
-    read = clock.period_ns
-    return dict(common_values(spec, sizing, sizing_path), taps=taps, codes=codes, stop_ns=round(read + 1.0, 3),
-                window_ns=(round(read - TIMING["window_ns"], 3), round(read, 3)))
+    taps = {name: tap(spec, 0, [True, False], [code] * 2) for name, code in (("plus", FULL_CODE), ("minus", NEGATIVE_CODE))}
+    read = end_of(spec, 0, 0)
+    return dict(common_values(spec, sizing, sizing_path), taps=taps, clock=clock(period_ns(spec)),
+                stop_ns=round(read + 1.0, 4), window_ns=window(read))
 
 
-def bus_values(spec, sizing, sizing_path, supply_v="{vdd}"):
-    """B samples the bus in the first period and A in the second, while the other holds; both are read after each."""
-    clock = timing(spec)
-    period = clock.period_ns
+def bus_values(spec, sizing, sizing_path):
+    """A samples the bus in the first period and B in the second, while the other holds; both are read after each."""
     current = half_current_ua(spec, sizing)
-    a_lines, _ = tap_lines(clock, 0, [False, True], [FULL_CODE] * 2, supply_v)
-    b_lines, _ = tap_lines(clock, 0, [True, False], [FULL_CODE] * 2, supply_v)
-    windows = [(round(end - TIMING["window_ns"], 3), round(end, 3)) for end in (period, 2 * period)]
-    reads = [("b_first", "b", windows[0]), ("b_second", "b", windows[1]), ("a_second", "a", windows[1])]
-    return dict(common_values(spec, sizing, sizing_path), taps={"a": a_lines, "b": b_lines}, reads=reads,
-                first_ua=current, second_ua=round(current / 2, 6), step_ns=round(0.75 * period, 3),
-                bench_step_ns=TIMING["step_ns"], stop_ns=round(2 * period + 1.0, 3))
+    taps = {"a": tap(spec, 0, [True, False], [FULL_CODE] * 2), "b": tap(spec, 0, [False, True], [FULL_CODE] * 2)}
+    first, second = window(end_of(spec, 0, 0)), window(end_of(spec, 0, 1))
+    reads = [("a_first", "a", first), ("a_second", "a", second), ("b_second", "b", second)]
+    step = start_edges(period_ns(spec), 0, 1)[0] + 0.75 * period_ns(spec)
+    return dict(common_values(spec, sizing, sizing_path), taps=taps, reads=reads, clock=clock(period_ns(spec)),
+                first_ua=current, second_ua=round(current / 2, 6), input_step_ns=round(step, 4),
+                stop_ns=round(second[1] + 1.0, 4))
 
 
-def core_dc_values(spec, sizing, sizing_path, supply_v="{vdd}"):
-    """Every unit of both halves, for the sum of their N memory currents."""
+def core_dc_values(spec, sizing, sizing_path):
+    """Every unit of both halves of the core, for the sum of their N memory currents."""
     units = [f"xg{bit}_{unit}" for bit, group in enumerate(sizing["groups"]) for unit in range(group)]
     return dict(common_values(spec, sizing, sizing_path), units=units, model_n=sizing["devices"]["memory_n"]["model"])
 
 
-def hold8_values(spec, sizing, sizing_path, supply_v="{vdd}"):
+def hold8_values(spec, sizing, sizing_path):
     """One sample, then HOLD_PERIODS periods with sel low, read in the first and the last phase 2."""
-    clock = timing(spec)
-    period = clock.period_ns
     periods = HOLD_PERIODS + 1
-    lines, _ = tap_lines(clock, 0, [True] + [False] * HOLD_PERIODS, [FULL_CODE] * periods, supply_v)
-    first = (round(period - TIMING["window_ns"], 3), round(period, 3))
-    last = (round(periods * period - TIMING["window_ns"], 3), round(periods * period, 3))
-    return dict(common_values(spec, sizing, sizing_path), code="011111", holds=HOLD_PERIODS, lines=lines,
-                first=first, last=last, stop_ns=round(periods * period + 1.0, 3))
+    return dict(common_values(spec, sizing, sizing_path), holds=HOLD_PERIODS, clock=clock(period_ns(spec)),
+                tap=tap(spec, 0, [True] + [False] * HOLD_PERIODS, [FULL_CODE] * periods),
+                first=window(end_of(spec, 0, 0)), last=window(end_of(spec, 0, HOLD_PERIODS)),
+                stop_ns=round(end_of(spec, 0, HOLD_PERIODS) + 1.0, 4))
 
 
-BENCHES = {"twocell": twocell_values, "supply": supply_values, "single": single_values, "bus": bus_values,
-           "core_dc": core_dc_values, "hold8": hold8_values}
+def enable_values(spec, sizing, sizing_path):
+    """en rises a quarter period after the second clock edge, then the tap samples and holds every period."""
+    edges = start_edges(period_ns(spec), 0, ENABLE_PERIODS)
+    enable = round(edges[1] + period_ns(spec) / 4, 4)
+    windows = [window(end_of(spec, 0, k)) for k in range(ENABLE_PERIODS) if edges[k] > enable]
+    return dict(common_values(spec, sizing, sizing_path), clock=clock(period_ns(spec)), enable_ns=enable,
+                tap=tap(spec, 0, [True] * ENABLE_PERIODS, [FULL_CODE] * ENABLE_PERIODS), windows=windows,
+                stop_ns=round(windows[-1][1] + 1.0, 4))
+
+
+def latch_values(spec, sizing, sizing_path):
+    """Sample, then hold while sel and c for the next period change 2 ns after the controller's edge."""
+    samples, codes = [True, False, True], [FULL_CODE, FULL_CODE, 0]
+    first, held = window(end_of(spec, 0, 0, SKEW_NS)), window(end_of(spec, 0, 1, SKEW_NS))
+    return dict(common_values(spec, sizing, sizing_path), tap=tap(spec, 0, samples, codes),
+                clock=clock(period_ns(spec), SKEW_NS), skew_ns=SKEW_NS, controller_delay_ns=CONTROLLER_DELAY_NS,
+                first=first, held=held, stop_ns=round(held[1] + 1.0, 4))
+
+
+def disabled_values(spec, sizing, sizing_path):
+    """A live tap with a disabled one on its output bus, and the same live tap alone."""
+    taps = {name: tap(spec, 0, [True] * 2, [FULL_CODE] * 2) for name in ("live", "alone", "off")}
+    read = end_of(spec, 0, 1)
+    return dict(common_values(spec, sizing, sizing_path), taps=taps, clock=clock(period_ns(spec)),
+                stop_ns=round(read + 1.0, 4), window_ns=window(read))
+
+
+BENCHES = {"twocell": twocell_values, "twocell_skew_high": skew_values("high"),
+           "twocell_skew_low": skew_values("low"), "supply": supply_values,
+           "single": single_values, "bus": bus_values, "core_dc": core_dc_values, "hold8": hold8_values,
+           "enable": enable_values, "latch": latch_values, "disabled": disabled_values}
 
 
 def render_bench(name, spec, sizing, sizing_path):
+    """Render one bench; the two skewed delay lines share one template."""
     values = BENCHES[name](spec, sizing, sizing_path)
-    return environment().get_template(f"benches/{name}.sp.j2").render(**values)
+    template = "twocell_skew" if name.startswith("twocell_skew") else name
+    return environment().get_template(f"benches/{template}.sp.j2").render(**values)
 
 
 def write_benches(spec_path, sizing_path, build):
@@ -177,6 +236,11 @@ def run_bench(name, deck, corner, models, folder):
         if not math.isfinite(value):
             raise BenchError(f"{name} at {corner.name}: {figure} is {value}")
         values[figure] = value
+    if name == "enable":
+        try:
+            values = {"t_first_us": enable_time_us(figures)}
+        except MeasureError as error:
+            raise BenchError(f"enable at {corner.name}: {error}") from None
     return values, usage["cpu_s"]
 
 
@@ -203,38 +267,43 @@ def check_hold(values, supply_v, corner, limit_pct=HOLD_LIMIT_PCT):
     return failures
 
 
-def own_rows(configuration=CONFIGURATION):
-    """The project's own rows of the sign-off configuration, as {figure: (min, max)}."""
+def judge_rows(values_path, configuration=CONFIGURATION, say=print):
+    """Hold signoff's figures of the project's own rows to their limits, at every corner each row names.
+
+    signoff prints these rows as stretch rows while the tap has no layout, so
+    this is where they gate.
+    """
+    values_path = Path(values_path)
+    if not values_path.is_file():
+        raise BenchError(f"no {values_path} (run signoff run signoff/sitap.toml)")
     try:
         rows = tomllib.loads(Path(configuration).read_text()).get("spec", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise BenchError(f"{configuration}: {error}") from None
-    limits = {}
+    found = {}
+    with values_path.open() as handle:
+        for line in handle.read().splitlines()[1:]:
+            fields = line.split(",")
+            try:
+                found[fields[0], fields[1]] = float(fields[2])
+            except (IndexError, ValueError):
+                raise BenchError(f"{values_path}: unreadable line {line!r}") from None
+    failures = []
     for row in rows:
-        if not isinstance(row, dict) or "figure" not in row or not ("min" in row or "max" in row):
-            raise BenchError(f"{configuration}: a [[spec]] row without a figure or a limit")
-        limits[row["figure"]] = (row.get("min", -math.inf), row.get("max", math.inf))
-    return limits
-
-
-def check_rows(name, values, limits, corner):
-    """Failures of a bench's figures against the rows that name them; a bench with no row fails."""
-    failures, judged = [], 0
-    for figure, (low, high) in limits.items():
-        bench, key = figure.split(".", 1)
-        if bench != name:
-            continue
-        judged += 1
-        value = values.get(key)
-        if value is None or not low <= value <= high:
-            failures.append(f"{name} at {corner}: {key} is {value}, outside {low} to {high}")
-    if not judged:
-        failures.append(f"{name} at {corner}: no row of the configuration names its figures")
-    return failures
+        low, high = row.get("min", -math.inf), row.get("max", math.inf)
+        for corner in row.get("corners", []):
+            value = found.get((row["name"], corner))
+            if value is None or not low <= value <= high:
+                failures.append(f"{row['name']} at {corner}: {value}, outside {low} to {high}")
+            else:
+                say(f"  {row['name']:<22} {corner:<8} {value:.5g} (limits {low} to {high})")
+    if failures:
+        raise BenchError("; ".join(failures))
+    return len(rows)
 
 
 def run_checks(spec_path, sizing_path, build, say=print):
-    """The DC check of J_AB at every corner, the long hold at the extreme corners, and the project's own rows at tt."""
+    """The DC check of J_AB at every corner and the long hold at the extreme corners."""
     spec = load_spec(spec_path)
     sizing = load_sizing(sizing_path)
     corners = {corner.name: corner for corner in spec_corners(spec)}
@@ -247,14 +316,11 @@ def run_checks(spec_path, sizing_path, build, say=print):
 
     # Judge and print
     failures, report = [], {}
-    limits = own_rows()
     for (name, corner), (values, cpu) in zip(jobs, results):
         if name == "core_dc":
             failures += check_quiescent(values, sizing["bias"]["j_ab_ua"], corner.name)
-        elif name == "hold8":
-            failures += check_hold(values, corner.supply_v, corner.name)
         else:
-            failures += check_rows(name, values, limits, corner.name)
+            failures += check_hold(values, corner.supply_v, corner.name)
         report.setdefault(name, {})[corner.name] = dict(values, cpu_s=round(cpu, 2))
         say(f"  {name:<8} {corner.name:<8} " + ", ".join(f"{key} {value:.4g}" for key, value in values.items())
             + f" ({cpu:.1f} s CPU)")
@@ -270,8 +336,16 @@ def run_checks(spec_path, sizing_path, build, say=print):
 def main(argv=None):
     arguments = list(sys.argv[1:] if argv is None else argv)
     if len(arguments) < 3:
-        print("usage: python -m dibtap.benches SPEC SIZING BUILD [BENCH CORNER ...]", file=sys.stderr)
+        print("usage: python -m dibtap.benches SPEC SIZING BUILD [BENCH CORNER ...] | --judge VALUES", file=sys.stderr)
         return 2
+    if arguments[:1] == ["--judge"] and len(arguments) == 2:
+        try:
+            count = judge_rows(arguments[1])
+        except BenchError as error:
+            print(f"benches: {error}", file=sys.stderr)
+            return 1
+        print(f"benches: the {count} own rows of the configuration are met")
+        return 0
     spec_path, sizing_path, build = arguments[:3]
     try:
         write_benches(spec_path, sizing_path, build)
@@ -293,7 +367,7 @@ def main(argv=None):
         for corner, (values, cpu) in zip(jobs, results):
             print(f"benches: {name} at {corner.name}: "
                   + ", ".join(f"{key} = {value:.5g}" for key, value in values.items()) + f" ({cpu:.1f} s CPU)")
-    except (BenchError, PhaseError, SimulationError, SizingError, SpecError, CornerError) as error:
+    except (BenchError, StimulusError, SimulationError, SizingError, SpecError, CornerError) as error:
         print(f"benches: {error}", file=sys.stderr)
         return 1
     return 0

@@ -95,7 +95,43 @@ def report(build, command, made_at=None):
         for corner, figures in core.get(name, {}).items():
             shown = ", ".join(f"{key} {value:.4g}" for key, value in figures.items() if key != "cpu_s")
             lines.append(f"| {name} | {corner} | {shown} | {figures['cpu_s']:.1f} |")
+    lines += timing_lines(build)
     return "\n".join(lines) + "\n"
+
+
+def timing_lines(build):
+    """The timing table of the datasheet, from the clock generator's and the logic's checks."""
+    clock = read_json(Path(build) / "clock" / "report.json")["corners"]
+    logic = read_json(Path(build) / "logic" / "report.json")["corners"]
+    lines = [
+        "",
+        "## Timing",
+        "",
+        "Times are in ns from the 50 % point of the `clk` edge, the worse of the two `phase` values at each corner. The"
+        " setup and hold times of `sel` and `c` are taken to `clk`. The skew allowance is how much later than the other"
+        " tap's phase 1 a tap's phase 2 ends, less the 1 ns of skew the plan allows.",
+        "",
+        "| Corner | setup | hold | advanced phase 1 ends before phase 1 by | skew allowance beyond 1 ns | gap phase 1 to 2 |"
+        " gap phase 2 to 1 | gate edges | gate to dummy skew | generator and logic uA |",
+        "|---" * 10 + "|",
+    ]
+    for corner, result in clock.items():
+        try:
+            taps = result["taps"].values()
+            keeper = min(tap["p1_end_ns"] - tap["a1_end_ns"] for tap in taps)
+            skew = min(result["taps"][name]["p2_end_ns"] - result["taps"][other]["p1_end_ns"] - 1.0
+                       for name, other in (("low", "high"), ("high", "low")))
+            forward = min(tap["p1_to_p2_gap_ns"] for tap in taps)
+            back = min(tap["p2_to_p1_gap_ns"] for tap in taps)
+            edges = [tap[key] for tap in taps for key in ("gate_rise_ns", "gate_fall_ns", "gate_b_rise_ns", "gate_b_fall_ns")]
+            skew_gate = max(abs(tap[key]) for tap in taps for key in ("skew_on_ns", "skew_off_ns"))
+            current = max(tap["clk_ua"] + tap["drv_ua"] for tap in taps) + logic[corner]["supply_ua"]
+            setup, hold = logic[corner]["setup_to_clk_ns"], logic[corner]["hold_to_clk_ns"]
+        except (KeyError, TypeError, ValueError) as error:
+            raise ReportError(f"the clock or logic report has no usable figure at {corner}: {error}") from None
+        lines.append(f"| {corner} | {setup:.2f} | {hold:.2f} | {keeper:.2f} | {skew:.2f} | {forward:.2f} | {back:.2f} |"
+                     f" {min(edges):.2f} to {max(edges):.2f} | {skew_gate:.2f} | {current:.1f} |")
+    return lines
 
 
 def main(argv=None):

@@ -1,4 +1,4 @@
-"""Phase and bit lines of a tap, as the clock generator will drive them."""
+"""Ideal phase and bit lines."""
 
 from dataclasses import dataclass
 

@@ -10,7 +10,8 @@ from dibtap.sizing_file import SizingError, load_sizing
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
 CELLS = ("sitap_group", "sitap_gsw")
-CORE_CELLS = ("sitap_half", "sitap_dump", "sitap_cross", "sitap_keep", "sitap_bias", "sitap_core")
+CORE_CELLS = ("sitap_half", "sitap_dump", "sitap_cross", "sitap_keep", "sitap_bias", "sitap_core", "sitap_clk",
+              "sitap_logic", "sitap")
 
 
 def environment():
@@ -29,10 +30,20 @@ def control_ports(groups):
 
 def render_cell(cell, sizing, sizing_path, units=1):
     """Render one cell. The unit cells take units as a width multiple, the others the half's unit count."""
+    if cell == "sitap_clk":
+        from dibtap.clock import design, render_cell as render_clock
+
+        return render_clock(design())
+    if cell == "sitap_logic":
+        from dibtap.logic import render_cell as render_logic, size_logic
+
+        drain = sizing["devices"]["switch_drain"]
+        return render_logic(size_logic(tuple(sizing["groups"]), drain["w_um"], drain["l_um"]))
     template = environment().get_template(f"cells/{cell}.spice.j2")
     values = dict(sizing=sizing, devices=sizing["devices"], units=units, sizing_path=sizing_path)
     if cell in CORE_CELLS:
         values.update(units=sizing["units"], groups=sizing["groups"], control_ports=control_ports(sizing["groups"]),
+                      bits=list(range(len(sizing["groups"]))),
                       taps=sizing.get("bus_taps", 2), dump_units=sizing.get("dump_units", sizing["units"]))
     if cell == "sitap_bias":
         from dibtap.bias import bias_values

@@ -165,10 +165,14 @@ Findings of the plan
      - `sel` from a controller clocked by `clk` falls about 2 ns after the
        edge, so a tap that must hold samples for about 1 ns of the next
        phase 1 and its gates move towards the new input.
-     - `sel` is latched in the tap, transparent only during that tap's phase
-       2. The datasheet states its setup and hold times to `clk`.
-     - Not built yet. A hold bench with `sel` changing just after the clock
-       edge must show the held value unchanged.
+     - `sel` and `c` are registered in the tap on the buffered `clk` edge that
+       starts phase 1 (D2). Their setup and hold times to `clk` are in
+       ``doc/core.md``.
+     - `sitap_logic` registers `sel` and `c` on the `start` edge, and ``make
+       logic`` gives setup -0.07 to -0.02 ns and hold 0.58 to 0.60 ns to
+       `clk` at the 7 corners. The `latch` bench at tt, with `sel` and `c`
+       changing 2 ns after the controller's edge and the tap's clock 1 ns
+       late, moves the held output by 0.022 % (``doc/core.md``).
    * - C3
      - major
      - The edge that ends the receiver's advanced phase 1 also ends the
@@ -176,8 +180,11 @@ Findings of the plan
        2.5 % of the signal, and `twocell` tests only one edge without skew.
      - The receiver's advanced phase 1 ends before the driver's phase 2 at
        both clock edges, with a stated skew allowance.
-     - Not built yet. `twocell` must run in both `phase` orders with that
-       skew.
+     - `sitap_clk` ends the advanced phase 1, then phase 1, then phase 2, and
+       ``make clock`` holds a skew allowance of at least 0.42 ns beyond the
+       1 ns at every corner. `twocell_skew_high` and `twocell_skew_low` at tt,
+       each receiver 1 ns late, read 0.090 % for two transfers. The skewed
+       runs at ss_cold and ff_hot are not made (listed in signoff/pending).
    * - C4
      - major
      - With the crossing switch direct, current into `inp` comes back as
@@ -196,8 +203,11 @@ Findings of the plan
        drains, and the charged N gates still sink current.
      - The phase table has an `en` low row: every output switch open,
        whatever `clk`, `phase` and `c` are.
-     - Not built yet. A bench must put a disabled tap on a live tap's output
-       bus.
+     - `sitap_logic` holds every switch line low and every dump line high
+       while `en` is low, whatever its other inputs (``make logic``). The
+       `disabled` bench at tt puts a disabled tap at code 011111 on a live
+       tap's bus and finds no change of the live output to the precision
+       printed.
 
 Review of the second review's fixes
 -----------------------------------
@@ -218,16 +228,19 @@ Review of the second review's fixes
      - Each tap drives `samp` until its advanced phase 1 ends, and the keeper
        closes on the NOR of the `samp` inputs, so the hand-over is
        make-before-break.
-     - `sitap_keep` takes one `samp` a tap, and every bench with a continuous
-       source drives `samp` with the advanced phase 1 (``dibtap/phases.py``).
-       `bus` covers the case at tt (see C1). The skewed `twocell` is not
-       built yet.
+     - `samp` is the driven gate switch line of `sitap`, so the keeper closes
+       only after the gate switches open, and phase 1 ends later (``make
+       clock``: at least 0.18 ns beyond 0.7 ns at ff_cold). Every bench with
+       a continuous source has a keeper on the taps' own `samp`. `bus` and
+       the skewed `twocell` cover the case at tt.
    * - D2
      - major
      - A `sel` latch transparent in phase 2 passes a `sel` that changes 2 ns
        after the edge.
      - `sel` and `c` are registered by flip-flops on the buffered `clk` edge.
-     - Not built yet (`sitap_logic`).
+     - `sitap_logic` and the `latch` bench (see C2). The code passes a second
+       latch open only in phase 1, so it holds through the previous phase 2
+       (``make logic``).
    * - D3
      - major
      - The 65-period `code` short form costs 87 to 148 CPU-minutes.

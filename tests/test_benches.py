@@ -259,36 +259,59 @@ def test_supply_at_tt(spec, monkeypatch, tmp_path):
 # Own rows
 
 
-ROWS = {"single.gain_plus": (0.995, 1.005), "bus.holding_change_pct": (-0.5, 0.5)}
+VALUES_HEADER = "row,where,value,unit,netlist\n"
 
 
-@pytest.mark.parametrize("value, fails", [(0.995, False), (1.005, False), (0.9949, True), (1.0051, True)])
-def test_own_row_at_its_limits(value, fails):
-    print(f"judging single.gain_plus = {value} against 0.995 to 1.005")
-    failures = benches.check_rows("single", {"gain_plus": value}, ROWS, "tt")
-    assert bool(failures) == fails, failures
+def values_file(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES_HEADER + "".join(f"{line}\n" for line in lines))
+    return path
 
 
-def test_own_row_without_its_figure_fails():
-    print("judging a bus run that printed no holding_change_pct")
-    assert benches.check_rows("bus", {"share": 1.0}, ROWS, "tt")
-
-
-def test_bench_without_a_row_fails():
-    print("judging hold8 figures against rows that name none of them")
-    assert "no row of the configuration" in benches.check_rows("hold8", {"held_change_pct": 0.0}, ROWS, "tt")[0]
-
-
-def test_own_rows_of_the_configuration():
-    limits = benches.own_rows()
-    print("rows of signoff/sitap.toml:", limits)
-    assert limits["single.gain_minus"] == (-1.005, -0.995) and limits["bus.share"] == (0.995, 1.005)
-
-
-@pytest.mark.parametrize("text, message", [("[[spec]\nname = 1", "sitap.toml"), ("[[spec]]\nname = \"x\"\n", "without a figure")])
-def test_garbled_configuration_fails(tmp_path, text, message):
+def configuration(tmp_path):
     path = tmp_path / "sitap.toml"
-    path.write_text(text)
-    print("reading own rows from", repr(text))
-    with pytest.raises(benches.BenchError, match=message):
-        benches.own_rows(path)
+    path.write_text('[[spec]]\nname = "single_gain_plus"\nfigure = "single.gain_plus"\nmin = 0.995\nmax = 1.005\n'
+                    'corners = ["tt"]\n\n[[spec]]\nname = "skewed"\nfigure = "twocell_skew.error_low_first_pct"\n'
+                    'max = 1.0\ncorners = ["tt", "ff_hot"]\n')
+    return path
+
+
+@pytest.mark.parametrize("gain, fails", [(0.995, False), (1.005, False), (0.9949, True), (1.0051, True)])
+def test_own_row_at_its_limits(tmp_path, gain, fails):
+    print(f"judging single_gain_plus = {gain} against 0.995 to 1.005")
+    path = values_file(tmp_path, [f"single_gain_plus,tt,{gain},,schematic", "skewed,tt,0.5,%,schematic",
+                                  "skewed,ff_hot,0.9,%,schematic"])
+    if fails:
+        with pytest.raises(BenchError, match="single_gain_plus at tt"):
+            benches.judge_rows(path, configuration(tmp_path), say=lambda line: None)
+    else:
+        assert benches.judge_rows(path, configuration(tmp_path), say=lambda line: None) == 2
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_every_corner_of_a_row_is_judged_in_both_orders(tmp_path, order):
+    values = {"tt": 0.5, "ff_hot": 1.2}
+    lines = ["single_gain_plus,tt,1.0,,schematic"] + [f"skewed,{corner},{values[corner]},%,schematic" for corner in order]
+    print("judging a skewed row that misses at ff_hot, its corners listed in the order", order)
+    with pytest.raises(BenchError, match="skewed at ff_hot"):
+        benches.judge_rows(values_file(tmp_path, lines), configuration(tmp_path), say=lambda line: None)
+
+
+def test_corner_missing_from_the_values_fails(tmp_path):
+    print("judging a skewed row that signoff measured only at tt")
+    path = values_file(tmp_path, ["single_gain_plus,tt,1.0,,schematic", "skewed,tt,0.5,%,schematic"])
+    with pytest.raises(BenchError, match="skewed at ff_hot: None"):
+        benches.judge_rows(path, configuration(tmp_path), say=lambda line: None)
+
+
+@pytest.mark.parametrize("line", ["single_gain_plus,tt,abc,,schematic", "single_gain_plus"])
+def test_garbled_values_fail(tmp_path, line):
+    print("judging a values file with the line", repr(line))
+    with pytest.raises(BenchError, match="unreadable line"):
+        benches.judge_rows(values_file(tmp_path, [line]), configuration(tmp_path), say=lambda line: None)
+
+
+def test_missing_values_fail(tmp_path):
+    print("judging without a values file")
+    with pytest.raises(BenchError, match="run signoff run"):
+        benches.judge_rows(tmp_path / "values.csv", configuration(tmp_path))

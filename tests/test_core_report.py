@@ -25,6 +25,15 @@ def build_of(tmp_path, values_text=None):
     (tmp_path / "predict").mkdir()
     rows = [{"corner": corner, "figure": "quiescent_ua", "predicted": 10.0} for corner in CORNERS]
     (tmp_path / "predict" / "table.json").write_text(json.dumps({"rows": rows}))
+    tap = {"a1_end_ns": 0.5, "p1_end_ns": 1.7, "p2_end_ns": 3.6, "p1_to_p2_gap_ns": 2.9, "p2_to_p1_gap_ns": 0.8,
+           "gate_rise_ns": 1.3, "gate_fall_ns": 0.9, "gate_b_rise_ns": 1.2, "gate_b_fall_ns": 0.9, "skew_on_ns": -0.02,
+           "skew_off_ns": 0.05, "clk_ua": 3.1, "drv_ua": 0.9}
+    (tmp_path / "clock").mkdir()
+    (tmp_path / "clock" / "report.json").write_text(json.dumps({"corners": {corner: {"taps": {"low": tap, "high": tap}}
+                                                                           for corner in CORNERS}}))
+    (tmp_path / "logic").mkdir()
+    logic = {corner: {"setup_to_clk_ns": -0.05, "hold_to_clk_ns": 0.59, "supply_ua": 11.4} for corner in CORNERS}
+    (tmp_path / "logic" / "report.json").write_text(json.dumps({"corners": logic}))
     return tmp_path
 
 
@@ -34,6 +43,7 @@ def test_report_gives_every_corner(tmp_path):
     print(text)
     assert "at commit abc1234" in text
     assert "| ff_hot | 0.100 | 33.50 | 0.200 | 9.800 / 9.900 | 20.00 | 13.80 |" in text
+    assert "| tt | -0.05 | 0.59 | 1.20 | 0.90 | 2.90 | 0.80 | 0.90 to 1.30 | 0.05 | 15.4 |" in text
 
 
 def test_missing_result_file_fails(tmp_path):

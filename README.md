@@ -2,7 +2,7 @@
 
 Dibtap sizes, simulates and lays out a switched-current equaliser tap on the SKY130 3.3 V and 5 V devices. The tap is the class-AB cascode sample-and-hold with a built-in 6-bit multiplier from the report 'Design of an efficient VLSI architecture for blind multiuser detection in a DS-CDMA system' (sections 4.2.1 to 4.2.3). Each half of the pseudo-differential tap stores its input current on the gates of an N and a P memory device and replays it through five binary-weighted groups of unit devices.
 
-The analog core and the bus keeper are built. `sitap_group` and `sitap_gsw` are laid out. The other cells exist as schematics only, and the clock generator and code logic are not built yet, so the benches drive the phase and bit lines.
+The whole tap `sitap` is built as a schematic: the analog core, the clock generator, the registers and decode, and the bus keeper. `sitap_group` and `sitap_gsw` are laid out. The other cells exist as schematics only.
 
 | Cell | Contents |
 |---|---|
@@ -14,6 +14,21 @@ The analog core and the bus keeper are built. `sitap_group` and `sitap_gsw` are 
 | `sitap_cross` | The sign crossing from the half output buses to `outp` and `outn` |
 | `sitap_core` | Both halves, the bias cell, the dump replica and the crossing, with the phase and bit lines as ports |
 | `sitap_keep` | The bus keeper: two switches from `inp` and `inn` to a tap's `dump`, closed by the NOR of one `samp` input for each tap on the bus |
+| `sitap_clk` | The clock generator: phase 1, the advanced phase 1 and phase 2 from `clk`, and `start`, the buffered edge that starts phase 1; `sitap_gdrv` in the same file drives the gate switches and their dummies |
+| `sitap_logic` | Flip-flops for `sel` and `c` on `start`, a code latch open in phase 1, and the decode of the phase table with the `en` low row |
+| `sitap` | The tap: generator, gate driver, logic and core, with the ports of the plan |
+
+### Ports of `sitap`
+
+| Port | Function |
+|---|---|
+| `inp`, `inn`, `outp`, `outn` | differential input and output currents, positive into `inp` and out of `outp` |
+| `dump` | the dump node, for the keeper of the input bus |
+| `samp` | high from the start of a sampling phase 1 until the gate switches open, for the keeper |
+| `ibias`, `en` | 5 uA reference sunk, enable |
+| `clk`, `phase` | sample clock, and which half of it is phase 1 (low: the high half) |
+| `sel`, `c0` to `c5` | sample in this period, and the sign-magnitude code, registered on the edge that starts phase 1 |
+| `vdd`, `vss` | supply and ground |
 
 ### Ports of `sitap_core`
 
@@ -71,7 +86,9 @@ The first target makes a virtual environment in `.venv` from `requirements.txt` 
 | `cascodes` | simulates the rendered `sitap_group` with its bias stacks and `vmem` replica at every corner and fails if a device of the stack leaves saturation at a corner of the specification | `build/cascodes/report.json` |
 | `predict` | simulates the rendered `sitap_group` and `sitap_gsw` at every corner and holds G_m, the quiescent current and both parts of the transmission error against the sizing's prediction | `build/predict/table.md`, `build/predict/table.json` |
 | `bias` | simulates the rendered `sitap_bias` at every corner with a load on `vmem` and fails if `vmem`, `vcn`, `vcp`, a mirror current, a load step or the power-down current leaves its limit | `build/bias/report.json` |
-| `benches` | writes the core's benches for `signoff`, then runs the DC check of J_AB at every corner, the long hold at tt, ss_cold and ff_hot, and `single` and `bus` at tt | `build/benches/*.sp`, `build/core/report.json` |
+| `clock` | simulates `sitap_clk` and `sitap_gdrv` at every corner in both `phase` values and fails if the phases leave their order, the skew allowance or the gate edges of 0.5 to 2 ns | `build/clock/report.json` |
+| `logic` | simulates `sitap_logic` at every corner against its truth table and fails on a wrong level, an overlap, a slow edge or a setup or hold violation | `build/logic/report.json` |
+| `benches` | writes the tap's benches for `signoff`, then runs the DC check of J_AB at every corner and the long hold at tt, ss_cold and ff_hot | `build/benches/*.sp`, `build/core/report.json` |
 | `layout` | writes Magic Tcl that draws every device with the kit's generators, places the rows in guard rings and routes them, and prints each cell's area as the bounding box of its GDS, which is the figure `signoff` reports | `build/gds/*.gds` |
 | `hold` | extracts `sitap_group` with `signoff extract` and runs its hold bench at the nominal corner | `build/extracted/sitap_group.spice`, `build/hold/sitap_group.json` |
 
@@ -174,24 +191,28 @@ Results of `make tap` at commit 3756b84, at tt, 27 C, with the drain held at 1.0
 
 The conductance part is mostly the drain step reaching the N gate through wiring. The output conductance of the cascoded stack alone gives -0.010 %. The offset is the kick of the falling `to_in` and rising `to_dump` tracks on the N gate. `python -m dibtap.hold` fails if any ratio leaves 0.7 to 1.4.
 
-## Analog core
+## Analog core and benches
 
-A tap is `sitap_core` driven by the clock generator, which is not built yet. Until it is, `dibtap/phases.py` draws the lines as the plan's generator will: after every clock edge the advanced phase 1 ends first (0.5 ns), then phase 1 (1.5 ns), then phase 2 (3.5 ns), and every phase starts 4.5 ns after the edge, all with 1 ns edges. The dummies switch on the gate switches' own edges, and each group's dump switch takes over on the same edges as its input and output switches, so a drain never floats. `samp` is the advanced phase 1 of a sampling period.
+A tap is `sitap_core` driven by `sitap_clk`, `sitap_gdrv` and `sitap_logic`. After every clock edge the advanced phase 1 ends first, then phase 1, then phase 2, and every phase starts after all have ended. The gate switch line is also `samp`, so a bus keeper closes only after the gate switches have opened. `doc/core.md` holds the delays and the setup and hold times of `sel` and `c` at every corner.
 
-The benches are plain decks in `build/benches/` that `signoff` runs on the schematic until the core is laid out. Each takes its supply from `{vdd}`, feeds `ibias` from a PMOS output device, and fails when `inp` or `inn` leaves the rails.
+The benches are plain decks in `build/benches/` that `signoff` runs on the schematic until the tap is laid out. Each takes its supply from `{vdd}`, its clock and controller lines from ideal sources (the controller changes `sel` and `c` 2 ns after the edge that starts phase 1, one period ahead), and `ibias` from a PMOS output device. Each with a continuous source has a keeper on the taps' own `samp`, ramps its signal current in after the first clock edge, starts the held gates from a zero sample, and fails when `inp` or `inn` leaves the rails.
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| `twocell` | two taps at code 011111 in a delay line, DC inputs of plus and minus m = 0.5, the last tap held into the two halves of a following tap held sampling | `error_pct`, the magnitude of the two-transfer error, and `error_signed_pct` |
-| `supply` | one tap sampling every period at zero input, then `en` and every array line low | `iq_ua`, `ipd_na` |
-| `single` | one tap at 011111 and one at 111111, DC input of m = 0.5 | `gain_plus`, `gain_minus` |
+| `twocell` | two taps at code 011111 in a delay line, DC inputs of plus and minus m = 0.5, the last tap held into the two halves of a following tap held sampling | `error_pct`, the magnitude of the two-transfer error |
+| `supply` | one tap sampling every period at zero input, then `en` low | `iq_ua`, `ipd_na` |
+| `enable` | `en` rises with the clock running and a DC input of m = 0.5 | `t_first_us`, from `dibtap/measure.py` |
+| `single` | one tap at 011111 and one at 111111 | `gain_plus`, `gain_minus` |
 | `bus` | two taps and one keeper on one bus, each sampling while the other holds | `share`, `holding_change_pct` |
-| `core_dc` | one tap sampling at zero input | the current of each half |
+| `latch` | a hold while `sel` and `c` change 2 ns after the edge and the tap's clock is 1 ns late | `held_change_pct` |
+| `disabled` | a tap with `en` low on a live tap's bus, beside the same live tap alone | `live_change_pct` |
+| `twocell_skew_high`, `twocell_skew_low` | the delay line in both phase orders, the receiver's clock 1 ns late | `error_pct` |
+| `core_dc` | the core sampling at zero input | the current of each half |
 | `hold8` | one sample of m = 0.5 held for 8 periods with the input driven | the change of the held output, the range of both input nodes |
 
-`single` and `bus` are rows of the project's own in `signoff/sitap.toml`, with limits of 0.5 %, the share of one transfer in the two-transfer limit. They are stretch rows while the core has no layout, because `signoff` fails a row whose cells are not laid out, and `make benches` fails outside the same limits. `core_dc` must find each half within 10 % of J_AB, and `hold8` must keep the held output within 1 % and the inputs between the rails.
+`single`, `bus`, `latch`, `disabled` and the skewed delay lines are rows of the project's own in `signoff/sitap.toml`, with limits of 0.5 %, the share of one transfer in the two-transfer limit, or 1 % for the skewed delay lines. They are stretch rows while the tap has no layout, because `signoff` fails a row whose cells are not laid out, and `make signoff` then holds `signoff`'s figures of these rows to the same limits. `core_dc` must find each half within 10 % of J_AB, and `hold8` must keep the held output within 1 % and the inputs between the rails.
 
-`doc/core.md` holds the results at every corner and the commit that made them. In short, the schematic gives a two-transfer error of 0.08 to 0.60 % (worst at ff_cold) against the 1 % limit, 32.8 to 34.3 uA a tap against 80 uA, 0.09 to 1.6 nA with `en` low, a gain of +1.0013 and -1.0013, and a bus share of 1.0017.
+`doc/core.md` holds the results at every corner with the commit that made them. At tt the schematic gives a two-transfer error of 0.054 %, 45.4 uA a tap against the 80 uA limit, a gain of +1.0008 and -1.0008, and 0.090 % in both skewed orders. The enable time is 2.28 us at tt, over the 2 us limit, because the regulated `vmem` settles to 0.1 % only after about nine periods. It stays open in `signoff/pending`.
 
 ## Sign-off
 
