@@ -40,7 +40,8 @@ FIGURES = {
 HOLD_PERIODS = 8
 ENABLE_PERIODS = 12
 SKEW_NS = 1.0
-# The signal current rises after the first clock edge, while the keeper holds the bus, so the run starts from a quiet point
+# The signal current rises once the first tap samples, so its held gates start from a zero sample that matches the bus
+INPUT_DELAY_NS = 8.0
 INPUT_RAMP_NS = 4.0
 CHECKS = {"core_dc": None, "hold8": ("tt", "ss_cold", "ff_hot")}
 CONFIGURATION = ROOT / "signoff" / "sitap.toml"
@@ -70,7 +71,7 @@ def common_values(spec, sizing, sizing_path):
         "control_ports": control_ports(sizing["groups"]),
         "step_ns": TIMING["step_ns"],
         "max_step_ns": TIMING["max_step_ns"],
-        "ramp_ns": (FIRST_EDGE_NS, FIRST_EDGE_NS + INPUT_RAMP_NS),
+        "ramp_ns": (FIRST_EDGE_NS + INPUT_DELAY_NS, FIRST_EDGE_NS + INPUT_DELAY_NS + INPUT_RAMP_NS),
     }
 
 
