@@ -336,9 +336,6 @@ def run_checks(spec_path, sizing_path, build, say=print):
 
 def main(argv=None):
     arguments = list(sys.argv[1:] if argv is None else argv)
-    if len(arguments) < 3:
-        print("usage: python -m dibtap.benches SPEC SIZING BUILD [BENCH CORNER ...] | --judge VALUES", file=sys.stderr)
-        return 2
     if arguments[:1] == ["--judge"] and len(arguments) == 2:
         try:
             count = judge_rows(arguments[1])
@@ -347,6 +344,9 @@ def main(argv=None):
             return 1
         print(f"benches: the {count} own rows of the configuration are met")
         return 0
+    if len(arguments) < 3:
+        print("usage: python -m dibtap.benches SPEC SIZING BUILD [BENCH CORNER ...] | --judge VALUES", file=sys.stderr)
+        return 2
     spec_path, sizing_path, build = arguments[:3]
     try:
         write_benches(spec_path, sizing_path, build)

@@ -315,3 +315,13 @@ def test_missing_values_fail(tmp_path):
     print("judging without a values file")
     with pytest.raises(BenchError, match="run signoff run"):
         benches.judge_rows(tmp_path / "values.csv", configuration(tmp_path))
+
+
+def test_judge_command_reads_the_values(tmp_path, monkeypatch, capsys):
+    path = values_file(tmp_path, ["single_gain_plus,tt,1.0,,schematic", "skewed,tt,0.5,%,schematic",
+                                  "skewed,ff_hot,0.9,%,schematic"])
+    monkeypatch.setattr(benches, "CONFIGURATION", configuration(tmp_path))
+    monkeypatch.setattr(benches.judge_rows, "__defaults__", (configuration(tmp_path), print))
+    print("running python -m dibtap.benches --judge on stand-in values")
+    assert main(["--judge", str(path)]) == 0
+    assert "the 2 own rows of the configuration are met" in capsys.readouterr().out

@@ -212,7 +212,7 @@ The benches are plain decks in `build/benches/` that `signoff` runs on the schem
 
 `single`, `bus`, `latch`, `disabled` and the skewed delay lines are rows of the project's own in `signoff/sitap.toml`, with limits of 0.5 %, the share of one transfer in the two-transfer limit, or 1 % for the skewed delay lines. They are stretch rows while the tap has no layout, because `signoff` fails a row whose cells are not laid out, and `make signoff` then holds `signoff`'s figures of these rows to the same limits. `core_dc` must find each half within 10 % of J_AB, and `hold8` must keep the held output within 1 % and the inputs between the rails.
 
-`doc/core.md` holds the results at every corner with the commit that made them. At tt the schematic gives a two-transfer error of 0.054 %, 45.4 uA a tap against the 80 uA limit, a gain of +1.0008 and -1.0008, and 0.090 % in both skewed orders. The enable time is 2.28 us at tt, over the 2 us limit, because the regulated `vmem` settles to 0.1 % only after about nine periods. It stays open in `signoff/pending`.
+`doc/core.md` holds the results at every corner with the commit that made them (2b1a538). At tt the schematic gives a two-transfer error of 0.057 %, 44.5 uA a tap against the 80 uA limit, a gain of +1.0008 and -1.0008, and 0.090 % and 0.085 % in the two skewed orders. The two-transfer error reaches 1.066 % at ff_hot, over the 1 % limit, and the enable time is 2.28 us at tt, over the 2 us limit, because the regulated `vmem` settles to 0.1 % only after about nine periods; at three corners it does not settle within the bench's 12 periods. Both rows stay open in `signoff/pending`.
 
 ## Sign-off
 
