@@ -39,8 +39,8 @@ Findings of the plan
        ``replica_units`` unit groups from its mirror, and ``make bias``
        holds `vmem` within 7.1 mV of the prediction at all 7 corners. The
        `core_dc` check of ``make benches`` finds each half at 9.59 to
-       10.12 uA against J_AB = 10 uA, and `supply` reads 32.8 to 34.3 uA a
-       tap (``doc/core.md``, at commit f3ad3e8).
+       10.12 uA against J_AB = 10 uA, and `supply` reads 42.9 to 48.1 uA a
+       tap with its clock generator and logic (``doc/core.md``).
    * - R2
      - blocker
      - With nothing taking the input current outside sampling, a continuous
@@ -51,8 +51,8 @@ Findings of the plan
        the tie out of the tap.
      - The `hold8` check of ``make benches`` holds one sample for 8 periods
        with `sel` low and the input driven at tt, ss_cold and ff_hot. The
-       held output moves by at most -0.087 % and both input nodes stay
-       between 0.57 and 1.42 V (``doc/core.md``, at commit f3ad3e8). Every
+       held output moves by at most -0.25 % and both input nodes stay
+       between 0.66 and 1.44 V (``doc/core.md``). Every
        bench of the core fails when `inp` or `inn` leaves the rails. With
        `en` low, `sitap_bias` pulls `ibias` to `vdd` (see D4).
    * - R3
@@ -104,8 +104,9 @@ Findings of the plan
        ``signoff/pending``). For one extracted group,
        ``tests/test_hold.py::test_extracted_hold_error_agrees_with_the_hand_value``
        compares the conductance and injection parts, each with its hand
-       value. `twocell` on the schematic of two cores reads 0.08 to 0.60 %
-       for two transfers at the 7 corners (``doc/core.md``).
+       value. `twocell` on the schematic of two taps reads 0.06 to 1.07 %
+       for two transfers at the 7 corners, over the 1 % limit at ff_hot
+       (``doc/core.md``).
    * - R9
      - minor
      - SNR was budgeted at a C_g near 1 pF while settling and area used
@@ -156,10 +157,10 @@ Findings of the plan
        one keeper, outside the taps, closed only while no tap on that bus
        samples. This replaces the in-tap tie of R2.
      - The `bus` bench: two cores and one `sitap_keep` on one bus. The
-       sampling tap holds 1.0017 of the input and the holding tap's sample
-       moves by 0.014 % at tt (``doc/core.md``). The rows are stretch rows of
-       ``signoff/sitap.toml`` until the core is laid out, and ``make
-       benches`` fails outside their limits.
+       sampling tap holds 1.0011 of the input and the holding tap's sample
+       moves by 0.024 % at tt (``signoff run`` at commit 2b1a538). The rows
+       are stretch rows of ``signoff/sitap.toml`` until the tap is laid out,
+       and ``make signoff`` fails outside their limits.
    * - C2
      - major
      - `sel` from a controller clocked by `clk` falls about 2 ns after the
@@ -172,7 +173,7 @@ Findings of the plan
        logic`` gives setup -0.07 to -0.02 ns and hold 0.58 to 0.60 ns to
        `clk` at the 7 corners. The `latch` bench at tt, with `sel` and `c`
        changing 2 ns after the controller's edge and the tap's clock 1 ns
-       late, moves the held output by 0.022 % (``doc/core.md``).
+       late, moves the held output by 0.022 % (``signoff run`` at commit 2b1a538).
    * - C3
      - major
      - The edge that ends the receiver's advanced phase 1 also ends the
@@ -183,7 +184,8 @@ Findings of the plan
      - `sitap_clk` ends the advanced phase 1, then phase 1, then phase 2, and
        ``make clock`` holds a skew allowance of at least 0.42 ns beyond the
        1 ns at every corner. `twocell_skew_high` and `twocell_skew_low` at tt,
-       each receiver 1 ns late, read 0.090 % for two transfers. The skewed
+       each receiver 1 ns late, read 0.090 % and 0.085 % for two transfers
+       (``signoff run`` at commit 2b1a538). The skewed
        runs at ss_cold and ff_hot are not made (listed in signoff/pending).
    * - C4
      - major
@@ -192,10 +194,10 @@ Findings of the plan
        two inversions and cannot see it.
      - Positive current flows into `inp` and out of `outp`. Code 011111 uses
        the swapped crossing.
-     - The `single` bench: gain +1.0013 at code 011111 and -1.0013 at 111111
-       at tt (``doc/core.md``). The rows are stretch rows of
-       ``signoff/sitap.toml`` until the core is laid out, and ``make
-       benches`` fails outside their limits.
+     - The `single` bench: gain +1.0008 at code 011111 and -1.0008 at 111111
+       at tt (``signoff run`` at commit 2b1a538). The rows are stretch rows
+       of ``signoff/sitap.toml`` until the tap is laid out, and ``make
+       signoff`` fails outside their limits.
    * - C5
      - major
      - A disabled tap with its clock held still can stay in phase 2 on a live
@@ -251,8 +253,8 @@ Review of the second review's fixes
      - With `ibias` steered to `vss` in power-down, the 5 uA keeps flowing.
      - With `en` low the tap pulls the `ibias` pin to `vdd`, and the bench's
        reference is a PMOS output device.
-     - `sitap_bias` and the `supply` bench: `ipd_na` is 0.09 to 1.62 nA at
-       the 7 corners on the schematic (``doc/core.md``, at commit f3ad3e8),
+     - `sitap_bias` and the `supply` bench: `ipd_na` is 0.82 to 52 nA at
+       the 7 corners on the schematic of `sitap` (``doc/core.md``),
        and the pin sits at 3.300 V with `en` low (``make bias``).
 
 Findings of the project's benches
@@ -367,7 +369,8 @@ Findings of the project's benches
      - About 2 pF of N gates in inversion decouple `vmem` to `vss` inside
        `sitap_bias`. The follower's step response still settles without
        ringing above 11 % (``make bias``).
-     - `single` at tt, gain 1.0013 (``doc/core.md``, at commit f3ad3e8).
+     - `single` at tt: gain 1.0013 on the core (``make benches`` at commit
+       f3ad3e8) and 1.0008 on `sitap` (``signoff run`` at commit 2b1a538).
    * - B9
      - major
      - The injection relation of the report holds g_m constant and sends one

@@ -101,7 +101,7 @@ def test_p_window_is_mirrored_from_the_memory_supply():
 def test_window_closes_at_the_overdrive_limit():
     print("window width at the overdrive limit for V_t 0.8 V, V_gtc 0.1 V, m 0.5, no spread")
 
-    # Solve V_t + V_gt (1 - m) = V_gt (1 + m) + V_gtc by hand
+    # Solve V_t + V_gt (1 - m) = V_gt (1 + m) + V_gtc for V_gt
     limit = (0.8 - 0.1) / (2 * 0.5)
     assert float(headroom.overdrive_limit().subs(WINDOW_POINT).subs(headroom.spread, 0)) == pytest.approx(limit, rel=1e-12)
     assert headroom.overdrive_function()(0.8, 0.0, 0.1, 0.5) == pytest.approx(limit, rel=1e-12)

@@ -362,7 +362,7 @@ def test_nominal_gm_agrees_with_the_device_table(nominal_run):
         print(f"  {role}: |Vgs| {vgs:.4f} V, gm {gm:.2f} uS over {units} units")
         hand += gm
     simulated = result["simulated"]["gm_us"]
-    print(f"  G_m simulated {simulated:.2f} uS, by hand {hand:.2f} uS, ratio {simulated / hand:.3f}")
+    print(f"  G_m simulated {simulated:.2f} uS, hand value {hand:.2f} uS, ratio {simulated / hand:.3f}")
     assert math.isfinite(hand) and simulated == pytest.approx(hand, rel=HAND_TOLERANCE)
 
 
