@@ -9,7 +9,7 @@ BUILD ?= build
 SIZING := $(BUILD)/sizing/tap.json
 CELLS := sitap_group sitap_gsw sitap_half sitap_dump sitap_cross sitap_keep sitap_bias sitap_core sitap_clk sitap_logic sitap
 
-.PHONY: tap setup sizing netlists cascodes predict bias clock logic benches layout hold test signoff check clean
+.PHONY: tap setup sizing netlists decks cascodes predict bias clock logic benches layout hold test signoff check clean
 
 tap: cascodes predict bias clock logic benches hold
 
@@ -32,6 +32,10 @@ netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
 $(CELLS:%=$(BUILD)/netlist/%.spice) &: $(SIZING) $(CELLS:%=templates/cells/%.spice.j2) dibtap/render.py dibtap/bias.py dibtap/clock.py dibtap/logic.py
 	$(RUN) -m dibtap.render $(SIZING) $(BUILD)/netlist
+
+# Write the benches that signoff runs
+decks: netlists
+	$(RUN) -m dibtap.benches $(SPEC) $(SIZING) $(BUILD) --write
 
 # Check the cascodes in saturation at every corner
 cascodes: netlists

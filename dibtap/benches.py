@@ -10,7 +10,7 @@ from pathlib import Path
 
 from dibtap.corners import CornerError, model_header
 from dibtap.stimulus import CONTROLLER_DELAY_NS, FIRST_EDGE_NS, StimulusError, clock, controls, start_edges
-from dibtap.measure import MeasureError, enable_time_us
+from dibtap.measure import MeasureError, enable_time_us, fft_figures, read_waveform, settle_figures
 from dibtap.render import control_ports, environment
 from dibtap.sim import SimulationError, run_deck
 from dibtap.sizing import unit_input_ua
@@ -22,7 +22,7 @@ CORE_NETLISTS = ("sitap_group", "sitap_gsw", "sitap_half", "sitap_dump", "sitap_
                  "sitap_core", "sitap_clk", "sitap_logic", "sitap")
 REFERENCE = {"model": "sky130_fd_pr__pfet_g5v0d10v5", "w_um": 2.0, "l_um": 2.0}
 FULL_CODE = 0b011111
-TIMING = {"step_ns": 0.05, "max_step_ns": 0.5, "window_ns": 20.0}
+TIMING = {"step_ns": 0.05, "max_step_ns": 2.0, "window_ns": 20.0}
 NEGATIVE_CODE = 0b111111
 FIGURES = {
     "twocell": ("error_pct", "error_signed_pct"),
@@ -36,15 +36,32 @@ FIGURES = {
     "latch": ("held_change_pct",),
     "disabled": ("live_change_pct",),
     "enable": ("enable_at", "held0", "held_at0"),
+    "fft": ("input_hz", "sample_hz", "held0"),
+    "fft_long": ("input_hz", "sample_hz", "held0"),
+    "settle": ("settle_start", "settle_end"),
+    "settle_long": ("settle_start", "settle_end"),
 }
 HOLD_PERIODS = 8
+SETTLE_READ_BEFORE_NS = 2.0
+FFT_SAMPLES = 32
+FFT_CYCLES = 7
+# The long form, run once outside CI, at a near frequency with an odd count of cycles
+FFT_LONG_SAMPLES = 64
+FFT_LONG_CYCLES = 15
+# THD of held samples a few parts in 1e5 apart needs no tighter tolerance than this
+FFT_RELTOL = "1e-4"
 ENABLE_PERIODS = 12
 SKEW_NS = 1.0
 # The signal current rises once the first tap samples, so its held gates start from a zero sample that matches the bus
 INPUT_DELAY_NS = 8.0
 INPUT_RAMP_NS = 4.0
-CHECKS = {"core_dc": None, "hold8": ("tt", "ss_cold", "ff_hot")}
+CHECKS = {"core_dc": None, "hold8": ("tt", "ss_cold", "ff_hot"), "settle": ("tt",), "settle_long": ("tt",)}
+# A doubled phase 1 may move the settling time by no more than this, or the final value is read too late
+SETTLE_AGREEMENT = 0.10
+# The settling relations must agree with the settle bench closely enough to catch a factor of 2
+SETTLE_PREDICTION_RATIO = 1.5
 CONFIGURATION = ROOT / "signoff" / "sitap.toml"
+PENDING = ROOT / "signoff" / "pending"
 QUIESCENT_TOLERANCE = 0.10
 # A long hold may cost no more than the transmission error allows two transfers
 HOLD_LIMIT_PCT = 1.0
@@ -79,9 +96,10 @@ def period_ns(spec):
     return 1e3 / spec["signal"]["clock_mhz"]
 
 
-def tap(spec, phase, samples, codes, clock_node="clk"):
+def tap(spec, phase, samples, codes, clock_node="clk", period=None):
     """One tap's phase, clock node and controller lines."""
-    return {"phase": phase, "clock_node": clock_node, "lines": controls(period_ns(spec), phase, samples, codes)}
+    return {"phase": phase, "clock_node": clock_node,
+            "lines": controls(period or period_ns(spec), phase, samples, codes)}
 
 
 def end_of(spec, phase, period, skew_ns=0.0):
@@ -173,6 +191,33 @@ def enable_values(spec, sizing, sizing_path):
                 stop_ns=round(windows[-1][1] + 1.0, 4))
 
 
+def fft_values(spec, sizing, sizing_path, samples=FFT_SAMPLES, cycles=FFT_CYCLES):
+    """One tap sampling a sine every period, read after a first period that starts it."""
+    periods = samples + 1
+    sample_hz = spec["signal"]["clock_mhz"] * 1e6
+    windows = [window(end_of(spec, 0, k)) for k in range(1, periods)]
+    return dict(common_values(spec, sizing, sizing_path), clock=clock(period_ns(spec)),
+                tap=tap(spec, 0, [True] * periods, [FULL_CODE] * periods), windows=windows,
+                samples=samples, cycles=cycles, sample_hz=sample_hz,
+                input_hz=round(sample_hz * cycles / samples, 6), reltol=FFT_RELTOL,
+                stop_ns=round(windows[-1][1] + 1.0, 4))
+
+
+def settle_values(spec, sizing, sizing_path, phase1_scale=1.0):
+    """Minus m sampled in the first period and plus m in the second, the step made while the tap holds.
+
+    phase1_scale stretches the high half of clk, which is phase 1 of this
+    tap, to show that the figure does not depend on where phase 1 ends.
+    """
+    half = period_ns(spec) / 2
+    period = round(half * phase1_scale + half, 4)
+    edges = start_edges(period, 0, 2)
+    return dict(common_values(spec, sizing, sizing_path), clock=clock(period, high_ns=half * phase1_scale),
+                tap=tap(spec, 0, [True, True], [FULL_CODE] * 2, period=period),
+                step_ns_at=round(edges[0] + half * phase1_scale + half / 2, 4), read_before_ns=SETTLE_READ_BEFORE_NS,
+                stop_ns=round(edges[1] + half * phase1_scale + 10.0, 4))
+
+
 def latch_values(spec, sizing, sizing_path):
     """Sample, then hold while sel and c for the next period change 2 ns after the controller's edge."""
     samples, codes = [True, False, True], [FULL_CODE, FULL_CODE, 0]
@@ -193,14 +238,16 @@ def disabled_values(spec, sizing, sizing_path):
 BENCHES = {"twocell": twocell_values, "twocell_skew_high": skew_values("high"),
            "twocell_skew_low": skew_values("low"), "supply": supply_values,
            "single": single_values, "bus": bus_values, "core_dc": core_dc_values, "hold8": hold8_values,
-           "enable": enable_values, "latch": latch_values, "disabled": disabled_values}
+           "enable": enable_values, "latch": latch_values, "disabled": disabled_values, "fft": fft_values,
+           "fft_long": lambda *values: fft_values(*values, samples=FFT_LONG_SAMPLES, cycles=FFT_LONG_CYCLES),
+           "settle": settle_values, "settle_long": lambda *values: settle_values(*values, phase1_scale=2.0)}
 
 
 def render_bench(name, spec, sizing, sizing_path):
     """Render one bench; the two skewed delay lines share one template."""
     values = BENCHES[name](spec, sizing, sizing_path)
-    template = "twocell_skew" if name.startswith("twocell_skew") else name
-    return environment().get_template(f"benches/{template}.sp.j2").render(**values)
+    template = "twocell_skew" if name.startswith("twocell_skew") else name.removesuffix("_long")
+    return environment().get_template(f"benches/{template}.sp.j2").render(name=name, **values)
 
 
 def write_benches(spec_path, sizing_path, build):
@@ -237,11 +284,15 @@ def run_bench(name, deck, corner, models, folder):
         if not math.isfinite(value):
             raise BenchError(f"{name} at {corner.name}: {figure} is {value}")
         values[figure] = value
-    if name == "enable":
-        try:
+    try:
+        if name == "enable":
             values = {"t_first_us": enable_time_us(figures)}
-        except MeasureError as error:
-            raise BenchError(f"enable at {corner.name}: {error}") from None
+        elif name.startswith("fft"):
+            values = fft_figures(figures)
+        elif name.startswith("settle"):
+            values = settle_figures(figures, read_waveform(Path(folder) / name / corner.name / "settle_gate.txt"))
+    except MeasureError as error:
+        raise BenchError(f"{name} at {corner.name}: {error}") from None
     return values, usage["cpu_s"]
 
 
@@ -268,11 +319,22 @@ def check_hold(values, supply_v, corner, limit_pct=HOLD_LIMIT_PCT):
     return failures
 
 
-def judge_rows(values_path, configuration=CONFIGURATION, say=print):
+def listed_misses(pending=PENDING):
+    """Names of the rows dibtap:miss:NAME in the pending list."""
+    try:
+        lines = Path(pending).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{pending}: {error}") from None
+    prefix = "dibtap:miss:"
+    return {line.split()[0][len(prefix):] for line in lines if line.startswith(prefix) and line.split()[0] != prefix + "*"}
+
+
+def judge_rows(values_path, configuration=CONFIGURATION, say=print, misses=frozenset()):
     """Hold signoff's figures of the project's own rows to their limits, at every corner each row names.
 
     signoff prints these rows as stretch rows while the tap has no layout, so
-    this is where they gate.
+    this is where they gate. A row named in misses is printed as a listed
+    miss rather than failing, and must then miss somewhere.
     """
     values_path = Path(values_path)
     if not values_path.is_file():
@@ -292,19 +354,42 @@ def judge_rows(values_path, configuration=CONFIGURATION, say=print):
     failures = []
     for row in rows:
         low, high = row.get("min", -math.inf), row.get("max", math.inf)
+        missed = []
         for corner in row.get("corners", []):
             value = found.get((row["name"], corner))
             if value is None or not low <= value <= high:
-                failures.append(f"{row['name']} at {corner}: {value}, outside {low} to {high}")
+                missed.append(f"{row['name']} at {corner}: {value}, outside {low} to {high}")
             else:
                 say(f"  {row['name']:<22} {corner:<8} {value:.5g} (limits {low} to {high})")
+        if row["name"] in misses:
+            if not missed:
+                failures.append(f"{row['name']} meets its limits at every corner, so remove its row dibtap:miss:{row['name']}")
+            for miss in missed:
+                say(f"  listed miss: {miss}")
+        else:
+            failures += missed
     if failures:
         raise BenchError("; ".join(failures))
     return len(rows)
 
 
-def run_checks(spec_path, sizing_path, build, say=print):
-    """The DC check of J_AB at every corner and the long hold at the extreme corners."""
+def check_settle(normal_ns, long_ns, predicted_ns, agreement=SETTLE_AGREEMENT, ratio=SETTLE_PREDICTION_RATIO):
+    """Failures, keyed by their miss names, of settle at tt against a doubled phase 1 and against the relations."""
+    failures = {}
+    if not abs(long_ns - normal_ns) <= agreement * min(normal_ns, long_ns):
+        failures["settle_doubled_phase1"] = (f"settle at tt reads {normal_ns:.2f} ns, and {long_ns:.2f} ns with phase 1"
+                                             f" doubled (limit {agreement:.0%} apart)")
+    if not 1 / ratio <= normal_ns / predicted_ns <= ratio:
+        failures["settle_prediction"] = (f"settle at tt reads {normal_ns:.2f} ns against {predicted_ns:.2f} ns from the"
+                                         f" settling relations (limit a ratio of {ratio})")
+    return failures
+
+
+def run_checks(spec_path, sizing_path, build, say=print, misses=frozenset()):
+    """The DC check of J_AB at every corner, the long hold at the extreme corners and settle's own checks at tt.
+
+    A failure whose name is in misses is printed as a listed miss.
+    """
     spec = load_spec(spec_path)
     sizing = load_sizing(sizing_path)
     corners = {corner.name: corner for corner in spec_corners(spec)}
@@ -320,11 +405,20 @@ def run_checks(spec_path, sizing_path, build, say=print):
     for (name, corner), (values, cpu) in zip(jobs, results):
         if name == "core_dc":
             failures += check_quiescent(values, sizing["bias"]["j_ab_ua"], corner.name)
-        else:
+        elif name == "hold8":
             failures += check_hold(values, corner.supply_v, corner.name)
         report.setdefault(name, {})[corner.name] = dict(values, cpu_s=round(cpu, 2))
-        say(f"  {name:<8} {corner.name:<8} " + ", ".join(f"{key} {value:.4g}" for key, value in values.items())
+        say(f"  {name:<11} {corner.name:<8} " + ", ".join(f"{key} {value:.4g}" for key, value in values.items())
             + f" ({cpu:.1f} s CPU)")
+    settle = check_settle(report["settle"]["tt"]["t_settle_ns"], report["settle_long"]["tt"]["t_settle_ns"],
+                          sizing["corners"]["tt"]["prediction"]["settling_ns"])
+    for miss, failure in settle.items():
+        if miss in misses:
+            say(f"  listed miss: {failure}")
+        else:
+            failures.append(failure)
+    for miss in sorted({"settle_doubled_phase1", "settle_prediction"} & set(misses) - set(settle)):
+        failures.append(f"the settle check {miss} passes, so remove its row dibtap:miss:{miss}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "report.json").write_text(json.dumps({"generator": f"dibtap.benches from {spec_path} and {sizing_path}",
                                                     "failures": failures, "benches": report}, indent=2) + "\n")
@@ -338,20 +432,22 @@ def main(argv=None):
     arguments = list(sys.argv[1:] if argv is None else argv)
     if arguments[:1] == ["--judge"] and len(arguments) == 2:
         try:
-            count = judge_rows(arguments[1])
+            count = judge_rows(arguments[1], CONFIGURATION, misses=listed_misses(PENDING))
         except BenchError as error:
             print(f"benches: {error}", file=sys.stderr)
             return 1
         print(f"benches: the {count} own rows of the configuration are met")
         return 0
     if len(arguments) < 3:
-        print("usage: python -m dibtap.benches SPEC SIZING BUILD [BENCH CORNER ...] | --judge VALUES", file=sys.stderr)
+        print("usage: python -m dibtap.benches SPEC SIZING BUILD [--write | BENCH CORNER ...] | --judge VALUES", file=sys.stderr)
         return 2
     spec_path, sizing_path, build = arguments[:3]
     try:
         write_benches(spec_path, sizing_path, build)
+        if arguments[3:] == ["--write"]:
+            return 0
         if len(arguments) == 3:
-            run_checks(spec_path, sizing_path, build)
+            run_checks(spec_path, sizing_path, build, misses=listed_misses(PENDING))
             return 0
 
         # Run one bench at the corners named, while designing

@@ -8,6 +8,9 @@ from pathlib import Path
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# Start every run as the kit's own ngspice set-up does and as signoff runs its benches: HSPICE
+# compatibility drops the unused bins of each instance's models, which keeps a tap's expansion short
+INIT_LINES = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set norefvalue")
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s+(?:from|to|at)=\s*{NUMBER})*\s*$")
 
 
@@ -63,6 +66,7 @@ def run_deck(deck, folder, name, expected=(), usage=None):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
+    (folder / ".spiceinit").write_text("\n".join(INIT_LINES) + "\n")
 
     # Run with one thread
     environment = dict(os.environ, OMP_NUM_THREADS="1")

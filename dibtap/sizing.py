@@ -103,6 +103,17 @@ def round_width_um(width_um, min_width_um):
     return float(max(min_width_um, np.ceil(width_um * 100.0 - 1e-6) / 100.0))
 
 
+def table_width_um(width_um, min_width_um, characterised_um):
+    """Rounded width, kept at the characterised width when it rounds to one grid step below it.
+
+    A target on a grid line rounds up from one width's table and down from
+    the next, so without this the passes alternate between neighbours. The
+    drawn width is never narrower than the rounded target.
+    """
+    rounded = round_width_um(width_um, min_width_um)
+    return float(characterised_um) if abs(characterised_um - rounded - 0.01) <= 1e-9 else rounded
+
+
 def charge_balance_width_um(conductance_error, injection_per_um):
     """Gate switch width whose signal-dependent injection cancels the conductance error of one transfer."""
     if injection_per_um <= 0:
@@ -429,7 +440,7 @@ def size_devices(spec, table, say=print):
     widths, gate_voltages, transconductance = {}, {}, 0.0
     for role in ("memory_n", "memory_p"):
         curve = curves[role]
-        widths[role] = round_width_um(totals[role] / units, minimum)
+        widths[role] = table_width_um(totals[role] / units, minimum, curve["w_um"])
         gate_voltages[role] = gate_voltage(curve, unit_current / widths[role], role)
         transconductance += transconductance_per_um(curve, gate_voltages[role], role) * widths[role] * units
         show(f"{role} |Vgs| at J_AB", gate_voltages[role], "V")
@@ -440,7 +451,7 @@ def size_devices(spec, table, say=print):
         curve = curves[role]
         threshold = threshold_v(curve, role, drain)
         density = current_per_um(curve, threshold + cascode_overdrive, role, drain)
-        widths[role] = round_width_um(width_for_current_um(unit_current, density), minimum)
+        widths[role] = table_width_um(width_for_current_um(unit_current, density), minimum, curve["w_um"])
         show(f"|V_tc| {role} at Vsb {drain:.2f} V", threshold, "V")
 
     show("G_m = gm_N + gm_P", transconductance, "uS")

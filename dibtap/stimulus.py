@@ -10,11 +10,12 @@ class StimulusError(Exception):
     """A stimulus that the benches cannot draw."""
 
 
-def clock(period_ns, skew_ns=0.0, first_edge_ns=FIRST_EDGE_NS):
-    """clk as a pulse, low until its first rising edge."""
-    if not period_ns > 4 * EDGE_NS:
-        raise StimulusError(f"a clock period of {period_ns} ns is too short for {EDGE_NS} ns edges")
-    high = period_ns / 2 - EDGE_NS
+def clock(period_ns, skew_ns=0.0, first_edge_ns=FIRST_EDGE_NS, high_ns=None):
+    """clk as a pulse, low until its first rising edge, high for high_ns (half the period unless given)."""
+    high_ns = period_ns / 2 if high_ns is None else high_ns
+    if not (period_ns > 4 * EDGE_NS and 2 * EDGE_NS < high_ns < period_ns - 2 * EDGE_NS):
+        raise StimulusError(f"a clock period of {period_ns} ns high for {high_ns} ns is too short for {EDGE_NS} ns edges")
+    high = high_ns - EDGE_NS
     return (f"pulse(0 {{vdd}} {first_edge_ns + skew_ns:.4f}n {EDGE_NS:g}n {EDGE_NS:g}n {high:.4f}n"
             f" {period_ns:.4f}n)")
 

@@ -304,6 +304,45 @@ def test_corner_missing_from_the_values_fails(tmp_path):
         benches.judge_rows(path, configuration(tmp_path), say=lambda line: None)
 
 
+def pending_file(tmp_path, names):
+    path = tmp_path / "pending"
+    lines = ["dibtap:miss:*                        a listed miss, named with its reason"]
+    path.write_text("\n".join(lines + [f"dibtap:miss:{name:<24} a row of the test that misses" for name in names]) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_listed_miss_is_printed_not_failed(tmp_path, order):
+    values = {"tt": 0.5, "ff_hot": 1.2}
+    lines = ["single_gain_plus,tt,1.0,,schematic"] + [f"skewed,{corner},{values[corner]},%,schematic" for corner in order]
+    printed = []
+    misses = benches.listed_misses(pending_file(tmp_path, ["skewed"]))
+    print("judging a skewed row listed as a miss, which misses at ff_hot, corners in the order", order)
+    assert misses == {"skewed"}
+    assert benches.judge_rows(values_file(tmp_path, lines), configuration(tmp_path), printed.append, misses) == 2
+    assert any("listed miss: skewed at ff_hot" in line for line in printed)
+
+
+def test_listed_miss_that_is_met_fails(tmp_path):
+    lines = ["single_gain_plus,tt,1.0,,schematic", "skewed,tt,0.5,%,schematic", "skewed,ff_hot,0.9,%,schematic"]
+    print("judging a skewed row listed as a miss that meets its limit at both corners")
+    with pytest.raises(BenchError, match="remove its row dibtap:miss:skewed"):
+        benches.judge_rows(values_file(tmp_path, lines), configuration(tmp_path), lambda line: None, {"skewed"})
+
+
+def test_listed_miss_does_not_cover_another_row(tmp_path):
+    lines = ["single_gain_plus,tt,0.9,,schematic", "skewed,tt,0.5,%,schematic", "skewed,ff_hot,1.2,%,schematic"]
+    print("judging a missed gain while only the skewed row is listed as a miss")
+    with pytest.raises(BenchError, match="single_gain_plus at tt"):
+        benches.judge_rows(values_file(tmp_path, lines), configuration(tmp_path), lambda line: None, {"skewed"})
+
+
+def test_missing_pending_list_fails(tmp_path):
+    print("reading the misses of a pending list that is not there")
+    with pytest.raises(BenchError, match="pending"):
+        benches.listed_misses(tmp_path / "pending")
+
+
 @pytest.mark.parametrize("line", ["single_gain_plus,tt,abc,,schematic", "single_gain_plus"])
 def test_garbled_values_fail(tmp_path, line):
     print("judging a values file with the line", repr(line))
@@ -321,7 +360,26 @@ def test_judge_command_reads_the_values(tmp_path, monkeypatch, capsys):
     path = values_file(tmp_path, ["single_gain_plus,tt,1.0,,schematic", "skewed,tt,0.5,%,schematic",
                                   "skewed,ff_hot,0.9,%,schematic"])
     monkeypatch.setattr(benches, "CONFIGURATION", configuration(tmp_path))
-    monkeypatch.setattr(benches.judge_rows, "__defaults__", (configuration(tmp_path), print))
+    monkeypatch.setattr(benches, "PENDING", pending_file(tmp_path, []))
     print("running python -m dibtap.benches --judge on stand-in values")
     assert main(["--judge", str(path)]) == 0
     assert "the 2 own rows of the configuration are met" in capsys.readouterr().out
+
+
+# Settle checks at tt
+
+
+@pytest.mark.parametrize("normal, long, fails", [(25.0, 27.5, False), (25.0, 27.6, True), (27.6, 25.0, True),
+                                                 (27.5, 25.0, False)])
+def test_doubled_phase1_agreement(normal, long, fails):
+    print(f"settle reads {normal} ns, and {long} ns with phase 1 doubled")
+    failures = benches.check_settle(normal, long, predicted_ns=25.0)
+    assert ("settle_doubled_phase1" in failures) == fails
+    assert "settle_prediction" not in failures
+
+
+@pytest.mark.parametrize("normal, fails", [(37.4, False), (37.6, True), (16.7, False), (16.6, True), (50.0, True)])
+def test_settle_against_the_relations(normal, fails):
+    print(f"settle reads {normal} ns against 25 ns from the relations")
+    failures = benches.check_settle(normal, normal, predicted_ns=25.0)
+    assert ("settle_prediction" in failures) == fails

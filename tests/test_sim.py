@@ -41,6 +41,13 @@ def test_divider_runs(tmp_path):
     assert (tmp_path / "divider.log").is_file()
 
 
+def test_run_starts_in_the_kits_compatibility_mode(tmp_path):
+    print("running the divider and reading the compatibility modes that ngspice reports")
+    run_deck(divider(), tmp_path, "divider", expected=("half",))
+    assert "set ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text().splitlines()
+    assert "Compatibility modes selected: hs a" in (tmp_path / "divider.log").read_text()
+
+
 def test_missing_figure_fails(tmp_path):
     print("running the divider and expecting a figure it does not print")
     with pytest.raises(SimulationError, match="no value printed for quarter"):

@@ -569,3 +569,11 @@ def test_area_budget_bounds_the_memory_length(monkeypatch):
     print("choosing a length whose area may reach 1.5 times the one at 4 um")
     length, _ = choose_length(spec, devices, {"tt": {"corner": "tt"}}, {"tt": {}}, 4.0, say=lambda line: None)
     assert length == 6.0
+
+
+@pytest.mark.parametrize("width, characterised, expected", [
+    (1.0601, 1.06, 1.07), (1.0599, 1.07, 1.07), (1.0499, 1.07, 1.05), (1.0701, 1.06, 1.08), (1.06, 1.06, 1.06),
+    (0.4201, 0.42, 0.43), (0.3, 0.42, 0.42)])
+def test_width_kept_one_grid_step_above_its_target(width, characterised, expected):
+    print(f"drawing a target of {width} um from a table characterised at {characterised} um")
+    assert sizing.table_width_um(width, 0.42, characterised) == pytest.approx(expected, abs=1e-9)

@@ -16,8 +16,7 @@ voutn outn 0 {{ quiescent_v }}
 
 .control
 set num_threads=1
-option reltol=1e-5 method=gear
-tran {{ step_ns }}n {{ stop_ns }}n 0 {{ max_step_ns }}n
+{{ bench.transient(step_ns, stop_ns, max_step_ns) }}
 let enable_at = {{ enable_ns }}e-9
 print enable_at
 {% for window in windows %}

@@ -17,8 +17,7 @@ voutn{{ name }} outn{{ name }} 0 {{ quiescent_v }}
 
 .control
 set num_threads=1
-option reltol=1e-5 method=gear
-tran {{ step_ns }}n {{ stop_ns }}n 0 {{ max_step_ns }}n
+{{ bench.transient(step_ns, stop_ns, max_step_ns) }}
 {% for name in taps %}
 meas tran outp_{{ name }} avg i(voutp{{ name }}) from={{ window_ns[0] }}n to={{ window_ns[1] }}n
 meas tran outn_{{ name }} avg i(voutn{{ name }}) from={{ window_ns[0] }}n to={{ window_ns[1] }}n

@@ -14,19 +14,11 @@ xkeep inp inn dump1 samp1 0 vdd 0 sitap_keep
 
 {{ bench.tap("2", taps["2"], "busp", "busn", "outp", "outn", quiescent_v=quiescent_v) }}
 
-* load: the two halves of a following tap, held sampling, with their own bias
-vsensep outp loadp 0
-vsensen outn loadn 0
-xloadbias ibiasload en vdd 0 vmemload vcnload vcpload sitap_bias
-{% for side in ("p", "n") %}
-xload{{ side }} load{{ side }} dumpload dumpload vcnload vcpload vdd 0 vdd {% for port in control_ports[3:] %}0 {% endfor %}vmemload 0 sitap_half
-{% endfor %}
-vdumpload dumpload 0 {{ quiescent_v }}
+{{ bench.load(control_ports, quiescent_v) }}
 
 .control
 set num_threads=1
-option reltol=1e-5 method=gear
-tran {{ step_ns }}n {{ stop_ns }}n 0 {{ max_step_ns }}n
+{{ bench.transient(step_ns, stop_ns, max_step_ns) }}
 meas tran outp_a avg i(vsensep) from={{ window_ns[0] }}n to={{ window_ns[1] }}n
 meas tran outn_a avg i(vsensen) from={{ window_ns[0] }}n to={{ window_ns[1] }}n
 {{ bench.rails(["inp", "inn"], "twocell", ramp_ns[0]) }}
