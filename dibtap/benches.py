@@ -8,6 +8,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from dibtap.bias import BiasError, startup_estimate_us
 from dibtap.corners import CornerError, model_header
 from dibtap.stimulus import CONTROLLER_DELAY_NS, FIRST_EDGE_NS, StimulusError, clock, controls, start_edges
 from dibtap.measure import MeasureError, enable_time_us, fft_figures, read_waveform, settle_figures
@@ -60,6 +61,8 @@ CHECKS = {"core_dc": None, "hold8": ("tt", "ss_cold", "ff_hot"), "settle": ("tt"
 SETTLE_AGREEMENT = 0.10
 # The settling relations must agree with the settle bench closely enough to catch a factor of 2
 SETTLE_PREDICTION_RATIO = 1.5
+# The hand estimate of the regulator's start-up must agree as closely with the enable bench
+ENABLE_ESTIMATE_RATIO = 1.5
 CONFIGURATION = ROOT / "signoff" / "sitap.toml"
 PENDING = ROOT / "signoff" / "pending"
 QUIESCENT_TOLERANCE = 0.10
@@ -319,6 +322,54 @@ def check_hold(values, supply_v, corner, limit_pct=HOLD_LIMIT_PCT):
     return failures
 
 
+def read_values(values_path):
+    """signoff's spec/values.csv as (row, corner) -> value."""
+    values_path = Path(values_path)
+    if not values_path.is_file():
+        raise BenchError(f"no {values_path} (run signoff run signoff/sitap.toml)")
+    found = {}
+    for line in values_path.read_text().splitlines()[1:]:
+        fields = line.split(",")
+        try:
+            found[fields[0], fields[1]] = float(fields[2])
+        except (IndexError, ValueError):
+            raise BenchError(f"{values_path}: unreadable line {line!r}") from None
+    return found
+
+
+def check_enable_estimate(measured_us, estimate_us, ratio=ENABLE_ESTIMATE_RATIO):
+    """A failure when the enable bench and the hand estimate of the regulator's start-up differ by more than ratio."""
+    if not 1 / ratio <= measured_us / estimate_us <= ratio:
+        return (f"enable at tt reads {measured_us:.3f} us against {estimate_us:.3f} us from the start-up estimate"
+                f" (limit a ratio of {ratio})")
+    return None
+
+
+def compare_enable(values_path, sizing_path, bias_report_path, misses=frozenset(), say=print):
+    """Hold signoff's enable time at tt against the hand estimate of the bias cell's start-up."""
+    measured = read_values(values_path).get(("enable_time", "tt"))
+    if measured is None:
+        raise BenchError(f"{values_path} holds no enable_time at tt")
+    try:
+        result = json.loads(Path(bias_report_path).read_text())["corners"]["tt"]
+    except (OSError, KeyError, json.JSONDecodeError) as error:
+        raise BenchError(f"{bias_report_path}: no bias result at tt ({error})") from None
+    sizing = load_sizing(sizing_path)
+    try:
+        estimate, mirror, slew = startup_estimate_us(sizing["devices"], result, sizing["supply_v"])
+    except (BiasError, KeyError) as error:
+        raise BenchError(f"start-up estimate: {error}") from None
+    say(f"  enable at tt {measured:.3f} us, estimate {estimate:.3f} us ({mirror:.3f} us for the P mirror gates and"
+        f" {slew:.3f} us for the Miller capacitance)")
+    failure = check_enable_estimate(measured, estimate)
+    if failure and "enable_estimate" in misses:
+        say(f"  listed miss: {failure}")
+    elif failure:
+        raise BenchError(failure)
+    elif "enable_estimate" in misses:
+        raise BenchError("the enable estimate agrees, so remove its row dibtap:miss:enable_estimate")
+
+
 def listed_misses(pending=PENDING):
     """Names of the rows dibtap:miss:NAME in the pending list."""
     try:
@@ -343,14 +394,7 @@ def judge_rows(values_path, configuration=CONFIGURATION, say=print, misses=froze
         rows = tomllib.loads(Path(configuration).read_text()).get("spec", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise BenchError(f"{configuration}: {error}") from None
-    found = {}
-    with values_path.open() as handle:
-        for line in handle.read().splitlines()[1:]:
-            fields = line.split(",")
-            try:
-                found[fields[0], fields[1]] = float(fields[2])
-            except (IndexError, ValueError):
-                raise BenchError(f"{values_path}: unreadable line {line!r}") from None
+    found = read_values(values_path)
     failures = []
     for row in rows:
         low, high = row.get("min", -math.inf), row.get("max", math.inf)
@@ -430,16 +474,18 @@ def run_checks(spec_path, sizing_path, build, say=print, misses=frozenset()):
 
 def main(argv=None):
     arguments = list(sys.argv[1:] if argv is None else argv)
-    if arguments[:1] == ["--judge"] and len(arguments) == 2:
+    if arguments[:1] == ["--judge"] and len(arguments) == 4:
         try:
-            count = judge_rows(arguments[1], CONFIGURATION, misses=listed_misses(PENDING))
+            misses = listed_misses(PENDING)
+            count = judge_rows(arguments[1], CONFIGURATION, misses=misses)
+            compare_enable(arguments[1], arguments[2], arguments[3], misses)
         except BenchError as error:
             print(f"benches: {error}", file=sys.stderr)
             return 1
-        print(f"benches: the {count} own rows of the configuration are met")
+        print(f"benches: the {count} own rows of the configuration are met or listed, and the enable estimate is held")
         return 0
     if len(arguments) < 3:
-        print("usage: python -m dibtap.benches SPEC SIZING BUILD [--write | BENCH CORNER ...] | --judge VALUES", file=sys.stderr)
+        print("usage: python -m dibtap.benches SPEC SIZING BUILD [--write | BENCH CORNER ...] | --judge VALUES SIZING BIAS_REPORT", file=sys.stderr)
         return 2
     spec_path, sizing_path, build = arguments[:3]
     try:

@@ -31,7 +31,15 @@ MIRROR_CASCODE = {"w_um": 2.0, "l_um": 1.0}
 FEED_CASCODE = {"w_um": 1.0, "l_um": 1.0}
 FOLLOWER = {"w_um": 4.0, "l_um": 4.0, "shift_units": 1, "follow_units": 1}
 PASS = {"w_um": 6.0, "l_um": 4.0, "units": 1}
-COMPENSATION = {"w_um": 8.0, "l_um": 8.0, "units": 4}
+# Oxide capacitance of the 5 V devices, 3.9 e0 over the models' toxe of 11.6 nm, and a saturated gate's share of it
+OXIDE_FF_PER_UM2 = 3.9 * 8.854e-3 / 0.0116
+SATURATED_GATE_SHARE = 2 / 3
+# vmem must come within about this of its settled value before a held output is within 0.1 %
+STARTUP_BAND_V = 0.1
+# One Miller unit with a series zero. Four units without the zero slewed on the follower's 0.3 uA for
+# 1.7 us after en rose, which put the enable time over 2 us.
+COMPENSATION = {"w_um": 8.0, "l_um": 12.0, "units": 1}
+ZERO = {"model": "sky130_fd_pr__res_xhigh_po", "w_um": 0.35, "l_um": 46.0}
 # About 2 pF from vmem to vss, because the gate switch edges kick vmem through the P memories' C_gs faster than the loop answers
 DECOUPLING = {"w_um": 10.0, "l_um": 5.0, "units": 16}
 SWITCH_N = {"w_um": 0.42, "l_um": 0.5}
@@ -39,7 +47,7 @@ SWITCH_P = {"w_um": 0.42, "l_um": 0.5}
 INVERTER_N = {"w_um": 0.42, "l_um": 0.5}
 INVERTER_P = {"w_um": 0.84, "l_um": 0.5}
 ROLES = ("bias_mirror_n", "bias_mirror_p", "bias_mirror_cascode", "bias_feed_cascode", "bias_follower", "bias_pass",
-         "bias_compensation", "bias_decoupling", "bias_switch_n", "bias_switch_p", "bias_inverter_n", "bias_inverter_p")
+         "bias_compensation", "bias_zero", "bias_decoupling", "bias_switch_n", "bias_switch_p", "bias_inverter_n", "bias_inverter_p")
 N_OUTPUTS = (("mirror_p", "pgate_low"), ("vcp", "vcp"), ("shift", "shift"), ("follower", "drive"))
 P_OUTPUTS = (("vcn", "vcn_feed"), ("replica", "replica"))
 
@@ -109,6 +117,7 @@ def bias_devices(sizing, spec):
         "bias_follower": {"model": P_MODEL, **FOLLOWER},
         "bias_pass": {"model": P_MODEL, **PASS},
         "bias_compensation": {"model": P_MODEL, **COMPENSATION},
+        "bias_zero": dict(ZERO),
         "bias_decoupling": {"model": N_MODEL, **DECOUPLING},
         "bias_switch_n": {"model": N_MODEL, **SWITCH_N},
         "bias_switch_p": {"model": P_MODEL, **SWITCH_P},
@@ -222,11 +231,34 @@ def build_deck(job):
         replica_model=sizing["devices"]["memory_n"]["model"])
 
 
+# Start-up
+
+
+def startup_estimate_us(devices, result, supply_v, band_v=STARTUP_BAND_V):
+    """Hand estimate of the time from en rising until vmem lies within band_v of its settled value.
+
+    The P mirror's gates first fall from vdd on the N mirror's current. The
+    follower's sink then slews the Miller capacitance, in accumulation, from
+    about zero to vmem less band_v less drive. Returns the total and both parts.
+    """
+    mirror = devices["bias_mirror_p"]
+    gates_f = SATURATED_GATE_SHARE * OXIDE_FF_PER_UM2 * mirror["w_um"] * mirror["l_um"] * sum(mirror["branches"].values()) * 1e-15
+    mirror_us = gates_f * (supply_v - result["pgate_v"]) / (result["currents"]["n_mirror_p"]["ua"] * 1e-6) * 1e6
+    compensation = devices["bias_compensation"]
+    miller_f = OXIDE_FF_PER_UM2 * compensation["w_um"] * compensation["l_um"] * compensation["units"] * 1e-15
+    swing_v = result["vmem_v"] - band_v - result["drive_v"]
+    if not (mirror_us > 0 and swing_v > 0):
+        raise BiasError(f"no start-up estimate from pgate {result['pgate_v']:.3f} V, vmem {result['vmem_v']:.3f} V"
+                        f" and drive {result['drive_v']:.3f} V")
+    slew_us = miller_f * swing_v / (result["currents"]["n_follower"]["ua"] * 1e-6) * 1e6
+    return mirror_us + slew_us, mirror_us, slew_us
+
+
 # Figures
 
 
 def expected_figures(probe_list):
-    names = ["vmem_v", "replica_v", "vcn_v", "vcp_v", "ibias_v", "drive_v", "reference_ua", "supply_ua", "replica_ua",
+    names = ["vmem_v", "replica_v", "vcn_v", "vcp_v", "ibias_v", "drive_v", "pgate_v", "reference_ua", "supply_ua", "replica_ua",
              "step_mv", "ipd_na", "ibias_pd_v", "vmem_pd_v"]
     for probe in probe_list:
         names.append(f"{probe['name']}_ua")
@@ -344,6 +376,7 @@ def corner_result(figures, waveform, point, design, probe_list):
         "vcp_window_v": list(point["vcp_window_v"]),
         "vcp_margin_v": window_margin_v(values["vcp_v"], point["vcp_window_v"]),
         "drive_v": values["drive_v"],
+        "pgate_v": values["pgate_v"],
         "ibias_v": values["ibias_v"],
         "reference_ua": values["reference_ua"],
         "supply_ua": values["supply_ua"],

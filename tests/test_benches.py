@@ -1,5 +1,6 @@
 """Benches of the analog core."""
 
+import json
 import math
 import re
 import shutil
@@ -10,6 +11,7 @@ import pytest
 from dibtap import benches
 from dibtap.benches import (BENCHES, CORE_NETLISTS, FIGURES, BenchError, check_hold, check_quiescent, local_deck, main,
                             render_bench, run_bench, write_benches)
+from dibtap.bias import BiasError, startup_estimate_us
 from dibtap.corners import Corner
 from dibtap.sim import SimulationError
 from dibtap.sizing_file import load_sizing
@@ -361,9 +363,11 @@ def test_judge_command_reads_the_values(tmp_path, monkeypatch, capsys):
                                   "skewed,ff_hot,0.9,%,schematic"])
     monkeypatch.setattr(benches, "CONFIGURATION", configuration(tmp_path))
     monkeypatch.setattr(benches, "PENDING", pending_file(tmp_path, []))
+    path.write_text(path.read_text() + "enable_time,tt,1.5,us,schematic\n")
     print("running python -m dibtap.benches --judge on stand-in values")
-    assert main(["--judge", str(path)]) == 0
+    assert main(["--judge", str(path), str(EXAMPLE), str(bias_report(tmp_path))]) == 0
     assert "the 2 own rows of the configuration are met" in capsys.readouterr().out
+    assert main(["--judge", str(path)]) == 2
 
 
 # Settle checks at tt
@@ -383,3 +387,66 @@ def test_settle_against_the_relations(normal, fails):
     print(f"settle reads {normal} ns against 25 ns from the relations")
     failures = benches.check_settle(normal, normal, predicted_ns=25.0)
     assert ("settle_prediction" in failures) == fails
+
+
+
+# Enable time against the start-up estimate
+
+
+def bias_report(tmp_path, pgate_v=2.01, drive_v=1.24):
+    path = tmp_path / "bias_report.json"
+    result = {"vmem_v": 2.2687, "drive_v": drive_v, "pgate_v": pgate_v,
+              "currents": {"n_mirror_p": {"ua": 1.2915}, "n_follower": {"ua": 0.3250}}}
+    path.write_text(json.dumps({"corners": {"tt": result}}))
+    return path
+
+
+def test_start_up_estimate_by_hand(tmp_path):
+    sizing = load_sizing(EXAMPLE)
+    result = json.loads(bias_report(tmp_path).read_text())["corners"]["tt"]
+    total, mirror, slew = startup_estimate_us(sizing["devices"], result, 3.3)
+    # 19 P mirror gates of 1 x 12 um at 2/3 of 2.977 fF/um2 fall 1.29 V on 1.2915 uA, then one 8 x 12 um
+    # Miller unit slews 2.2687 - 0.1 - 1.24 V on 0.325 uA
+    mirror_hand = 19 * 12 * 2.977 * 2 / 3 * 1e-15 * 1.29 / 1.2915e-6 * 1e6
+    slew_hand = 96 * 2.977e-15 * 0.9287 / 0.325e-6 * 1e6
+    print(f"start-up estimate {mirror:.3f} + {slew:.3f} us against {mirror_hand:.3f} + {slew_hand:.3f} us by hand")
+    assert mirror == pytest.approx(mirror_hand, rel=1e-3) and slew == pytest.approx(slew_hand, rel=1e-3)
+    assert total == pytest.approx(mirror + slew)
+
+
+def test_start_up_estimate_without_a_swing_fails(tmp_path):
+    sizing = load_sizing(EXAMPLE)
+    result = json.loads(bias_report(tmp_path, drive_v=2.3).read_text())["corners"]["tt"]
+    print("estimating the start-up with drive above vmem")
+    with pytest.raises(BiasError, match="no start-up estimate"):
+        startup_estimate_us(sizing["devices"], result, 3.3)
+
+
+@pytest.mark.parametrize("measured, fails", [(1.49, False), (1.51, True), (0.67, False), (0.66, True)])
+def test_enable_against_its_estimate(measured, fails):
+    print(f"enable reads {measured} us against an estimate of 1 us")
+    assert (benches.check_enable_estimate(measured, 1.0) is not None) == fails
+
+
+@pytest.mark.parametrize("measured, misses, message", [
+    (1.5, set(), None), (9.0, set(), "start-up estimate"), (9.0, {"enable_estimate"}, None),
+    (1.5, {"enable_estimate"}, "remove its row")])
+def test_compare_enable(tmp_path, measured, misses, message):
+    values = values_file(tmp_path, [f"enable_time,tt,{measured},us,schematic"])
+    print(f"comparing an enable time of {measured} us, misses {sorted(misses)}")
+    if message:
+        with pytest.raises(BenchError, match=message):
+            benches.compare_enable(values, EXAMPLE, bias_report(tmp_path), misses, say=lambda line: None)
+    else:
+        benches.compare_enable(values, EXAMPLE, bias_report(tmp_path), misses, say=lambda line: None)
+
+
+@pytest.mark.parametrize("lines, report, message", [
+    (["enable_time,ss_cold,2.0,us,schematic"], True, "no enable_time at tt"),
+    (["enable_time,tt,1.5,us,schematic"], False, "no bias result at tt")])
+def test_compare_enable_with_missing_input_fails(tmp_path, lines, report, message):
+    values = values_file(tmp_path, lines)
+    path = bias_report(tmp_path) if report else tmp_path / "missing.json"
+    print("comparing the enable time with", lines, "and", path.name)
+    with pytest.raises(BenchError, match=message):
+        benches.compare_enable(values, EXAMPLE, path, say=lambda line: None)

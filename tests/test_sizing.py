@@ -268,7 +268,7 @@ def test_fixtures_are_at_the_drawn_widths(sized, tables):
 def test_widths_are_at_least_the_minimum(sized):
     _, sizing = sized
     print("widths:", {role: device["w_um"] for role, device in sizing["devices"].items()})
-    assert all(device["w_um"] >= 0.42 for device in sizing["devices"].values())
+    assert all(device["w_um"] >= 0.42 for device in sizing["devices"].values() if "fet" in device["model"])
 
 
 def test_vmem_is_the_sum_of_the_gate_voltages(sized, tables):

@@ -23,7 +23,7 @@ set wr_vecnames
 * Start where the second sampling phase 1 rises and end {{ read_before_ns }} ns before its advanced phase 1 falls.
 * The gate moves by millivolts while samp is still above 90 % of the supply, so a crossing
 * of samp would read the final value inside the switch's pedestal.
-let half_supply = 0.5 * {vdd}
+let half_supply = 0.5 * @vvdd[dc]
 meas tran settle_start when v(samp)=$&half_supply rise=2
 meas tran settle_fall when v(samp)=$&half_supply fall=2
 let settle_end = settle_fall - {{ read_before_ns }}e-9
