@@ -10,6 +10,9 @@ ROWS = (
     ("transmission_error", "twocell error, two transfers", "%", "{:.3f}"),
     ("quiescent_current", "supply iq_ua", "uA", "{:.2f}"),
     ("powerdown_current", "supply ipd_na", "nA", "{:.3f}"),
+    ("thd", "fft thd_db", "dB", "{:.1f}"),
+    ("settling", "settle t_settle_ns", "ns", "{:.1f}"),
+    ("enable_time", "enable t_first_us", "us", "{:.3f}"),
 )
 
 
@@ -91,7 +94,7 @@ def report(build, command, made_at=None):
         "| Bench | Corner | Figures | CPU s |",
         "|---|---|---|---|",
     ]
-    for name in ("single", "bus", "hold8"):
+    for name in ("single", "bus", "hold8", "settle", "settle_long"):
         for corner, figures in core.get(name, {}).items():
             shown = ", ".join(f"{key} {value:.4g}" for key, value in figures.items() if key != "cpu_s")
             lines.append(f"| {name} | {corner} | {shown} | {figures['cpu_s']:.1f} |")

@@ -17,7 +17,8 @@ def build_of(tmp_path, values_text=None):
     spec.mkdir(parents=True)
     lines = ["row,where,value,unit,netlist"] + [f"{row},{corner},{value},x,schematic" for corner in CORNERS
                                                  for row, value in (("transmission_error", 0.1), ("quiescent_current", 33.5),
-                                                                    ("powerdown_current", 0.2))]
+                                                                    ("powerdown_current", 0.2), ("thd", -58.5),
+                                                                    ("settling", 30.0), ("enable_time", 1.5))]
     (spec / "values.csv").write_text(values_text if values_text is not None else "\n".join(lines) + "\n")
     (tmp_path / "core").mkdir()
     dc = {corner: {"half_a_ua": 9.8, "half_b_ua": 9.9, "cpu_s": 5.0} for corner in CORNERS}
@@ -42,7 +43,7 @@ def test_report_gives_every_corner(tmp_path):
     text = report(build_of(tmp_path), "command", "abc1234")
     print(text)
     assert "at commit abc1234" in text
-    assert "| ff_hot | 0.100 | 33.50 | 0.200 | 9.800 / 9.900 | 20.00 | 13.80 |" in text
+    assert "| ff_hot | 0.100 | 33.50 | 0.200 | -58.5 | 30.0 | 1.500 | 9.800 / 9.900 | 20.00 | 13.80 |" in text
     assert "| tt | -0.05 | 0.59 | 1.20 | 0.90 | 2.90 | 0.80 | 0.90 to 1.30 | 0.05 | 15.4 |" in text
 
 
