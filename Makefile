@@ -75,7 +75,7 @@ test: tap
 
 signoff: tap
 	signoff run signoff/sitap.toml
-	$(RUN) -m dibtap.benches --judge $(BUILD)/signoff/sitap/spec/values.csv $(SIZING) $(BUILD)/bias/report.json
+	$(RUN) -m dibtap.benches --judge $(BUILD)/signoff/sitap/spec/values.csv $(SPEC) $(SIZING) $(BUILD)/bias/report.json
 
 check: test signoff
 

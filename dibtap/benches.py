@@ -184,10 +184,15 @@ def hold8_values(spec, sizing, sizing_path):
                 stop_ns=round(end_of(spec, 0, HOLD_PERIODS) + 1.0, 4))
 
 
-def enable_values(spec, sizing, sizing_path):
-    """en rises a quarter period after the second clock edge, then the tap samples and holds every period."""
+def enable_values(spec, sizing, sizing_path, plain=False):
+    """en rises a quarter period after the second clock edge, then the tap samples and holds every period.
+
+    plain gives only the timing, without the sizing's values.
+    """
     edges = start_edges(period_ns(spec), 0, ENABLE_PERIODS)
     enable = round(edges[1] + period_ns(spec) / 4, 4)
+    if plain:
+        return {"enable_ns": enable}
     windows = [window(end_of(spec, 0, k)) for k in range(ENABLE_PERIODS) if edges[k] > enable]
     return dict(common_values(spec, sizing, sizing_path), clock=clock(period_ns(spec)), enable_ns=enable,
                 tap=tap(spec, 0, [True] * ENABLE_PERIODS, [FULL_CODE] * ENABLE_PERIODS), windows=windows,
@@ -345,8 +350,23 @@ def check_enable_estimate(measured_us, estimate_us, ratio=ENABLE_ESTIMATE_RATIO)
     return None
 
 
-def compare_enable(values_path, sizing_path, bias_report_path, misses=frozenset(), say=print):
-    """Hold signoff's enable time at tt against the hand estimate of the bias cell's start-up."""
+def first_read_after_us(spec, settled_us):
+    """Time from en rising to the read-out of the first sample whose phase 1 starts settled_us after it."""
+    values = enable_values(spec, None, None, plain=True)
+    edges = start_edges(period_ns(spec), 0, ENABLE_PERIODS)
+    ready = values["enable_ns"] + settled_us * 1e3
+    later = [k for k, edge in enumerate(edges) if edge >= ready]
+    if not later:
+        raise BenchError(f"no sampling phase of the enable bench starts {settled_us:.3f} us after en")
+    return (end_of(spec, 0, later[0]) - values["enable_ns"]) * 1e-3
+
+
+def compare_enable(values_path, spec_path, sizing_path, bias_report_path, misses=frozenset(), say=print):
+    """Hold signoff's enable time at tt against the hand estimate of the bias cell's start-up.
+
+    The estimate is the read-out of the first sample taken after the P mirror's
+    gates and the Miller capacitance have settled.
+    """
     measured = read_values(values_path).get(("enable_time", "tt"))
     if measured is None:
         raise BenchError(f"{values_path} holds no enable_time at tt")
@@ -356,11 +376,12 @@ def compare_enable(values_path, sizing_path, bias_report_path, misses=frozenset(
         raise BenchError(f"{bias_report_path}: no bias result at tt ({error})") from None
     sizing = load_sizing(sizing_path)
     try:
-        estimate, mirror, slew = startup_estimate_us(sizing["devices"], result, sizing["supply_v"])
+        settled, mirror, slew = startup_estimate_us(sizing["devices"], result, sizing["supply_v"])
     except (BiasError, KeyError) as error:
         raise BenchError(f"start-up estimate: {error}") from None
-    say(f"  enable at tt {measured:.3f} us, estimate {estimate:.3f} us ({mirror:.3f} us for the P mirror gates and"
-        f" {slew:.3f} us for the Miller capacitance)")
+    estimate = first_read_after_us(load_spec(spec_path), settled)
+    say(f"  enable at tt {measured:.3f} us, estimate {estimate:.3f} us (settled {settled:.3f} us after en, {mirror:.3f} us"
+        f" for the P mirror gates and {slew:.3f} us for the Miller capacitance)")
     failure = check_enable_estimate(measured, estimate)
     if failure and "enable_estimate" in misses:
         say(f"  listed miss: {failure}")
@@ -474,18 +495,18 @@ def run_checks(spec_path, sizing_path, build, say=print, misses=frozenset()):
 
 def main(argv=None):
     arguments = list(sys.argv[1:] if argv is None else argv)
-    if arguments[:1] == ["--judge"] and len(arguments) == 4:
+    if arguments[:1] == ["--judge"] and len(arguments) == 5:
         try:
             misses = listed_misses(PENDING)
             count = judge_rows(arguments[1], CONFIGURATION, misses=misses)
-            compare_enable(arguments[1], arguments[2], arguments[3], misses)
-        except BenchError as error:
+            compare_enable(arguments[1], arguments[2], arguments[3], arguments[4], misses)
+        except (BenchError, SpecError) as error:
             print(f"benches: {error}", file=sys.stderr)
             return 1
         print(f"benches: the {count} own rows of the configuration are met or listed, and the enable estimate is held")
         return 0
     if len(arguments) < 3:
-        print("usage: python -m dibtap.benches SPEC SIZING BUILD [--write | BENCH CORNER ...] | --judge VALUES SIZING BIAS_REPORT", file=sys.stderr)
+        print("usage: python -m dibtap.benches SPEC SIZING BUILD [--write | BENCH CORNER ...] | --judge VALUES SPEC SIZING BIAS_REPORT", file=sys.stderr)
         return 2
     spec_path, sizing_path, build = arguments[:3]
     try:

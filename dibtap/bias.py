@@ -28,26 +28,32 @@ FOLLOWER_UNIT_CURRENT_UA = 0.3
 MIRROR_N = {"w_um": 1.0, "l_um": 4.0}
 MIRROR_P = {"w_um": 1.0, "l_um": 12.0}
 MIRROR_CASCODE = {"w_um": 2.0, "l_um": 1.0}
-FEED_CASCODE = {"w_um": 1.0, "l_um": 1.0}
-FOLLOWER = {"w_um": 4.0, "l_um": 4.0, "shift_units": 1, "follow_units": 1}
-PASS = {"w_um": 6.0, "l_um": 4.0, "units": 1}
+FEED_CASCODE = {"w_um": 4.0, "l_um": 1.0}
+# Sixteen follower units at the follower's unit current each put the regulator's loop near 20 MHz, so vmem
+# recovers from the kick of each sampling phase 1 within the settling budget
+FOLLOWER = {"w_um": 4.0, "l_um": 2.0, "shift_units": 1, "follow_units": 16}
+PASS = {"w_um": 6.0, "l_um": 2.0, "units": 1}
 # Oxide capacitance of the 5 V devices, 3.9 e0 over the models' toxe of 11.6 nm, and a saturated gate's share of it
 OXIDE_FF_PER_UM2 = 3.9 * 8.854e-3 / 0.0116
 SATURATED_GATE_SHARE = 2 / 3
 # vmem must come within about this of its settled value before a held output is within 0.1 %
 STARTUP_BAND_V = 0.1
-# One Miller unit with a series zero. Four units without the zero slewed on the follower's 0.3 uA for
-# 1.7 us after en rose, which put the enable time over 2 us.
-COMPENSATION = {"w_um": 8.0, "l_um": 12.0, "units": 1}
-ZERO = {"model": "sky130_fd_pr__res_xhigh_po", "w_um": 0.35, "l_um": 46.0}
-# About 2 pF from vmem to vss, because the gate switch edges kick vmem through the P memories' C_gs faster than the loop answers
-DECOUPLING = {"w_um": 10.0, "l_um": 5.0, "units": 16}
+COMPENSATION = {"w_um": 8.0, "l_um": 4.0, "units": 1}
+# Units of the follower on its gate, so that each carries the follower's unit current. They damp
+# the regulator when nothing else loads vmem with a conductance, as in the bias check.
+SHUNT_UNITS = 32
+# Holds shift against the gate capacitance of the followers and the shunt, which would otherwise
+# carry each kick on vmem into the reference for about 100 ns
+SHIFT_DECOUPLING = {"w_um": 8.0, "l_um": 8.0, "units": 4}
+# About 0.25 pF. More moves the regulator's output pole below its loop bandwidth, and none lets the
+# gate switch edges move the twocell error by 0.3 %.
+DECOUPLING = {"w_um": 10.0, "l_um": 5.0, "units": 2}
 SWITCH_N = {"w_um": 0.42, "l_um": 0.5}
 SWITCH_P = {"w_um": 0.42, "l_um": 0.5}
 INVERTER_N = {"w_um": 0.42, "l_um": 0.5}
 INVERTER_P = {"w_um": 0.84, "l_um": 0.5}
 ROLES = ("bias_mirror_n", "bias_mirror_p", "bias_mirror_cascode", "bias_feed_cascode", "bias_follower", "bias_pass",
-         "bias_compensation", "bias_zero", "bias_decoupling", "bias_switch_n", "bias_switch_p", "bias_inverter_n", "bias_inverter_p")
+         "bias_compensation", "bias_shunt", "bias_shift_decoupling", "bias_decoupling", "bias_switch_n", "bias_switch_p", "bias_inverter_n", "bias_inverter_p")
 N_OUTPUTS = (("mirror_p", "pgate_low"), ("vcp", "vcp"), ("shift", "shift"), ("follower", "drive"))
 P_OUTPUTS = (("vcn", "vcn_feed"), ("replica", "replica"))
 
@@ -117,7 +123,8 @@ def bias_devices(sizing, spec):
         "bias_follower": {"model": P_MODEL, **FOLLOWER},
         "bias_pass": {"model": P_MODEL, **PASS},
         "bias_compensation": {"model": P_MODEL, **COMPENSATION},
-        "bias_zero": dict(ZERO),
+        "bias_shunt": {"model": P_MODEL, "w_um": FOLLOWER["w_um"], "l_um": FOLLOWER["l_um"], "units": SHUNT_UNITS},
+        "bias_shift_decoupling": {"model": P_MODEL, **SHIFT_DECOUPLING},
         "bias_decoupling": {"model": N_MODEL, **DECOUPLING},
         "bias_switch_n": {"model": N_MODEL, **SWITCH_N},
         "bias_switch_p": {"model": P_MODEL, **SWITCH_P},

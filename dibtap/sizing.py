@@ -44,6 +44,9 @@ MAX_PASSES = 8
 STACK_CURRENTS = (0.5, 1.0, 2.0, 4.0, 8.0)
 STACK_TOP_UNITS = (0, 1, 2, 4)
 STACK_BOTTOM_UNITS = (1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48, 64)
+# The chosen vcn stack is drawn four times over at its own current density, which leaves its voltage
+# and lets vcn recover from the drain switch edges within the settling budget at the hot corners
+STACK_SCALE = {"n": 4, "p": 1}
 MARGIN_TIE_V = 0.005
 BODY_STEP_V = 0.0625
 STEP_POINTS = 9
@@ -771,6 +774,7 @@ def size_bias(spec, devices, tables, say=print):
     stacks = {}
     for kind in ("n", "p"):
         stacks[kind], margin = choose_stack(kind, stack_candidates(unit_current), devices, spec_tables, points)
+        stacks[kind] = {key: value * STACK_SCALE[kind] for key, value in stacks[kind].items()}
         say(f"sizing: vc{kind} stack of {stacks[kind]['bottom_units']} memory and {stacks[kind]['top_units']} cascode"
             f" unit(s) at {stacks[kind]['current_ua']:.4f} uA, least predicted margin {margin * 1e3:.0f} mV")
 

@@ -365,7 +365,7 @@ def test_judge_command_reads_the_values(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(benches, "PENDING", pending_file(tmp_path, []))
     path.write_text(path.read_text() + "enable_time,tt,1.5,us,schematic\n")
     print("running python -m dibtap.benches --judge on stand-in values")
-    assert main(["--judge", str(path), str(EXAMPLE), str(bias_report(tmp_path))]) == 0
+    assert main(["--judge", str(path), str(SPEC), str(EXAMPLE), str(bias_report(tmp_path))]) == 0
     assert "the 2 own rows of the configuration are met" in capsys.readouterr().out
     assert main(["--judge", str(path)]) == 2
 
@@ -405,10 +405,10 @@ def test_start_up_estimate_by_hand(tmp_path):
     sizing = load_sizing(EXAMPLE)
     result = json.loads(bias_report(tmp_path).read_text())["corners"]["tt"]
     total, mirror, slew = startup_estimate_us(sizing["devices"], result, 3.3)
-    # 19 P mirror gates of 1 x 12 um at 2/3 of 2.977 fF/um2 fall 1.29 V on 1.2915 uA, then one 8 x 12 um
+    # 22 P mirror gates of 1 x 12 um at 2/3 of 2.977 fF/um2 fall 1.29 V on 1.2915 uA, then one 8 x 4 um
     # Miller unit slews 2.2687 - 0.1 - 1.24 V on 0.325 uA
-    mirror_hand = 19 * 12 * 2.977 * 2 / 3 * 1e-15 * 1.29 / 1.2915e-6 * 1e6
-    slew_hand = 96 * 2.977e-15 * 0.9287 / 0.325e-6 * 1e6
+    mirror_hand = 22 * 12 * 2.977 * 2 / 3 * 1e-15 * 1.29 / 1.2915e-6 * 1e6
+    slew_hand = 32 * 2.977e-15 * 0.9287 / 0.325e-6 * 1e6
     print(f"start-up estimate {mirror:.3f} + {slew:.3f} us against {mirror_hand:.3f} + {slew_hand:.3f} us by hand")
     assert mirror == pytest.approx(mirror_hand, rel=1e-3) and slew == pytest.approx(slew_hand, rel=1e-3)
     assert total == pytest.approx(mirror + slew)
@@ -429,16 +429,16 @@ def test_enable_against_its_estimate(measured, fails):
 
 
 @pytest.mark.parametrize("measured, misses, message", [
-    (1.5, set(), None), (9.0, set(), "start-up estimate"), (9.0, {"enable_estimate"}, None),
-    (1.5, {"enable_estimate"}, "remove its row")])
+    (1.2, set(), None), (9.0, set(), "start-up estimate"), (9.0, {"enable_estimate"}, None),
+    (1.2, {"enable_estimate"}, "remove its row")])
 def test_compare_enable(tmp_path, measured, misses, message):
     values = values_file(tmp_path, [f"enable_time,tt,{measured},us,schematic"])
     print(f"comparing an enable time of {measured} us, misses {sorted(misses)}")
     if message:
         with pytest.raises(BenchError, match=message):
-            benches.compare_enable(values, EXAMPLE, bias_report(tmp_path), misses, say=lambda line: None)
+            benches.compare_enable(values, SPEC, EXAMPLE, bias_report(tmp_path), misses, say=lambda line: None)
     else:
-        benches.compare_enable(values, EXAMPLE, bias_report(tmp_path), misses, say=lambda line: None)
+        benches.compare_enable(values, SPEC, EXAMPLE, bias_report(tmp_path), misses, say=lambda line: None)
 
 
 @pytest.mark.parametrize("lines, report, message", [
@@ -449,4 +449,12 @@ def test_compare_enable_with_missing_input_fails(tmp_path, lines, report, messag
     path = bias_report(tmp_path) if report else tmp_path / "missing.json"
     print("comparing the enable time with", lines, "and", path.name)
     with pytest.raises(BenchError, match=message):
-        benches.compare_enable(values, EXAMPLE, path, say=lambda line: None)
+        benches.compare_enable(values, SPEC, EXAMPLE, path, say=lambda line: None)
+
+
+@pytest.mark.parametrize("settled, expected", [(0.0, 0.456), (0.2, 0.716), (0.54, 0.977)])
+def test_first_read_after_the_references_settle(settled, expected):
+    # en rises at 330.5 ns, sampling phases start every 260.4 ns from 5 ns, each read at the end of its phase 2
+    spec = load_spec(SPEC)
+    print(f"first read-out after a start-up of {settled} us")
+    assert benches.first_read_after_us(spec, settled) == pytest.approx(expected, abs=0.002)

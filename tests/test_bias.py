@@ -77,9 +77,6 @@ def test_bias_devices_are_kit_devices_of_legal_size(devices):
     for role in ROLES:
         device = devices[role]
         print(f"{role}: {device['model']} W {device['w_um']} um L {device['l_um']} um")
-        if role == "bias_zero":
-            assert device["model"] == "sky130_fd_pr__res_xhigh_po" and device["w_um"] == 0.35
-            continue
         assert device["model"] in (bias.N_MODEL, bias.P_MODEL)
         assert device["w_um"] >= MIN_WIDTH_UM and 0.5 <= device["l_um"] <= 20
 
@@ -152,9 +149,6 @@ def test_rendered_cell_is_made_of_kit_units(sizing, spec):
         assert not re.search(r"\bm\s*=", line), f"multiplier: {line}"
         if words[0].startswith("XREPLICA"):
             assert words[-1] == "sitap_group"
-            continue
-        if words[0] == "XZERO":
-            assert words[4] == "sky130_fd_pr__res_xhigh_po", line
             continue
         assert words[5] in (bias.N_MODEL, bias.P_MODEL), line
         width = float(re.search(r"\bw=(\S+)", line).group(1))
