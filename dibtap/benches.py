@@ -10,7 +10,7 @@ from pathlib import Path
 
 from dibtap.bias import BiasError, startup_estimate_us
 from dibtap.corners import CornerError, model_header
-from dibtap.stimulus import CONTROLLER_DELAY_NS, FIRST_EDGE_NS, StimulusError, clock, controls, start_edges
+from dibtap.stimulus import CONTROLLER_DELAY_NS, FIRST_EDGE_NS, StimulusError, clock, clock_periods, controls, start_edges
 from dibtap.measure import MeasureError, enable_time_us, fft_figures, read_waveform, settle_figures
 from dibtap.render import control_ports, environment
 from dibtap.sim import SimulationError, run_deck
@@ -43,6 +43,8 @@ FIGURES = {
     "settle_long": ("settle_start", "settle_end"),
 }
 HOLD_PERIODS = 8
+POWERDOWN_SETTLE_NS = 2000.0
+POWERDOWN_WINDOW_NS = 100.0
 SETTLE_READ_BEFORE_NS = 2.0
 FFT_SAMPLES = 32
 FFT_CYCLES = 7
@@ -140,13 +142,19 @@ def skew_values(order):
 
 
 def supply_values(spec, sizing, sizing_path):
-    """One tap sampling every period at zero input, averaged over the third period."""
+    """One tap sampling every period at zero input, averaged over the third period, then en low with clk stopped.
+
+    The power-down current is read in the transient, because an operating
+    point of the stopped tap can settle a register at its metastable point.
+    """
     periods = 3
     edges = start_edges(period_ns(spec), 0, periods)
-    return dict(common_values(spec, sizing, sizing_path), code="011111", clock=clock(period_ns(spec)),
-                tap=tap(spec, 0, [True] * periods, [FULL_CODE] * periods),
-                stop_ns=round(edges[-1] + period_ns(spec), 4),
-                window_ns=(round(edges[-1], 4), round(edges[-1] + period_ns(spec), 4)))
+    window_end = round(edges[-1] + period_ns(spec), 4)
+    disable = round(window_end + 10.0, 4)
+    stop = round(disable + POWERDOWN_SETTLE_NS + POWERDOWN_WINDOW_NS, 4)
+    return dict(common_values(spec, sizing, sizing_path), code="011111", clock=clock_periods(period_ns(spec), periods),
+                tap=tap(spec, 0, [True] * periods, [FULL_CODE] * periods), disable_ns=disable, stop_ns=stop,
+                window_ns=(round(edges[-1], 4), window_end), powerdown_ns=(round(stop - POWERDOWN_WINDOW_NS, 4), stop))
 
 
 def single_values(spec, sizing, sizing_path):

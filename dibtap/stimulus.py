@@ -20,6 +20,18 @@ def clock(period_ns, skew_ns=0.0, first_edge_ns=FIRST_EDGE_NS, high_ns=None):
             f" {period_ns:.4f}n)")
 
 
+def clock_periods(period_ns, periods, first_edge_ns=FIRST_EDGE_NS):
+    """clk as a PWL of whole periods, like clock(), then held low."""
+    if not period_ns > 4 * EDGE_NS or periods < 1:
+        raise StimulusError(f"no clock of {periods} periods of {period_ns} ns with {EDGE_NS} ns edges")
+    points = [(0.0, 0)]
+    for k in range(periods):
+        rise = first_edge_ns + k * period_ns
+        fall = rise + period_ns / 2
+        points += [(rise, 0), (rise + EDGE_NS, 1), (fall, 1), (fall + EDGE_NS, 0)]
+    return "pwl(" + " ".join(f"{time:.4f}n {'{vdd}' if level else 0}" for time, level in points) + ")"
+
+
 def start_edges(period_ns, phase, periods, first_edge_ns=FIRST_EDGE_NS):
     """The clk edges that start phase 1 of each period: rising for phase low, falling for phase high."""
     offset = period_ns / 2 if phase else 0.0

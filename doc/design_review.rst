@@ -4,7 +4,7 @@ Design review
 This table follows the findings of the plan's design review (R1 to R12), the
 cases of the second review of the plan (C1 to C5), the review of its fixes
 (D1 to D4), and what the project's own benches and checks have shown since
-(B1 to B9). For each you find the failing
+(B1 to B11). For each you find the failing
 case in short, its severity, the fix, and the test or run that covers it. "Not
 built yet" means that the part the fix lives in does not exist in the project
 yet, so nothing covers the finding. The fix then stands here as the rule that
@@ -12,7 +12,7 @@ part must follow.
 
 The figures in the failing cases of R1 to R12, C1 to C5 and D1 to D4 come from the plan's
 reviews, which worked by hand calculation and short ngspice runs outside the
-project. They were not repeated here. Every figure of B1 to B9 names the run of
+project. They were not repeated here. Every figure of B1 to B11 names the run of
 the project that made it.
 
 Findings of the plan
@@ -60,20 +60,36 @@ Findings of the plan
      - The full bench set at 7 corners costs about 77 minutes on 2 cores,
        beyond the 60 minutes of CI.
      - Short bench forms and a CPU budget per bench.
-     - Not built yet (the tap's benches).
+     - Every simulation starts in the kit's HSPICE compatibility mode, as
+       ``signoff`` runs it, which cut the expansion of a two-tap bench from
+       146 s to 5 s, and the benches factor with KLU. The CPU time of each
+       bench at tt on one core is in the closing notes of the issues and in
+       ``doc/core.md``. Most benches are still over the plan's 40 s and
+       `fft` over its 120 s, because every tap switches its own clock
+       generator and logic at transistor level. Not timed on 2 cores yet.
    * - R4
      - major
      - Reading the settled gate voltage after the gate switch opens counts the
        switch's pedestal as unsettled signal.
      - The final value is read at the falling edge of the advanced phase 1.
-     - Not built yet (`settle`, `dibtap/measure.py`).
+       The gate already moves by millivolts while `samp` falls through 90 %
+       of the supply, so `settle` reads it 2 ns before `samp` falls through
+       half the supply.
+     - ``tests/test_measure.py::test_pedestal_after_the_window_is_ignored``.
+       The `settle` check of ``make benches`` runs `settle` at tt with the
+       normal and with a doubled phase 1 and fails when the two figures lie
+       more than 10 % apart: 34.51 and 34.78 ns at commit 7a2a76d.
    * - R5
      - major
      - The P half-width fault hardly moves THD, because the memory replays
        through the same devices.
      - The fault patches the sizing code and rebuilds from scratch. If it is
        not caught, it stays a listed miss.
-     - Not built yet (the fault needs the tap's benches).
+     - The fault ``p_half_width`` of ``signoff/sitap.toml``
+       (``tests/faults/p_half_width.patch``). The sizing from scratch refuses
+       the half-width P memory, whose gate voltage leaves its characterised
+       coupling table, so the fault never reaches the `thd` row. It is
+       listed in ``signoff/pending``.
    * - R6
      - major
      - A shield placed between the memory rows and the switch row is crossed
@@ -366,9 +382,9 @@ Findings of the project's benches
        follower loop answers. The P memories sample against a disturbed
        `vmem`, and one tap at code 011111 gave a gain of 0.992 at tt
        (``make benches`` at an uncommitted version of the cell).
-     - About 2 pF of N gates in inversion decouple `vmem` to `vss` inside
-       `sitap_bias`. The follower's step response still settles without
-       ringing above 11 % (``make bias``).
+     - About 2 pF of N gates in inversion decoupled `vmem` to `vss` inside
+       `sitap_bias`. The faster regulator of B11 answers the edges itself and
+       keeps 0.3 pF.
      - `single` at tt: gain 1.0013 on the core (``make benches`` at commit
        f3ad3e8) and 1.0008 on `sitap` (``signoff run`` at commit 2b1a538).
    * - B9
@@ -379,3 +395,30 @@ Findings of the project's benches
      - None yet. The conductance part and the real two-transfer error are
        judged instead, and the miss is listed in signoff/pending.
      - ``make predict`` (``doc/prediction.md``).
+   * - B10
+     - major
+     - After `en` rose, the follower's sink of 0.32 uA slewed four Miller
+       units of 0.70 pF in all, so `vmem` took about 1.7 us to come within
+       0.1 V of its settled value and the first settled sample was read
+       2.28 us after `en` at tt (``signoff run`` at commit 2b1a538).
+     - The regulator of B11, whose follower sinks 5.2 uA into one Miller
+       unit of 0.1 pF.
+     - `enable` at every corner, and ``make signoff``, which holds the
+       figure at tt against the read-out of the first sample taken after the
+       P mirror's gates and the Miller capacitance have settled by hand.
+   * - B11
+     - major
+     - The two halves' P currents swing in opposite senses at the start of
+       each sampling phase 1, not at once, and kicked `vmem` by about 17 mV.
+       The follower loop crossed unity gain near 0.85 MHz, so `vmem` and the
+       gate of the half at minus m stayed outside 0.1 % of the step for
+       118 ns at tt (``make benches`` at commit adc725b).
+     - Sixteen follower units at 5.2 uA, a pass device of 6/2 um, one 8/4 um
+       Miller unit, a shunt of 32 follower units that damps the loop, about
+       0.8 pF of decoupling on the follower's reference and 0.3 pF on `vmem` put
+       the loop near 20 MHz. The `vcn` stack is drawn four times over at its
+       own current density. The bias cell draws 45.4 uA at tt instead of
+       28.5 uA (``make bias``).
+     - `settle` at every corner, and the `settle` checks of ``make
+       benches``: 34.51 ns at tt at commit 7a2a76d, against 25.1 ns from the
+       settling relations.

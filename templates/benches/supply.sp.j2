@@ -1,10 +1,10 @@
 {% import "benches/tap.j2" as bench -%}
-{{ bench.header("supply", "quiescent current of one tap with its clock running at zero input, then with en low", sizing_path, includes) }}
+{{ bench.header("supply", "quiescent current of one tap with its clock running at zero input, then with en low and the clock stopped", sizing_path, includes) }}
 
 * supplies, the tap's own through a sense source, and the shared reference as a PMOS output device
 vvdd vdd 0 {vdd}
 vsupply vdd vddtap 0
-ven en 0 {vdd}
+ven en 0 pwl(0 {vdd} {{ disable_ns }}n {vdd} {{ disable_ns + 1 }}n 0)
 vclk clk 0 {{ clock }}
 iref refd 0 {{ ibias_ua }}u
 xrefd refd refd vdd vdd {{ reference.model }} w={{ reference.w_um }} l={{ reference.l_um }}
@@ -36,10 +36,10 @@ else
   echo "supply: an input node left the rails, so no current is printed"
 end
 
-* power-down: en low, at the operating point, where the clock is low
-alter ven dc 0
-op
-let ipd_na = 1e9 * (abs(i(vsupply)) + abs(i(vreference)))
+* power-down: en low and clk stopped low, read once the tap has settled
+meas tran supply_pd avg i(vsupply) from={{ powerdown_ns[0] }}n to={{ powerdown_ns[1] }}n
+meas tran reference_pd avg i(vreference) from={{ powerdown_ns[0] }}n to={{ powerdown_ns[1] }}n
+let ipd_na = 1e9 * (abs(supply_pd) + abs(reference_pd))
 print ipd_na
 .endc
 .end

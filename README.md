@@ -9,7 +9,7 @@ The whole tap `sitap` is built as a schematic: the analog core, the clock genera
 | `sitap_group` | One unit of the memory: N memory, N cascode, P cascode and P memory in series from `vss` to `vmem`, and the drain switches to the input node, the output bus and the dump node |
 | `sitap_gsw` | NMOS gate switch with a half-size dummy driven by the opposite phase |
 | `sitap_half` | One half: 31 units in groups of 1, 2, 4, 8 and 16 that share the memory gates, and one `sitap_gsw` for each gate |
-| `sitap_bias` | The `ibias` mirror, the `vmem` replica of 4 units with its flipped voltage follower and 2 pF of decoupling, the `vcn` and `vcp` stacks, and the power-down switches |
+| `sitap_bias` | The `ibias` mirror, the `vmem` replica of 4 units with its flipped voltage follower of 16 units, a shunt that damps the regulator, the `vcn` and `vcp` stacks, and the power-down switches |
 | `sitap_dump` | The dump replica, 8 sampling units that hold the dump node at the quiescent input voltage |
 | `sitap_cross` | The sign crossing from the half output buses to `outp` and `outn` |
 | `sitap_core` | Both halves, the bias cell, the dump replica and the crossing, with the phase and bit lines as ports |
@@ -88,7 +88,8 @@ The first target makes a virtual environment in `.venv` from `requirements.txt` 
 | `bias` | simulates the rendered `sitap_bias` at every corner with a load on `vmem` and fails if `vmem`, `vcn`, `vcp`, a mirror current, a load step or the power-down current leaves its limit | `build/bias/report.json` |
 | `clock` | simulates `sitap_clk` and `sitap_gdrv` at every corner in both `phase` values and fails if the phases leave their order, the skew allowance or the gate edges of 0.5 to 2 ns | `build/clock/report.json` |
 | `logic` | simulates `sitap_logic` at every corner against its truth table and fails on a wrong level, an overlap, a slow edge or a setup or hold violation | `build/logic/report.json` |
-| `benches` | writes the tap's benches for `signoff`, then runs the DC check of J_AB at every corner and the long hold at tt, ss_cold and ff_hot | `build/benches/*.sp`, `build/core/report.json` |
+| `decks` | writes the tap's benches for `signoff` and nothing else | `build/benches/*.sp` |
+| `benches` | writes the benches, then runs the DC check of J_AB at every corner, the long hold at tt, ss_cold and ff_hot, and `settle` at tt with a normal and a doubled phase 1 | `build/benches/*.sp`, `build/core/report.json` |
 | `layout` | writes Magic Tcl that draws every device with the kit's generators, places the rows in guard rings and routes them, and prints each cell's area as the bounding box of its GDS, which is the figure `signoff` reports | `build/gds/*.gds` |
 | `hold` | extracts `sitap_group` with `signoff extract` and runs its hold bench at the nominal corner | `build/extracted/sitap_group.spice`, `build/hold/sitap_group.json` |
 
@@ -96,7 +97,7 @@ A bad specification stops the sizing with one line that names the problem. The s
 
 ## Specification and corners
 
-`spec/tap.toml` names the model library, the corner table and the nominal corner. The corners are the `[[corner]]` tables of `signoff/sitap.limits.toml`, the same ones that `signoff` simulates, with the resistor and capacitor corners that each names. The sizing adds the crossings sf and fs at -40 and 125 C, which it prints but does not gate on. Every simulation of the project loads the kit as `signoff` does, one parameter and model file at a time, so that the resistor and capacitor corner can differ from the transistors' corner.
+`spec/tap.toml` names the model library, the corner table and the nominal corner. The corners are the `[[corner]]` tables of `signoff/sitap.limits.toml`, the same ones that `signoff` simulates, with the resistor and capacitor corners that each names. The sizing adds the crossings sf and fs at -40 and 125 C, which it prints but does not gate on. Every simulation of the project loads the kit as `signoff` does, one parameter and model file at a time, so that the resistor and capacitor corner can differ from the transistors' corner. Each run starts ngspice in the kit's HSPICE compatibility mode (`set ngbehavior=hsa` in a `.spiceinit` of its own folder), as `signoff` does. Without it a bench of two taps spends minutes expanding the binned models of every device instance.
 
 ## Sizing and bias
 
@@ -152,7 +153,7 @@ G_m, the quiescent current and the conductance part agree at every corner. The w
 
 ### Bias
 
-`vmem` is set by a replica of `replica_units` unit pairs at the array's current density, so it is the sum of the N and P gate voltages at the unit current. The cascode gates come from diode-connected stacks. `vcn` is taken from 24 N memory units under one N cascode unit at 0.161 uA, referred to ground. `vcp` is taken from one P memory unit, diode-connected from `vmem`, at 2.58 uA. The sizing chooses these stacks from a grid of unit counts and currents. It predicts, at each corner of the specification, the window of gate voltages in which the memory and the cascode of each side stay saturated in all five states: sampling at minus, zero and plus m, and holding each sign with the drain at the other sign's input voltage. It then keeps the stack that sits deepest inside every window, and never closer than `bias_headroom_v` (0.25 V) to the rail that its own current source needs. The two stacks above are the ones that `make tap` at commit 3756b84 chose.
+`vmem` is set by a replica of `replica_units` unit pairs at the array's current density, so it is the sum of the N and P gate voltages at the unit current. The cascode gates come from diode-connected stacks. `vcn` is taken from 24 N memory units under one N cascode unit at 0.161 uA, referred to ground, and the stack is drawn four times over at that current density (96 under 4 at 0.645 uA) so that `vcn` recovers from the drain switch edges within the settling time. `vcp` is taken from one P memory unit, diode-connected from `vmem`, at 2.58 uA. The sizing chooses these stacks from a grid of unit counts and currents. It predicts, at each corner of the specification, the window of gate voltages in which the memory and the cascode of each side stay saturated in all five states: sampling at minus, zero and plus m, and holding each sign with the drain at the other sign's input voltage. It then keeps the stack that sits deepest inside every window, and never closer than `bias_headroom_v` (0.25 V) to the rail that its own current source needs. The two stacks above are the ones that `make tap` at commit 3756b84 chose.
 
 `make cascodes` then simulates the rendered cell in those five states with the stacks and replica at transistor level, at every corner. The bias stacks, the replica and the `vmem` copy are bench circuits until `sitap_bias` is built. Results of `make tap` at commit 3756b84 (m = 0.5, windows predicted from the tables, voltages and margins simulated):
 
@@ -209,8 +210,12 @@ The benches are plain decks in `build/benches/` that `signoff` runs on the schem
 | `twocell_skew_high`, `twocell_skew_low` | the delay line in both phase orders, the receiver's clock 1 ns late | `error_pct` |
 | `core_dc` | the core sampling at zero input | the current of each half |
 | `hold8` | one sample of m = 0.5 held for 8 periods with the input driven | the change of the held output, the range of both input nodes |
+| `fft` | one tap at 011111 sampling a coherent sine of m = 0.5 every period, 7 cycles in 32 held samples, into the two halves of a following tap | `thd_db`, `sndr_db`, from `dibtap/measure.py` (2nd to 10th harmonics) |
+| `settle` | a step from minus to plus m = 0.5 while the tap holds, then one sampling period | `t_settle_ns`, from the rise of `samp` until both memory gates stay within 0.1 % of their step, with the final value read 2 ns before `samp` falls |
+| `settle_long` | `settle` with phase 1 twice as long, at tt in `make benches` only | `t_settle_ns` |
+| `fft_long` | `fft` with 15 cycles in 64 samples, run once outside CI | `thd_db`, `sndr_db` |
 
-`single`, `bus`, `latch`, `disabled` and the skewed delay lines are rows of the project's own in `signoff/sitap.toml`, with limits of 0.5 %, the share of one transfer in the two-transfer limit, or 1 % for the skewed delay lines. They are stretch rows while the tap has no layout, because `signoff` fails a row whose cells are not laid out, and `make signoff` then holds `signoff`'s figures of these rows to the same limits. `core_dc` must find each half within 10 % of J_AB, and `hold8` must keep the held output within 1 % and the inputs between the rails.
+`single`, `bus`, `latch`, `disabled` and the skewed delay lines are rows of the project's own in `signoff/sitap.toml`, with limits of 0.5 %, the share of one transfer in the two-transfer limit, or 1 % for the skewed delay lines. They are stretch rows while the tap has no layout, because `signoff` fails a row whose cells are not laid out, and `make signoff` then holds `signoff`'s figures of these rows to the same limits. `core_dc` must find each half within 10 % of J_AB, and `hold8` must keep the held output within 1 % and the inputs between the rails. `settle` and `settle_long` at tt must agree within 10 %, and `settle` must lie within a ratio of 1.5 of the settling relations' figure at tt. `make signoff` also holds the enable time at tt against a hand estimate: the P mirror's gates fall from `vdd` on the N mirror's current, the follower's sink slews the Miller capacitance, and the first sample whose phase 1 starts after that is read at the end of its phase 2. The two must lie within a ratio of 1.5. A failing row or check whose name is listed as `dibtap:miss:NAME` in `signoff/pending` is printed as a listed miss and does not fail, and a listed miss that passes fails until its row is removed.
 
 `doc/core.md` holds the results at every corner with the commit that made them (2b1a538). At tt the schematic gives a two-transfer error of 0.057 %, 44.5 uA a tap against the 80 uA limit, a gain of +1.0008 and -1.0008, and 0.090 % and 0.085 % in the two skewed orders. The two-transfer error reaches 1.066 % at ff_hot, over the 1 % limit, and the enable time is 2.28 us at tt, over the 2 us limit, because the regulated `vmem` settles to 0.1 % only after about nine periods; at three corners it does not settle within the bench's 12 periods. Both rows stay open in `signoff/pending`.
 
@@ -224,6 +229,9 @@ The planted faults are patches in `tests/faults/` that signoff applies to a copy
 |---|---|---|
 | sampling switch source opened | `switch_source_open.patch` | `lvs` |
 | well spacing cut | `well_spacing.patch` | `drc` |
+| P memory at half width, sized from scratch | `p_half_width.patch` | `spec:thd` |
+
+The P half-width fault is not caught. The sizing from scratch stops because the half-width P memory needs a gate voltage outside its characterised coupling table, so the build fails and the `thd` row is never reached. `signoff/pending` lists it.
 
 ## Layout
 
