@@ -199,10 +199,10 @@ Findings of the plan
        both clock edges, with a stated skew allowance.
      - `sitap_clk` ends the advanced phase 1, then phase 1, then phase 2, and
        ``make clock`` holds a skew allowance of at least 0.42 ns beyond the
-       1 ns at every corner. `twocell_skew_high` and `twocell_skew_low` at tt,
-       each receiver 1 ns late, read 0.090 % and 0.085 % for two transfers
-       (``signoff run`` at commit 2b1a538). The skewed
-       runs at ss_cold and ff_hot are not made (listed in signoff/pending).
+       1 ns at every corner. `twocell_skew_low` and `twocell_skew_high`,
+       each receiver 1 ns late, read 0.061 % and 0.063 % for two transfers
+       at tt, 0.018 % and 0.030 % at ss_cold, and 0.705 % and 0.558 % at
+       ff_hot (``signoff run`` at commit 7a2a76d).
    * - C4
      - major
      - With the crossing switch direct, current into `inp` comes back as
@@ -210,8 +210,8 @@ Findings of the plan
        two inversions and cannot see it.
      - Positive current flows into `inp` and out of `outp`. Code 011111 uses
        the swapped crossing.
-     - The `single` bench: gain +1.0008 at code 011111 and -1.0008 at 111111
-       at tt (``signoff run`` at commit 2b1a538). The rows are stretch rows
+     - The `single` bench: gain +0.99998 at code 011111 and -0.99998 at
+       111111 at tt (``signoff run`` at commit 7a2a76d). The rows are stretch rows
        of ``signoff/sitap.toml`` until the tap is laid out, and ``make
        signoff`` fails outside their limits.
    * - C5
@@ -404,8 +404,9 @@ Findings of the project's benches
      - The regulator of B11, whose follower sinks 5.2 uA into one Miller
        unit of 0.1 pF.
      - `enable` at every corner, and ``make signoff``, which holds the
-       figure at tt against the read-out of the first sample taken after the
-       P mirror's gates and the Miller capacitance have settled by hand.
+       figure at tt against a hand estimate: the read-out of the first
+       sample taken after the P mirror's gates and the Miller capacitance
+       have settled.
    * - B11
      - major
      - The two halves' P currents swing in opposite senses at the start of

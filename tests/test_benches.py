@@ -409,7 +409,7 @@ def test_start_up_estimate_by_hand(tmp_path):
     # Miller unit slews 2.2687 - 0.1 - 1.24 V on 0.325 uA
     mirror_hand = 22 * 12 * 2.977 * 2 / 3 * 1e-15 * 1.29 / 1.2915e-6 * 1e6
     slew_hand = 32 * 2.977e-15 * 0.9287 / 0.325e-6 * 1e6
-    print(f"start-up estimate {mirror:.3f} + {slew:.3f} us against {mirror_hand:.3f} + {slew_hand:.3f} us by hand")
+    print(f"start-up estimate {mirror:.3f} + {slew:.3f} us against {mirror_hand:.3f} + {slew_hand:.3f} us from the formula")
     assert mirror == pytest.approx(mirror_hand, rel=1e-3) and slew == pytest.approx(slew_hand, rel=1e-3)
     assert total == pytest.approx(mirror + slew)
 

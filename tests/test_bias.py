@@ -91,7 +91,8 @@ def test_bias_devices_give_the_sizing_currents(devices, sizing):
     assert mirror_n["branches"]["vcp"] * unit == pytest.approx(bias_table["vcp_stack_current_ua"], rel=RELATIVE)
     replica = (mirror_p["branches"]["replica"] - mirror_n["branches"]["shift"]) * unit
     assert replica == pytest.approx(bias_table["vmem_replica_current_ua"], rel=RELATIVE)
-    assert mirror_n["branches"]["shift"] == mirror_n["branches"]["follower"]
+    follower = devices["bias_follower"]
+    assert mirror_n["branches"]["shift"] * follower["follow_units"] == mirror_n["branches"]["follower"] * follower["shift_units"]
 
 
 

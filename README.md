@@ -217,7 +217,7 @@ The benches are plain decks in `build/benches/` that `signoff` runs on the schem
 
 `single`, `bus`, `latch`, `disabled` and the skewed delay lines are rows of the project's own in `signoff/sitap.toml`, with limits of 0.5 %, the share of one transfer in the two-transfer limit, or 1 % for the skewed delay lines. They are stretch rows while the tap has no layout, because `signoff` fails a row whose cells are not laid out, and `make signoff` then holds `signoff`'s figures of these rows to the same limits. `core_dc` must find each half within 10 % of J_AB, and `hold8` must keep the held output within 1 % and the inputs between the rails. `settle` and `settle_long` at tt must agree within 10 %, and `settle` must lie within a ratio of 1.5 of the settling relations' figure at tt. `make signoff` also holds the enable time at tt against a hand estimate: the P mirror's gates fall from `vdd` on the N mirror's current, the follower's sink slews the Miller capacitance, and the first sample whose phase 1 starts after that is read at the end of its phase 2. The two must lie within a ratio of 1.5. A failing row or check whose name is listed as `dibtap:miss:NAME` in `signoff/pending` is printed as a listed miss and does not fail, and a listed miss that passes fails until its row is removed.
 
-`doc/core.md` holds the results at every corner with the commit that made them (2b1a538). At tt the schematic gives a two-transfer error of 0.057 %, 44.5 uA a tap against the 80 uA limit, a gain of +1.0008 and -1.0008, and 0.090 % and 0.085 % in the two skewed orders. The two-transfer error reaches 1.066 % at ff_hot, over the 1 % limit, and the enable time is 2.28 us at tt, over the 2 us limit, because the regulated `vmem` settles to 0.1 % only after about nine periods; at three corners it does not settle within the bench's 12 periods. Both rows stay open in `signoff/pending`.
+`doc/core.md` holds the results at every corner with the commit that made them. On the schematic every specification row that has a bench is met at the 7 corners (`signoff run` at commit 7a2a76d): the two-transfer error is at most 0.871 % (ff_cold), THD at worst -60.1 dB (ff_hot), the memory gates settle in 29.5 to 51.5 ns, a tap draws 58.1 to 61.7 uA, and the enable time is 1.24 to 1.50 us. The skewed delay lines read at most 0.705 % (ff_hot). The rows stay open in `signoff/pending` until the tap is laid out.
 
 ## Sign-off
 
