@@ -399,8 +399,9 @@ Findings of the project's benches
      - major
      - After `en` rose, the follower's sink of 0.32 uA slewed four Miller
        units of 0.70 pF in all, so `vmem` took about 1.7 us to come within
-       0.1 V of its settled value and the first settled sample was read
-       2.28 us after `en` at tt (``signoff run`` at commit 2b1a538).
+       0.1 V of its settled value (a start-up study outside the project) and
+       the first settled sample was read 2.28 us after `en` at tt
+       (``signoff run`` at commit 2b1a538).
      - The regulator of B11, whose follower sinks 5.2 uA into one Miller
        unit of 0.1 pF.
      - `enable` at every corner, and ``make signoff``, which holds the
@@ -411,7 +412,8 @@ Findings of the project's benches
      - major
      - The two halves' P currents swing in opposite senses at the start of
        each sampling phase 1, not at once, and kicked `vmem` by about 17 mV.
-       The follower loop crossed unity gain near 0.85 MHz, so `vmem` and the
+       The follower loop crossed unity gain near 0.85 MHz (both from a
+       settling study outside the project), so `vmem` and the
        gate of the half at minus m stayed outside 0.1 % of the step for
        118 ns at tt (``make benches`` at commit adc725b).
      - Sixteen follower units at 5.2 uA, a pass device of 6/2 um, one 8/4 um
