@@ -7,6 +7,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from dibtap.bias import stack_devices
 from dibtap.corners import CornerError, model_header
 from dibtap.render import environment
 from dibtap.sim import SimulationError, run_deck
@@ -66,15 +67,6 @@ def verdict(results):
                 line = f"{name}: {device} out of saturation in {state} by {-margin * 1e3:.0f} mV"
                 (misses if crossing else failures).append(line)
     return failures, misses
-
-
-def stack_devices(devices, kind):
-    """Unit devices of one stack, each written as an instance of its own."""
-    stack = {}
-    for part in ("bottom", "top"):
-        device = devices.get(f"bias_{kind}_{part}")
-        stack[part] = [device] * device["units"] if device else []
-    return stack
 
 
 def build_deck(spec, sizing, sizing_path, cell_netlist, corner):
