@@ -37,10 +37,11 @@ Findings of the plan
      - ``tests/test_sizing.py::test_unit_and_replica_currents`` for the
        current per unit. `sitap_bias` feeds the replica of
        ``replica_units`` unit groups from its mirror, and ``make bias``
-       holds `vmem` within 7.1 mV of the prediction at all 7 corners. The
-       `core_dc` check of ``make benches`` finds each half at 9.59 to
-       10.12 uA against J_AB = 10 uA, and `supply` reads 42.9 to 48.1 uA a
-       tap with its clock generator and logic (``doc/core.md``).
+       holds `vmem` within 8.7 mV of the prediction at all 7 corners (at
+       commit 7a2a76d). The `core_dc` check of ``make benches`` finds each
+       half at 9.61 to 10.16 uA against J_AB = 10 uA, and `supply` reads
+       58.2 to 61.7 uA a tap with its clock generator and logic
+       (``doc/core.md``, CI at commit 82b5545).
    * - R2
      - blocker
      - With nothing taking the input current outside sampling, a continuous
@@ -51,8 +52,8 @@ Findings of the plan
        the tie out of the tap.
      - The `hold8` check of ``make benches`` holds one sample for 8 periods
        with `sel` low and the input driven at tt, ss_cold and ff_hot. The
-       held output moves by at most -0.25 % and both input nodes stay
-       between 0.66 and 1.44 V (``doc/core.md``). Every
+       held output moves by at most -0.015 % and both input nodes stay
+       between 0.66 and 1.44 V (``doc/core.md``, CI at commit 82b5545). Every
        bench of the core fails when `inp` or `inn` leaves the rails. With
        `en` low, `sitap_bias` pulls `ibias` to `vdd` (see D4).
    * - R3
