@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from dibtap.bias import BiasError, startup_estimate_us
+from dibtap.core_report import ReportError, read_values as read_report_values
 from dibtap.corners import CornerError, model_header
 from dibtap.stimulus import CONTROLLER_DELAY_NS, FIRST_EDGE_NS, StimulusError, clock, clock_periods, controls, start_edges
 from dibtap.measure import MeasureError, enable_time_us, fft_figures, read_waveform, settle_figures
@@ -192,15 +193,15 @@ def hold8_values(spec, sizing, sizing_path):
                 stop_ns=round(end_of(spec, 0, HOLD_PERIODS) + 1.0, 4))
 
 
-def enable_values(spec, sizing, sizing_path, plain=False):
-    """en rises a quarter period after the second clock edge, then the tap samples and holds every period.
+def enable_ns(spec):
+    """en rises a quarter period after the second clock edge."""
+    return round(start_edges(period_ns(spec), 0, 2)[1] + period_ns(spec) / 4, 4)
 
-    plain gives only the timing, without the sizing's values.
-    """
+
+def enable_values(spec, sizing, sizing_path):
+    """en rises, then the tap samples and holds every period."""
     edges = start_edges(period_ns(spec), 0, ENABLE_PERIODS)
-    enable = round(edges[1] + period_ns(spec) / 4, 4)
-    if plain:
-        return {"enable_ns": enable}
+    enable = enable_ns(spec)
     windows = [window(end_of(spec, 0, k)) for k in range(ENABLE_PERIODS) if edges[k] > enable]
     return dict(common_values(spec, sizing, sizing_path), clock=clock(period_ns(spec)), enable_ns=enable,
                 tap=tap(spec, 0, [True] * ENABLE_PERIODS, [FULL_CODE] * ENABLE_PERIODS), windows=windows,
@@ -337,17 +338,30 @@ def check_hold(values, supply_v, corner, limit_pct=HOLD_LIMIT_PCT):
 
 def read_values(values_path):
     """signoff's spec/values.csv as (row, corner) -> value."""
-    values_path = Path(values_path)
-    if not values_path.is_file():
-        raise BenchError(f"no {values_path} (run signoff run signoff/sitap.toml)")
-    found = {}
-    for line in values_path.read_text().splitlines()[1:]:
-        fields = line.split(",")
-        try:
-            found[fields[0], fields[1]] = float(fields[2])
-        except (IndexError, ValueError):
-            raise BenchError(f"{values_path}: unreadable line {line!r}") from None
-    return found
+    try:
+        rows = read_report_values(values_path)
+    except ReportError as error:
+        raise BenchError(str(error)) from None
+    return {(row, corner): value for row, corners in rows.items() for corner, value in corners.items()}
+
+
+def apply_misses(found, checked, misses, say=print):
+    """Failures left once the listed misses are printed; found maps each checked name to its failures.
+
+    A listed miss that found no failure is itself a failure, so that its row
+    is removed.
+    """
+    failures = []
+    for name in checked:
+        messages = found.get(name, [])
+        if name in misses:
+            if not messages:
+                failures.append(f"{name} passes, so remove its row dibtap:miss:{name}")
+            for message in messages:
+                say(f"  listed miss: {message}")
+        else:
+            failures += messages
+    return failures
 
 
 def check_enable_estimate(measured_us, estimate_us, ratio=ENABLE_ESTIMATE_RATIO):
@@ -360,13 +374,12 @@ def check_enable_estimate(measured_us, estimate_us, ratio=ENABLE_ESTIMATE_RATIO)
 
 def first_read_after_us(spec, settled_us):
     """Time from en rising to the read-out of the first sample whose phase 1 starts settled_us after it."""
-    values = enable_values(spec, None, None, plain=True)
     edges = start_edges(period_ns(spec), 0, ENABLE_PERIODS)
-    ready = values["enable_ns"] + settled_us * 1e3
+    ready = enable_ns(spec) + settled_us * 1e3
     later = [k for k, edge in enumerate(edges) if edge >= ready]
     if not later:
         raise BenchError(f"no sampling phase of the enable bench starts {settled_us:.3f} us after en")
-    return (end_of(spec, 0, later[0]) - values["enable_ns"]) * 1e-3
+    return (end_of(spec, 0, later[0]) - enable_ns(spec)) * 1e-3
 
 
 def compare_enable(values_path, spec_path, sizing_path, bias_report_path, misses=frozenset(), say=print):
@@ -391,12 +404,9 @@ def compare_enable(values_path, spec_path, sizing_path, bias_report_path, misses
     say(f"  enable at tt {measured:.3f} us, estimate {estimate:.3f} us (settled {settled:.3f} us after en, {mirror:.3f} us"
         f" for the P mirror gates and {slew:.3f} us for the Miller capacitance)")
     failure = check_enable_estimate(measured, estimate)
-    if failure and "enable_estimate" in misses:
-        say(f"  listed miss: {failure}")
-    elif failure:
-        raise BenchError(failure)
-    elif "enable_estimate" in misses:
-        raise BenchError("the enable estimate agrees, so remove its row dibtap:miss:enable_estimate")
+    failures = apply_misses({"enable_estimate": [failure] if failure else []}, ["enable_estimate"], misses, say)
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 def listed_misses(pending=PENDING):
@@ -416,31 +426,22 @@ def judge_rows(values_path, configuration=CONFIGURATION, say=print, misses=froze
     this is where they gate. A row named in misses is printed as a listed
     miss rather than failing, and must then miss somewhere.
     """
-    values_path = Path(values_path)
-    if not values_path.is_file():
-        raise BenchError(f"no {values_path} (run signoff run signoff/sitap.toml)")
     try:
         rows = tomllib.loads(Path(configuration).read_text()).get("spec", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise BenchError(f"{configuration}: {error}") from None
     found = read_values(values_path)
-    failures = []
+    missed = {}
     for row in rows:
         low, high = row.get("min", -math.inf), row.get("max", math.inf)
-        missed = []
+        missed[row["name"]] = []
         for corner in row.get("corners", []):
             value = found.get((row["name"], corner))
             if value is None or not low <= value <= high:
-                missed.append(f"{row['name']} at {corner}: {value}, outside {low} to {high}")
+                missed[row["name"]].append(f"{row['name']} at {corner}: {value}, outside {low} to {high}")
             else:
                 say(f"  {row['name']:<22} {corner:<8} {value:.5g} (limits {low} to {high})")
-        if row["name"] in misses:
-            if not missed:
-                failures.append(f"{row['name']} meets its limits at every corner, so remove its row dibtap:miss:{row['name']}")
-            for miss in missed:
-                say(f"  listed miss: {miss}")
-        else:
-            failures += missed
+    failures = apply_misses(missed, list(missed), misses, say)
     if failures:
         raise BenchError("; ".join(failures))
     return len(rows)
@@ -485,13 +486,8 @@ def run_checks(spec_path, sizing_path, build, say=print, misses=frozenset()):
             + f" ({cpu:.1f} s CPU)")
     settle = check_settle(report["settle"]["tt"]["t_settle_ns"], report["settle_long"]["tt"]["t_settle_ns"],
                           sizing["corners"]["tt"]["prediction"]["settling_ns"])
-    for miss, failure in settle.items():
-        if miss in misses:
-            say(f"  listed miss: {failure}")
-        else:
-            failures.append(failure)
-    for miss in sorted({"settle_doubled_phase1", "settle_prediction"} & set(misses) - set(settle)):
-        failures.append(f"the settle check {miss} passes, so remove its row dibtap:miss:{miss}")
+    failures += apply_misses({name: [failure] for name, failure in settle.items()},
+                             ["settle_doubled_phase1", "settle_prediction"], misses, say)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "report.json").write_text(json.dumps({"generator": f"dibtap.benches from {spec_path} and {sizing_path}",
                                                     "failures": failures, "benches": report}, indent=2) + "\n")

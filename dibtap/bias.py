@@ -45,7 +45,7 @@ SHUNT_UNITS = 32
 # Holds shift against the gate capacitance of the followers and the shunt, which would otherwise
 # carry each kick on vmem into the reference for about 100 ns
 SHIFT_DECOUPLING = {"w_um": 8.0, "l_um": 8.0, "units": 4}
-# About 0.25 pF. More moves the regulator's output pole below its loop bandwidth, and none lets the
+# About 0.3 pF. More moves the regulator's output pole below its loop bandwidth, and none lets the
 # gate switch edges move the twocell error by 0.3 %.
 DECOUPLING = {"w_um": 10.0, "l_um": 5.0, "units": 2}
 SWITCH_N = {"w_um": 0.42, "l_um": 0.5}

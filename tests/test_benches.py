@@ -458,3 +458,15 @@ def test_first_read_after_the_references_settle(settled, expected):
     spec = load_spec(SPEC)
     print(f"first read-out after a start-up of {settled} us")
     assert benches.first_read_after_us(spec, settled) == pytest.approx(expected, abs=0.002)
+
+
+@pytest.mark.parametrize("found, misses, left", [
+    ({"settle_prediction": ["off"]}, set(), ["off"]),
+    ({"settle_prediction": ["off"]}, {"settle_prediction"}, []),
+    ({}, {"settle_prediction"}, ["settle_prediction passes, so remove its row dibtap:miss:settle_prediction"]),
+    ({}, {"enable_estimate"}, [])])
+def test_listed_misses_of_the_settle_checks(found, misses, left):
+    printed = []
+    print("settle checks that found", found, "with the misses", sorted(misses))
+    assert benches.apply_misses(found, ["settle_doubled_phase1", "settle_prediction"], misses, printed.append) == left
+    assert bool(printed) == bool(found and misses)
