@@ -422,7 +422,7 @@ Findings of the project's benches
        0.8 pF of decoupling on the follower's reference and 0.3 pF on `vmem` put
        the loop near 20 MHz. The `vcn` stack is drawn four times over at its
        own current density. The bias cell draws 45.4 uA at tt instead of
-       28.5 uA (``make bias``).
+       28.5 uA (``make bias`` at commits 7a2a76d and 1cce6ea).
      - `settle` at every corner, and the `settle` checks of ``make
        benches``: 34.51 ns at tt at commit 7a2a76d, against 25.1 ns from the
        settling relations.
