@@ -11,8 +11,8 @@ from pathlib import Path
 from dibtap.bias import BiasError, startup_estimate_us
 from dibtap.core_report import ReportError, read_values as read_report_values
 from dibtap.corners import CornerError, model_header
-from dibtap.stimulus import CONTROLLER_DELAY_NS, FIRST_EDGE_NS, StimulusError, clock, clock_periods, controls, start_edges
-from dibtap.measure import MeasureError, enable_time_us, fft_figures, read_waveform, settle_figures
+from dibtap.stimulus import CONTROLLER_DELAY_NS, EDGE_NS, FIRST_EDGE_NS, StimulusError, clock, clock_periods, controls, start_edges
+from dibtap.measure import MeasureError, code_figures, enable_time_us, fft_figures, read_waveform, settle_figures
 from dibtap.render import control_ports, environment
 from dibtap.sim import SimulationError, run_deck
 from dibtap.sizing import unit_input_ua
@@ -42,6 +42,9 @@ FIGURES = {
     "fft_long": ("input_hz", "sample_hz", "held0"),
     "settle": ("settle_start", "settle_end"),
     "settle_long": ("settle_start", "settle_end"),
+    "code": tuple(f"code{code}" for code in range(64)),
+    "code_registers": tuple(f"code{code}" for code in range(64)),
+    "code_resample": tuple(f"code{code}" for code in range(64)),
 }
 HOLD_PERIODS = 8
 POWERDOWN_SETTLE_NS = 2000.0
@@ -55,6 +58,13 @@ FFT_LONG_CYCLES = 15
 # THD of held samples a few parts in 1e5 apart needs no tighter tolerance than this
 FFT_RELTOL = "1e-4"
 ENABLE_PERIODS = 12
+# The code bench holds from this long after its gate switches open, then gives every code a slot of its own
+CODE_HOLD_AFTER_NS = 20.0
+CODE_SLOT_NS = 6.0
+CODE_READ_NS = 2.0
+GATE_LEAD_NS = 3.0
+# The codes are compared with each other, so the sampling error common to them needs no tighter tolerance
+CODE_RELTOL = "1e-4"
 SKEW_NS = 1.0
 # The signal current rises once the first tap samples, so its held gates start from a zero sample that matches the bus
 INPUT_DELAY_NS = 8.0
@@ -252,18 +262,95 @@ def disabled_values(spec, sizing, sizing_path):
                 stop_ns=round(read + 1.0, 4), window_ns=window(read))
 
 
+def core_lines(bits):
+    """The core's line ports in the order of line_levels."""
+    return (["gate", "gate_b", "to_in"] + [f"to_out{bit}" for bit in bits] + [f"to_dump{bit}" for bit in bits]
+            + ["direct", "swap"])
+
+
+def line_levels(code, bits):
+    """Levels of the core's lines in hold for one code: gate and input switches open, then the output, dump and sign lines."""
+    magnitude = [bool(code >> bit & 1) for bit in bits]
+    negative = bool(code >> len(bits) & 1)
+    return [False, True, False] + magnitude + [not bit for bit in magnitude] + [negative, not negative]
+
+
+def wave(points):
+    """PWL of a line from (time in ns, level) points."""
+    return "pwl(" + " ".join(f"{time:.4f}n {'{vdd}' if level else 0}" for time, level in points) + ")"
+
+
+def code_lines(bits, edge_ns, open_ns, first_slot_ns, slot_ns=CODE_SLOT_NS):
+    """PWL of every core line: one sampling phase 1 from edge_ns, then every code in turn for slot_ns each.
+
+    The gate switches open at open_ns and the input switches GATE_LEAD_NS
+    later, as the clock generator orders them. Each line moves only where
+    the next code changes it.
+    """
+    names = core_lines(bits)
+    release = open_ns + GATE_LEAD_NS
+    sampling = {"gate": [(0.0, False), (edge_ns + EDGE_NS, False), (edge_ns + 2 * EDGE_NS, True), (open_ns, True)],
+                "to_in": [(0.0, False), (edge_ns + EDGE_NS, False), (edge_ns + 2 * EDGE_NS, True), (release, True)]}
+    sampling["gate_b"] = [(time, not level) for time, level in sampling["gate"]]
+    for bit in bits:
+        sampling[f"to_dump{bit}"] = [(0.0, True), (edge_ns, True), (edge_ns + EDGE_NS, False),
+                                     (release + EDGE_NS, False)]
+    hold = line_levels(0, bits)
+    points = {name: sampling.get(name, [(0.0, level)]) for name, level in zip(names, hold)}
+    for name, level in zip(names, hold):
+        if points[name][-1][1] != level:
+            points[name].append((points[name][-1][0] + EDGE_NS, level))
+    for code in range(2 ** (len(bits) + 1)):
+        start = first_slot_ns + code * slot_ns
+        for name, level in zip(names, line_levels(code, bits)):
+            if points[name][-1][1] != level:
+                points[name] += [(start, not level), (start + EDGE_NS, level)]
+    return {name: wave(line) for name, line in points.items()}
+
+
+def code_values(spec, sizing, sizing_path):
+    """One sampling period of the core, then every code in turn while the gates hold, each read at the end of its slot."""
+    bits = list(range(len(sizing["groups"])))
+    edge = FIRST_EDGE_NS
+    open_ns = round(edge + period_ns(spec) / 2, 4)
+    first_slot = round(open_ns + CODE_HOLD_AFTER_NS, 4)
+    count = 2 ** (len(bits) + 1)
+    slots = [(round(first_slot + (code + 1) * CODE_SLOT_NS - CODE_READ_NS, 4), round(first_slot + (code + 1) * CODE_SLOT_NS, 4))
+             for code in range(count)]
+    return dict(common_values(spec, sizing, sizing_path), lines=code_lines(bits, edge, open_ns, first_slot),
+                order=core_lines(bits), slots=slots, reltol=CODE_RELTOL, stop_ns=slots[-1][1])
+
+
+def code_long_values(form):
+    """The whole tap at every code in turn, read in phase 2: one sample held while the registers step the code, or a new sample each period."""
+    def values(spec, sizing, sizing_path):
+        count = 2 ** (len(sizing["groups"]) + 1)
+        if form == "registers":
+            samples, codes, first = [True] + [False] * count, [FULL_CODE] + list(range(count)), 1
+        else:
+            samples, codes, first = [True] * count, list(range(count)), 0
+        slots = [window(end_of(spec, 0, period)) for period in range(first, first + count)]
+        return dict(common_values(spec, sizing, sizing_path), form=form, clock=clock(period_ns(spec)),
+                    tap=tap(spec, 0, samples, codes), slots=slots, reltol=CODE_RELTOL, stop_ns=round(slots[-1][1] + 1.0, 4))
+
+    return values
+
+
 BENCHES = {"twocell": twocell_values, "twocell_skew_high": skew_values("high"),
            "twocell_skew_low": skew_values("low"), "supply": supply_values,
            "single": single_values, "bus": bus_values, "core_dc": core_dc_values, "hold8": hold8_values,
            "enable": enable_values, "latch": latch_values, "disabled": disabled_values, "fft": fft_values,
            "fft_long": lambda *values: fft_values(*values, samples=FFT_LONG_SAMPLES, cycles=FFT_LONG_CYCLES),
-           "settle": settle_values, "settle_long": lambda *values: settle_values(*values, phase1_scale=2.0)}
+           "settle": settle_values, "settle_long": lambda *values: settle_values(*values, phase1_scale=2.0),
+           "code": code_values, "code_registers": code_long_values("registers"),
+           "code_resample": code_long_values("resample")}
 
 
 def render_bench(name, spec, sizing, sizing_path):
     """Render one bench; the two skewed delay lines share one template."""
     values = BENCHES[name](spec, sizing, sizing_path)
     template = "twocell_skew" if name.startswith("twocell_skew") else name.removesuffix("_long")
+    template = "code_long" if name in ("code_registers", "code_resample") else template
     return environment().get_template(f"benches/{template}.sp.j2").render(name=name, **values)
 
 
@@ -282,19 +369,20 @@ def write_benches(spec_path, sizing_path, build):
     return written
 
 
-def local_deck(deck, corner, models, root=ROOT):
-    """The deck as signoff would run it: the corner's supply and models, and the cells from the build."""
+def local_deck(deck, corner, models, root=ROOT, seed=None):
+    """The deck as signoff would run it: the corner's supply and models, a mismatch sample if seeded, and the cells from the build."""
     lines = deck.replace("{vdd}", f"{corner.supply_v:g}").splitlines()
     title, body = lines[0], lines[1:]
     body = [f'.include "{(root / line.split(chr(34))[1]).as_posix()}"' if line.startswith(".include") else line
             for line in body]
-    return "\n".join([title, *model_header(corner, models), *body]) + "\n"
+    return "\n".join([title, *model_header(corner, models, seed), *body]) + "\n"
 
 
-def run_bench(name, deck, corner, models, folder):
-    """Run one bench at one corner and return its figures and the CPU seconds of its ngspice run."""
+def run_bench(name, deck, corner, models, folder, seed=None):
+    """Run one bench at one corner, or one mismatch sample of it, and return its figures and the CPU seconds of its ngspice run."""
     usage = {}
-    figures = run_deck(local_deck(deck, corner, models), Path(folder) / name / corner.name, name, FIGURES[name], usage)
+    run_folder = Path(folder) / name / (corner.name if seed is None else f"{corner.name}_sample_{seed}")
+    figures = run_deck(local_deck(deck, corner, models, seed=seed), run_folder, name, FIGURES[name], usage)
     values = {}
     for figure in FIGURES[name]:
         value = figures[figure][-1]
@@ -306,8 +394,10 @@ def run_bench(name, deck, corner, models, folder):
             values = {"t_first_us": enable_time_us(figures)}
         elif name.startswith("fft"):
             values = fft_figures(figures)
+        elif name.startswith("code"):
+            values = code_figures(figures)
         elif name.startswith("settle"):
-            values = settle_figures(figures, read_waveform(Path(folder) / name / corner.name / "settle_gate.txt"))
+            values = settle_figures(figures, read_waveform(run_folder / "settle_gate.txt"))
     except MeasureError as error:
         raise BenchError(f"{name} at {corner.name}: {error}") from None
     return values, usage["cpu_s"]

@@ -91,8 +91,8 @@ def crossing_corners(processes, temperatures_c, supply_v):
     return corners
 
 
-def model_header(corner, models_file):
-    """Model lines for one corner, from the combined library's own files.
+def model_header(corner, models_file, seed=None):
+    """Model lines for one corner, from the combined library's own files, with mismatch drawn from seed if one is given.
 
     The combined library's sections fix the resistor and capacitor corner to
     the transistors' one, so the files are included one by one, as signoff
@@ -101,7 +101,7 @@ def model_header(corner, models_file):
     root = Path(models_file).parent
     continuous = root / "continuous"
     lines = [
-        ".param MC_MM_SWITCH=0",
+        f".param MC_MM_SWITCH={0 if seed is None else 1}",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
         ".param process_mc_factor=1",
@@ -119,6 +119,8 @@ def model_header(corner, models_file):
         f".include {root / 'rescap' / f'{rescap}__lin.spice'}",
         f".temp {corner.temperature_c:g}",
     ]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
     missing = [line.split(None, 1)[1] for line in lines if line.startswith(".include") and not Path(line.split(None, 1)[1]).is_file()]
     if missing:
         raise CornerError(f"no model file {missing[0]}")

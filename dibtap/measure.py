@@ -264,9 +264,57 @@ def settle_figures(figures, waveform):
     return {"t_settle_ns": max(times)}
 
 
-USAGE = "usage: python -m dibtap.measure enable [LOG] | fft [LOG] | settle [LOG [WAVEFORM]]"
-MOST_ARGUMENTS = {"enable": 2, "fft": 2, "settle": 3}
-EXPECTED = {"enable": (), "fft": ("input_hz", "sample_hz"), "settle": ("settle_start", "settle_end")}
+def coefficient(code, magnitude_bits=5):
+    """Signed coefficient of a sign-magnitude code, in steps: the top bit is the sign."""
+    magnitude = code & (2**magnitude_bits - 1)
+    return -magnitude if code >> magnitude_bits & 1 else magnitude
+
+
+def inl_lsb(outputs, magnitude_bits=5):
+    """Worst deviation of the outputs from the line through the two full-scale codes, in steps of that line, and its code.
+
+    outputs maps every code of the sign and magnitude bits to the tap's
+    output. The line's step must be positive, so a tap that inverts fails
+    rather than giving a small INL.
+    """
+    count = 2 ** (magnitude_bits + 1)
+    codes = sorted(outputs)
+    if codes != list(range(count)):
+        missing = sorted(set(range(count)) - set(codes))
+        raise MeasureError(f"the codes are not 0 to {count - 1} once each (missing {missing[:4]}, found {len(codes)})")
+    values = np.array([outputs[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("an output is NaN or infinite")
+    full = 2**magnitude_bits - 1
+    plus, minus = outputs[full], outputs[count - 1]
+    step = (plus - minus) / (2 * full)
+    if not step > 0:
+        raise MeasureError(f"the output at +{full} ({plus:.6g}) does not lie above the one at -{full} ({minus:.6g})")
+    middle = (plus + minus) / 2
+    deviation = (values - middle - step * np.array([coefficient(code, magnitude_bits) for code in codes])) / step
+    worst = int(np.argmax(np.abs(deviation)))
+    return float(abs(deviation[worst])), codes[worst]
+
+
+def code_figures(figures, magnitude_bits=5):
+    """INL of the code bench's outputs, printed as code0 to code63."""
+    outputs = {}
+    for name, values in figures.items():
+        match = re.fullmatch(r"code(\d+)", name)
+        if match:
+            if len(values) != 1:
+                raise MeasureError(f"the code bench printed {name} {len(values)} times")
+            outputs[int(match.group(1))] = values[0]
+    if not outputs:
+        raise MeasureError("the code bench printed no outputs")
+    inl, worst = inl_lsb(outputs, magnitude_bits)
+    return {"inl_lsb": inl, "inl_code": worst}
+
+
+USAGE = "usage: python -m dibtap.measure enable [LOG] | fft [LOG] | settle [LOG [WAVEFORM]] | code [LOG]"
+MOST_ARGUMENTS = {"enable": 2, "fft": 2, "settle": 3, "code": 2}
+EXPECTED = {"enable": (), "fft": ("input_hz", "sample_hz"), "settle": ("settle_start", "settle_end"),
+            "code": tuple(f"code{code}" for code in range(64))}
 
 
 def main(argv=None):
@@ -285,6 +333,8 @@ def main(argv=None):
             results = {"t_first_us": enable_time_us(figures)}
         elif kind == "fft":
             results = fft_figures(figures)
+        elif kind == "code":
+            results = code_figures(figures)
         else:
             waveform = Path(paths[1]) if len(paths) == 2 else log.parent / "settle_gate.txt"
             results = settle_figures(figures, read_waveform(waveform))
