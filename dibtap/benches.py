@@ -12,7 +12,8 @@ from dibtap.bias import BiasError, startup_estimate_us
 from dibtap.core_report import ReportError, read_values as read_report_values
 from dibtap.corners import CornerError, model_header
 from dibtap.stimulus import CONTROLLER_DELAY_NS, FIRST_EDGE_NS, StimulusError, clock, clock_periods, controls, start_edges
-from dibtap.measure import MeasureError, enable_time_us, fft_figures, read_waveform, settle_figures
+from dibtap.measure import (MeasureError, enable_time_us, fft_figures, held_spread, ktc_hand_v2, noise_figures,
+                            read_transfer, read_waveform, settle_figures, trnoise_amplitude)
 from dibtap.render import control_ports, environment
 from dibtap.sim import SimulationError, run_deck
 from dibtap.sizing import unit_input_ua
@@ -42,6 +43,9 @@ FIGURES = {
     "fft_long": ("input_hz", "sample_hz", "held0"),
     "settle": ("settle_start", "settle_end"),
     "settle_long": ("settle_start", "settle_end"),
+    "noise": ("kelvin", "signal_ua", "g_m_a", "g_m_b", "r_na", "r_pa", "r_nb", "r_pb", "gm_n_a", "gm_p_a", "gm_n_b",
+              "gm_p_b"),
+    "ktc_static": ("held0",),
 }
 HOLD_PERIODS = 8
 POWERDOWN_SETTLE_NS = 2000.0
@@ -66,6 +70,17 @@ SETTLE_AGREEMENT = 0.10
 SETTLE_PREDICTION_RATIO = 1.5
 # The hand estimate of the regulator's start-up must agree as closely with the enable bench
 ENABLE_ESTIMATE_RATIO = 1.5
+# The sampled noise is integrated from well below the sampling rate to ten times the fastest gate switch edge
+NOISE_BAND_HZ = (1e3, 1e10)
+NOISE_POINTS_PER_DECADE = 20
+# The total noise per half must lie within this power ratio of the hand kT/C value, and the static
+# check's spread within this ratio of its rms, so that a factor of 2 in power is caught
+NOISE_HAND_RATIO = (0.7, 1.4)
+STATIC_HAND_RATIO = (0.8, 1.25)
+# Enough held samples for the spread to be known within about 10 %, one sampling period each
+STATIC_SAMPLES = 50
+STATIC_NOISE_STEP_NS = 2.0
+STATIC_WINDOW_NS = 20.0
 CONFIGURATION = ROOT / "signoff" / "sitap.toml"
 PENDING = ROOT / "signoff" / "pending"
 QUIESCENT_TOLERANCE = 0.10
@@ -252,12 +267,24 @@ def disabled_values(spec, sizing, sizing_path):
                 stop_ns=round(read + 1.0, 4), window_ns=window(read))
 
 
+def noise_values(spec, sizing, sizing_path):
+    """The core sampling at zero input, with test currents into each input node and across each gate switch."""
+    inputs = {"a": "inp", "b": "inn"}
+    sources = [{"name": f"in_{half}", "nodes": f"0 {node}"} for half, node in inputs.items()]
+    sources += [{"name": f"{side}{half}", "nodes": f"{node} xcore.xhalf_{half}.g{side}"}
+                for half, node in inputs.items() for side in ("n", "p")]
+    return dict(common_values(spec, sizing, sizing_path), inputs=inputs, sources=sources,
+                low_hz=f"{NOISE_BAND_HZ[0]:g}", band_hz=[f"{value:g}" for value in NOISE_BAND_HZ],
+                points_per_decade=NOISE_POINTS_PER_DECADE)
+
+
 BENCHES = {"twocell": twocell_values, "twocell_skew_high": skew_values("high"),
            "twocell_skew_low": skew_values("low"), "supply": supply_values,
            "single": single_values, "bus": bus_values, "core_dc": core_dc_values, "hold8": hold8_values,
            "enable": enable_values, "latch": latch_values, "disabled": disabled_values, "fft": fft_values,
            "fft_long": lambda *values: fft_values(*values, samples=FFT_LONG_SAMPLES, cycles=FFT_LONG_CYCLES),
-           "settle": settle_values, "settle_long": lambda *values: settle_values(*values, phase1_scale=2.0)}
+           "settle": settle_values, "settle_long": lambda *values: settle_values(*values, phase1_scale=2.0),
+           "noise": noise_values}
 
 
 def render_bench(name, spec, sizing, sizing_path):
@@ -308,6 +335,10 @@ def run_bench(name, deck, corner, models, folder):
             values = fft_figures(figures)
         elif name.startswith("settle"):
             values = settle_figures(figures, read_waveform(Path(folder) / name / corner.name / "settle_gate.txt"))
+        elif name == "noise":
+            values = noise_figures(figures, Path(folder) / name / corner.name)
+        elif name == "ktc_static":
+            values = held_spread(figures)
     except MeasureError as error:
         raise BenchError(f"{name} at {corner.name}: {error}") from None
     return values, usage["cpu_s"]

@@ -264,9 +264,192 @@ def settle_figures(figures, waveform):
     return {"t_settle_ns": max(times)}
 
 
-USAGE = "usage: python -m dibtap.measure enable [LOG] | fft [LOG] | settle [LOG [WAVEFORM]]"
-MOST_ARGUMENTS = {"enable": 2, "fft": 2, "settle": 3}
-EXPECTED = {"enable": (), "fft": ("input_hz", "sample_hz"), "settle": ("settle_start", "settle_end")}
+BOLTZMANN_J_PER_K = 1.380649e-23
+NOISE_FIGURES = ("kelvin", "signal_ua", "g_m_a", "g_m_b", "r_na", "r_pa", "r_nb", "r_pb", "gm_n_a", "gm_p_a", "gm_n_b",
+                 "gm_p_b")
+GATE_SWITCHES = ("na", "pa", "nb", "pb")
+# gm_N + gm_P read across the switches must give the G_m read at the input node
+TRANSCONDUCTANCE_AGREEMENT = 0.02
+
+
+def integrate_spectrum(frequency, density):
+    """Integral of a non-negative density over frequency, each interval taken as a power law between its points.
+
+    A power law follows a noise density or a transfer on a logarithmic grid far
+    closer than a straight line, and is what ngspice's own noise totals use.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise MeasureError("a spectrum needs frequencies and densities of the same length, at least two of each")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(density)):
+        raise MeasureError("the spectrum holds NaN or infinite values")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the spectrum's frequencies must be positive and rise")
+    if np.any(density < 0):
+        raise MeasureError("the spectrum holds a negative density")
+    total = 0.0
+    for f1, f2, s1, s2 in zip(frequency[:-1], frequency[1:], density[:-1], density[1:]):
+        if s1 > 0 and s2 > 0:
+            exponent = math.log(s2 / s1) / math.log(f2 / f1)
+            if abs(exponent + 1) < 1e-9:
+                total += s1 * f1 * math.log(f2 / f1)
+            else:
+                total += s1 * f1 / (exponent + 1) * ((f2 / f1) ** (exponent + 1) - 1)
+        else:
+            total += 0.5 * (s1 + s2) * (f2 - f1)
+    return total
+
+
+def read_noise_totals(path):
+    """Integrated noise of an ngspice noise run written by 'print all', as name -> value."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no noise totals {path}")
+    totals = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        words = line.split("=")
+        try:
+            if len(words) != 2:
+                raise ValueError
+            value = float(words[1])
+        except ValueError:
+            raise MeasureError(f"line {number} of {path} is not 'name = value': {line.strip()}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"line {number} of {path} gives {words[0].strip()} as {value}")
+        totals[words[0].strip()] = value
+    if "onoise_total" not in totals:
+        raise MeasureError(f"{path} holds no onoise_total")
+    return totals
+
+
+def gate_switch_noise(totals):
+    """The kit's own output noise of every gate switch and dummy, summed, from a noise run's totals.
+
+    A device's total is a name under onoise_total whose parent name is not
+    itself listed; the longer names are its parts (id, rd, 1overf and so on).
+    Every half must show both of its gate switches, or the run is not the
+    noise bench's.
+    """
+    devices = {name: value for name, value in totals.items()
+               if name.startswith("onoise_total.") and name.rsplit(".", 1)[0] not in totals}
+    switches = {name: value for name, value in devices.items() if ".xgsw_" in name}
+    for half in ("a", "b"):
+        for side in ("n", "p"):
+            if not any(f"xhalf_{half}.xgsw_{side}." in name for name in switches):
+                raise MeasureError(f"the noise totals hold no gate switch {side} of half {half}")
+    return sum(switches.values())
+
+
+def read_transfer(path):
+    """Frequency and |H|^2 of one transfer written by the noise bench."""
+    columns = read_waveform(path)
+    if "frequency" not in columns or len(columns) != 2:
+        raise MeasureError(f"{path} must hold a frequency column and one transfer")
+    name = next(key for key in columns if key != "frequency")
+    return columns["frequency"], columns[name]
+
+
+def switch_noise_v2(kelvin, resistances, transfers):
+    """Held noise of the gate switches taken as resistors of their on-resistance: sum of 4 kT / R times the integral of |H|^2."""
+    if not (math.isfinite(kelvin) and kelvin > 0):
+        raise MeasureError(f"the temperature of {kelvin} K is not positive")
+    total = 0.0
+    for name, resistance in resistances.items():
+        if not (math.isfinite(resistance) and resistance > 0):
+            raise MeasureError(f"gate switch {name} has an on-resistance of {resistance} ohm")
+        total += 4 * BOLTZMANN_J_PER_K * kelvin / resistance * integrate_spectrum(*transfers[name])
+    return total
+
+
+def noise_figures(figures, folder):
+    """SNR and the sampled noise of the noise bench, the kit's gate switch noise replaced by the switches' thermal term.
+
+    The noise totals and the switches' transfers are read from the run's
+    folder. Every voltage is the held current of a half referred to its gates
+    through G_m, so the differential total times G_m squared is the held
+    current noise of the tap.
+    """
+    try:
+        values = {name: figures[name][-1] for name in NOISE_FIGURES}
+    except KeyError as error:
+        raise MeasureError(f"the noise bench printed no {error.args[0]}") from None
+    for name, value in values.items():
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"the noise bench printed {name} = {value}, which must be positive")
+    for half in ("a", "b"):
+        g_m, parts = values[f"g_m_{half}"], values[f"gm_n_{half}"] + values[f"gm_p_{half}"]
+        if abs(parts - g_m) > TRANSCONDUCTANCE_AGREEMENT * g_m:
+            raise MeasureError(f"half {half}: gm_N + gm_P is {parts * 1e6:.2f} uS against G_m {g_m * 1e6:.2f} uS")
+
+    # Replace the kit's switch noise with the switches' thermal term
+    folder = Path(folder)
+    totals = read_noise_totals(folder / "noise_totals.txt")
+    kit_switches = gate_switch_noise(totals)
+    rest = totals["onoise_total"] - kit_switches
+    if not rest > 0:
+        raise MeasureError(f"the noise without the gate switches is {rest:g} V^2")
+    transfers = {name: read_transfer(folder / f"transfer_{name}.txt") for name in GATE_SWITCHES}
+    switches = switch_noise_v2(values["kelvin"], {name: values[f"r_{name}"] for name in GATE_SWITCHES}, transfers)
+    total = rest + switches
+
+    # Refer to the held current and compare with the sine's power
+    g_m = (values["g_m_a"] + values["g_m_b"]) / 2
+    signal = 2 * values["signal_ua"] * 1e-6
+    return {"snr_db": 10 * math.log10(signal**2 / 2 / (g_m**2 * total)),
+            "noise_uv": math.sqrt(total / 2) * 1e6,
+            "switch_share": switches / total,
+            "kit_switch_ratio": kit_switches / switches,
+            "held_noise_na": g_m * math.sqrt(total) * 1e9}
+
+
+def ktc_hand_v2(noise_factor, kelvin, capacitance_f):
+    """Sampled gate noise of one half by hand, (2/3) m_th kT / C_g (report equation 38)."""
+    for name, value in (("noise factor", noise_factor), ("temperature", kelvin), ("C_g", capacitance_f)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"the {name} of {value} must be positive")
+    return 2 / 3 * noise_factor * BOLTZMANN_J_PER_K * kelvin / capacitance_f
+
+
+def trnoise_amplitude(total_v2, transfers, step_s):
+    """rms per step of a trnoise current at each half's input node that holds total_v2 across the halves.
+
+    trnoise interpolates its samples linearly, so its one-sided density is
+    2 NA^2 step sinc^4(f step), which each transfer |H|^2 then shapes.
+    """
+    if not (math.isfinite(total_v2) and total_v2 > 0 and math.isfinite(step_s) and step_s > 0):
+        raise MeasureError(f"no trnoise amplitude for a total of {total_v2:g} V^2 and a step of {step_s:g} s")
+    if not transfers:
+        raise MeasureError("no transfer to size the trnoise source against")
+    shaped = sum(integrate_spectrum(frequency, np.asarray(transfer) * np.sinc(np.asarray(frequency) * step_s) ** 4)
+                 for frequency, transfer in transfers)
+    if not shaped > 0:
+        raise MeasureError("the transfers to the held voltage are zero")
+    return math.sqrt(total_v2 / (2 * step_s * shaped))
+
+
+def held_spread(figures):
+    """Standard deviation of the static check's held samples, in nA, and their count."""
+    indices = sorted(int(match.group(1)) for name in figures if (match := re.fullmatch(r"held(\d+)", name)))
+    if len(indices) < 2:
+        raise MeasureError(f"the static check printed {len(indices)} held samples, too few for a spread")
+    if indices != list(range(len(indices))):
+        raise MeasureError("the static check's held samples are not numbered from 0 without gaps")
+    samples = np.array([figures[f"held{index}"][-1] for index in indices])
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("the held samples hold NaN or infinite values")
+    spread = float(np.std(samples, ddof=1))
+    if not spread > 0:
+        raise MeasureError("the held samples do not spread, so the noise source did not act")
+    return {"held_std_na": spread * 1e9, "samples": len(indices)}
+
+
+USAGE = "usage: python -m dibtap.measure enable [LOG] | fft [LOG] | settle [LOG [WAVEFORM]] | noise [LOG]"
+MOST_ARGUMENTS = {"enable": 2, "fft": 2, "settle": 3, "noise": 2}
+EXPECTED = {"enable": (), "fft": ("input_hz", "sample_hz"), "settle": ("settle_start", "settle_end"),
+            "noise": NOISE_FIGURES}
 
 
 def main(argv=None):
@@ -285,6 +468,8 @@ def main(argv=None):
             results = {"t_first_us": enable_time_us(figures)}
         elif kind == "fft":
             results = fft_figures(figures)
+        elif kind == "noise":
+            results = noise_figures(figures, log.parent)
         else:
             waveform = Path(paths[1]) if len(paths) == 2 else log.parent / "settle_gate.txt"
             results = settle_figures(figures, read_waveform(waveform))
