@@ -11,12 +11,13 @@ from pathlib import Path
 from dibtap.bias import BiasError, startup_estimate_us
 from dibtap.core_report import ReportError, read_values as read_report_values
 from dibtap.corners import CornerError, model_header
+from dibtap.phases import PhaseError, Timing, tap_lines
 from dibtap.stimulus import CONTROLLER_DELAY_NS, FIRST_EDGE_NS, StimulusError, clock, clock_periods, controls, start_edges
 from dibtap.measure import (MeasureError, enable_time_us, fft_figures, held_spread, ktc_hand_v2, noise_figures,
                             read_transfer, read_waveform, settle_figures, trnoise_amplitude)
 from dibtap.render import control_ports, environment
 from dibtap.sim import SimulationError, run_deck
-from dibtap.sizing import unit_input_ua
+from dibtap.sizing import REPORT_SNR_RATIO, unit_input_ua
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, load_spec, models_file, spec_corners
 
@@ -77,10 +78,14 @@ NOISE_POINTS_PER_DECADE = 20
 # check's spread within this ratio of its rms, so that a factor of 2 in power is caught
 NOISE_HAND_RATIO = (0.7, 1.4)
 STATIC_HAND_RATIO = (0.8, 1.25)
-# Enough held samples for the spread to be known within about 10 %, one sampling period each
-STATIC_SAMPLES = 50
+# Forty held samples, one sampling period each, give the spread within about 11 % (1 / sqrt(2 (N - 1)))
+# in near two minutes of CPU
+STATIC_SAMPLES = 40
 STATIC_NOISE_STEP_NS = 2.0
 STATIC_WINDOW_NS = 20.0
+# The held samples move by under 1 nA between reltol 1e-3 and 1e-5, against a spread near 25 nA,
+# and the looser tolerance saves a third of the run time
+STATIC_RELTOL = "1e-3"
 CONFIGURATION = ROOT / "signoff" / "sitap.toml"
 PENDING = ROOT / "signoff" / "pending"
 QUIESCENT_TOLERANCE = 0.10
@@ -276,6 +281,28 @@ def noise_values(spec, sizing, sizing_path):
     return dict(common_values(spec, sizing, sizing_path), inputs=inputs, sources=sources,
                 low_hz=f"{NOISE_BAND_HZ[0]:g}", band_hz=[f"{value:g}" for value in NOISE_BAND_HZ],
                 points_per_decade=NOISE_POINTS_PER_DECADE)
+
+
+def static_values(spec, sizing, sizing_path, amplitude_na, samples=STATIC_SAMPLES):
+    """The core on ideal lines, sampling zero input every period with a trnoise current at each input node.
+
+    Each held sample is read at the end of its own phase 2, so every period
+    gives one sample.
+    """
+    period = period_ns(spec)
+    try:
+        lines, _ = tap_lines(Timing(period), 0, [True] * samples, [FULL_CODE] * samples, "{vdd}")
+    except PhaseError as error:
+        raise BenchError(f"ktc_static: {error}") from None
+    windows = [(round((k + 1) * period - STATIC_WINDOW_NS, 4), round((k + 1) * period, 4)) for k in range(samples)]
+    return dict(common_values(spec, sizing, sizing_path), lines=lines, windows=windows, samples=samples,
+                amplitude_na=f"{amplitude_na:.4g}", noise_step_ns=f"{STATIC_NOISE_STEP_NS:g}", reltol=STATIC_RELTOL,
+                stop_ns=round(windows[-1][1] + 1.0, 4))
+
+
+def render_static(spec, sizing, sizing_path, amplitude_na, samples=STATIC_SAMPLES):
+    values = static_values(spec, sizing, sizing_path, amplitude_na, samples)
+    return environment().get_template("benches/ktc_static.sp.j2").render(name="ktc_static", **values)
 
 
 BENCHES = {"twocell": twocell_values, "twocell_skew_high": skew_values("high"),
@@ -490,8 +517,78 @@ def check_settle(normal_ns, long_ns, predicted_ns, agreement=SETTLE_AGREEMENT, r
     return failures
 
 
+def check_noise_hand(noise_uv, hand_v2, ratio=NOISE_HAND_RATIO):
+    """A failure when the noise bench's total per half and the hand kT/C value differ in power by more than ratio."""
+    measured = (noise_uv * 1e-6) ** 2 / hand_v2
+    if not ratio[0] <= measured <= ratio[1]:
+        return (f"noise at tt reads {noise_uv:.1f} uV a half, {measured:.2f} times the power of the hand value"
+                f" {math.sqrt(hand_v2) * 1e6:.1f} uV (limit {ratio[0]} to {ratio[1]})")
+    return None
+
+
+def check_static(held_std_na, hand_na, ratio=STATIC_HAND_RATIO):
+    """A failure when the static check's spread and the hand value of the held current differ by more than ratio."""
+    measured = held_std_na / hand_na
+    if not ratio[0] <= measured <= ratio[1]:
+        return (f"ktc_static at tt spreads {held_std_na:.2f} nA, {measured:.2f} times the hand value {hand_na:.2f} nA"
+                f" (limit {ratio[0]} to {ratio[1]})")
+    return None
+
+
+def static_amplitude_na(noise, folder, step_ns=STATIC_NOISE_STEP_NS):
+    """trnoise amplitude at each input node that gives the noise bench's differential total."""
+    try:
+        transfers = [read_transfer(Path(folder) / f"transfer_in_{half}.txt") for half in ("a", "b")]
+        return trnoise_amplitude(2 * (noise["noise_uv"] * 1e-6) ** 2, transfers, step_ns * 1e-9) * 1e9
+    except MeasureError as error:
+        raise BenchError(f"ktc_static: {error}") from None
+
+
+def noise_checks(spec, sizing, sizing_path, build, say=print):
+    """noise at tt against the hand kT/C value, then the static check with a trnoise source sized from its total.
+
+    Returns the failures keyed by their miss names and the report entries.
+    The static check runs after noise, whose run folder holds the transfers
+    that size its source.
+    """
+    corner = next(corner for corner in spec_corners(spec) if corner.name == "tt")
+    folder = Path(build) / "core"
+    noise, noise_cpu = run_bench("noise", (Path(build) / "benches" / "noise.sp").read_text(), corner, models_file(spec),
+                                 folder)
+    amplitude = static_amplitude_na(noise, folder / "noise" / corner.name)
+    deck = render_static(spec, sizing, sizing_path, amplitude)
+    (Path(build) / "benches" / "ktc_static.sp").write_text(deck)
+    say(f"benches: wrote {Path(build) / 'benches' / 'ktc_static.sp'} with {amplitude:.4g} nA of trnoise at each input")
+    static, static_cpu = run_bench("ktc_static", deck, corner, models_file(spec), folder)
+
+    # Hand values of one half at tt
+    prediction = sizing["corners"]["tt"]["prediction"]
+    kelvin = corner.temperature_c + 273.15
+    hand_v2 = ktc_hand_v2(spec["memory"]["noise_factor"], kelvin, prediction["gate_capacitance_ff"] * 1e-15)
+    hand_na = math.sqrt(2 * hand_v2) * prediction["gm_us"] * 1e-6 * 1e9
+    predicted_na = noise["held_noise_na"]
+
+    say(f"  noise       tt       snr_db {noise['snr_db']:.2f} against {sizing['budget']['snr_db']:.2f} from the sizing,"
+        f" {noise['noise_uv']:.1f} uV a half against {math.sqrt(hand_v2) * 1e6:.1f} uV by hand"
+        f" (power ratio {(noise['noise_uv'] * 1e-6) ** 2 / hand_v2:.2f}), switch share {noise['switch_share']:.3f},"
+        f" the kit's switch noise {noise['kit_switch_ratio']:.2f} of a resistor's ({noise_cpu:.1f} s CPU)")
+    say(f"  noise       tt       cascode SNR ratio {sizing['operating_point']['cascode_snr_ratio']:.4f}"
+        f" against the report's {REPORT_SNR_RATIO}")
+    say(f"  ktc_static  tt       {static['samples']} held samples spread {static['held_std_na']:.2f} nA against"
+        f" {hand_na:.2f} nA by hand and {predicted_na:.2f} nA from noise ({static_cpu:.1f} s CPU)")
+    failures = {}
+    for name, failure in (("noise_hand", check_noise_hand(noise["noise_uv"], hand_v2)),
+                          ("ktc_static", check_static(static["held_std_na"], hand_na))):
+        failures[name] = [failure] if failure else []
+    report = {"noise": {"tt": dict(noise, hand_uv=math.sqrt(hand_v2) * 1e6, cpu_s=round(noise_cpu, 2))},
+              "ktc_static": {"tt": dict(static, amplitude_na=amplitude, hand_na=hand_na, noise_na=predicted_na,
+                                        cpu_s=round(static_cpu, 2))}}
+    return failures, report
+
+
 def run_checks(spec_path, sizing_path, build, say=print, misses=frozenset()):
-    """The DC check of J_AB at every corner, the long hold at the extreme corners and settle's own checks at tt.
+    """The DC check of J_AB at every corner, the long hold at the extreme corners, and settle's, noise's and the static
+    check's own checks at tt.
 
     A failure whose name is in misses is printed as a listed miss.
     """
@@ -501,9 +598,12 @@ def run_checks(spec_path, sizing_path, build, say=print, misses=frozenset()):
     folder = Path(build) / "core"
     decks = {name: (Path(build) / "benches" / f"{name}.sp").read_text() for name in CHECKS}
     jobs = [(name, corners[corner]) for name, wanted in CHECKS.items() for corner in (wanted or corners)]
-    say(f"benches: running {', '.join(CHECKS)} in {len(jobs)} runs in {folder}")
+    say(f"benches: running {', '.join(CHECKS)} in {len(jobs)} runs in {folder}, and noise and ktc_static at tt")
+    noise_lines = []
     with ThreadPoolExecutor(max(1, min(len(jobs), os.cpu_count() or 1))) as pool:
+        noise = pool.submit(noise_checks, spec, sizing, sizing_path, build, noise_lines.append)
         results = list(pool.map(lambda job: run_bench(job[0], decks[job[0]], job[1], models_file(spec), folder), jobs))
+        noise_failures, noise_report = noise.result()
 
     # Judge and print
     failures, report = [], {}
@@ -519,6 +619,10 @@ def run_checks(spec_path, sizing_path, build, say=print, misses=frozenset()):
                           sizing["corners"]["tt"]["prediction"]["settling_ns"])
     failures += apply_misses({name: [failure] for name, failure in settle.items()},
                              ["settle_doubled_phase1", "settle_prediction"], misses, say)
+    for line in noise_lines:
+        say(line)
+    failures += apply_misses(noise_failures, list(noise_failures), misses, say)
+    report.update(noise_report)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "report.json").write_text(json.dumps({"generator": f"dibtap.benches from {spec_path} and {sizing_path}",
                                                     "failures": failures, "benches": report}, indent=2) + "\n")

@@ -353,7 +353,11 @@ def read_transfer(path):
 
 
 def switch_noise_v2(kelvin, resistances, transfers):
-    """Held noise of the gate switches taken as resistors of their on-resistance: sum of 4 kT / R times the integral of |H|^2."""
+    """Held noise of the gate switches taken as resistors of their on-resistance.
+
+    Each switch adds 4 kT / R_on times the integral of |H|^2 from a current
+    across it to the held voltage.
+    """
     if not (math.isfinite(kelvin) and kelvin > 0):
         raise MeasureError(f"the temperature of {kelvin} K is not positive")
     total = 0.0

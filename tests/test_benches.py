@@ -470,3 +470,115 @@ def test_listed_misses_of_the_settle_checks(found, misses, left):
     print("settle checks that found", found, "with the misses", sorted(misses))
     assert benches.apply_misses(found, ["settle_doubled_phase1", "settle_prediction"], misses, printed.append) == left
     assert bool(printed) == bool(found and misses)
+
+
+# Noise against the hand kT/C value
+
+
+@pytest.mark.parametrize("ratio, fails", [(0.69, True), (0.71, False), (1.39, False), (1.41, True), (2.0, True),
+                                          (math.nan, True)])
+def test_noise_against_the_hand_value(ratio, fails):
+    hand_v2 = 6.5e-9
+    noise_uv = math.sqrt(ratio * hand_v2) * 1e6 if math.isfinite(ratio) else math.nan
+    print(f"noise of {noise_uv:.2f} uV a half, {ratio} times the power of the hand value")
+    failure = benches.check_noise_hand(noise_uv, hand_v2)
+    assert (failure is not None) == fails
+    if fails:
+        assert "noise at tt" in failure
+
+
+@pytest.mark.parametrize("ratio, fails", [
+    (0.79, True), (0.81, False), (1.24, False), (1.26, True), (math.sqrt(2), True), (math.nan, True)])
+def test_static_spread_against_the_hand_value(ratio, fails):
+    print(f"static spread {ratio} times the hand value")
+    failure = benches.check_static(20.0 * ratio, 20.0)
+    assert (failure is not None) == fails
+
+
+STATIC_AMPLITUDE_NA = 30.0
+
+
+@pytest.fixture(scope="module")
+def static_deck(spec, sizing):
+    return benches.render_static(spec, sizing, EXAMPLE.relative_to(ROOT).as_posix(), STATIC_AMPLITUDE_NA)
+
+
+def test_static_deck_passes_the_generic_checks(static_deck):
+    decks = {"ktc_static": static_deck}
+    print("static check deck from the example sizing through the checks of every bench deck")
+    test_deck_has_title_and_supply(decks, "ktc_static")
+    test_deck_includes_every_core_netlist(decks, "ktc_static")
+    test_deck_has_no_multiplier_on_project_cells(decks, "ktc_static")
+    test_deck_prints_every_figure_with_one_thread(decks, "ktc_static")
+
+
+def test_static_deck_samples_and_reads_every_period(spec, sizing, static_deck):
+    values = benches.static_values(spec, sizing, EXAMPLE.as_posix(), STATIC_AMPLITUDE_NA)
+    period = benches.period_ns(spec)
+    printed = [line.split()[1] for line in control_block(static_deck) if line.strip().startswith("print held")]
+    print(f"{len(printed)} held samples printed, windows {values['windows'][:2]} ...")
+    assert printed == [f"held{index}" for index in range(benches.STATIC_SAMPLES)]
+    assert len(re.findall(r"trnoise\(30n 2n 0 0\)", static_deck)) == 2
+    for index, (start, end) in enumerate(values["windows"]):
+        # Phase 2 runs from half a period plus 4.5 ns to a period plus 3.5 ns after the sampling edge
+        assert index * period + period / 2 + 4.5 < start < end < (index + 1) * period + 3.5
+    assert values["stop_ns"] > values["windows"][-1][1]
+
+
+def test_static_amplitude_from_the_noise_run():
+    # 2 x (78 uV)^2 through two flat transfers of 1e5 V^2/A^2 up to 1 GHz. The source's density
+    # 2 NA^2 T sinc^4(f T) integrates to 2 NA^2 / 3 for T = 2 ns, all of it inside the band, so
+    # NA = sqrt(2 x (78 uV)^2 / (2 x 2 x 1e5 / 3)) = 302.1 nA
+    amplitude = benches.static_amplitude_na({"noise_uv": 78.0}, Path(__file__).parent / "cases" / "noise")
+    expected = math.sqrt(2 * 78e-6**2 / (2 * 2 * 1e5 / 3)) * 1e9
+    print(f"trnoise amplitude {amplitude:.2f} nA against {expected:.2f} nA by hand")
+    assert amplitude == pytest.approx(expected, rel=0.03)
+
+
+def test_static_amplitude_without_the_noise_run_fails(tmp_path):
+    print("sizing the trnoise source from a folder without the noise run")
+    with pytest.raises(BenchError, match="ktc_static: no waveform file"):
+        benches.static_amplitude_na({"noise_uv": 78.0}, tmp_path)
+
+
+def test_noise_deck_probes_every_gate_switch(decks):
+    deck = decks["noise"]
+    print("test currents and held nodes of the noise deck")
+    for half, node in (("a", "inp"), ("b", "inn")):
+        assert f"itest_in_{half} 0 {node} dc 0 ac 0" in deck
+        for side in ("n", "p"):
+            assert f"itest_{side}{half} {node} xcore.xhalf_{half}.g{side} dc 0 ac 0" in deck
+            assert f"alter eheld_{side}{half} gain=$&weight_{side}_{half}" in deck
+            assert f"wrdata transfer_{side}{half}.txt" in deck
+    assert "set sqrnoise" in deck and "print all > noise_totals.txt" in deck
+    assert re.search(r"^noise v\(held_a, held_b\) itest_in_a dec 20 1000 1e\+10 1$", deck, re.M)
+
+
+@pytest.mark.parametrize("found, misses, left", [
+    ({"noise_hand": ["off"], "ktc_static": []}, set(), ["off"]),
+    ({"noise_hand": ["off"], "ktc_static": ["wide"]}, {"noise_hand", "ktc_static"}, []),
+    ({"noise_hand": [], "ktc_static": ["wide"]}, {"noise_hand", "ktc_static"},
+     ["noise_hand passes, so remove its row dibtap:miss:noise_hand"])])
+def test_listed_misses_of_the_noise_checks(found, misses, left):
+    print("noise checks that found", found, "with the misses", sorted(misses))
+    assert benches.apply_misses(found, ["noise_hand", "ktc_static"], misses, lambda line: None) == left
+
+
+def test_noise_checks_hold_both_figures_to_the_hand_value(spec, sizing, monkeypatch, tmp_path):
+    # By hand at 27 C: (2/3) k 300.15 K / 419.6864 fF = 6.5832e-9 V^2, 81.14 uV a half, and the held
+    # differential current sqrt(2 x 6.5832e-9) x 140.1925 uS = 16.086 nA
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "noise.sp").write_text("* noise\n")
+    runs = {"noise": {"snr_db": 61.3, "noise_uv": 81.14 * math.sqrt(2.4), "switch_share": 0.14,
+                      "kit_switch_ratio": 0.4, "held_noise_na": 24.4},
+            "ktc_static": {"held_std_na": 16.086 * 1.1, "samples": 40}}
+    monkeypatch.setattr(benches, "run_bench", lambda name, deck, corner, models, folder: (runs[name], 1.0))
+    monkeypatch.setattr(benches, "static_amplitude_na", lambda noise, folder: 31.0)
+    printed = []
+    failures, report = benches.noise_checks(spec, sizing, EXAMPLE.as_posix(), tmp_path, printed.append)
+    print("\n".join(printed))
+    assert failures["noise_hand"] and "2.40 times" in failures["noise_hand"][0] and failures["ktc_static"] == []
+    assert report["noise"]["tt"]["hand_uv"] == pytest.approx(81.14, rel=1e-3)
+    assert report["ktc_static"]["tt"]["hand_na"] == pytest.approx(16.086, rel=1e-3)
+    assert "trnoise(31n 2n 0 0)" in (tmp_path / "benches" / "ktc_static.sp").read_text()
+    assert any("cascode SNR ratio 0.7636 against the report's 0.45" in line for line in printed)

@@ -4,23 +4,35 @@ import math
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from dibtap.measure import (
+    BOLTZMANN_J_PER_K,
     MeasureError,
     coherent_cycles,
     fft_figures,
     first_settled,
+    gate_switch_noise,
     held_samples,
+    held_spread,
+    integrate_spectrum,
+    ktc_hand_v2,
     main,
+    noise_figures,
+    read_noise_totals,
+    read_transfer,
     read_waveform,
     settle_figures,
     settling_time_ns,
     sndr_db,
+    switch_noise_v2,
     thd_db,
+    trnoise_amplitude,
 )
+from dibtap.sim import parse_figures
 
 
 def settling_record(errors):
@@ -334,7 +346,8 @@ def test_cli_as_a_module(tmp_path):
     (["fft", "missing.log"], 1),
     (["settle", "run.log", "missing.txt"], 1),
     (["fft", "run.log", "extra"], 2),
-    (["noise"], 2),
+    (["noise", "run.log", "extra"], 2),
+    (["noise", "run.log"], 1),
     ([], 2),
 ])
 def test_cli_failures(tmp_path, monkeypatch, capsys, arguments, code):
@@ -344,3 +357,257 @@ def test_cli_failures(tmp_path, monkeypatch, capsys, arguments, code):
     assert main(arguments) == code
     error = capsys.readouterr().err
     assert error.count("\n") == 1 and ("usage" in error) == (code == 2)
+
+
+# Noise spectra and the switches' thermal term
+
+
+NOISE_CASE = Path(__file__).parent / "cases" / "noise"
+
+
+def single_pole(corner_hz, points_per_decade=20, top_hz=1e14):
+    frequency = np.logspace(0, math.log10(top_hz), int(math.log10(top_hz)) * points_per_decade + 1)
+    return frequency, 1 / (1 + (frequency / corner_hz) ** 2)
+
+
+def test_single_pole_integrates_to_its_noise_bandwidth():
+    frequency, density = single_pole(1e6)
+    print("integrating a single pole at 1 MHz from 1 Hz to 100 THz, expecting pi/2 MHz")
+    assert integrate_spectrum(frequency, density) == pytest.approx(math.pi / 2 * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("exponent", [0.0, -1.0, -2.0, 1.5])
+def test_power_laws_integrate_exactly(exponent):
+    frequency = np.logspace(3, 9, 4)
+    if exponent == -1:
+        expected = math.log(1e9 / 1e3)
+    else:
+        expected = (1e9 ** (exponent + 1) - 1e3 ** (exponent + 1)) / (exponent + 1)
+    print(f"integrating f^{exponent} over 1 kHz to 1 GHz on 4 points")
+    assert integrate_spectrum(frequency, frequency**exponent) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency, density, message", [
+    ([1e3], [1.0], "at least two"),
+    ([1e3, 1e4], [1.0], "same length"),
+    ([1e3, 1e4], [1.0, math.nan], "NaN"),
+    ([1e4, 1e3], [1.0, 1.0], "rise"),
+    ([0.0, 1e3], [1.0, 1.0], "positive"),
+    ([1e3, 1e4], [1.0, -1.0], "negative"),
+])
+def test_garbled_spectrum_fails(frequency, density, message):
+    print(f"integrating {density} over {frequency}")
+    with pytest.raises(MeasureError, match=message):
+        integrate_spectrum(frequency, density)
+
+
+def test_switch_term_of_a_resistor_is_kt_over_c():
+    # A noise current 4kT/R across R, with C from the far side to ground: |H|^2 = R^2 / (1 + (2 pi f R C)^2)
+    resistance, capacitance, kelvin = 2000.0, 0.47e-12, 300.0
+    frequency, shape = single_pole(1 / (2 * math.pi * resistance * capacitance))
+    noise = switch_noise_v2(kelvin, {"na": resistance}, {"na": (frequency, resistance**2 * shape)})
+    hand = BOLTZMANN_J_PER_K * kelvin / capacitance
+    print(f"switch term {noise:.4g} V^2 against kT/C {hand:.4g} V^2 for 2 kohm into 0.47 pF")
+    assert noise == pytest.approx(hand, rel=0.01)
+
+
+@pytest.mark.parametrize("kelvin, resistance, message", [
+    (0.0, 2000.0, "temperature"), (300.0, 0.0, "on-resistance"), (300.0, math.nan, "on-resistance"),
+    (math.nan, 2000.0, "temperature")])
+def test_switch_term_refuses_bad_values(kelvin, resistance, message):
+    frequency, shape = single_pole(1e8)
+    print(f"switch term at {kelvin} K with {resistance} ohm")
+    with pytest.raises(MeasureError, match=message):
+        switch_noise_v2(kelvin, {"na": resistance}, {"na": (frequency, shape)})
+
+
+def test_read_noise_totals():
+    totals = read_noise_totals(NOISE_CASE / "noise_totals.txt")
+    print(f"read {len(totals)} totals from the stand-in noise run")
+    assert totals["onoise_total"] == 1e-8 and totals["onoise_total.m.xcore.xbias.xsshunt"] == -1e-20
+
+
+def test_gate_switches_are_summed_without_their_parts():
+    # 4e-10 + 1e-14 + 1e-10 + 4e-10 + 1e-10, the switch's id and rd lines being its parts
+    totals = read_noise_totals(NOISE_CASE / "noise_totals.txt")
+    print("summing the gate switches of the stand-in noise run")
+    assert gate_switch_noise(totals) == pytest.approx(1.00001e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("onoise_total = 1e-8\nonoise_total.m.xcore.xhalf_a.xgsw_n.xsw = abc\n", "not 'name = value'"),
+    ("onoise_total = 1e-8\nsome words\n", "not 'name = value'"),
+    ("onoise_total = nan\n", "gives onoise_total as nan"),
+    ("inoise_total = 1e-13\n", "no onoise_total"),
+    ("", "no onoise_total"),
+])
+def test_garbled_noise_totals_fail(tmp_path, text, message):
+    path = tmp_path / "noise_totals.txt"
+    path.write_text(text)
+    print(f"reading noise totals {text!r}")
+    with pytest.raises(MeasureError, match=message):
+        read_noise_totals(path)
+
+
+def test_missing_noise_totals_fail(tmp_path):
+    print("reading noise totals that are not there")
+    with pytest.raises(MeasureError, match="no noise totals"):
+        read_noise_totals(tmp_path / "noise_totals.txt")
+
+
+def test_totals_without_a_gate_switch_fail():
+    totals = read_noise_totals(NOISE_CASE / "noise_totals.txt")
+    del totals["onoise_total.m.xcore.xhalf_b.xgsw_p.xsw"]
+    print("summing the gate switches with the P switch of half b missing")
+    with pytest.raises(MeasureError, match="no gate switch p of half b"):
+        gate_switch_noise(totals)
+
+
+def noise_case_figures():
+    return parse_figures((NOISE_CASE / "noise.log").read_text())
+
+
+def test_noise_figures_by_hand():
+    # Without the kit's switches 1e-8 - 1.00001e-9 V^2 stays. Each switch adds 4 k 300 K / 2 kohm times
+    # 1e5 V^2/A^2 over 1 kHz to 1 GHz, 8.28389e-10 V^2, so the total is 1.231355e-8 V^2. The sine of
+    # 2 x 20 uA peak against (140 uS)^2 times that gives 3.3147e6, or 65.20 dB.
+    figures = noise_figures(noise_case_figures(), NOISE_CASE)
+    print("noise figures of the stand-in run:", figures)
+    assert figures["snr_db"] == pytest.approx(65.20, abs=0.02)
+    assert figures["noise_uv"] == pytest.approx(math.sqrt(1.231355e-8 / 2) * 1e6, rel=1e-4)
+    assert figures["switch_share"] == pytest.approx(3.313554e-9 / 1.231355e-8, rel=1e-4)
+    assert figures["kit_switch_ratio"] == pytest.approx(1.00001e-9 / 3.313554e-9, rel=1e-4)
+    assert figures["held_noise_na"] == pytest.approx(140e-6 * math.sqrt(1.231355e-8) * 1e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("kelvin", None, "printed no kelvin"),
+    ("g_m_a", math.nan, "must be positive"),
+    ("r_pb", -2000.0, "must be positive"),
+    ("gm_n_b", 7.3e-5, "half b: gm_N \\+ gm_P"),
+    ("gm_p_a", 6.7e-5, "half a: gm_N \\+ gm_P"),
+])
+def test_garbled_noise_figures_fail(name, value, message):
+    figures = noise_case_figures()
+    if value is None:
+        del figures[name]
+    else:
+        figures[name] = [value]
+    print(f"noise figures with {name} = {value}")
+    with pytest.raises(MeasureError, match=message):
+        noise_figures(figures, NOISE_CASE)
+
+
+@pytest.mark.parametrize("missing", ["noise_totals.txt", "transfer_pb.txt"])
+def test_noise_figures_without_a_file_fail(tmp_path, missing):
+    for path in NOISE_CASE.iterdir():
+        if path.name != missing:
+            (tmp_path / path.name).write_text(path.read_text())
+    print(f"noise figures of a run without {missing}")
+    with pytest.raises(MeasureError, match=missing.removesuffix(".txt")):
+        noise_figures(noise_case_figures(), tmp_path)
+
+
+def test_noise_without_the_switches_left_fails(tmp_path):
+    for path in NOISE_CASE.iterdir():
+        (tmp_path / path.name).write_text(path.read_text())
+    totals = tmp_path / "noise_totals.txt"
+    totals.write_text(totals.read_text().replace("onoise_total = 1.000000e-08", "onoise_total = 1.000000e-09"))
+    print("noise figures of a run whose total is all gate switch")
+    with pytest.raises(MeasureError, match="without the gate switches"):
+        noise_figures(noise_case_figures(), tmp_path)
+
+
+def test_read_transfer_needs_one_column():
+    frequency, transfer = read_transfer(NOISE_CASE / "transfer_na.txt")
+    print(f"read {frequency.size} points of transfer_na")
+    assert frequency[0] == 1e3 and frequency[-1] == 1e9 and np.all(transfer == 1e5)
+
+
+def test_transfer_with_two_columns_fails(tmp_path):
+    path = tmp_path / "transfer_na.txt"
+    path.write_text(" frequency a b\n 1e3 1 2\n 1e4 1 2\n")
+    print("reading a transfer of two columns")
+    with pytest.raises(MeasureError, match="one transfer"):
+        read_transfer(path)
+
+
+def test_ktc_by_hand():
+    # (2/3) k 300.15 K / 419.69 fF
+    print("hand kT/C of a half of 419.69 fF at 27 C")
+    assert ktc_hand_v2(1.0, 300.15, 419.69e-15) == pytest.approx(6.5832e-9, rel=1e-4)
+    assert ktc_hand_v2(1.5, 300.15, 419.69e-15) == pytest.approx(1.5 * 6.5832e-9, rel=1e-4)
+
+
+@pytest.mark.parametrize("factor, kelvin, capacitance", [
+    (0.0, 300.0, 1e-12), (1.0, math.nan, 1e-12), (1.0, 300.0, -1e-12)])
+def test_ktc_refuses_bad_values(factor, kelvin, capacitance):
+    print(f"hand kT/C with m_th {factor}, {kelvin} K and {capacitance} F")
+    with pytest.raises(MeasureError, match="must be positive"):
+        ktc_hand_v2(factor, kelvin, capacitance)
+
+
+def test_trnoise_amplitude_by_hand():
+    # Two flat transfers of 1e5 V^2/A^2 up to 1 MHz, and a step so short that sinc^4 stays 1:
+    # 1e-8 V^2 = 2 NA^2 1 ps x 2 x 1e5 x (1e6 - 1e3) Hz
+    frequency = np.logspace(3, 6, 13)
+    transfers = [(frequency, np.full(frequency.size, 1e5))] * 2
+    expected = math.sqrt(1e-8 / (2 * 1e-12 * 2 * 1e5 * (1e6 - 1e3)))
+    print(f"trnoise amplitude for 1e-8 V^2, expecting {expected:.4g} A")
+    assert trnoise_amplitude(1e-8, transfers, 1e-12) == pytest.approx(expected, rel=1e-6)
+
+
+def test_longer_trnoise_step_needs_more_amplitude():
+    frequency = np.logspace(3, 9, 61)
+    transfers = [(frequency, np.full(frequency.size, 1e5))]
+    short, long = trnoise_amplitude(1e-8, transfers, 0.1e-9), trnoise_amplitude(1e-8, transfers, 2e-9)
+    print(f"amplitude {short:.4g} A at 0.1 ns against {long:.4g} A at 2 ns")
+    # Each has 2 NA^2 step flat up to about 1/(2 step), beyond the 1 GHz band only for the shorter one
+    assert long < short and long * math.sqrt(2e-9 / 0.1e-9) > short
+
+
+@pytest.mark.parametrize("total, step, transfers, message", [
+    (0.0, 2e-9, 1, "no trnoise amplitude"), (1e-8, math.nan, 1, "no trnoise amplitude"),
+    (1e-8, 2e-9, 0, "no transfer"), (1e-8, 2e-9, "zero", "are zero")])
+def test_trnoise_amplitude_refuses_bad_values(total, step, transfers, message):
+    frequency = np.logspace(3, 9, 7)
+    if transfers == "zero":
+        transfers = [(frequency, np.zeros(frequency.size))]
+    else:
+        transfers = [(frequency, np.ones(frequency.size))] * transfers
+    print(f"trnoise amplitude for {total} V^2 at a step of {step} s")
+    with pytest.raises(MeasureError, match=message):
+        trnoise_amplitude(total, transfers, step)
+
+
+def test_held_spread_by_hand():
+    samples = [1e-9, -1e-9, 3e-9, -3e-9]
+    print("spread of 1, -1, 3 and -3 nA")
+    result = held_spread({f"held{index}": [value] for index, value in enumerate(samples)})
+    assert result == {"held_std_na": pytest.approx(math.sqrt(20 / 3)), "samples": 4}
+
+
+@pytest.mark.parametrize("figures, message", [
+    ({"held0": [1e-9]}, "too few"),
+    ({}, "too few"),
+    ({"held0": [1e-9], "held2": [2e-9]}, "without gaps"),
+    ({"held0": [1e-9], "held1": [math.nan]}, "NaN"),
+    ({"held0": [1e-9], "held1": [1e-9], "held2": [1e-9]}, "do not spread"),
+])
+def test_garbled_held_samples_fail(figures, message):
+    print(f"spread of {figures}")
+    with pytest.raises(MeasureError, match=message):
+        held_spread(figures)
+
+
+def test_cli_prints_the_noise_figures(capsys):
+    print("python -m dibtap.measure noise on the stand-in run")
+    assert main(["noise", str(NOISE_CASE / "noise.log")]) == 0
+    printed = parse_figures(capsys.readouterr().out)
+    assert printed["snr_db"][-1] == pytest.approx(65.20, abs=0.02)
+
+
+def test_cli_noise_without_a_log_fails(tmp_path, capsys):
+    print("python -m dibtap.measure noise without a log")
+    assert main(["noise", str(tmp_path / "noise.log")]) == 1
+    assert "no log" in capsys.readouterr().err
