@@ -464,7 +464,7 @@ def test_totals_without_a_gate_switch_fail():
 
 
 def noise_case_figures():
-    return parse_figures((NOISE_CASE / "noise.log").read_text())
+    return parse_figures((NOISE_CASE / "run_log.txt").read_text())
 
 
 def test_noise_figures_by_hand():
@@ -602,7 +602,7 @@ def test_garbled_held_samples_fail(figures, message):
 
 def test_cli_prints_the_noise_figures(capsys):
     print("python -m dibtap.measure noise on the stand-in run")
-    assert main(["noise", str(NOISE_CASE / "noise.log")]) == 0
+    assert main(["noise", str(NOISE_CASE / "run_log.txt")]) == 0
     printed = parse_figures(capsys.readouterr().out)
     assert printed["snr_db"][-1] == pytest.approx(65.20, abs=0.02)
 
