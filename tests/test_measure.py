@@ -611,3 +611,54 @@ def test_cli_noise_without_a_log_fails(tmp_path, capsys):
     print("python -m dibtap.measure noise without a log")
     assert main(["noise", str(tmp_path / "noise.log")]) == 1
     assert "no log" in capsys.readouterr().err
+
+
+SWITCH_DECK = """switch against resistor: a fully-on gate switch into 0.47 pF
+MODELS
+vgate g 0 3.3
+vin in 0 dc 1.0 ac 1
+xsw in g gate 0 sky130_fd_pr__nfet_g5v0d10v5 w=WIDTH l=LENGTH
+cgate gate 0 0.47p
+itest in gate dc 0 ac 0
+.control
+set num_threads=1
+set sqrnoise
+set wr_singlescale
+set wr_vecnames
+alter itest acmag=1
+ac dec 20 1k 1t
+let r_on = real(v(gate)[0])
+print r_on
+let transfer = mag(v(gate))^2
+wrdata transfer_sw.txt transfer
+alter itest acmag=0
+noise v(gate) vin dec 20 1k 1t
+print onoise_total
+.endc
+.end
+"""
+
+
+def test_switch_term_against_the_kits_switch(tmp_path):
+    from dibtap.corners import model_header
+    from dibtap.sim import run_deck
+    from dibtap.sizing_file import load_sizing
+    from dibtap.spec import load_spec, models_file, spec_corners
+
+    # Render the sized gate switch at tt
+    root = Path(__file__).resolve().parent.parent
+    spec = load_spec(root / "spec" / "tap.toml")
+    switch = load_sizing(Path(__file__).parent / "cases" / "sizing_example.json")["devices"]["switch_gate"]
+    corner = next(corner for corner in spec_corners(spec) if corner.name == "tt")
+    deck = SWITCH_DECK.replace("MODELS", "\n".join(model_header(corner, models_file(spec))))
+    deck = deck.replace("WIDTH", f"{switch['w_um']}").replace("LENGTH", f"{switch['l_um']}")
+
+    # Hold the term from the on-resistance and the kit's own noise against kT/C
+    print(f"running a {switch['w_um']}/{switch['l_um']} um switch into 0.47 pF at tt in {tmp_path}")
+    figures = run_deck(deck, tmp_path, "switch", ("r_on", "onoise_total"))
+    hand = BOLTZMANN_J_PER_K * 300.15 / 0.47e-12
+    term = switch_noise_v2(300.15, {"sw": figures["r_on"][-1]}, {"sw": read_transfer(tmp_path / "transfer_sw.txt")})
+    kit = figures["onoise_total"][-1]
+    print(f"R_on {figures['r_on'][-1]:.1f} ohm, switch term {term:.4g} V^2, kit {kit:.4g} V^2, kT/C {hand:.4g} V^2")
+    assert term == pytest.approx(hand, rel=0.02)
+    assert kit < 0.7 * hand
