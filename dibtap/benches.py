@@ -656,6 +656,13 @@ def main(argv=None):
             run_checks(spec_path, sizing_path, build, misses=listed_misses(PENDING))
             return 0
 
+        # Run noise and the static check sized from it, which exist at tt only
+        if arguments[3:] in (["ktc_static"], ["ktc_static", "tt"]):
+            found, _ = noise_checks(load_spec(spec_path), load_sizing(sizing_path), sizing_path, build)
+            for message in (message for messages in found.values() for message in messages):
+                print(f"benches: {message}")
+            return 0
+
         # Run one bench at the corners named, while designing
         spec = load_spec(spec_path)
         corners = {corner.name: corner for corner in spec_corners(spec)}

@@ -582,3 +582,39 @@ def test_noise_checks_hold_both_figures_to_the_hand_value(spec, sizing, monkeypa
     assert report["ktc_static"]["tt"]["hand_na"] == pytest.approx(16.086, rel=1e-3)
     assert "trnoise(31n 2n 0 0)" in (tmp_path / "benches" / "ktc_static.sp").read_text()
     assert any("cascode SNR ratio 0.7636 against the report's 0.45" in line for line in printed)
+
+
+def stand_in_run(name, deck, corner, models, folder):
+    """Figures of each checked bench as a run that meets every check would give them."""
+    values = {"core_dc": {"half_a_ua": 10.0, "half_b_ua": 10.0}, "hold8": HOLD, "settle": {"t_settle_ns": 30.0},
+              "settle_long": {"t_settle_ns": 30.5},
+              "noise": {"snr_db": 61.3, "noise_uv": 81.14, "switch_share": 0.14, "kit_switch_ratio": 0.4,
+                        "held_noise_na": 24.4},
+              "ktc_static": {"held_std_na": 16.1, "samples": 40}}
+    return values[name], 1.0
+
+
+@pytest.mark.parametrize("noise_uv, misses, message", [
+    (81.14, set(), None), (81.14 * 1.5, set(), "noise at tt reads"), (81.14 * 1.5, {"noise_hand"}, None)])
+def test_run_checks_adds_the_noise_checks(monkeypatch, tmp_path, noise_uv, misses, message):
+    (tmp_path / "benches").mkdir()
+    for name in [*benches.CHECKS, "noise"]:
+        (tmp_path / "benches" / f"{name}.sp").write_text(f"* {name}\n")
+
+    def run(name, deck, corner, models, folder):
+        values, cpu = stand_in_run(name, deck, corner, models, folder)
+        return (dict(values, noise_uv=noise_uv) if name == "noise" else values), cpu
+
+    monkeypatch.setattr(benches, "run_bench", run)
+    monkeypatch.setattr(benches, "static_amplitude_na", lambda noise, folder: 31.0)
+    printed = []
+    print(f"make benches with stand-in runs, noise of {noise_uv:.1f} uV a half, misses {sorted(misses)}")
+    if message:
+        with pytest.raises(BenchError, match=message):
+            benches.run_checks(SPEC, EXAMPLE, tmp_path, printed.append, misses)
+        return
+    report = benches.run_checks(SPEC, EXAMPLE, tmp_path, printed.append, misses)
+    written = json.loads((tmp_path / "core" / "report.json").read_text())
+    assert report["noise"]["tt"]["snr_db"] == 61.3 and written["benches"]["ktc_static"]["tt"]["samples"] == 40
+    assert any(line.startswith("  ktc_static  tt") for line in printed)
+    assert any("listed miss: noise at tt" in line for line in printed) == bool(misses)
