@@ -572,6 +572,9 @@ def noise_checks(spec, sizing, sizing_path, build, say=print):
         f" {noise['noise_uv']:.1f} uV a half against {math.sqrt(hand_v2) * 1e6:.1f} uV by hand"
         f" (power ratio {(noise['noise_uv'] * 1e-6) ** 2 / hand_v2:.2f}), switch share {noise['switch_share']:.3f},"
         f" the kit's switch noise {noise['kit_switch_ratio']:.2f} of a resistor's ({noise_cpu:.1f} s CPU)")
+    say(f"  noise       tt       the devices' noise as m_th {noise['noise_factor']:.2f} against"
+        f" {spec['memory']['noise_factor']:g}, the loop's noise bandwidth as C_g {noise['noise_capacitance_ff']:.0f} fF"
+        f" against {prediction['gate_capacitance_ff']:.0f} fF")
     say(f"  noise       tt       cascode SNR ratio {sizing['operating_point']['cascode_snr_ratio']:.4f}"
         f" against the report's {REPORT_SNR_RATIO}")
     say(f"  ktc_static  tt       {static['samples']} held samples spread {static['held_std_na']:.2f} nA against"

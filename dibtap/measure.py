@@ -402,11 +402,20 @@ def noise_figures(figures, folder):
     # Refer to the held current and compare with the sine's power
     g_m = (values["g_m_a"] + values["g_m_b"]) / 2
     signal = 2 * values["signal_ua"] * 1e-6
-    return {"snr_db": 10 * math.log10(signal**2 / 2 / (g_m**2 * total)),
-            "noise_uv": math.sqrt(total / 2) * 1e6,
-            "switch_share": switches / total,
-            "kit_switch_ratio": kit_switches / switches,
-            "held_noise_na": g_m * math.sqrt(total) * 1e9}
+    figures = {"snr_db": 10 * math.log10(signal**2 / 2 / (g_m**2 * total)),
+               "noise_uv": math.sqrt(total / 2) * 1e6,
+               "switch_share": switches / total,
+               "kit_switch_ratio": kit_switches / switches,
+               "held_noise_na": g_m * math.sqrt(total) * 1e9}
+
+    # Split the devices' part into the hand model's two factors: the m_th that a current noise of
+    # (2/3) m_th 4kT G_m at each input node would need, and the C_g of the loop's noise bandwidth G_m / 4 C_g
+    bandwidth = [integrate_spectrum(*read_transfer(folder / f"transfer_in_{half}.txt")) for half in ("a", "b")]
+    if not min(bandwidth) > 0:
+        raise MeasureError("a transfer from an input node to the held voltage is zero")
+    figures["noise_factor"] = rest / (2 / 3 * 4 * BOLTZMANN_J_PER_K * values["kelvin"] * g_m * sum(bandwidth))
+    figures["noise_capacitance_ff"] = 1 / (4 * g_m * sum(bandwidth) / 2) * 1e15
+    return figures
 
 
 def ktc_hand_v2(noise_factor, kelvin, capacitance_f):

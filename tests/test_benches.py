@@ -570,7 +570,7 @@ def test_noise_checks_hold_both_figures_to_the_hand_value(spec, sizing, monkeypa
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "noise.sp").write_text("* noise\n")
     runs = {"noise": {"snr_db": 61.3, "noise_uv": 81.14 * math.sqrt(2.4), "switch_share": 0.14,
-                      "kit_switch_ratio": 0.4, "held_noise_na": 24.4},
+                      "kit_switch_ratio": 0.4, "held_noise_na": 24.4, "noise_factor": 1.6, "noise_capacitance_ff": 331.0},
             "ktc_static": {"held_std_na": 16.086 * 1.1, "samples": 40}}
     monkeypatch.setattr(benches, "run_bench", lambda name, deck, corner, models, folder: (runs[name], 1.0))
     monkeypatch.setattr(benches, "static_amplitude_na", lambda noise, folder: 31.0)
@@ -582,6 +582,7 @@ def test_noise_checks_hold_both_figures_to_the_hand_value(spec, sizing, monkeypa
     assert report["ktc_static"]["tt"]["hand_na"] == pytest.approx(16.086, rel=1e-3)
     assert "trnoise(31n 2n 0 0)" in (tmp_path / "benches" / "ktc_static.sp").read_text()
     assert any("cascode SNR ratio 0.7636 against the report's 0.45" in line for line in printed)
+    assert any("m_th 1.60 against 1, the loop's noise bandwidth as C_g 331 fF against 420 fF" in line for line in printed)
 
 
 def stand_in_run(name, deck, corner, models, folder):
@@ -589,7 +590,7 @@ def stand_in_run(name, deck, corner, models, folder):
     values = {"core_dc": {"half_a_ua": 10.0, "half_b_ua": 10.0}, "hold8": HOLD, "settle": {"t_settle_ns": 30.0},
               "settle_long": {"t_settle_ns": 30.5},
               "noise": {"snr_db": 61.3, "noise_uv": 81.14, "switch_share": 0.14, "kit_switch_ratio": 0.4,
-                        "held_noise_na": 24.4},
+                        "held_noise_na": 24.4, "noise_factor": 1.6, "noise_capacitance_ff": 331.0},
               "ktc_static": {"held_std_na": 16.1, "samples": 40}}
     return values[name], 1.0
 

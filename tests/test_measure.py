@@ -478,6 +478,11 @@ def test_noise_figures_by_hand():
     assert figures["switch_share"] == pytest.approx(3.313554e-9 / 1.231355e-8, rel=1e-4)
     assert figures["kit_switch_ratio"] == pytest.approx(1.00001e-9 / 3.313554e-9, rel=1e-4)
     assert figures["held_noise_na"] == pytest.approx(140e-6 * math.sqrt(1.231355e-8) * 1e9, rel=1e-4)
+    # Both input transfers are 1e5 V^2/A^2 over 1 kHz to 1 GHz, so G_m / 4 C = 1e5 x (1e9 - 1e3) Hz x G_m^2
+    # gives C = 17.857 pF, and the devices' 8.99999e-9 V^2 over (2/3) 4 k 300 K 140 uS x 2 x 9.99999e13
+    # gives m_th = 29.10
+    assert figures["noise_capacitance_ff"] == pytest.approx(1 / (4 * 140e-6 * 1e5 * (1e9 - 1e3)) * 1e15, rel=1e-4)
+    assert figures["noise_factor"] == pytest.approx(29.10, rel=1e-3)
 
 
 @pytest.mark.parametrize("name, value, message", [
