@@ -71,7 +71,7 @@ SETTLE_AGREEMENT = 0.10
 SETTLE_PREDICTION_RATIO = 1.5
 # The hand estimate of the regulator's start-up must agree as closely with the enable bench
 ENABLE_ESTIMATE_RATIO = 1.5
-# The sampled noise is integrated from well below the sampling rate to ten times the fastest gate switch edge
+# The sampled noise is integrated from well below the sampling rate to a decade above what a 0.5 ns gate edge follows
 NOISE_BAND_HZ = (1e3, 1e10)
 NOISE_POINTS_PER_DECADE = 20
 # The total noise per half must lie within this power ratio of the hand kT/C value, and the static

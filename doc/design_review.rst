@@ -106,7 +106,18 @@ Findings of the plan
        thermal noise, so `.noise` reads about 4 dB optimistic.
      - The switch term is added from the on-resistance and the total is held
        against a hand kT/C value.
-     - Not built yet (`noise`).
+     - The `noise` bench takes the kit's gate switch noise out of its total
+       and adds 4kT/R_on times the integral of |H|^2 for each switch, with
+       R_on read at the operating point. The kit's own switch noise is 0.40
+       of that term at tt, 0.63 at ss_hot and -0.30 at ff_cold (``signoff
+       sim signoff/sitap.toml noise --schematic`` at commit b3e588d).
+       ``tests/test_measure.py::test_switch_term_against_the_kits_switch``
+       runs the sized switch into 0.47 pF: the term lies within 2 % of kT/C,
+       and the kit gives 0.34 of it (at commit 18ac5cb). The static `trnoise`
+       check at tt spreads 25.5 nA, within 4 % of the 24.4 nA that `noise`
+       predicts, but 1.58 times the hand value, so it is a listed miss
+       (``python -m dibtap.benches spec/tap.toml build/sizing/tap.json build
+       ktc_static tt`` at commit b3e588d).
    * - R8
      - major
      - Without the cascode factor on the C_dg term, the conductance relation
@@ -131,8 +142,15 @@ Findings of the plan
      - SNR, settling and area are budgeted at one chosen C_g.
      - The sizing chooses the memory length, and so C_g, against the
        `[budget]` figures and prints SNR, settling and area at that one
-       length (``tests/test_sizing.py`` tests for the length choice). The
-       `noise` and `settle` benches are not built yet.
+       length (``tests/test_sizing.py`` tests for the length choice).
+       `noise` at tt reads 61.28 dB against the sizing's 64.21 dB, so it is
+       not within 1 dB: its noise is 2.39 times the power of the hand kT/C
+       value, listed as a miss in ``signoff/pending`` (``python -m
+       dibtap.benches spec/tap.toml build/sizing/tap.json build ktc_static
+       tt`` at commit b3e588d). The row's 60 dB still holds at tt, ss_hot
+       (62.19 dB) and ff_cold (60.55 dB). `settle` reads 41.8 ns at ss_hot at
+       the same C_g (Analog core results, section "Every corner", at commit
+       82b5545).
    * - R10
      - minor
      - An unfolded row of 64 memory devices at L = 4 um makes the tap larger

@@ -89,7 +89,7 @@ The first target makes a virtual environment in `.venv` from `requirements.txt` 
 | `clock` | simulates `sitap_clk` and `sitap_gdrv` at every corner in both `phase` values and fails if the phases leave their order, the skew allowance or the gate edges of 0.5 to 2 ns | `build/clock/report.json` |
 | `logic` | simulates `sitap_logic` at every corner against its truth table and fails on a wrong level, an overlap, a slow edge or a setup or hold violation | `build/logic/report.json` |
 | `decks` | writes the tap's benches for `signoff` and nothing else | `build/benches/*.sp` |
-| `benches` | writes the benches, then runs the DC check of J_AB at every corner, the long hold at tt, ss_cold and ff_hot, and `settle` at tt with a normal and a doubled phase 1 | `build/benches/*.sp`, `build/core/report.json` |
+| `benches` | writes the benches, then runs the DC check of J_AB at every corner, the long hold at tt, ss_cold and ff_hot, `settle` at tt with a normal and a doubled phase 1, and `noise` and the static `trnoise` check at tt | `build/benches/*.sp`, `build/core/report.json` |
 | `layout` | writes Magic Tcl that draws every device with the kit's generators, places the rows in guard rings and routes them, and prints each cell's area as the bounding box of its GDS, which is the figure `signoff` reports | `build/gds/*.gds` |
 | `hold` | extracts `sitap_group` with `signoff extract` and runs its hold bench at the nominal corner | `build/extracted/sitap_group.spice`, `build/hold/sitap_group.json` |
 
@@ -117,7 +117,7 @@ The sizing takes its relations from `dibtap/equations/`. Each is derived in symp
 | Settling of the sampling memory | equations 25 to 27 | `settling` | the switch's on-resistance bound and the memory length |
 | SNR and the cascode's penalty | equations 36 to 38 | `cascode_snr` | the memory length |
 
-The report's equations 36 and 37 are missing from its text. The window relation gives them: the N and P windows close where V_gt = (V_t - V_gtc) / 2m. The window edges are evaluated with the curves' saturation voltages and with each cascode's gate-source voltage at its own body voltage. The SNR of the cascoded memory over a plain class-AB one at the same threshold is ((V_t - V_gtc) / V_t)^2. The sizing prints it beside the 0.45 that the report gives for its process and never gates on it. It is 0.76 at tt. The tap's SNR is the report's equation 38, with `noise_factor` as its process constant m_th. It leaves out the switches' noise, which the `noise` bench will add.
+The report's equations 36 and 37 are missing from its text. The window relation gives them: the N and P windows close where V_gt = (V_t - V_gtc) / 2m. The window edges are evaluated with the curves' saturation voltages and with each cascode's gate-source voltage at its own body voltage. The SNR of the cascoded memory over a plain class-AB one at the same threshold is ((V_t - V_gtc) / V_t)^2. The sizing prints it beside the 0.45 that the report gives for its process and never gates on it. It is 0.76 at tt. The tap's SNR is the report's equation 38, with `noise_factor` as its process constant m_th. It leaves out the switches' noise, which the `noise` bench adds.
 
 ### Gate switch and memory length
 
@@ -214,10 +214,30 @@ The benches are plain decks in `build/benches/` that `signoff` runs on the schem
 | `settle` | a step from minus to plus m = 0.5 while the tap holds, then one sampling period | `t_settle_ns`, from the rise of `samp` until both memory gates stay within 0.1 % of their step, with the final value read 2 ns before `samp` falls |
 | `settle_long` | `settle` with phase 1 twice as long, at tt in `make benches` only | `t_settle_ns` |
 | `fft_long` | `fft` with 15 cycles in 64 samples, run once outside CI | `thd_db`, `sndr_db` |
+| `noise` | the core alone on DC lines in the sampling state at zero input | `snr_db` at m = 0.5, `noise_uv` and the parts of the noise, from `dibtap/measure.py` |
+| `ktc_static` | the core alone on ideal lines, sampling zero input 40 times with a `trnoise` current at each input node, at tt in `make benches` only | `held_std_na`, the spread of the held differential output |
 
 `single`, `bus`, `latch`, `disabled` and the skewed delay lines are rows of the project's own in `signoff/sitap.toml`, with limits of 0.5 %, the share of one transfer in the two-transfer limit, or 1 % for the skewed delay lines. They are stretch rows while the tap has no layout, because `signoff` fails a row whose cells are not laid out, and `make signoff` then holds `signoff`'s figures of these rows to the same limits. `core_dc` must find each half within 10 % of J_AB, and `hold8` must keep the held output within 1 % and the inputs between the rails. `settle` and `settle_long` at tt must agree within 10 %, and `settle` must lie within a ratio of 1.5 of the settling relations' figure at tt. `make signoff` also holds the enable time at tt against a hand estimate: the P mirror's gates fall from `vdd` on the N mirror's current, the follower's sink slews the Miller capacitance, and the first sample whose phase 1 starts after that is read at the end of its phase 2. The two must lie within a ratio of 1.5. A failing row or check whose name is listed as `dibtap:miss:NAME` in `signoff/pending` is printed as a listed miss and does not fail, and a listed miss that passes fails until its row is removed.
 
 `doc/core.md` holds the results at every corner with the commit that made them. On the schematic every specification row that has a bench is met at the 7 corners (`signoff run` at commit 7a2a76d): the two-transfer error is at most 0.871 % (ff_cold), THD at worst -60.1 dB (ff_hot), the memory gates settle in 29.5 to 51.5 ns, a tap draws 58.1 to 61.7 uA, and the enable time is 1.24 to 1.50 us. The skewed delay lines read at most 0.705 % (ff_hot). The rows stay open in `signoff/pending` until the tap is laid out.
+
+### Sampled noise
+
+The `noise` bench drives `sitap_core` from DC sources with the gate and input switches on and no input current, which is the state in which the gates are sampled. The held current of a half is gm_N v(gn) + gm_P v(gp) when the gate switches open. The deck builds that sum divided by G_m as a node of each half and runs `.noise` on the difference of the two halves, so noise that both halves share (that of `vmem`, for example) drops out as it does at the tap's output. gm_N and gm_P are read at 1 kHz from a test current into the input node and one across each gate switch. The noise is integrated from 1 kHz to 10 GHz. The flicker noise of the long memory devices is 0.6 % of the total within that band, and the thermal noise below 1 kHz would add about 0.001 %, so the lower edge hardly matters. The upper edge lies a decade above the 1 GHz that the fastest gate switch edge of 0.5 ns can follow, so the opening switch averages faster noise away.
+
+The kit gives a fully-on `nfet_g5v0d10v5` too little thermal noise, and negative noise at some corners (design review R7). The deck therefore writes the integrated noise of every device. `dibtap.measure` takes the gate switches and their dummies out of the total and adds 4kT/R_on times the integral of |H|^2 for each switch, where R_on is read from the test current across the switch and H is the transfer from that current to the held difference. The SNR is the power of a sine whose peak is 4 m J_AB in each half against G_m^2 times the differential total. `noise_uv` is the total of one half referred to its gates, which `make benches` holds to the hand value (2/3) m_th kT / C_g at tt. Their power ratio must lie within 0.7 to 1.4. `make benches` also prints the cascode SNR ratio of the sizing beside the report's 0.45 and never gates on it.
+
+The static check sizes a `trnoise` current at each input node so that, through the transfer from that node which `noise` writes, it gives the `noise` total. The source's own density of 2 NA^2 T sinc^4(fT) for its step T of 2 ns is part of that sizing. It is placed at the input node because most of the noise is the channel noise of the memory devices, a drain current that the cascode passes to that node, where it meets the same loop and the same switch opening. The standard deviation of 40 held samples, each read at the end of its own phase 2, must lie within 0.8 to 1.25 of the hand value of the held differential current, the square root of 2 (2/3) m_th kT / C_g times G_m. Forty samples give the spread within about 11 %. ngspice seeds the white noise of `trnoise` from its process id, and neither `setseed` nor `set rndseed` reaches it, so the spread changes from run to run within that error.
+
+`noise` at three corners (`signoff sim signoff/sitap.toml noise --corner CORNER --schematic` at commit b3e588d), with the hand value from the sizing's C_g at each corner:
+
+| Corner | `snr_db` | noise a half uV | hand value uV | power ratio | switches' share | kit's switch noise over a resistor's |
+|---|---|---|---|---|---|---|
+| tt | 61.28 | 125.4 | 81.1 | 2.39 | 0.142 | 0.40 |
+| ss_hot | 62.19 | 140.7 | 93.9 | 2.24 | 0.120 | 0.63 |
+| ff_cold | 60.55 | 111.3 | 71.2 | 2.44 | 0.163 | -0.30 |
+
+The sizing predicts 64.2, 65.3 and 63.2 dB at these corners, because the hand value is low by a factor of 2.2 to 2.4. At tt the kit's devices other than the gate switches act as if m_th were 1.61 rather than the specification's 1.0, the loop's noise bandwidth is that of a C_g of 331 fF rather than 420 fF, and the gate switches add 14 %. The static check at tt spreads 25.5 nA against 16.1 nA by hand and 24.4 nA from `noise` (`python -m dibtap.benches spec/tap.toml build/sizing/tap.json build ktc_static tt` at commit b3e588d). Both checks miss the hand value, and both misses are listed in `signoff/pending`. The static check agrees with `noise` within its statistical error, which shows that the tap holds the noise that `.noise` predicts. `noise` takes 13 to 23 s of CPU at tt on one core, within the 40 s budget, and the static check 113 to 149 s, depending on how busy the machine is.
 
 ## Sign-off
 
