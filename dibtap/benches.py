@@ -551,8 +551,10 @@ def noise_checks(spec, sizing, sizing_path, build, say=print):
     The static check runs after noise, whose run folder holds the transfers
     that size its source.
     """
-    corner = next(corner for corner in spec_corners(spec) if corner.name == "tt")
-    folder = Path(build) / "core"
+    corners = {corner.name: corner for corner in spec_corners(spec)}
+    if "tt" not in corners:
+        raise BenchError("noise: the specification has no corner tt")
+    corner, folder = corners["tt"], Path(build) / "core"
     noise, noise_cpu = run_bench("noise", (Path(build) / "benches" / "noise.sp").read_text(), corner, models_file(spec),
                                  folder)
     amplitude = static_amplitude_na(noise, folder / "noise" / corner.name)
@@ -564,7 +566,10 @@ def noise_checks(spec, sizing, sizing_path, build, say=print):
     # Hand values of one half at tt
     prediction = sizing["corners"]["tt"]["prediction"]
     kelvin = corner.temperature_c + 273.15
-    hand_v2 = ktc_hand_v2(spec["memory"]["noise_factor"], kelvin, prediction["gate_capacitance_ff"] * 1e-15)
+    try:
+        hand_v2 = ktc_hand_v2(spec["memory"]["noise_factor"], kelvin, prediction["gate_capacitance_ff"] * 1e-15)
+    except MeasureError as error:
+        raise BenchError(f"noise: {error}") from None
     hand_na = math.sqrt(2 * hand_v2) * prediction["gm_us"] * 1e-6 * 1e9
     predicted_na = noise["held_noise_na"]
 
