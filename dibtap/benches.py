@@ -14,7 +14,7 @@ from dibtap.corners import CornerError, model_header
 from dibtap.phases import PhaseError, Timing, tap_lines
 from dibtap.stimulus import CONTROLLER_DELAY_NS, EDGE_NS, FIRST_EDGE_NS, StimulusError, clock, clock_periods, controls, start_edges
 from dibtap.measure import (MeasureError, code_figures, enable_time_us, fft_figures, held_spread, ktc_hand_v2, noise_figures,
-                            read_transfer, read_waveform, settle_figures, trnoise_amplitude)
+                            random_amplitude, read_transfer, read_waveform, settle_figures)
 from dibtap.render import control_ports, environment
 from dibtap.sim import SimulationError, run_deck
 from dibtap.sizing import REPORT_SNR_RATIO, unit_input_ua
@@ -92,6 +92,8 @@ STATIC_HAND_RATIO = (0.8, 1.25)
 # in near two minutes of CPU
 STATIC_SAMPLES = 40
 STATIC_NOISE_STEP_NS = 2.0
+# ngspice 45 repeats trrandom from a seed, but not trnoise, so the static check uses trrandom
+STATIC_SEED = 1
 STATIC_WINDOW_NS = 20.0
 # The held samples move by under 1 nA between reltol 1e-3 and 1e-5, against a spread near 25 nA,
 # and the looser tolerance saves a third of the run time
@@ -368,7 +370,7 @@ def noise_values(spec, sizing, sizing_path):
 
 
 def static_values(spec, sizing, sizing_path, amplitude_na, samples=STATIC_SAMPLES):
-    """The core on ideal lines, sampling zero input every period with a trnoise current at each input node.
+    """The core on ideal lines, sampling zero input every period with a seeded random current at each input node.
 
     Each held sample is read at the end of its own phase 2, so every period
     gives one sample.
@@ -380,7 +382,7 @@ def static_values(spec, sizing, sizing_path, amplitude_na, samples=STATIC_SAMPLE
         raise BenchError(f"ktc_static: {error}") from None
     windows = [(round((k + 1) * period - STATIC_WINDOW_NS, 4), round((k + 1) * period, 4)) for k in range(samples)]
     return dict(common_values(spec, sizing, sizing_path), lines=lines, windows=windows, samples=samples,
-                amplitude_na=f"{amplitude_na:.4g}", noise_step_ns=f"{STATIC_NOISE_STEP_NS:g}", reltol=STATIC_RELTOL,
+                amplitude_na=f"{amplitude_na:.4g}", noise_step_ns=f"{STATIC_NOISE_STEP_NS:g}", seed=STATIC_SEED, reltol=STATIC_RELTOL,
                 stop_ns=round(windows[-1][1] + 1.0, 4))
 
 
@@ -625,16 +627,16 @@ def check_static(held_std_na, hand_na, ratio=STATIC_HAND_RATIO):
 
 
 def static_amplitude_na(noise, folder, step_ns=STATIC_NOISE_STEP_NS):
-    """trnoise amplitude at each input node that gives the noise bench's differential total."""
+    """Noise source amplitude at each input node that gives the noise bench's differential total."""
     try:
         transfers = [read_transfer(Path(folder) / f"transfer_in_{half}.txt") for half in ("a", "b")]
-        return trnoise_amplitude(2 * (noise["noise_uv"] * 1e-6) ** 2, transfers, step_ns * 1e-9) * 1e9
+        return random_amplitude(2 * (noise["noise_uv"] * 1e-6) ** 2, transfers, step_ns * 1e-9) * 1e9
     except MeasureError as error:
         raise BenchError(f"ktc_static: {error}") from None
 
 
 def noise_checks(spec, sizing, sizing_path, build, say=print):
-    """noise at tt against the hand kT/C value, then the static check with a trnoise source sized from its total.
+    """noise at tt against the hand kT/C value, then the static check with a seeded noise source sized from its total.
 
     Returns the failures keyed by their miss names and the report entries.
     The static check runs after noise, whose run folder holds the transfers
@@ -649,7 +651,7 @@ def noise_checks(spec, sizing, sizing_path, build, say=print):
     amplitude = static_amplitude_na(noise, folder / "noise" / corner.name)
     deck = render_static(spec, sizing, sizing_path, amplitude)
     (Path(build) / "benches" / "ktc_static.sp").write_text(deck)
-    say(f"benches: wrote {Path(build) / 'benches' / 'ktc_static.sp'} with {amplitude:.4g} nA of trnoise at each input")
+    say(f"benches: wrote {Path(build) / 'benches' / 'ktc_static.sp'} with {amplitude:.4g} nA of seeded noise at each input")
     static, static_cpu = run_bench("ktc_static", deck, corner, models_file(spec), folder)
 
     # Hand values of one half at tt

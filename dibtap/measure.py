@@ -473,17 +473,17 @@ def ktc_hand_v2(noise_factor, kelvin, capacitance_f):
     return 2 / 3 * noise_factor * BOLTZMANN_J_PER_K * kelvin / capacitance_f
 
 
-def trnoise_amplitude(total_v2, transfers, step_s):
-    """rms per step of a trnoise current at each half's input node that holds total_v2 across the halves.
+def random_amplitude(total_v2, transfers, step_s):
+    """rms of a trrandom current at each half's input node that holds total_v2 across the halves.
 
-    trnoise interpolates its samples linearly, so its one-sided density is
-    2 NA^2 step sinc^4(f step), which each transfer |H|^2 then shapes.
+    trrandom holds each Gaussian value for one step, so its one-sided density
+    is 2 sigma^2 step sinc^2(f step), which each transfer |H|^2 then shapes.
     """
     if not (math.isfinite(total_v2) and total_v2 > 0 and math.isfinite(step_s) and step_s > 0):
-        raise MeasureError(f"no trnoise amplitude for a total of {total_v2:g} V^2 and a step of {step_s:g} s")
+        raise MeasureError(f"no noise amplitude for a total of {total_v2:g} V^2 and a step of {step_s:g} s")
     if not transfers:
-        raise MeasureError("no transfer to size the trnoise source against")
-    shaped = sum(integrate_spectrum(frequency, np.asarray(transfer) * np.sinc(np.asarray(frequency) * step_s) ** 4)
+        raise MeasureError("no transfer to size the noise source against")
+    shaped = sum(integrate_spectrum(frequency, np.asarray(transfer) * np.sinc(np.asarray(frequency) * step_s) ** 2)
                  for frequency, transfer in transfers)
     if not shaped > 0:
         raise MeasureError("the transfers to the held voltage are zero")

@@ -6,6 +6,7 @@ import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from dibtap import benches
@@ -518,7 +519,8 @@ def test_static_deck_samples_and_reads_every_period(spec, sizing, static_deck):
     printed = [line.split()[1] for line in control_block(static_deck) if line.strip().startswith("print held")]
     print(f"{len(printed)} held samples printed, windows {values['windows'][:2]} ...")
     assert printed == [f"held{index}" for index in range(benches.STATIC_SAMPLES)]
-    assert len(re.findall(r"trnoise\(30n 2n 0 0\)", static_deck)) == 2
+    assert len(re.findall(r"trrandom\(2 2n 0 30n 0\)", static_deck)) == 2
+    assert re.search(r"^\.option seed=1$", static_deck, re.M)
     for index, (start, end) in enumerate(values["windows"]):
         # Phase 2 runs from half a period plus 4.5 ns to a period plus 3.5 ns after the sampling edge
         assert index * period + period / 2 + 4.5 < start < end < (index + 1) * period + 3.5
@@ -527,11 +529,12 @@ def test_static_deck_samples_and_reads_every_period(spec, sizing, static_deck):
 
 def test_static_amplitude_from_the_noise_run():
     # 2 x (78 uV)^2 through two flat transfers of 1e5 V^2/A^2 up to 1 GHz. The source's density
-    # 2 NA^2 T sinc^4(f T) integrates to 2 NA^2 / 3 for T = 2 ns, all of it inside the band, so
-    # NA = sqrt(2 x (78 uV)^2 / (2 x 2 x 1e5 / 3)) = 302.1 nA
+    # 2 sigma^2 T sinc^2(f T) with T = 2 ns integrates over 0 to 1 GHz (x = f T from 0 to 2) to
+    # 2 sigma^2 x 0.47497: the integral of sinc^2 from 0 to 2 is Si(4 pi) / pi, with Si(4 pi) = 1.49216
+    # from a table of the sine integral
     amplitude = benches.static_amplitude_na({"noise_uv": 78.0}, Path(__file__).parent / "cases" / "noise")
-    expected = math.sqrt(2 * 78e-6**2 / (2 * 2 * 1e5 / 3)) * 1e9
-    print(f"trnoise amplitude {amplitude:.2f} nA against {expected:.2f} nA by hand")
+    expected = math.sqrt(2 * 78e-6**2 / (2 * 2 * 1e5 * 0.47497)) * 1e9
+    print(f"noise amplitude {amplitude:.2f} nA against {expected:.2f} nA by hand")
     assert amplitude == pytest.approx(expected, rel=0.03)
 
 
@@ -580,7 +583,7 @@ def test_noise_checks_hold_both_figures_to_the_hand_value(spec, sizing, monkeypa
     assert failures["noise_hand"] and "2.40 times" in failures["noise_hand"][0] and failures["ktc_static"] == []
     assert report["noise"]["tt"]["hand_uv"] == pytest.approx(81.14, rel=1e-3)
     assert report["ktc_static"]["tt"]["hand_na"] == pytest.approx(16.086, rel=1e-3)
-    assert "trnoise(31n 2n 0 0)" in (tmp_path / "benches" / "ktc_static.sp").read_text()
+    assert "trrandom(2 2n 0 31n 0)" in (tmp_path / "benches" / "ktc_static.sp").read_text()
     assert any("cascode SNR ratio 0.7636 against the report's 0.45" in line for line in printed)
     assert any("m_th 1.60 against 1, the loop's noise bandwidth as C_g 331 fF against 420 fF" in line for line in printed)
 
@@ -619,3 +622,71 @@ def test_run_checks_adds_the_noise_checks(monkeypatch, tmp_path, noise_uv, misse
     assert report["noise"]["tt"]["snr_db"] == 61.3 and written["benches"]["ktc_static"]["tt"]["samples"] == 40
     assert any(line.startswith("  ktc_static  tt") for line in printed)
     assert any("listed miss: noise at tt" in line for line in printed) == bool(misses)
+
+
+# Code benches
+
+
+def pwl_level(wave, time_ns, supply=SUPPLY_V):
+    """Level of a rendered pwl(...) or dc line at time_ns, as 0 or 1."""
+    match = re.search(r"pwl\(([^)]*)\)", wave)
+    if not match:
+        value = wave.split()[-1]
+        return float(supply if value == "{vdd}" else value) / supply
+    words = match.group(1).split()
+    times = [float(word.rstrip("n")) for word in words[0::2]]
+    levels = [supply if word == "{vdd}" else float(word) for word in words[1::2]]
+    return float(np.interp(time_ns, times, levels)) / supply
+
+
+def test_code_deck_holds_every_code_in_its_slot(spec, sizing):
+    values = BENCHES["code"](spec, sizing, EXAMPLE.as_posix())
+    bits = list(range(len(sizing["groups"])))
+    print(f"{len(values['slots'])} slots from {values['slots'][0]} to {values['slots'][-1]} ns")
+    assert len(values["slots"]) == 64
+    for code, (start, end) in enumerate(values["slots"]):
+        expected = benches.line_levels(code, bits)
+        for name, level in zip(values["order"], expected):
+            for time in (start, end):
+                assert pwl_level(values["lines"][name], time) == float(level), (code, name, time)
+
+
+def test_code_deck_samples_then_releases_in_order(spec, sizing):
+    values = BENCHES["code"](spec, sizing, EXAMPLE.as_posix())
+    lines = values["lines"]
+
+    def falls(name):
+        return min(time for time in np.arange(10.0, values["slots"][0][0], 0.25) if pwl_level(lines[name], time) < 0.5)
+
+    print(f"gate opens at {falls('gate')} ns, the input switches at {falls('to_in')} ns")
+    assert pwl_level(lines["gate"], 50.0) == 1.0 and pwl_level(lines["to_in"], 50.0) == 1.0
+    assert pwl_level(lines["to_dump0"], 50.0) == 0.0 and pwl_level(lines["gate_b"], 50.0) == 0.0
+    assert falls("gate") + benches.GATE_LEAD_NS <= falls("to_in") < values["slots"][0][0]
+
+
+@pytest.mark.parametrize("code, levels", [
+    (0b000000, [0, 1, 0] + [0] * 5 + [1] * 5 + [0, 1]),
+    (0b011111, [0, 1, 0] + [1] * 5 + [0] * 5 + [0, 1]),
+    (0b100101, [0, 1, 0] + [1, 0, 1, 0, 0] + [0, 1, 0, 1, 1] + [1, 0])])
+def test_line_levels(code, levels):
+    print(f"lines of code {code:06b}")
+    assert benches.line_levels(code, range(5)) == [bool(level) for level in levels]
+
+
+@pytest.mark.parametrize("name, sampled, first", [("code_registers", [True] + [False] * 64, 1),
+                                                   ("code_resample", [True] * 64, 0)])
+def test_long_code_forms_step_the_controller(spec, sizing, name, sampled, first):
+    values = BENCHES[name](spec, sizing, EXAMPLE.as_posix())
+    edges = benches.start_edges(benches.period_ns(spec), 0, len(sampled))
+    period = benches.period_ns(spec)
+    print(f"{name}: {len(values['slots'])} reads, the first {values['slots'][0]} ns")
+    assert len(values["slots"]) == 64 and values["stop_ns"] > values["slots"][-1][1]
+    for period_index, sample in enumerate(sampled):
+        # The controller presents each period's value 2 ns after the edge before
+        at = edges[period_index] - period / 2
+        assert pwl_level(values["tap"]["lines"]["sel"], max(at, 0.0)) == float(sample)
+    for code, (start, end) in enumerate(values["slots"]):
+        assert end == pytest.approx(edges[0] + (code + first + 1) * period)
+        at = edges[code + first] - period / 2
+        bits = [pwl_level(values["tap"]["lines"][f"c{bit}"], max(at, 0.0)) for bit in range(6)]
+        assert sum(int(bit) << index for index, bit in enumerate(bits)) == code

@@ -10,6 +10,9 @@ import numpy as np
 import pytest
 
 from dibtap.measure import (
+    code_figures,
+    coefficient,
+    inl_lsb,
     BOLTZMANN_J_PER_K,
     MeasureError,
     coherent_cycles,
@@ -30,7 +33,7 @@ from dibtap.measure import (
     sndr_db,
     switch_noise_v2,
     thd_db,
-    trnoise_amplitude,
+    random_amplitude,
 )
 from dibtap.sim import parse_figures
 
@@ -552,37 +555,37 @@ def test_ktc_refuses_bad_values(factor, kelvin, capacitance):
         ktc_hand_v2(factor, kelvin, capacitance)
 
 
-def test_trnoise_amplitude_by_hand():
-    # Two flat transfers of 1e5 V^2/A^2 up to 1 MHz, and a step so short that sinc^4 stays 1:
+def test_random_amplitude_by_hand():
+    # Two flat transfers of 1e5 V^2/A^2 up to 1 MHz, and a step so short that sinc^2 stays 1:
     # 1e-8 V^2 = 2 NA^2 1 ps x 2 x 1e5 x (1e6 - 1e3) Hz
     frequency = np.logspace(3, 6, 13)
     transfers = [(frequency, np.full(frequency.size, 1e5))] * 2
     expected = math.sqrt(1e-8 / (2 * 1e-12 * 2 * 1e5 * (1e6 - 1e3)))
-    print(f"trnoise amplitude for 1e-8 V^2, expecting {expected:.4g} A")
-    assert trnoise_amplitude(1e-8, transfers, 1e-12) == pytest.approx(expected, rel=1e-6)
+    print(f"noise amplitude for 1e-8 V^2, expecting {expected:.4g} A")
+    assert random_amplitude(1e-8, transfers, 1e-12) == pytest.approx(expected, rel=1e-6)
 
 
-def test_longer_trnoise_step_needs_more_amplitude():
+def test_longer_random_step_needs_more_amplitude():
     frequency = np.logspace(3, 9, 61)
     transfers = [(frequency, np.full(frequency.size, 1e5))]
-    short, long = trnoise_amplitude(1e-8, transfers, 0.1e-9), trnoise_amplitude(1e-8, transfers, 2e-9)
+    short, long = random_amplitude(1e-8, transfers, 0.1e-9), random_amplitude(1e-8, transfers, 2e-9)
     print(f"amplitude {short:.4g} A at 0.1 ns against {long:.4g} A at 2 ns")
     # Each has 2 NA^2 step flat up to about 1/(2 step), beyond the 1 GHz band only for the shorter one
     assert long < short and long * math.sqrt(2e-9 / 0.1e-9) > short
 
 
 @pytest.mark.parametrize("total, step, transfers, message", [
-    (0.0, 2e-9, 1, "no trnoise amplitude"), (1e-8, math.nan, 1, "no trnoise amplitude"),
+    (0.0, 2e-9, 1, "no noise amplitude"), (1e-8, math.nan, 1, "no noise amplitude"),
     (1e-8, 2e-9, 0, "no transfer"), (1e-8, 2e-9, "zero", "are zero")])
-def test_trnoise_amplitude_refuses_bad_values(total, step, transfers, message):
+def test_random_amplitude_refuses_bad_values(total, step, transfers, message):
     frequency = np.logspace(3, 9, 7)
     if transfers == "zero":
         transfers = [(frequency, np.zeros(frequency.size))]
     else:
         transfers = [(frequency, np.ones(frequency.size))] * transfers
-    print(f"trnoise amplitude for {total} V^2 at a step of {step} s")
+    print(f"noise amplitude for {total} V^2 at a step of {step} s")
     with pytest.raises(MeasureError, match=message):
-        trnoise_amplitude(total, transfers, step)
+        random_amplitude(total, transfers, step)
 
 
 def test_held_spread_by_hand():
@@ -667,3 +670,118 @@ def test_switch_term_against_the_kits_switch(tmp_path):
     print(f"R_on {figures['r_on'][-1]:.1f} ohm, switch term {term:.4g} V^2, kit {kit:.4g} V^2, kT/C {hand:.4g} V^2")
     assert term == pytest.approx(hand, rel=0.02)
     assert kit < 0.7 * hand
+
+
+# Coefficient INL
+
+
+CODE_CASE = Path(__file__).parent / "cases" / "code"
+
+
+def line_outputs(step=1.29e-6, offset=3e-9, bend=None):
+    """Outputs of every code on a straight line, with bend(signed code) in steps added."""
+    outputs = {}
+    for code in range(64):
+        signed = coefficient(code)
+        outputs[code] = offset + step * (signed + (bend(signed) if bend else 0.0))
+    return outputs
+
+
+def test_coefficient_is_sign_magnitude():
+    print("codes 011111, 111111, 000000, 100000 and 000101")
+    assert [coefficient(code) for code in (0b011111, 0b111111, 0b000000, 0b100000, 0b000101)] == [31, -31, 0, 0, 5]
+
+
+def test_straight_line_has_no_inl():
+    inl, _ = inl_lsb(line_outputs())
+    print(f"INL of a straight line {inl:.3g} LSB")
+    assert inl == pytest.approx(0.0, abs=1e-9)
+
+
+def test_inl_by_hand():
+    # y = 1e-6 c + 2e-10 c^2: the line through -31 and +31 has a step of 1e-6 and passes 961 x 2e-10
+    # above zero at c = 0, so both zero codes lie 0.1922 LSB below it and are the worst
+    outputs = {code: 1e-6 * coefficient(code) + 2e-10 * coefficient(code) ** 2 for code in range(64)}
+    inl, worst = inl_lsb(outputs)
+    print(f"INL {inl:.5f} LSB at code {worst:06b}, 0.19220 by hand")
+    assert inl == pytest.approx(0.1922, rel=1e-6) and worst in (0, 32)
+
+
+@pytest.mark.parametrize("deviation, past", [(0.499, False), (0.501, True)])
+def test_one_code_just_inside_and_past_half_an_lsb(deviation, past):
+    outputs = line_outputs(bend=lambda signed: deviation if signed == 5 else 0.0)
+    inl, worst = inl_lsb(outputs)
+    print(f"code 5 off the line by {deviation} LSB reads {inl:.4f} LSB")
+    assert (inl > 0.5) == past and worst == 5
+
+
+@pytest.mark.parametrize("low, high, expected", [(0.3, -0.2, 1), (0.2, -0.3, 30)])
+def test_worst_end_in_both_orders(low, high, expected):
+    outputs = line_outputs(bend=lambda signed: {1: low, 30: high}.get(signed, 0.0))
+    inl, worst = inl_lsb(outputs)
+    print(f"+1 off by {low} and +30 off by {high}: worst {inl:.3f} LSB at code {worst}")
+    assert worst == expected and inl == pytest.approx(max(abs(low), abs(high)))
+
+
+def test_negative_codes_count_too():
+    outputs = line_outputs(bend=lambda signed: -0.4 if signed == -17 else 0.0)
+    inl, worst = inl_lsb(outputs)
+    print(f"-17 off by -0.4 reads {inl:.3f} LSB at code {worst:06b}")
+    assert worst == 0b110001 and inl == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("removed", [31, 63, 17])
+def test_missing_code_fails(removed):
+    outputs = line_outputs()
+    del outputs[removed]
+    print(f"outputs without code {removed}")
+    with pytest.raises(MeasureError, match="once each"):
+        inl_lsb(outputs)
+
+
+def test_extra_code_fails():
+    outputs = line_outputs()
+    outputs[64] = 0.0
+    print("outputs with a code 64")
+    with pytest.raises(MeasureError, match="once each"):
+        inl_lsb(outputs)
+
+
+def test_inverted_tap_fails():
+    outputs = line_outputs(step=-1.29e-6)
+    print("outputs falling from code -31 to +31")
+    with pytest.raises(MeasureError, match="does not lie above"):
+        inl_lsb(outputs)
+
+
+def test_nan_output_fails():
+    outputs = line_outputs()
+    outputs[12] = math.nan
+    print("an output of NaN at code 12")
+    with pytest.raises(MeasureError, match="NaN"):
+        inl_lsb(outputs)
+
+
+def test_code_figures_from_a_sample_log():
+    figures = parse_figures((CODE_CASE / "tt_sample_2.log").read_text())
+    results = code_figures(figures)
+    print(f"mismatch sample 2 at tt: {results}")
+    assert 0.01 < results["inl_lsb"] < 0.5
+
+
+def test_code_printed_twice_fails():
+    figures = {f"code{code}": [value] for code, value in line_outputs().items()}
+    figures["code7"].append(1e-6)
+    print("code7 printed twice")
+    with pytest.raises(MeasureError, match="2 times"):
+        code_figures(figures)
+
+
+def test_code_cli(tmp_path, capsys):
+    print("running python -m dibtap.measure code on a sample log, then on a garbled and a missing one")
+    assert main(["code", str(CODE_CASE / "tt_sample_2.log")]) == 0
+    assert "inl_lsb = " in capsys.readouterr().out
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text((CODE_CASE / "tt_sample_2.log").read_text().replace("code40 = ", "code40 = x"))
+    assert main(["code", str(garbled)]) == 1
+    assert main(["code", str(tmp_path / "missing.log")]) == 1

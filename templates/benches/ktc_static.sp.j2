@@ -1,14 +1,16 @@
 {% import "benches/tap.j2" as bench -%}
-{{ bench.header(name, "the core samples zero input " ~ samples ~ " times with a trnoise current at each input node, the held samples written for dibtap.measure", sizing_path, includes) }}
+{{ bench.header(name, "the core samples zero input " ~ samples ~ " times with a seeded random current at each input node, the held samples written for dibtap.measure", sizing_path, includes) }}
 
 {{ bench.supplies(reference, ibias_ua, [""]) }}
 ven en 0 {vdd}
 
-* trnoise current at each half's input node, {{ amplitude_na }} nA rms every {{ noise_step_ns }} ns, sized from the noise bench's total
+* Gaussian current at each half's input node, {{ amplitude_na }} nA rms held for {{ noise_step_ns }} ns, sized from the noise bench's total
+* It is trrandom rather than trnoise, because only trrandom repeats from the seed.
+.option seed={{ seed }}
 * The memory devices' channel noise is a drain current that the cascode passes to the input node,
 * so a source there meets the same loop and the same switch opening as the devices' own noise.
-inoise_a 0 inp dc 0 trnoise({{ amplitude_na }}n {{ noise_step_ns }}n 0 0)
-inoise_b 0 inn dc 0 trnoise({{ amplitude_na }}n {{ noise_step_ns }}n 0 0)
+inoise_a 0 inp dc 0 trrandom(2 {{ noise_step_ns }}n 0 {{ amplitude_na }}n 0)
+inoise_b 0 inn dc 0 trrandom(2 {{ noise_step_ns }}n 0 {{ amplitude_na }}n 0)
 xkeep inp inn dump samp 0 vdd 0 sitap_keep
 
 * ideal phase and bit lines, sampling every period at code 011111
