@@ -9,7 +9,7 @@ BUILD ?= build
 SIZING := $(BUILD)/sizing/tap.json
 CELLS := sitap_group sitap_gsw sitap_half sitap_dump sitap_cross sitap_keep sitap_bias sitap_core sitap_clk sitap_logic sitap
 
-.PHONY: tap setup sizing netlists decks cascodes predict bias clock logic benches layout hold test signoff check clean
+.PHONY: tap setup sizing netlists decks cascodes predict bias clock logic benches code-forms layout hold test signoff check clean
 
 tap: cascodes predict bias clock logic benches hold
 
@@ -59,6 +59,10 @@ logic: netlists
 # Write the tap's benches, then check J_AB at every corner and a long hold
 benches: netlists
 	$(RUN) -m dibtap.benches $(SPEC) $(SIZING) $(BUILD)
+
+# Hold the code bench against its two long forms on one mismatch sample, outside CI
+code-forms: decks
+	$(RUN) -m dibtap.benches $(SPEC) $(SIZING) $(BUILD) --code-forms 2
 
 # Draw the layouts
 layout: netlists | setup

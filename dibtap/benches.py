@@ -70,6 +70,8 @@ CODE_READ_NS = 2.0
 GATE_LEAD_NS = 3.0
 # The codes are compared with each other, so the sampling error common to them needs no tighter tolerance
 CODE_RELTOL = "1e-4"
+# Both long forms of the code bench must give the short form's INL within this many LSB
+CODE_FORM_AGREEMENT = 0.05
 SKEW_NS = 1.0
 # The signal current rises once the first tap samples, so its held gates start from a zero sample that matches the bus
 INPUT_DELAY_NS = 8.0
@@ -731,6 +733,40 @@ def run_checks(spec_path, sizing_path, build, say=print, misses=frozenset()):
     return report
 
 
+def check_code_forms(inl, agreement=CODE_FORM_AGREEMENT):
+    """Failures of the long forms whose INL differs from the short form's by more than agreement, in LSB."""
+    return [f"{name} reads {value:.4f} LSB against {inl['code']:.4f} LSB for code (limit {agreement} LSB apart)"
+            for name, value in inl.items() if name != "code" and not abs(value - inl["code"]) <= agreement]
+
+
+def compare_code_forms(spec_path, build, seed, say=print):
+    """Run code and its two long forms through the whole tap at tt on one mismatch sample, and hold them together.
+
+    The core is the first cell of every form, so each draws the same
+    mismatch for it from the same seed.
+    """
+    spec = load_spec(spec_path)
+    corner = {corner.name: corner for corner in spec_corners(spec)}["tt"]
+    names = ("code", "code_registers", "code_resample")
+    folder = Path(build) / "code_forms"
+    decks = {name: (Path(build) / "benches" / f"{name}.sp").read_text() for name in names}
+    say(f"benches: running {', '.join(names)} at tt, mismatch sample {seed}, in {folder}")
+    with ThreadPoolExecutor(len(names)) as pool:
+        results = dict(zip(names, pool.map(lambda name: run_bench(name, decks[name], corner, models_file(spec), folder, seed),
+                                           names)))
+    inl = {name: values["inl_lsb"] for name, (values, _) in results.items()}
+    for name, (values, cpu) in results.items():
+        say(f"  {name:<15} INL {values['inl_lsb']:.4f} LSB at code {int(values['inl_code']):06b} ({cpu:.0f} s CPU)")
+    report = {"generator": f"dibtap.benches --code-forms {seed} from {spec_path}", "seed": seed,
+              "forms": {name: dict(values, cpu_s=round(cpu, 1)) for name, (values, cpu) in results.items()}}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps(report, indent=2) + "\n")
+    failures = apply_misses({"code_forms": check_code_forms(inl)}, ["code_forms"], listed_misses(PENDING), say)
+    if failures:
+        raise BenchError("; ".join(failures))
+    return inl
+
+
 def main(argv=None):
     arguments = list(sys.argv[1:] if argv is None else argv)
     if arguments[:1] == ["--judge"] and len(arguments) == 5:
@@ -744,7 +780,8 @@ def main(argv=None):
         print(f"benches: the {count} own rows of the configuration are met or listed, and the enable estimate is held")
         return 0
     if len(arguments) < 3:
-        print("usage: python -m dibtap.benches SPEC SIZING BUILD [--write | BENCH CORNER ...] | --judge VALUES SPEC SIZING BIAS_REPORT", file=sys.stderr)
+        print("usage: python -m dibtap.benches SPEC SIZING BUILD [--write | BENCH CORNER ... | --code-forms SEED]"
+              " | --judge VALUES SPEC SIZING BIAS_REPORT", file=sys.stderr)
         return 2
     spec_path, sizing_path, build = arguments[:3]
     try:
@@ -753,6 +790,11 @@ def main(argv=None):
             return 0
         if len(arguments) == 3:
             run_checks(spec_path, sizing_path, build, misses=listed_misses(PENDING))
+            return 0
+
+        # Run the code bench's three forms on one mismatch sample, outside CI
+        if arguments[3] == "--code-forms" and len(arguments) == 5:
+            compare_code_forms(spec_path, build, int(arguments[4]))
             return 0
 
         # Run noise and the static check sized from it, which exist at tt only

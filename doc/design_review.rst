@@ -67,7 +67,9 @@ Findings of the plan
        bench at tt on one core is in the closing notes of the issues and in
        ``doc/core.md``. Most benches are still over the plan's 40 s and
        `fft` over its 120 s, because every tap switches its own clock
-       generator and logic at transistor level. Not timed on 2 cores yet.
+       generator and logic at transistor level. `code` takes 11 to 14 s a
+       sample against its 10 s budget and `noise` 13 to 23 s (at commit
+       4ef9d78, see D3 and R7). Not timed on 2 cores yet.
    * - R4
      - major
      - Reading the settled gate voltage after the gate switch opens counts the
@@ -113,11 +115,12 @@ Findings of the plan
        sim signoff/sitap.toml noise --schematic`` at commit b3e588d).
        ``tests/test_measure.py::test_switch_term_against_the_kits_switch``
        runs the sized switch into 0.47 pF: the term lies within 2 % of kT/C,
-       and the kit gives 0.34 of it (at commit 18ac5cb). The static `trnoise`
-       check at tt spreads 25.5 nA, within 4 % of the 24.4 nA that `noise`
-       predicts, but 1.58 times the hand value, so it is a listed miss
-       (``python -m dibtap.benches spec/tap.toml build/sizing/tap.json build
-       ktc_static tt`` at commit b3e588d).
+       and the kit gives 0.34 of it (at commit 18ac5cb). The static noise
+       check at tt, with a seeded `trrandom` source sized from that total,
+       spreads 28.5 nA, 1.17 times the 24.4 nA that `noise` predicts, but
+       1.77 times the hand value, so it is a listed miss (``python -m
+       dibtap.benches spec/tap.toml build/sizing/tap.json build ktc_static
+       tt`` at commit 4ef9d78).
    * - R8
      - major
      - Without the cascode factor on the C_dg term, the conductance relation
@@ -282,7 +285,18 @@ Review of the second review's fixes
      - major
      - The 65-period `code` short form costs 87 to 148 CPU-minutes.
      - The short form samples once and evaluates the codes in a `.dc`.
-     - Not built yet (`code`).
+     - `code` samples once into `sitap_core` and holds while each of the 64
+       codes is set for 6 ns, in 11 to 14 s of CPU a sample at tt (signoff
+       sim at commit 16dd2d7 and ``python -m dibtap.benches ... code tt``).
+       A `.dc` form cost 56 s a sample, because every operating point needed
+       gmin stepping, so the hold on the gates replaced it (README,
+       "Coefficient INL"). ``make code-forms`` runs the two 65-period long
+       forms through the whole tap on one mismatch sample and fails when
+       either INL differs from the short form's by more than 0.05 LSB
+       (``doc/long_forms.md``). The INL measurement is tested in
+       ``tests/test_measure.py`` (a line just past 0.5 LSB, the worst end in
+       both orders, a missing end code, a printed code twice, an inverted
+       tap, garbled input, and a case by hand).
    * - D4
      - minor
      - With `ibias` steered to `vss` in power-down, the 5 uA keeps flowing.

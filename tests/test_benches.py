@@ -690,3 +690,13 @@ def test_long_code_forms_step_the_controller(spec, sizing, name, sampled, first)
         at = edges[code + first] - period / 2
         bits = [pwl_level(values["tap"]["lines"][f"c{bit}"], max(at, 0.0)) for bit in range(6)]
         assert sum(int(bit) << index for index, bit in enumerate(bits)) == code
+
+
+@pytest.mark.parametrize("registers, resample, failing", [
+    (0.10, 0.10, []), (0.1499, 0.10, []), (0.1501, 0.10, ["code_registers"]), (0.10, 0.0499, ["code_resample"]),
+    (0.0499, 0.1501, ["code_registers", "code_resample"])])
+def test_long_code_forms_within_a_twentieth_of_an_lsb(registers, resample, failing):
+    inl = {"code": 0.10, "code_registers": registers, "code_resample": resample}
+    failures = benches.check_code_forms(inl)
+    print(f"code 0.10 LSB against {registers} and {resample}: {failures}")
+    assert [failure.split()[0] for failure in failures] == failing

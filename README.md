@@ -89,7 +89,7 @@ The first target makes a virtual environment in `.venv` from `requirements.txt` 
 | `clock` | simulates `sitap_clk` and `sitap_gdrv` at every corner in both `phase` values and fails if the phases leave their order, the skew allowance or the gate edges of 0.5 to 2 ns | `build/clock/report.json` |
 | `logic` | simulates `sitap_logic` at every corner against its truth table and fails on a wrong level, an overlap, a slow edge or a setup or hold violation | `build/logic/report.json` |
 | `decks` | writes the tap's benches for `signoff` and nothing else | `build/benches/*.sp` |
-| `benches` | writes the benches, then runs the DC check of J_AB at every corner, the long hold at tt, ss_cold and ff_hot, `settle` at tt with a normal and a doubled phase 1, and `noise` and the static `trnoise` check at tt | `build/benches/*.sp`, `build/core/report.json` |
+| `benches` | writes the benches, then runs the DC check of J_AB at every corner, the long hold at tt, ss_cold and ff_hot, `settle` at tt with a normal and a doubled phase 1, and `noise` and the static noise check at tt | `build/benches/*.sp`, `build/core/report.json` |
 | `layout` | writes Magic Tcl that draws every device with the kit's generators, places the rows in guard rings and routes them, and prints each cell's area as the bounding box of its GDS, which is the figure `signoff` reports | `build/gds/*.gds` |
 | `hold` | extracts `sitap_group` with `signoff extract` and runs its hold bench at the nominal corner | `build/extracted/sitap_group.spice`, `build/hold/sitap_group.json` |
 
@@ -214,12 +214,22 @@ The benches are plain decks in `build/benches/` that `signoff` runs on the schem
 | `settle` | a step from minus to plus m = 0.5 while the tap holds, then one sampling period | `t_settle_ns`, from the rise of `samp` until both memory gates stay within 0.1 % of their step, with the final value read 2 ns before `samp` falls |
 | `settle_long` | `settle` with phase 1 twice as long, at tt in `make benches` only | `t_settle_ns` |
 | `fft_long` | `fft` with 15 cycles in 64 samples, run once outside CI | `thd_db`, `sndr_db` |
+| `code` | the core alone on ideal lines samples m = 0.5 once, then holds while every code of the 64 is set in turn for 6 ns | `inl_lsb`, from `dibtap/measure.py`, at 40 mismatch samples |
+| `code_registers`, `code_resample` | the whole tap samples once and the registers step through the 64 codes one a period, or it samples anew every period at the next code, at tt in `make code-forms` only | `inl_lsb` |
 | `noise` | the core alone on DC lines in the sampling state at zero input | `snr_db` at m = 0.5, `noise_uv` and the parts of the noise, from `dibtap/measure.py` |
-| `ktc_static` | the core alone on ideal lines, sampling zero input 40 times with a `trnoise` current at each input node, at tt in `make benches` only | `held_std_na`, the spread of the held differential output |
+| `ktc_static` | the core alone on ideal lines, sampling zero input 40 times with a seeded random current at each input node, at tt in `make benches` only | `held_std_na`, the spread of the held differential output |
 
 `single`, `bus`, `latch`, `disabled` and the skewed delay lines are rows of the project's own in `signoff/sitap.toml`, with limits of 0.5 %, the share of one transfer in the two-transfer limit, or 1 % for the skewed delay lines. They are stretch rows while the tap has no layout, because `signoff` fails a row whose cells are not laid out, and `make signoff` then holds `signoff`'s figures of these rows to the same limits. `core_dc` must find each half within 10 % of J_AB, and `hold8` must keep the held output within 1 % and the inputs between the rails. `settle` and `settle_long` at tt must agree within 10 %, and `settle` must lie within a ratio of 1.5 of the settling relations' figure at tt. `make signoff` also holds the enable time at tt against a hand estimate: the P mirror's gates fall from `vdd` on the N mirror's current, the follower's sink slews the Miller capacitance, and the first sample whose phase 1 starts after that is read at the end of its phase 2. The two must lie within a ratio of 1.5. A failing row or check whose name is listed as `dibtap:miss:NAME` in `signoff/pending` is printed as a listed miss and does not fail, and a listed miss that passes fails until its row is removed.
 
 `doc/core.md` holds the results at every corner with the commit that made them. On the schematic every specification row that has a bench is met at the 7 corners (`signoff run` at commit 7a2a76d): the two-transfer error is at most 0.871 % (ff_cold), THD at worst -60.1 dB (ff_hot), the memory gates settle in 29.5 to 51.5 ns, a tap draws 58.1 to 61.7 uA, and the enable time is 1.24 to 1.50 us. The skewed delay lines read at most 0.705 % (ff_hot). The rows stay open in `signoff/pending` until the tap is laid out.
+
+### Coefficient INL
+
+The `code` bench samples a DC input of m = 0.5 into `sitap_core` with one phase 1 from ideal line sources, with the gate switches opening 3 ns before the input switches as the clock generator orders them. The core then holds, and the bench sets the output, dump and sign lines of each of the 64 codes in turn for 6 ns. The differential output current is read over the last 2 ns of each slot with both outputs on the quiescent input voltage. `dibtap.measure` draws the line through codes 111111 (-31) and 011111 (+31) and gives the worst deviation of any code, both zero codes included, in steps of that line. It fails when a code is missing or printed twice, when an output is not a number, and when +31 does not lie above -31, so a tap that inverts never reads as linear. `signoff` runs `code` at 40 mismatch samples at tt, each in about 12 s of CPU.
+
+The plan asked for a `.dc` evaluation of the codes with the gates pinned at their held voltages. Two forms of it were tried and dropped, because both cost far more than the 10 s budget. With the gates and lines pinned through resistors and one operating point a code, every point needed gmin stepping, and one sample took 56 s of CPU at tt. A `.dc` sweep that set the lines through behavioural sources did not converge at a single point without gmin stepping either. The short form therefore holds the sample on the gates themselves, as the tap does, for the 400 ns that the codes take. The long hold check finds the held output 0.0076 % lower after 8 periods at tt (`doc/core.md`), which in 400 ns moves a code by less than 0.001 LSB.
+
+Two long forms run the whole `sitap`, with its clock generator, registers and decode, on the same mismatch sample. `sitap` places its core first, so a sample draws the same mismatch for the core in every form. `code_registers` samples once and holds for 64 periods while the controller presents a new code every period. `code_resample` samples anew every period and reads each code once. Both must give the short form's INL within 0.05 LSB. You run the three forms with `make code-forms`, which takes about 10 minutes of CPU for each long form, and the result is in `doc/long_forms.md`.
 
 ### Sampled noise
 
@@ -227,7 +237,7 @@ The `noise` bench drives `sitap_core` from DC sources with the gate and input sw
 
 The kit gives a fully-on `nfet_g5v0d10v5` too little thermal noise, and negative noise at some corners (design review R7). The deck therefore writes the integrated noise of every device. `dibtap.measure` takes the gate switches and their dummies out of the total and adds 4kT/R_on times the integral of |H|^2 for each switch, where R_on is read from the test current across the switch and H is the transfer from that current to the held difference. The SNR is the power of a sine whose peak is 4 m J_AB in each half against G_m^2 times the differential total. `noise_uv` is the total of one half referred to its gates, which `make benches` holds to the hand value (2/3) m_th kT / C_g at tt. Their power ratio must lie within 0.7 to 1.4. `make benches` also prints the cascode SNR ratio of the sizing beside the report's 0.45 and never gates on it.
 
-The static check sizes a `trnoise` current at each input node so that, through the transfer from that node which `noise` writes, it gives the `noise` total. The source's own density of 2 NA^2 T sinc^4(fT) for its step T of 2 ns is part of that sizing. It is placed at the input node because most of the noise is the channel noise of the memory devices, a drain current that the cascode passes to that node, where it meets the same loop and the same switch opening. The standard deviation of 40 held samples, each read at the end of its own phase 2, must lie within 0.8 to 1.25 of the hand value of the held differential current, the square root of 2 (2/3) m_th kT / C_g times G_m. Forty samples give the spread within about 11 %. ngspice seeds the white noise of `trnoise` from its process id, and neither `setseed` nor `set rndseed` reaches it, so the spread changes from run to run within that error.
+The static check sizes a random current at each input node so that, through the transfer from that node which `noise` writes, it gives the `noise` total. The source is ngspice's `trrandom`, a Gaussian value held for each step T of 2 ns, whose density of 2 sigma^2 T sinc^2(fT) is part of that sizing. It stands in for `trnoise` because ngspice 45 repeats `trrandom` from `.option seed` while the white noise of `trnoise` changed from run to run whatever `setseed`, `set rndseed` or `.option seed` set, so only `trrandom` gives a check that reads the same figure in every run. It is placed at the input node because most of the noise is the channel noise of the memory devices, a drain current that the cascode passes to that node, where it meets the same loop and the same switch opening. The standard deviation of 40 held samples, each read at the end of its own phase 2, must lie within 0.8 to 1.25 of the hand value of the held differential current, the square root of 2 (2/3) m_th kT / C_g times G_m. Forty samples give the spread within about 11 %.
 
 `noise` at three corners (`signoff sim signoff/sitap.toml noise --corner CORNER --schematic` at commit b3e588d), with the hand value from the sizing's C_g at each corner:
 
@@ -237,7 +247,7 @@ The static check sizes a `trnoise` current at each input node so that, through t
 | ss_hot | 62.19 | 140.7 | 93.9 | 2.24 | 0.120 | 0.63 |
 | ff_cold | 60.55 | 111.3 | 71.2 | 2.44 | 0.163 | -0.30 |
 
-The other four corners read 61.06 (tt_cold) to 61.67 dB (tt_hot) (`python -m dibtap.benches spec/tap.toml build/sizing/tap.json build noise CORNER` at commit 0df0d57), so the 60 dB row holds at all 7 corners, by 0.55 dB at ff_cold. The sizing predicts 64.2, 65.3 and 63.2 dB at the three corners of the table, because the hand value is low by a factor of 2.2 to 2.4. At tt the kit's devices other than the gate switches act as if m_th were 1.61 rather than the specification's 1.0, the loop's noise bandwidth is that of a C_g of 331 fF rather than 420 fF, and the gate switches add 14 %. The static check at tt spreads 25.5 nA against 16.1 nA by hand and 24.4 nA from `noise` (`python -m dibtap.benches spec/tap.toml build/sizing/tap.json build ktc_static tt` at commit b3e588d). Both checks miss the hand value, and both misses are listed in `signoff/pending`. The static check agrees with `noise` within its statistical error, which shows that the tap holds the noise that `.noise` predicts. `noise` takes 13 to 23 s of CPU at tt on one core, within the 40 s budget, and the static check 113 to 149 s, depending on how busy the machine is.
+The other four corners read 61.06 (tt_cold) to 61.67 dB (tt_hot) (`python -m dibtap.benches spec/tap.toml build/sizing/tap.json build noise CORNER` at commit 0df0d57), so the 60 dB row holds at all 7 corners, by 0.55 dB at ff_cold. The sizing predicts 64.2, 65.3 and 63.2 dB at the three corners of the table, because the hand value is low by a factor of 2.2 to 2.4. At tt the kit's devices other than the gate switches act as if m_th were 1.61 rather than the specification's 1.0, the loop's noise bandwidth is that of a C_g of 331 fF rather than 420 fF, and the gate switches add 14 %. The static check at tt spreads 28.5 nA against 16.1 nA by hand and 24.4 nA from `noise` (`python -m dibtap.benches spec/tap.toml build/sizing/tap.json build ktc_static tt` at commit 4ef9d78, seed 1). Both checks miss the hand value, and both misses are listed in `signoff/pending`. The static check lies 1.17 times above `noise`, 1.5 times the 11 % statistical error of 40 samples, so the tap holds about the noise that `.noise` predicts. `noise` takes 13 to 23 s of CPU at tt on one core, within the 40 s budget, and the static check 113 to 149 s, depending on how busy the machine is (134 s at commit 4ef9d78).
 
 ## Sign-off
 
