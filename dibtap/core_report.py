@@ -13,6 +13,7 @@ ROWS = (
     ("thd", "fft thd_db", "dB", "{:.1f}"),
     ("settling", "settle t_settle_ns", "ns", "{:.1f}"),
     ("enable_time", "enable t_first_us", "us", "{:.3f}"),
+    ("snr", "noise snr_db", "dB", "{:.2f}"),
 )
 
 
@@ -98,8 +99,25 @@ def report(build, command, made_at=None):
         for corner, figures in core.get(name, {}).items():
             shown = ", ".join(f"{key} {value:.4g}" for key, value in figures.items() if key != "cpu_s")
             lines.append(f"| {name} | {corner} | {shown} | {figures['cpu_s']:.1f} |")
+    lines += inl_lines(values)
     lines += timing_lines(build)
     return "\n".join(lines) + "\n"
+
+
+def inl_lines(values):
+    """The coefficient INL of every mismatch sample, worst first."""
+    samples = values.get("coefficient_inl", {})
+    if not samples:
+        raise ReportError("signoff's values have no coefficient_inl")
+    ranked = sorted(samples.items(), key=lambda item: item[1], reverse=True)
+    mean = sum(samples.values()) / len(samples)
+    return [
+        "",
+        "## Coefficient INL",
+        "",
+        f"`code` at {len(samples)} mismatch samples at tt: worst {ranked[0][1]:.3f} LSB ({ranked[0][0]}), mean"
+        f" {mean:.3f} LSB, best {ranked[-1][1]:.3f} LSB ({ranked[-1][0]}).",
+    ]
 
 
 def timing_lines(build):

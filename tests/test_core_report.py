@@ -18,7 +18,9 @@ def build_of(tmp_path, values_text=None):
     lines = ["row,where,value,unit,netlist"] + [f"{row},{corner},{value},x,schematic" for corner in CORNERS
                                                  for row, value in (("transmission_error", 0.1), ("quiescent_current", 33.5),
                                                                     ("powerdown_current", 0.2), ("thd", -58.5),
-                                                                    ("settling", 30.0), ("enable_time", 1.5))]
+                                                                    ("settling", 30.0), ("enable_time", 1.5),
+                                                                    ("snr", 61.3))]
+    lines += [f"coefficient_inl,tt sample {sample},{value},LSB,schematic" for sample, value in ((1, 0.05), (2, 0.12), (3, 0.08))]
     (spec / "values.csv").write_text(values_text if values_text is not None else "\n".join(lines) + "\n")
     (tmp_path / "core").mkdir()
     dc = {corner: {"half_a_ua": 9.8, "half_b_ua": 9.9, "cpu_s": 5.0} for corner in CORNERS}
@@ -43,7 +45,8 @@ def test_report_gives_every_corner(tmp_path):
     text = report(build_of(tmp_path), "command", "abc1234")
     print(text)
     assert "at commit abc1234" in text
-    assert "| ff_hot | 0.100 | 33.50 | 0.200 | -58.5 | 30.0 | 1.500 | 9.800 / 9.900 | 20.00 | 13.80 |" in text
+    assert "| ff_hot | 0.100 | 33.50 | 0.200 | -58.5 | 30.0 | 1.500 | 61.30 | 9.800 / 9.900 | 20.00 | 13.80 |" in text
+    assert "3 mismatch samples at tt: worst 0.120 LSB (tt sample 2), mean 0.083 LSB, best 0.050 LSB (tt sample 1)" in text
     assert "| tt | -0.05 | 0.59 | 1.20 | 0.90 | 2.90 | 0.80 | 0.90 to 1.30 | 0.05 | 15.4 |" in text
 
 
@@ -68,3 +71,12 @@ def test_corner_missing_from_signoff_fails(tmp_path):
     print("writing the report when signoff measured only tt")
     with pytest.raises(ReportError, match="no transmission_error at ff_hot"):
         report(build_of(tmp_path, text + "\n"), "command", "abc1234")
+
+
+def test_report_without_inl_samples_fails(tmp_path):
+    build = build_of(tmp_path)
+    values = build / "signoff" / "sitap" / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True) if not line.startswith("coefficient_inl")))
+    print("writing the report from values without coefficient_inl")
+    with pytest.raises(ReportError, match="no coefficient_inl"):
+        report(build, "command", "abc1234")
