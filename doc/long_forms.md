@@ -18,3 +18,21 @@ PYTHONPATH=. OMP_NUM_THREADS=1 .venv/bin/python -m dibtap.benches spec/tap.toml 
 | `fft_long` | 64 | 15 | -70.32 | 69.82 | the command above at commit 7a2a76d, tt, 920 s of CPU |
 
 The two agree within 0.3 dB, so a THD figure off by a factor of 2 (6 dB) or computed from the wrong bins would show.
+
+## code
+
+The short form samples m = 0.5 once into `sitap_core` on ideal lines and holds while every code is set for 6 ns (README, "Coefficient INL"). The two long forms run the whole `sitap` with its own clock generator, registers and decode. `code_registers` samples once and holds for 64 periods while the controller steps the code, one a period. `code_resample` samples anew every period at the next code. `sitap` places its core first, so the three forms draw the same mismatch for the core from one seed, and `make code-forms` runs them at tt on mismatch sample 2, the seed that `signoff` gives its second sample:
+
+```
+make code-forms
+```
+
+It fails when either long form's INL differs from the short form's by more than 0.05 LSB.
+
+| Form | INL LSB | Worst code | CPU s | Run |
+|---|---|---|---|---|
+| `code` | 0.0940 | 001101 (+13) | 13 | `make code-forms` at commit ec381b4 |
+| `code_registers` | 0.0981 | 101101 (-13) | 393 | the same run |
+| `code_resample` | 0.0940 | 101101 (-13) | 457 | the same run |
+
+Both long forms agree with the short form within 0.005 LSB. `signoff` reads 0.0940 LSB for the same sample (`signoff sim signoff/sitap.toml code --samples 3 --schematic` at commit 16dd2d7), so the seed draws the same mismatch there. The worst code is +13 in the short form and -13 in the long forms, whose deviations differ by less than 0.005 LSB. `code_registers` reads 0.004 LSB more than the others, which is the order of the droop and the register edges over its 64 held periods.
