@@ -35,4 +35,4 @@ It fails when either long form's INL differs from the short form's by more than 
 | `code_registers` | 0.0981 | 101101 (-13) | 393 | the same run |
 | `code_resample` | 0.0940 | 101101 (-13) | 457 | the same run |
 
-Both long forms agree with the short form within 0.005 LSB. `signoff` reads 0.0940 LSB for the same sample (`signoff sim signoff/sitap.toml code --samples 3 --schematic` at commit 16dd2d7), so the seed draws the same mismatch there. The worst code is +13 in the short form and -13 in the long forms, whose deviations differ by less than 0.005 LSB. `code_registers` reads 0.004 LSB more than the others, which is the order of the droop and the register edges over its 64 held periods.
+Both long forms agree with the short form within 0.005 LSB in INL, and every code's deviation from the line agrees within 0.007 LSB (read from the run logs in `build/code_forms`). `signoff` reads 0.0940 LSB for the same sample (`signoff sim signoff/sitap.toml code --samples 3 --schematic` at commit 16dd2d7), so its seed draws the same mismatch. Codes +13 and -13 deviate by 0.094 and -0.094 LSB in the short form, so the worst code changes sign between the forms with a difference of less than 0.001 LSB. The cause of the 0.004 LSB that `code_registers` reads above the others was not studied.
