@@ -3,8 +3,8 @@ Design review
 
 This table follows the findings of the plan's design review (R1 to R12), the
 cases of the second review of the plan (C1 to C5), the review of its fixes
-(D1 to D4), and what the project's own benches and checks have shown since
-(B1 to B11). For each you find the failing
+(D1 to D4), the finding E6 of the third review, and what the project's own
+benches and checks have shown since (B1 to B11). For each you find the failing
 case in short, its severity, the fix, and the test or run that covers it. "Not
 built yet" means that the part the fix lives in does not exist in the project
 yet, so nothing covers the finding. The fix then stands here as the rule that
@@ -12,7 +12,8 @@ part must follow.
 
 The figures in the failing cases of R1 to R12, C1 to C5 and D1 to D4 come from the plan's
 reviews, which worked by hand calculation and short ngspice runs outside the
-project. They were not repeated here. Every figure of B1 to B11 names the run of
+project. They were not repeated here. Those of E6 come from the third review's
+probes on copies of the project's benches. Every figure of B1 to B11 names the run of
 the project that made it.
 
 Findings of the plan
@@ -84,13 +85,9 @@ Findings of the plan
      - major
      - The P half-width fault hardly moves THD, because the memory replays
        through the same devices.
-     - The fault patches the sizing code and rebuilds from scratch. If it is
-       not caught, it stays a listed miss.
-     - The fault ``p_half_width`` of ``signoff/sitap.toml``
-       (``tests/faults/p_half_width.patch``). The sizing from scratch refuses
-       the half-width P memory, whose gate voltage leaves its characterised
-       coupling table, so the fault never reaches the `thd` row. It is
-       listed in ``signoff/pending``.
+     - The fault is planted in the drawn device (see E6). If it is not
+       caught, it stays a listed miss.
+     - See E6.
    * - R6
      - major
      - A shield placed between the memory rows and the switch row is crossed
@@ -291,6 +288,38 @@ Review of the second review's fixes
      - `sitap_bias` and the `supply` bench: `ipd_na` is 0.82 to 52 nA at
        the 7 corners on the schematic of `sitap` (``doc/core.md``),
        and the pin sits at 3.300 V with `en` low (``make bias``).
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E6
+     - major
+     - The P half-width fault was planted in the sizing, whose own checks
+       refuse a half-width P memory, so its build failed and the `thd` row
+       measured nothing. With the device drawn at half width the review
+       read -61.9 dB at tt and -54.2 dB at ff_hot, within the -48 dB limit.
+     - The patch draws the P memory of every unit of `sitap_half` at half
+       width after the sizing, in a unit cell of the halves' own
+       (`sitap_half_unit`). The sizing, `sitap_group`, the `vmem` replica
+       and the dump replica keep the sized width. Only the schematic is
+       patched, because the halves have no layout yet. The fault is not
+       caught, so it is listed in ``signoff/pending`` with its worst figure.
+     - The fault ``p_half_width`` of ``signoff/sitap.toml``, built with
+       ``make decks``. THD with the fault, and clean in parentheses: tt
+       -62.0 dB (-70.5), tt_cold -61.9 (-77.4), tt_hot -53.9 (-61.7),
+       ss_cold -60.5 (-73.4), ss_hot -53.0 (-62.1), ff_cold -63.7 (-73.3)
+       and ff_hot -54.8 (-60.1), worst at ss_hot (``signoff sim
+       signoff/sitap.toml fft --schematic``, clean at commit 8f3f6ce and
+       with the patch of commit 366257c applied to a copy of it).
 
 Findings of the project's benches
 ---------------------------------

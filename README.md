@@ -249,9 +249,21 @@ The planted faults are patches in `tests/faults/` that signoff applies to a copy
 |---|---|---|
 | sampling switch source opened | `switch_source_open.patch` | `lvs` |
 | well spacing cut | `well_spacing.patch` | `drc` |
-| P memory at half width, sized from scratch | `p_half_width.patch` | `spec:thd` |
+| P memory of the halves' units drawn at half width | `p_half_width.patch` | `spec:thd` |
 
-The P half-width fault is not caught. The sizing from scratch stops because the half-width P memory needs a gate voltage outside its characterised coupling table, so the build fails and the `thd` row is never reached. `signoff/pending` lists it.
+The P half-width patch draws the P memory device of every unit of `sitap_half` at half the width that the sizing gives. The halves get a unit cell of their own for it, `sitap_half_unit`, rendered from the template of `sitap_group`. The sizing, `sitap_group`, the `vmem` replica in `sitap_bias` and the dump replica keep the sized width. The halves are not laid out yet, so the patch changes their schematic only, and the fault's build (`make decks`) renders the netlists and benches again from the existing sizing. Note that the halves of the following tap in the `fft` bench carry the fault too.
+
+A memory samples and replays through the same devices, so most of the imbalance cancels. THD stays within the -48 dB limit at every corner, so the `thd` row does not catch the fault, and `signoff/pending` lists it with its worst figure. THD from `signoff sim signoff/sitap.toml fft --schematic --corner CORNER`, for the clean tap at commit 8f3f6ce and for a copy of it with the patch of commit 366257c applied:
+
+| Corner | Clean dB | P memory at half width dB |
+|---|---|---|
+| tt | -70.5 | -62.0 |
+| tt_cold | -77.4 | -61.9 |
+| tt_hot | -61.7 | -53.9 |
+| ss_cold | -73.4 | -60.5 |
+| ss_hot | -62.1 | -53.0 |
+| ff_cold | -73.3 | -63.7 |
+| ff_hot | -60.1 | -54.8 |
 
 ## Layout
 
