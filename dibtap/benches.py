@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -16,7 +15,7 @@ from dibtap.stimulus import CONTROLLER_DELAY_NS, EDGE_NS, FIRST_EDGE_NS, Stimulu
 from dibtap.measure import (MeasureError, code_figures, enable_time_us, fft_figures, held_spread, ktc_hand_v2, noise_figures,
                             read_transfer, read_waveform, settle_figures, trnoise_amplitude)
 from dibtap.render import control_ports, environment
-from dibtap.sim import SimulationError, run_deck
+from dibtap.sim import SimulationError, run_deck, worker_count
 from dibtap.sizing import REPORT_SNR_RATIO, unit_input_ua
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, load_spec, models_file, spec_corners
@@ -697,7 +696,7 @@ def run_checks(spec_path, sizing_path, build, say=print, misses=frozenset()):
     jobs = [(name, corners[corner]) for name, wanted in CHECKS.items() for corner in (wanted or corners)]
     say(f"benches: running {', '.join(CHECKS)} in {len(jobs)} runs in {folder}, and noise and ktc_static at tt")
     noise_lines = []
-    with ThreadPoolExecutor(max(1, min(len(jobs), os.cpu_count() or 1))) as pool:
+    with ThreadPoolExecutor(max(1, min(len(jobs), worker_count()))) as pool:
         noise = pool.submit(noise_checks, spec, sizing, sizing_path, build, noise_lines.append)
         results = list(pool.map(lambda job: run_bench(job[0], decks[job[0]], job[1], models_file(spec), folder), jobs))
         noise_failures, noise_report = noise.result()
@@ -768,7 +767,7 @@ def main(argv=None):
             raise BenchError(f"no bench {name} or no corner among {', '.join(wanted)}")
         deck = (Path(build) / "benches" / f"{name}.sp").read_text()
         jobs = [corners[corner] for corner in wanted]
-        with ThreadPoolExecutor(max(1, min(len(jobs), os.cpu_count() or 1))) as pool:
+        with ThreadPoolExecutor(max(1, min(len(jobs), worker_count()))) as pool:
             results = list(pool.map(lambda corner: run_bench(name, deck, corner, models_file(spec),
                                                              Path(build) / "benches" / "runs"), jobs))
         for corner, (values, cpu) in zip(jobs, results):

@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import resource
 import sys
 import time
@@ -11,7 +10,7 @@ from pathlib import Path
 
 from dibtap.corners import CornerError, model_header
 from dibtap.render import environment
-from dibtap.sim import SimulationError, run_deck
+from dibtap.sim import SimulationError, run_deck, worker_count
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, load_spec, models_file, spec_corners
 
@@ -539,7 +538,7 @@ def run(spec_path, sizing_path, build, say=print):
     # Simulate every corner in parallel
     folder = build / "bias"
     jobs = corner_jobs(spec, sizing, sizing_path, devices, {"group": str(group), "bias": str(netlist)}, folder, corners)
-    workers = max(1, min(len(jobs), os.cpu_count() or 1))
+    workers = max(1, min(len(jobs), worker_count()))
     say(f"bias: simulating sitap_bias at {len(jobs)} corners on {workers} worker(s) in {folder}")
     started = time.monotonic()
     with ProcessPoolExecutor(workers) as pool:

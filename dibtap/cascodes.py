@@ -1,7 +1,6 @@
 """Cascode saturation check at every corner."""
 
 import json
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +9,7 @@ from pathlib import Path
 from dibtap.bias import stack_devices
 from dibtap.corners import CornerError, model_header
 from dibtap.render import environment
-from dibtap.sim import SimulationError, run_deck
+from dibtap.sim import SimulationError, run_deck, worker_count
 from dibtap.sizing import unit_input_ua
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, all_corners, load_spec, models_file
@@ -130,7 +129,7 @@ def run(spec_path, sizing_path, build, say=print):
     folder = Path(build) / "cascodes"
 
     # Simulate every corner in parallel
-    workers = max(1, min(len(corners), os.cpu_count() or 1))
+    workers = max(1, min(len(corners), worker_count()))
     say(f"cascodes: simulating sitap_group at {len(corners)} corners on {workers} worker(s) in {folder}")
     started = time.monotonic()
     with ThreadPoolExecutor(workers) as pool:

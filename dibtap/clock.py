@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +10,7 @@ from pathlib import Path
 from dibtap.corners import CornerError, model_header
 from dibtap.phases import OUTPUT_END_NS, START_NS
 from dibtap.render import environment
-from dibtap.sim import SimulationError, run_deck
+from dibtap.sim import SimulationError, run_deck, worker_count
 from dibtap.spec import SpecError, load_spec, models_file, spec_corners
 
 N_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -315,7 +314,7 @@ def run(spec_path, build, names=None, say=print):
     # Simulate every corner in parallel
     folder = build / "clock"
     clock = timing()
-    workers = max(1, min(len(corners), os.cpu_count() or 1))
+    workers = max(1, min(len(corners), worker_count()))
     say(f"clock: simulating sitap_clk and sitap_gdrv at {len(corners)} corner(s) on {workers} worker(s) in {folder}")
     started = time.monotonic()
     with ThreadPoolExecutor(workers) as pool:

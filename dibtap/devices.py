@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from dibtap.corners import CornerError, model_header
-from dibtap.sim import SimulationError, read_raw, run_deck
+from dibtap.sim import SimulationError, read_raw, run_deck, worker_count
 from dibtap.spec import SpecError, all_corners, load_spec, models_file
 
 VDS_V = 1.2
@@ -336,7 +336,7 @@ def characterise(corners, models, sizes, folder, generator="dibtap.devices"):
     """Characterise every corner in parallel, one ngspice process each, and return {name: table}."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    workers = max(1, min(len(corners), os.cpu_count() or 1))
+    workers = max(1, min(len(corners), worker_count()))
     names = ", ".join(corner.name for corner in corners)
     print(f"devices: characterising {len(corners)} corner(s) on {workers} worker(s): {names}")
     started = time.monotonic()

@@ -1,7 +1,6 @@
 """Code logic of the tap."""
 
 import json
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,7 +12,7 @@ import numpy as np
 from dibtap.corners import CornerError, model_header
 from dibtap.phases import ADVANCED_END_NS, OUTPUT_END_NS, SAMPLE_END_NS, START_NS, pulses
 from dibtap.render import environment
-from dibtap.sim import SimulationError, read_raw, run_deck
+from dibtap.sim import SimulationError, read_raw, run_deck, worker_count
 from dibtap.spec import SpecError, load_spec, models_file, spec_corners
 
 N_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -728,7 +727,7 @@ def run(spec_path, build, say=print):
     folder = Path(build) / "logic"
 
     # Simulate every corner in parallel
-    workers = max(1, min(len(corners), os.cpu_count() or 1))
+    workers = max(1, min(len(corners), worker_count()))
     say(f"logic: simulating sitap_logic at {len(corners)} corners on {workers} worker(s) in {folder}")
     started = time.monotonic()
     with ThreadPoolExecutor(workers) as pool:

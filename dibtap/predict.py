@@ -2,7 +2,6 @@
 
 import json
 import math
-import os
 import resource
 import sys
 import time
@@ -11,7 +10,7 @@ from pathlib import Path
 
 from dibtap.corners import CornerError, model_header
 from dibtap.render import environment
-from dibtap.sim import SimulationError, run_deck
+from dibtap.sim import SimulationError, run_deck, worker_count
 from dibtap.sizing import unit_input_ua
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, load_spec, models_file, spec_corners
@@ -371,7 +370,7 @@ def run(spec_path, sizing_path, build, say=print):
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("table.md", "table.json"):
         (folder / name).unlink(missing_ok=True)
-    workers = max(1, min(len(corners), os.cpu_count() or 1))
+    workers = max(1, min(len(corners), worker_count()))
     say(f"predict: simulating sitap_group and sitap_gsw at {len(corners)} corners on {workers} worker(s) in {folder}")
     started = time.monotonic()
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)

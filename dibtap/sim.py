@@ -29,6 +29,16 @@ def models_path(kit="sky130A"):
     return path
 
 
+def worker_count():
+    """Return how many CPUs this process may run on, never fewer than one."""
+    # Use the affinity mask, because a CI runner pinned to a few cores still reports every core in cpu_count
+    if hasattr(os, "sched_getaffinity"):
+        count = len(os.sched_getaffinity(0))
+    else:
+        count = os.cpu_count() or 1
+    return max(1, count)
+
+
 def ngspice_command():
     command = shutil.which("ngspice")
     if command is None:

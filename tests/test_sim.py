@@ -1,8 +1,11 @@
 """ngspice runs."""
 
+import os
+from pathlib import Path
+
 import pytest
 
-from dibtap.sim import SimulationError, models_path, parse_figures, read_raw, run_deck
+from dibtap.sim import SimulationError, models_path, parse_figures, read_raw, run_deck, worker_count
 
 DIVIDER = """Resistor divider
 v1 top 0 2
@@ -121,3 +124,36 @@ def test_missing_raw_file_fails(tmp_path):
     print("reading a raw file that does not exist")
     with pytest.raises(SimulationError, match="no raw file"):
         read_raw(tmp_path / "absent.raw")
+
+
+def test_worker_count_follows_the_affinity(monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 5}, raising=False)
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+    print("counting workers with 2 of 8 cores in the affinity mask")
+    assert worker_count() == 2
+
+
+def test_worker_count_is_never_below_one(monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: set(), raising=False)
+    print("counting workers with an empty affinity mask")
+    assert worker_count() == 1
+    monkeypatch.delattr(os, "sched_getaffinity", raising=False)
+    monkeypatch.setattr(os, "cpu_count", lambda: None)
+    print("counting workers with no affinity call and no CPU count")
+    assert worker_count() == 1
+
+
+def test_worker_count_without_an_affinity_call_uses_the_cpu_count(monkeypatch):
+    monkeypatch.delattr(os, "sched_getaffinity", raising=False)
+    monkeypatch.setattr(os, "cpu_count", lambda: 3)
+    print("counting workers with no affinity call on 3 CPUs")
+    assert worker_count() == 3
+
+
+def test_no_runner_counts_cpus_itself():
+    package = Path(__file__).resolve().parent.parent / "dibtap"
+    sources = sorted(package.rglob("*.py"))
+    print("looking for cpu_count in", len(sources), "modules")
+    assert sources
+    callers = [path.name for path in sources if path.name != "sim.py" and "cpu_count" in path.read_text()]
+    assert callers == []
