@@ -168,15 +168,19 @@ def fft_figures(figures):
     return {"thd_db": thd_db(samples, cycles), "sndr_db": sndr_db(samples, cycles)}
 
 
-def settling_time_ns(times, values, start, end, band=1e-3):
+def settling_time_ns(times, values, start, end, band=1e-3, drift_s=10e-9):
     """Time from start to the waveform's last exit from band of the step, with the final value read at end.
 
     Only the window from start to end is read, so the pedestal that follows
-    the gate switch opening at end never counts as unsettled signal.
+    the gate switch opening at end never counts as unsettled signal. A
+    waveform that moves by more than the band over the last drift_s before
+    end has no final value yet and fails.
     """
     times, values = finite_series(times, values, "settling")
     if not (math.isfinite(start) and math.isfinite(end)) or end <= start:
         raise MeasureError(f"the settling window {start:g} to {end:g} must end after it starts")
+    if end - start <= drift_s:
+        raise MeasureError(f"the settling window {start:g} to {end:g} must be longer than the drift span of {drift_s:g}")
     if start < times[0] or end > times[-1]:
         raise MeasureError(f"the settling window {start:g} to {end:g} lies outside the record")
     if not (math.isfinite(band) and band > 0):
@@ -191,6 +195,13 @@ def settling_time_ns(times, values, start, end, band=1e-3):
     if final == initial:
         raise MeasureError("the waveform does not step between the window's edges")
     limit = band * abs(final - initial)
+
+    # Refuse a final value that still drifts
+    drift = final - float(np.interp(end - drift_s, times, values))
+    if abs(drift) > limit:
+        raise MeasureError(
+            f"the waveform moves by {abs(drift) / abs(final - initial):.3%} of its step in the last {drift_s * 1e9:g} ns "
+            f"before {end:g}, more than the {band:.3%} band, so it has not settled")
 
     # Find the last sample outside the band
     strictly = (times > start) & (times < end)

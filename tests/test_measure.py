@@ -238,14 +238,36 @@ def test_band_as_wide_as_the_step_gives_zero():
     assert settling_time_ns(times, values, 10e-9, 30e-9, band=1.0) == 0.0
 
 
+@pytest.mark.parametrize("step_sign", [1.0, -1.0])
+@pytest.mark.parametrize("drift_sign", [1.0, -1.0])
+@pytest.mark.parametrize("drift, settles", [(0.00099, True), (0.00101, False)])
+def test_drift_in_the_last_10_ns_either_side_of_the_band(step_sign, drift_sign, drift, settles):
+    times = np.array([0.0, 10.0, 10.1, 30.0, 40.0, 45.0]) * 1e-9
+    values = step_sign * np.array([0.0, 0.0, 1.0, 1.0, 1.0 + drift_sign * drift, 1.0 + drift_sign * drift])
+    print(f"settling of a step of sign {step_sign:+g} that drifts by {drift_sign * drift:+.3%} in its last 10 ns")
+    if settles:
+        expected = 0.1 * (1.0 + drift_sign * drift) * (1.0 - 1e-3)
+        assert settling_time_ns(times, values, 10e-9, 40e-9) == pytest.approx(expected, rel=1e-9)
+    else:
+        with pytest.raises(MeasureError, match="has not settled"):
+            settling_time_ns(times, values, 10e-9, 40e-9)
+
+
+def test_slow_tail_fails_rather_than_reading_the_window_length():
+    times, values = first_order(tau=8e-9)
+    print("settling of a first-order step with tau = 8 ns in a 20 ns window")
+    with pytest.raises(MeasureError, match="has not settled"):
+        settling_time_ns(times, values, 10e-9, 30e-9)
+
+
 @pytest.mark.parametrize("order", [("gate_p", "gate_n"), ("gate_n", "gate_p")])
 def test_settle_figures_take_the_slower_gate(order):
-    times, rising = first_order(before=0.2, after=1.4, tau=1e-9)
-    _, falling = first_order(before=1.4, after=0.2, tau=1.5e-9)
+    times, rising = first_order(before=0.2, after=1.4, tau=1e-9, stop=50e-9)
+    _, falling = first_order(before=1.4, after=0.2, tau=1.5e-9, stop=50e-9)
     columns = {"gate_p": rising, "gate_n": falling}
     waveform = {"time": times} | {name: columns[name] for name in order}
     print(f"worst settling over the gates in the order {order}")
-    figures = settle_figures({"settle_start": [10e-9], "settle_end": [30e-9]}, waveform)
+    figures = settle_figures({"settle_start": [10e-9], "settle_end": [40e-9]}, waveform)
     assert figures["t_settle_ns"] == pytest.approx(1.5 * math.log(1000), rel=0.01)
 
 
@@ -272,6 +294,7 @@ def test_garbled_settle_figures_fail(garble, message):
     ([0.0, 1.0, 2.0, 3.0], [1.0, 1.0, 1.0, 1.0], 0.0, 3.0, "does not step"),
     ([0.0, 1.0, 2.0, 3.0], [0.0, math.nan, 1.0, 1.0], 0.0, 3.0, "NaN"),
     ([0.0, 2.0, 1.0, 3.0], [0.0, 1.0, 1.0, 1.0], 0.0, 3.0, "do not rise"),
+    ([0.0, 5e-9, 10e-9, 15e-9], [0.0, 1.0, 1.0, 1.0], 0.0, 10e-9, "longer than the drift span"),
 ])
 def test_garbled_settling_fails(times, values, start, end, message):
     print(f"settling over {start:g} to {end:g} that must fail with '{message}'")
