@@ -11,7 +11,7 @@ from dibtap.bias import BiasError, startup_estimate_us
 from dibtap.core_report import ReportError, read_values as read_report_values
 from dibtap.corners import CornerError, model_header
 from dibtap.phases import PhaseError, Timing, tap_lines
-from dibtap.stimulus import CONTROLLER_DELAY_NS, EDGE_NS, FIRST_EDGE_NS, StimulusError, clock, clock_periods, controls, start_edges
+from dibtap.stimulus import CONTROLLER_DELAY_NS, EDGE_NS, FIRST_EDGE_NS, StimulusError, clock, clock_bursts, controls, start_edges
 from dibtap.measure import (MeasureError, code_figures, enable_time_us, fft_figures, held_spread, ktc_hand_v2, noise_figures,
                             read_transfer, read_waveform, settle_figures, trnoise_amplitude)
 from dibtap.render import control_ports, environment
@@ -29,7 +29,7 @@ TIMING = {"step_ns": 0.05, "max_step_ns": 2.0, "window_ns": 20.0}
 NEGATIVE_CODE = 0b111111
 FIGURES = {
     "twocell": ("error_pct", "error_signed_pct"),
-    "supply": ("iq_ua", "ipd_na"),
+    "supply": ("iq_ua", "ipd_na", "ipd_stopped_na", "ipd_running_na"),
     "single": ("gain_plus", "gain_minus"),
     "bus": ("share", "holding_change_pct"),
     "core_dc": ("half_a_ua", "half_b_ua"),
@@ -53,6 +53,8 @@ FIGURES = {
 HOLD_PERIODS = 8
 POWERDOWN_SETTLE_NS = 2000.0
 POWERDOWN_WINDOW_NS = 100.0
+RUNNING_SETTLE_PERIODS = 2
+RUNNING_READ_PERIODS = 2
 SETTLE_READ_BEFORE_NS = 2.0
 FFT_SAMPLES = 32
 FFT_CYCLES = 7
@@ -171,20 +173,31 @@ def skew_values(order):
     return values
 
 
-def supply_values(spec, sizing, sizing_path):
-    """One tap sampling every period at zero input, averaged over the third period, then en low with clk stopped.
+def supply_values(spec, sizing, sizing_path, running_settle_periods=RUNNING_SETTLE_PERIODS):
+    """One tap sampling every period at zero input, then en low with clk stopped, then en low with clk running again.
 
-    The power-down current is read in the transient, because an operating
+    The quiescent current is averaged over the third period, and the
+    power-down current with the clock running over whole periods. The
+    power-down current is read in the transient, because an operating
     point of the stopped tap can settle a register at its metastable point.
     """
     periods = 3
-    edges = start_edges(period_ns(spec), 0, periods)
-    window_end = round(edges[-1] + period_ns(spec), 4)
+    period = period_ns(spec)
+    edges = start_edges(period, 0, periods)
+    window_end = round(edges[-1] + period, 4)
     disable = round(window_end + 10.0, 4)
-    stop = round(disable + POWERDOWN_SETTLE_NS + POWERDOWN_WINDOW_NS, 4)
-    return dict(common_values(spec, sizing, sizing_path), code="011111", clock=clock_periods(period_ns(spec), periods),
+    stopped_end = round(disable + POWERDOWN_SETTLE_NS + POWERDOWN_WINDOW_NS, 4)
+
+    # Restart the clock once the stopped window is read
+    # The window starts a quarter period after a rising edge, because ngspice's average loses a fraction of a
+    # femtocoulomb when a window ends on an edge's 45 uA spike, several percent of a nanoampere figure.
+    running_start = round(stopped_end + (running_settle_periods + 0.25) * period, 4)
+    stop = round(running_start + RUNNING_READ_PERIODS * period, 4)
+    bursts = [(FIRST_EDGE_NS, periods), (stopped_end, running_settle_periods + RUNNING_READ_PERIODS + 1)]
+    return dict(common_values(spec, sizing, sizing_path), code="011111", clock=clock_bursts(period, bursts),
                 tap=tap(spec, 0, [True] * periods, [FULL_CODE] * periods), disable_ns=disable, stop_ns=stop,
-                window_ns=(round(edges[-1], 4), window_end), powerdown_ns=(round(stop - POWERDOWN_WINDOW_NS, 4), stop))
+                window_ns=(round(edges[-1], 4), window_end),
+                powerdown_ns=(round(stopped_end - POWERDOWN_WINDOW_NS, 4), stopped_end), running_ns=(running_start, stop))
 
 
 def single_values(spec, sizing, sizing_path):

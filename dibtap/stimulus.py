@@ -22,13 +22,25 @@ def clock(period_ns, skew_ns=0.0, first_edge_ns=FIRST_EDGE_NS, high_ns=None):
 
 def clock_periods(period_ns, periods, first_edge_ns=FIRST_EDGE_NS):
     """clk as a PWL of whole periods, like clock(), then held low."""
-    if not period_ns > 4 * EDGE_NS or periods < 1:
-        raise StimulusError(f"no clock of {periods} periods of {period_ns} ns with {EDGE_NS} ns edges")
+    return clock_bursts(period_ns, [(first_edge_ns, periods)])
+
+
+def clock_bursts(period_ns, bursts):
+    """clk as a PWL of bursts of whole periods, each given as its first rising edge and its count, held low between them."""
+    if not period_ns > 4 * EDGE_NS or not bursts:
+        raise StimulusError(f"no clock of {len(bursts)} bursts of {period_ns} ns periods with {EDGE_NS} ns edges")
     points = [(0.0, 0)]
-    for k in range(periods):
-        rise = first_edge_ns + k * period_ns
-        fall = rise + period_ns / 2
-        points += [(rise, 0), (rise + EDGE_NS, 1), (fall, 1), (fall + EDGE_NS, 0)]
+    quiet_from = 0.0
+    for first_edge_ns, periods in bursts:
+        if periods < 1:
+            raise StimulusError(f"no clock of {periods} periods of {period_ns} ns with {EDGE_NS} ns edges")
+        if first_edge_ns < quiet_from:
+            raise StimulusError(f"a clock burst at {first_edge_ns} ns starts before the one before it ends at {quiet_from} ns")
+        for k in range(periods):
+            rise = first_edge_ns + k * period_ns
+            fall = rise + period_ns / 2
+            points += [(rise, 0), (rise + EDGE_NS, 1), (fall, 1), (fall + EDGE_NS, 0)]
+        quiet_from = first_edge_ns + periods * period_ns
     return "pwl(" + " ".join(f"{time:.4f}n {'{vdd}' if level else 0}" for time, level in points) + ")"
 
 

@@ -9,10 +9,12 @@ from pathlib import Path
 import pytest
 
 from dibtap import benches
-from dibtap.benches import (BENCHES, CORE_NETLISTS, FIGURES, BenchError, check_hold, check_quiescent, local_deck, main,
-                            render_bench, run_bench, write_benches)
+from dibtap.benches import (BENCHES, CORE_NETLISTS, FIGURES, RUNNING_READ_PERIODS, RUNNING_SETTLE_PERIODS, BenchError,
+                            check_hold, check_quiescent, local_deck, main, render_bench, run_bench, supply_values,
+                            write_benches)
 from dibtap.bias import BiasError, startup_estimate_us
 from dibtap.corners import Corner
+from dibtap.render import environment
 from dibtap.sim import SimulationError
 from dibtap.sizing_file import load_sizing
 from dibtap.spec import load_spec, models_file, spec_corners
@@ -214,6 +216,46 @@ def test_run_bench_refuses_a_bad_figure(tiny_bench, tmp_path, last):
         run_bench("tiny", TINY.replace("LAST", last), tiny_bench, tmp_path / "nokit.lib.spice", tmp_path)
 
 
+@pytest.mark.parametrize("first, second, worse", [(3.0, 7.0, 7.0), (7.0, 3.0, 7.0), (4.0, 4.0, 4.0)])
+def test_worse_of_two_figures(tiny_bench, tmp_path, first, second, worse):
+    picked = environment().from_string('{% import "benches/tap.j2" as bench %}{{ bench.worse("level", "first", "second") }}')
+    last = f"let first = {first}\nlet second = {second}\n{picked.render()}\nprint level"
+    print(f"tiny divider picking the worse of {first:g} and {second:g}")
+    values, _ = run_bench("tiny", TINY.replace("LAST", last), tiny_bench, tmp_path / "nokit.lib.spice", tmp_path)
+    assert values == {"level": worse}
+
+
+def test_worse_of_a_missing_figure_fails(tiny_bench, tmp_path):
+    picked = environment().from_string('{% import "benches/tap.j2" as bench %}{{ bench.worse("level", "first", "second") }}')
+    last = f"let first = 3\n{picked.render()}\nprint level"
+    print("tiny divider picking the worse of a figure and one never measured")
+    with pytest.raises((BenchError, SimulationError)):
+        run_bench("tiny", TINY.replace("LAST", last), tiny_bench, tmp_path / "nokit.lib.spice", tmp_path)
+
+
+# Supply timing
+
+
+def test_supply_reads_the_running_clock_over_whole_periods(spec, sizing):
+    values = supply_values(spec, sizing, EXAMPLE.relative_to(ROOT).as_posix())
+    period = 1e3 / spec["signal"]["clock_mhz"]
+    start, end = values["running_ns"]
+    points = [(float(time), level != "0") for time, level in re.findall(r"([0-9.]+)n (\{vdd\}|0)", values["clock"])]
+    rises = [time for (time, high), (_, next_high) in zip(points, points[1:]) if not high and next_high]
+    print(f"running window {start} to {end} ns, clk rising at {len(rises)} edges")
+
+    # Check that clk is stopped while en is low until the stopped window is read
+    assert values["disable_ns"] < values["powerdown_ns"][0] and values["stop_ns"] == end
+    assert not [rise for rise in rises if values["disable_ns"] < rise < values["powerdown_ns"][1]]
+
+    # Check the settling time and the whole periods of the running window
+    restart = min(rise for rise in rises if rise >= values["powerdown_ns"][1])
+    assert (start - restart) / period == pytest.approx(RUNNING_SETTLE_PERIODS + 0.25, abs=1e-4)
+    assert (end - start) / period == pytest.approx(RUNNING_READ_PERIODS, abs=1e-4)
+    assert len([rise for rise in rises if start < rise < end]) == RUNNING_READ_PERIODS
+    assert max(rises) < end
+
+
 # Command line
 
 
@@ -253,9 +295,12 @@ def test_supply_at_tt(spec, monkeypatch, tmp_path):
     corner = next(corner for corner in spec_corners(spec) if corner.name == "tt")
     print(f"running supply at {corner.describe()} in {tmp_path}")
     values, cpu = run_bench("supply", deck, corner, models_file(spec), tmp_path / "runs")
-    print(f"supply at tt: iq_ua {values['iq_ua']:.3f}, ipd_na {values['ipd_na']:.4g} ({cpu:.1f} s CPU)")
+    print(f"supply at tt: iq_ua {values['iq_ua']:.3f}, ipd_na {values['ipd_na']:.4g} (stopped {values['ipd_stopped_na']:.4g},"
+          f" running {values['ipd_running_na']:.4g}) ({cpu:.1f} s CPU)")
     assert 20.0 < values["iq_ua"] < 80.0
     assert values["ipd_na"] < 100.0
+    assert values["ipd_na"] == max(values["ipd_stopped_na"], values["ipd_running_na"])
+    assert values["ipd_stopped_na"] != values["ipd_running_na"]
 
 
 # Own rows

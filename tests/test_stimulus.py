@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from dibtap.stimulus import StimulusError, clock, clock_periods
+from dibtap.stimulus import StimulusError, clock, clock_bursts, clock_periods
 
 
 def pwl_points(text):
@@ -27,6 +27,24 @@ def test_impossible_clock_of_whole_periods_fails(period, periods):
     print(f"clk of {periods} period(s) of {period} ns")
     with pytest.raises(StimulusError):
         clock_periods(period, periods)
+
+
+def test_clock_in_two_bursts_stays_low_between_them():
+    print("clk of 3 periods of 260.4 ns from 5 ns, then 2 periods from 2000 ns")
+    points = pwl_points(clock_bursts(260.4, [(5.0, 3), (2000.0, 2)]))
+    rises = [points[i][0] for i in range(1, len(points)) if points[i][1] and not points[i - 1][1]]
+    assert rises == pytest.approx([6.0, 266.4, 526.8, 2001.0, 2261.4])
+    assert not any(high for time, high in points if 5.0 + 3 * 260.4 <= time <= 2000.0)
+    assert not points[-1][1]
+    assert clock_periods(260.4, 3) == clock_bursts(260.4, [(5.0, 3)])
+
+
+@pytest.mark.parametrize("bursts", [[], [(5.0, 3), (700.0, 2)], [(5.0, 3), (2000.0, 0)]],
+                         ids=["no burst", "overlapping", "empty burst"])
+def test_impossible_clock_bursts_fail(bursts):
+    print(f"clk in bursts {bursts} of 260.4 ns periods")
+    with pytest.raises(StimulusError):
+        clock_bursts(260.4, bursts)
 
 
 def test_clock_with_a_long_high_half():

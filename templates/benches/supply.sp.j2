@@ -1,5 +1,5 @@
 {% import "benches/tap.j2" as bench -%}
-{{ bench.header("supply", "quiescent current of one tap with its clock running at zero input, then with en low and the clock stopped", sizing_path, includes) }}
+{{ bench.header("supply", "quiescent current of one tap with its clock running at zero input, then with en low, first with the clock stopped and then with it running", sizing_path, includes) }}
 
 * supplies, the tap's own through a sense source, and the shared reference as a PMOS output device
 vvdd vdd 0 {vdd}
@@ -39,7 +39,15 @@ end
 * power-down: en low and clk stopped low, read once the tap has settled
 meas tran supply_pd avg i(vsupply) from={{ powerdown_ns[0] }}n to={{ powerdown_ns[1] }}n
 meas tran reference_pd avg i(vreference) from={{ powerdown_ns[0] }}n to={{ powerdown_ns[1] }}n
-let ipd_na = 1e9 * (abs(supply_pd) + abs(reference_pd))
+let ipd_stopped_na = 1e9 * (abs(supply_pd) + abs(reference_pd))
+print ipd_stopped_na
+
+* power-down with clk running again, over whole periods
+meas tran supply_run avg i(vsupply) from={{ running_ns[0] }}n to={{ running_ns[1] }}n
+meas tran reference_run avg i(vreference) from={{ running_ns[0] }}n to={{ running_ns[1] }}n
+let ipd_running_na = 1e9 * (abs(supply_run) + abs(reference_run))
+print ipd_running_na
+{{ bench.worse("ipd_na", "ipd_stopped_na", "ipd_running_na") }}
 print ipd_na
 .endc
 .end
