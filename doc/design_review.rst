@@ -4,7 +4,7 @@ Design review
 This table follows the findings of the plan's design review (R1 to R12), the
 cases of the second review of the plan (C1 to C5), the review of its fixes
 (D1 to D4), and what the project's own benches and checks have shown since
-(B1 to B11). For each you find the failing
+(B1 to B12). For each you find the failing
 case in short, its severity, the fix, and the test or run that covers it. "Not
 built yet" means that the part the fix lives in does not exist in the project
 yet, so nothing covers the finding. The fix then stands here as the rule that
@@ -12,7 +12,7 @@ part must follow.
 
 The figures in the failing cases of R1 to R12, C1 to C5 and D1 to D4 come from the plan's
 reviews, which worked by hand calculation and short ngspice runs outside the
-project. They were not repeated here. Every figure of B1 to B11 names the run of
+project. They were not repeated here. Every figure of B1 to B12 names the run of
 the project that made it.
 
 Findings of the plan
@@ -444,3 +444,19 @@ Findings of the project's benches
      - `settle` at every corner, and the `settle` checks of ``make
        benches``: 34.51 ns at tt at commit 7a2a76d, against 25.1 ns from the
        settling relations.
+   * - B12
+     - minor
+     - The `supply` bench read the power-down current with `clk` stopped
+       only, while a disabled tap in the FIR keeps receiving the clock.
+     - None needed in the tap. `sitap_clk` holds its phases at rest while
+       `en` is low, so with `clk` running the tap draws no more than with it
+       stopped. The bench now restarts `clk` after the stopped window with
+       `en` still low, and `ipd_na` is the larger of the two cases. Both
+       readings still fall slowly, because the tap's nodes discharge for
+       microseconds after `en` falls, so the running case, read about
+       0.8 us later, is the lower one at tt and ss_cold.
+     - `supply` at every corner and
+       ``tests/test_benches.py::test_supply_at_tt``. With `clk` stopped and
+       running the tap draws 6.65 and 4.60 nA at tt, 51.90 and 51.85 nA at
+       ff_hot, and 5.33 and 3.54 nA at ss_cold (``signoff sim
+       signoff/sitap.toml supply --schematic`` at commit df6b408).

@@ -201,7 +201,7 @@ The benches are plain decks in `build/benches/` that `signoff` runs on the schem
 | Bench | Stimulus | Figures |
 |---|---|---|
 | `twocell` | two taps at code 011111 in a delay line, DC inputs of plus and minus m = 0.5, the last tap held into the two halves of a following tap held sampling | `error_pct`, the magnitude of the two-transfer error |
-| `supply` | one tap sampling every period at zero input, then `en` low | `iq_ua`, `ipd_na` |
+| `supply` | one tap sampling every period at zero input, then `en` low with `clk` stopped for 2.1 us, then `en` low with `clk` running again, read over two whole periods after two periods of settling | `iq_ua`, and `ipd_na`, the larger of `ipd_stopped_na` and `ipd_running_na` |
 | `enable` | `en` rises with the clock running and a DC input of m = 0.5 | `t_first_us`, from `dibtap/measure.py` |
 | `single` | one tap at 011111 and one at 111111 | `gain_plus`, `gain_minus` |
 | `bus` | two taps and one keeper on one bus, each sampling while the other holds | `share`, `holding_change_pct` |
@@ -211,7 +211,7 @@ The benches are plain decks in `build/benches/` that `signoff` runs on the schem
 | `core_dc` | the core sampling at zero input | the current of each half |
 | `hold8` | one sample of m = 0.5 held for 8 periods with the input driven | the change of the held output, the range of both input nodes |
 | `fft` | one tap at 011111 sampling a coherent sine of m = 0.5 every period, 7 cycles in 32 held samples, into the two halves of a following tap | `thd_db`, `sndr_db`, from `dibtap/measure.py` (2nd to 10th harmonics) |
-| `settle` | a step from minus to plus m = 0.5 while the tap holds, then one sampling period | `t_settle_ns`, from the rise of `samp` until both memory gates stay within 0.1 % of their step, with the final value read 2 ns before `samp` falls |
+| `settle` | a step from minus to plus m = 0.5 while the tap holds, then one sampling period | `t_settle_ns`, from the rise of `samp` until both memory gates stay within 0.1 % of their step, with the final value read 2 ns before `samp` falls. A gate that still moves by more than 0.1 % of its step in the 10 ns before that reading fails the bench |
 | `settle_long` | `settle` with phase 1 twice as long, at tt in `make benches` only | `t_settle_ns` |
 | `fft_long` | `fft` with 15 cycles in 64 samples, run once outside CI | `thd_db`, `sndr_db` |
 | `noise` | the core alone on DC lines in the sampling state at zero input | `snr_db` at m = 0.5, `noise_uv` and the parts of the noise, from `dibtap/measure.py` |
