@@ -786,7 +786,7 @@ def test_nan_output_fails():
 
 
 def test_code_figures_from_a_sample_log():
-    figures = parse_figures((CODE_CASE / "tt_sample_2.log").read_text())
+    figures = parse_figures((CODE_CASE / "tt_sample_2.txt").read_text())
     results = code_figures(figures)
     print(f"mismatch sample 2 at tt: {results}")
     assert 0.01 < results["inl_lsb"] < 0.5
@@ -802,9 +802,9 @@ def test_code_printed_twice_fails():
 
 def test_code_cli(tmp_path, capsys):
     print("running python -m dibtap.measure code on a sample log, then on a garbled and a missing one")
-    assert main(["code", str(CODE_CASE / "tt_sample_2.log")]) == 0
+    assert main(["code", str(CODE_CASE / "tt_sample_2.txt")]) == 0
     assert "inl_lsb = " in capsys.readouterr().out
     garbled = tmp_path / "garbled.log"
-    garbled.write_text((CODE_CASE / "tt_sample_2.log").read_text().replace("code40 = ", "code40 = x"))
+    garbled.write_text((CODE_CASE / "tt_sample_2.txt").read_text().replace("code40 = ", "code40 = x"))
     assert main(["code", str(garbled)]) == 1
     assert main(["code", str(tmp_path / "missing.log")]) == 1
