@@ -225,7 +225,7 @@ The benches are plain decks in `build/benches/` that `signoff` runs on the schem
 
 ### Coefficient INL
 
-The `code` bench samples a DC input of m = 0.5 into `sitap_core` with one phase 1 from ideal line sources, with the gate switches opening 3 ns before the input switches as the clock generator orders them. The core then holds, and the bench sets the output, dump and sign lines of each of the 64 codes in turn for 6 ns. The differential output current is read over the last 2 ns of each slot with both outputs on the quiescent input voltage. `dibtap.measure` draws the line through codes 111111 (-31) and 011111 (+31) and gives the worst deviation of any code, both zero codes included, in steps of that line. It fails when a code is missing or printed twice, when an output is not a number, and when +31 does not lie above -31, so a tap that inverts never reads as linear. `signoff` runs `code` at 40 mismatch samples at tt, each in about 12 s of CPU.
+The `code` bench samples a DC input of m = 0.5 into `sitap_core` with one phase 1 from ideal line sources, with the gate switches opening 3 ns before the input switches as the clock generator orders them. The core then holds, and the bench sets the output, dump and sign lines of each of the 64 codes in turn for 6 ns. The differential output current is read over the last 2 ns of each slot with both outputs on the quiescent input voltage. `dibtap.measure` draws the line through codes 111111 (-31) and 011111 (+31) and gives the worst deviation of any code, both zero codes included, in steps of that line. It fails when a code is missing or printed twice, when an output is not a number, and when +31 does not lie above -31, so a tap that inverts never reads as linear. `signoff` runs `code` at 40 mismatch samples at tt, each in about 12 s of CPU. In CI at commit 6b458db the 40 samples read 0.022 to 0.176 LSB (mean 0.080 LSB) against the 0.5 LSB row, on the schematic.
 
 The plan asked for a `.dc` evaluation of the codes with the gates pinned at their held voltages. Two forms of it were tried and dropped, because both cost far more than the 10 s budget. With the gates and lines pinned through resistors and one operating point a code, every point needed gmin stepping, and one sample took 56 s of CPU at tt. A `.dc` sweep that set the lines through behavioural sources did not converge at a single point without gmin stepping either. The short form therefore holds the sample on the gates themselves, as the tap does, for the 400 ns that the codes take. The long hold check finds the held output 0.0076 % lower after 8 periods at tt (`doc/core.md`), which in 400 ns moves a code by less than 0.001 LSB.
 
