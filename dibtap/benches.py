@@ -679,7 +679,7 @@ def noise_checks(spec, sizing, sizing_path, build, say=print):
     predicted_na = noise["held_noise_na"]
 
     say(f"  noise       tt       snr_db {noise['snr_db']:.2f} against {sizing['budget']['snr_db']:.2f} from the sizing,"
-        f" {noise['noise_uv']:.1f} uV a half against {math.sqrt(hand_v2) * 1e6:.1f} uV by hand"
+        f" {noise['noise_uv']:.1f} uV a half against {math.sqrt(hand_v2) * 1e6:.1f} uV from the hand formula"
         f" (power ratio {(noise['noise_uv'] * 1e-6) ** 2 / hand_v2:.2f}), switch share {noise['switch_share']:.3f},"
         f" the kit's switch noise {noise['kit_switch_ratio']:.2f} of a resistor's ({noise_cpu:.1f} s CPU)")
     say(f"  noise       tt       the devices' noise as m_th {noise['noise_factor']:.2f} against"
@@ -688,7 +688,7 @@ def noise_checks(spec, sizing, sizing_path, build, say=print):
     say(f"  noise       tt       cascode SNR ratio {sizing['operating_point']['cascode_snr_ratio']:.4f}"
         f" against the report's {REPORT_SNR_RATIO}")
     say(f"  ktc_static  tt       {static['samples']} held samples spread {static['held_std_na']:.2f} nA against"
-        f" {hand_na:.2f} nA by hand and {predicted_na:.2f} nA from noise ({static_cpu:.1f} s CPU)")
+        f" {hand_na:.2f} nA from the hand formula and {predicted_na:.2f} nA from noise ({static_cpu:.1f} s CPU)")
     failures = {}
     for name, failure in (("noise_hand", check_noise_hand(noise["noise_uv"], hand_v2)),
                           ("ktc_static", check_static(static["held_std_na"], hand_na))):

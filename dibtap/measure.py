@@ -477,7 +477,7 @@ def noise_figures(figures, folder):
 
 
 def ktc_hand_v2(noise_factor, kelvin, capacitance_f):
-    """Sampled gate noise of one half by hand, (2/3) m_th kT / C_g (report equation 38)."""
+    """Sampled gate noise of one half from the hand formula, (2/3) m_th kT / C_g (report equation 38)."""
     for name, value in (("noise factor", noise_factor), ("temperature", kelvin), ("C_g", capacitance_f)):
         if not (math.isfinite(value) and value > 0):
             raise MeasureError(f"the {name} of {value} must be positive")

@@ -293,7 +293,7 @@ Review of the second review's fixes
        (``doc/long_forms.md``). The INL measurement is tested in
        ``tests/test_measure.py`` (a line just past 0.5 LSB, the worst end in
        both orders, a missing end code, a printed code twice, an inverted
-       tap, garbled input, and a case by hand).
+       tap, garbled input, and a case worked in closed form).
    * - D4
      - minor
      - With `ibias` steered to `vss` in power-down, the 5 uA keeps flowing.

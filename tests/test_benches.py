@@ -579,7 +579,7 @@ def test_static_amplitude_from_the_noise_run():
     # from a table of the sine integral
     amplitude = benches.static_amplitude_na({"noise_uv": 78.0}, Path(__file__).parent / "cases" / "noise")
     expected = math.sqrt(2 * 78e-6**2 / (2 * 2 * 1e5 * 0.47497)) * 1e9
-    print(f"noise amplitude {amplitude:.2f} nA against {expected:.2f} nA by hand")
+    print(f"noise amplitude {amplitude:.2f} nA against {expected:.2f} nA from the closed form")
     assert amplitude == pytest.approx(expected, rel=0.03)
 
 
@@ -613,7 +613,7 @@ def test_listed_misses_of_the_noise_checks(found, misses, left):
 
 
 def test_noise_checks_hold_both_figures_to_the_hand_value(spec, sizing, monkeypatch, tmp_path):
-    # By hand at 27 C: (2/3) k 300.15 K / 419.6864 fF = 6.5832e-9 V^2, 81.14 uV a half, and the held
+    # In closed form at 27 C: (2/3) k 300.15 K / 419.6864 fF = 6.5832e-9 V^2, 81.14 uV a half, and the held
     # differential current sqrt(2 x 6.5832e-9) x 140.1925 uS = 16.086 nA
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "noise.sp").write_text("* noise\n")

@@ -726,7 +726,7 @@ def test_inl_by_hand():
     # above zero at c = 0, so both zero codes lie 0.1922 LSB below it and are the worst
     outputs = {code: 1e-6 * coefficient(code) + 2e-10 * coefficient(code) ** 2 for code in range(64)}
     inl, worst = inl_lsb(outputs)
-    print(f"INL {inl:.5f} LSB at code {worst:06b}, 0.19220 by hand")
+    print(f"INL {inl:.5f} LSB at code {worst:06b}, 0.19220 from the closed form")
     assert inl == pytest.approx(0.1922, rel=1e-6) and worst in (0, 32)
 
 
