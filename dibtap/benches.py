@@ -763,7 +763,7 @@ def compare_code_forms(spec_path, build, seed, say=print):
     folder = Path(build) / "code_forms"
     decks = {name: (Path(build) / "benches" / f"{name}.sp").read_text() for name in names}
     say(f"benches: running {', '.join(names)} at tt, mismatch sample {seed}, in {folder}")
-    with ThreadPoolExecutor(len(names)) as pool:
+    with ThreadPoolExecutor(max(1, min(len(names), worker_count()))) as pool:
         results = dict(zip(names, pool.map(lambda name: run_bench(name, decks[name], corner, models_file(spec), folder, seed),
                                            names)))
     inl = {name: values["inl_lsb"] for name, (values, _) in results.items()}
