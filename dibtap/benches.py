@@ -26,6 +26,9 @@ CORE_NETLISTS = ("sitap_group", "sitap_gsw", "sitap_half", "sitap_dump", "sitap_
 REFERENCE = {"model": "sky130_fd_pr__pfet_g5v0d10v5", "w_um": 2.0, "l_um": 2.0}
 FULL_CODE = 0b011111
 TIMING = {"step_ns": 0.05, "max_step_ns": 2.0, "window_ns": 20.0}
+# Solver tolerance and load of the tap benches, chosen by the settings study (python -m dibtap.study)
+BENCH_RELTOL = "1e-4"
+LOAD_BIAS = "copied"
 NEGATIVE_CODE = 0b111111
 FIGURES = {
     "twocell": ("error_pct", "error_signed_pct"),
@@ -61,9 +64,7 @@ FFT_CYCLES = 7
 # The long form, run once outside CI, at a near frequency with an odd count of cycles
 FFT_LONG_SAMPLES = 64
 FFT_LONG_CYCLES = 15
-# THD of held samples a few parts in 1e5 apart needs no tighter tolerance than this
-FFT_RELTOL = "1e-4"
-ENABLE_PERIODS = 12
+ENABLE_PERIODS = 10
 # The code bench holds from this long after its gate switches open, then gives every code a slot of its own
 CODE_HOLD_AFTER_NS = 20.0
 CODE_SLOT_NS = 6.0
@@ -129,6 +130,8 @@ def common_values(spec, sizing, sizing_path):
         "control_ports": control_ports(sizing["groups"]),
         "step_ns": TIMING["step_ns"],
         "max_step_ns": TIMING["max_step_ns"],
+        "reltol": BENCH_RELTOL,
+        "load_bias": LOAD_BIAS,
         "ramp_ns": (FIRST_EDGE_NS + INPUT_DELAY_NS, FIRST_EDGE_NS + INPUT_DELAY_NS + INPUT_RAMP_NS),
     }
 
@@ -244,13 +247,13 @@ def enable_ns(spec):
     return round(start_edges(period_ns(spec), 0, 2)[1] + period_ns(spec) / 4, 4)
 
 
-def enable_values(spec, sizing, sizing_path):
+def enable_values(spec, sizing, sizing_path, periods=ENABLE_PERIODS):
     """en rises, then the tap samples and holds every period."""
-    edges = start_edges(period_ns(spec), 0, ENABLE_PERIODS)
+    edges = start_edges(period_ns(spec), 0, periods)
     enable = enable_ns(spec)
-    windows = [window(end_of(spec, 0, k)) for k in range(ENABLE_PERIODS) if edges[k] > enable]
+    windows = [window(end_of(spec, 0, k)) for k in range(periods) if edges[k] > enable]
     return dict(common_values(spec, sizing, sizing_path), clock=clock(period_ns(spec)), enable_ns=enable,
-                tap=tap(spec, 0, [True] * ENABLE_PERIODS, [FULL_CODE] * ENABLE_PERIODS), windows=windows,
+                tap=tap(spec, 0, [True] * periods, [FULL_CODE] * periods), windows=windows,
                 stop_ns=round(windows[-1][1] + 1.0, 4))
 
 
@@ -262,7 +265,7 @@ def fft_values(spec, sizing, sizing_path, samples=FFT_SAMPLES, cycles=FFT_CYCLES
     return dict(common_values(spec, sizing, sizing_path), clock=clock(period_ns(spec)),
                 tap=tap(spec, 0, [True] * periods, [FULL_CODE] * periods), windows=windows,
                 samples=samples, cycles=cycles, sample_hz=sample_hz,
-                input_hz=round(sample_hz * cycles / samples, 6), reltol=FFT_RELTOL,
+                input_hz=round(sample_hz * cycles / samples, 6),
                 stop_ns=round(windows[-1][1] + 1.0, 4))
 
 
@@ -415,9 +418,9 @@ BENCHES = {"twocell": twocell_values, "twocell_skew_high": skew_values("high"),
            "code_resample": code_long_values("resample"), "noise": noise_values}
 
 
-def render_bench(name, spec, sizing, sizing_path):
-    """Render one bench; the two skewed delay lines share one template."""
-    values = BENCHES[name](spec, sizing, sizing_path)
+def render_bench(name, spec, sizing, sizing_path, values=None):
+    """Render one bench, from its own values unless others are given; the two skewed delay lines share one template."""
+    values = BENCHES[name](spec, sizing, sizing_path) if values is None else values
     template = "twocell_skew" if name.startswith("twocell_skew") else name.removesuffix("_long")
     template = "code_long" if name in ("code_registers", "code_resample") else template
     return environment().get_template(f"benches/{template}.sp.j2").render(name=name, **values)

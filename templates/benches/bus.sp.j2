@@ -20,7 +20,7 @@ voutn{{ name }} outn{{ name }} 0 {{ quiescent_v }}
 
 .control
 set num_threads=1
-{{ bench.transient(step_ns, stop_ns, max_step_ns) }}
+{{ bench.transient(step_ns, stop_ns, max_step_ns, reltol) }}
 {% for name, tap, window in reads %}
 meas tran {{ name }}_p avg i(voutp{{ tap }}) from={{ window[0] }}n to={{ window[1] }}n
 meas tran {{ name }}_n avg i(voutn{{ tap }}) from={{ window[0] }}n to={{ window[1] }}n

@@ -22,7 +22,7 @@ vquietin quietin 0 {{ quiescent_v }}
 
 .control
 set num_threads=1
-{{ bench.transient(step_ns, stop_ns, max_step_ns) }}
+{{ bench.transient(step_ns, stop_ns, max_step_ns, reltol) }}
 {% for name in ("live", "alone") %}
 meas tran {{ name }}_p avg i(voutp{{ name }}) from={{ window_ns[0] }}n to={{ window_ns[1] }}n
 meas tran {{ name }}_n avg i(voutn{{ name }}) from={{ window_ns[0] }}n to={{ window_ns[1] }}n

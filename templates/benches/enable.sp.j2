@@ -16,7 +16,7 @@ voutn outn 0 {{ quiescent_v }}
 
 .control
 set num_threads=1
-{{ bench.transient(step_ns, stop_ns, max_step_ns) }}
+{{ bench.transient(step_ns, stop_ns, max_step_ns, reltol) }}
 let enable_at = {{ enable_ns }}e-9
 print enable_at
 {% for window in windows %}

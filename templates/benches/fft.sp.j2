@@ -1,7 +1,7 @@
 {% import "benches/tap.j2" as bench -%}
 {{ bench.header(name, "a coherent sine of m = " ~ modulation_index ~ " into one tap at code 011111, " ~ samples ~ " held samples written for dibtap.measure", sizing_path, includes, "fft") }}
 
-{{ bench.supplies(reference, ibias_ua, ["", "load"]) }}
+{{ bench.supplies(reference, ibias_ua, [""] + ([] if load_bias == "copied" else ["load"])) }}
 ven en 0 {vdd}
 vclk clk 0 {{ clock }}
 
@@ -12,7 +12,7 @@ xkeep inp inn dump samp 0 vdd 0 sitap_keep
 
 {{ bench.tap("", tap, "inp", "inn", "outp", "outn", quiescent_v=quiescent_v) }}
 
-{{ bench.load(control_ports, quiescent_v) }}
+{{ bench.load(control_ports, quiescent_v, load_bias, "tap") }}
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ voutn outn 0 {{ quiescent_v }}
 
 .control
 set num_threads=1
-{{ bench.transient(step_ns, stop_ns, max_step_ns) }}
+{{ bench.transient(step_ns, stop_ns, max_step_ns, reltol) }}
 meas tran first_p avg i(voutp) from={{ first[0] }}n to={{ first[1] }}n
 meas tran first_n avg i(voutn) from={{ first[0] }}n to={{ first[1] }}n
 meas tran last_p avg i(voutp) from={{ last[0] }}n to={{ last[1] }}n

@@ -18,7 +18,7 @@ voutn outn 0 {{ quiescent_v }}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{{ bench.transient(step_ns, stop_ns, max_step_ns) }}
+{{ bench.transient(step_ns, stop_ns, max_step_ns, reltol) }}
 
 * Start where the second sampling phase 1 rises and end {{ read_before_ns }} ns before its advanced phase 1 falls.
 * The gate moves by millivolts while samp is still above 90 % of the supply, so a crossing

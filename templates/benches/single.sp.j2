@@ -17,7 +17,7 @@ voutn{{ name }} outn{{ name }} 0 {{ quiescent_v }}
 
 .control
 set num_threads=1
-{{ bench.transient(step_ns, stop_ns, max_step_ns) }}
+{{ bench.transient(step_ns, stop_ns, max_step_ns, reltol) }}
 {% for name in taps %}
 meas tran outp_{{ name }} avg i(voutp{{ name }}) from={{ window_ns[0] }}n to={{ window_ns[1] }}n
 meas tran outn_{{ name }} avg i(voutn{{ name }}) from={{ window_ns[0] }}n to={{ window_ns[1] }}n

@@ -25,7 +25,7 @@ voutn outn 0 {{ quiescent_v }}
 
 .control
 set num_threads=1
-{{ bench.transient(step_ns, stop_ns, max_step_ns, reltol="1e-4") }}
+{{ bench.transient(step_ns, stop_ns, max_step_ns, reltol) }}
 meas tran supply_a avg i(vsupply) from={{ window_ns[0] }}n to={{ window_ns[1] }}n
 meas tran reference_a avg i(vreference) from={{ window_ns[0] }}n to={{ window_ns[1] }}n
 {{ bench.rails(["inp", "inn"], "supply", ramp_ns[0]) }}

@@ -1,7 +1,7 @@
 {% import "benches/tap.j2" as bench -%}
 {{ bench.header("twocell", "two taps in a delay line at code " ~ code ~ ", DC inputs of plus and minus m = " ~ modulation_index, sizing_path, includes) }}
 
-{{ bench.supplies(reference, ibias_ua, ["1", "2", "load"]) }}
+{{ bench.supplies(reference, ibias_ua, ["1", "2"] + ([] if load_bias == "copied" else ["load"])) }}
 ven en 0 {vdd}
 vclk clk 0 {{ clock }}
 
@@ -14,11 +14,11 @@ xkeep inp inn dump1 samp1 0 vdd 0 sitap_keep
 
 {{ bench.tap("2", taps["2"], "busp", "busn", "outp", "outn", quiescent_v=quiescent_v) }}
 
-{{ bench.load(control_ports, quiescent_v) }}
+{{ bench.load(control_ports, quiescent_v, load_bias, "tap2") }}
 
 .control
 set num_threads=1
-{{ bench.transient(step_ns, stop_ns, max_step_ns) }}
+{{ bench.transient(step_ns, stop_ns, max_step_ns, reltol) }}
 meas tran outp_a avg i(vsensep) from={{ window_ns[0] }}n to={{ window_ns[1] }}n
 meas tran outn_a avg i(vsensen) from={{ window_ns[0] }}n to={{ window_ns[1] }}n
 {{ bench.rails(["inp", "inn"], "twocell", ramp_ns[0]) }}

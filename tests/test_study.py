@@ -1,0 +1,163 @@
+"""Bench cost and settings study."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from dibtap import study
+from dibtap.benches import BENCH_RELTOL, BENCHES, render_bench
+from dibtap.sizing_file import load_sizing
+from dibtap.spec import load_spec
+from dibtap.study import (SETTINGS, STUDY_CORNERS, TOLERANCES, Setting, StudyError, change, cpu_benches, cpu_document,
+                          cpu_rows, figures_of, judge, settings_document, study_jobs, study_rows, with_values)
+
+ROOT = Path(__file__).resolve().parent.parent
+EXAMPLE = Path(__file__).parent / "cases" / "sizing_example.json"
+SIZING_PATH = EXAMPLE.relative_to(ROOT).as_posix()
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return load_spec(ROOT / "spec" / "tap.toml")
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    return load_sizing(EXAMPLE)
+
+
+# Tolerance edges
+@pytest.mark.parametrize("chosen, kept", [(0.519, True), (0.521, False), (0.481, True), (0.479, False)])
+def test_error_moves_within_its_tolerance(chosen, kept):
+    print(f"study: twocell error 0.5 -> {chosen}")
+    moved, ok = judge("twocell", "error_pct", 0.5, chosen)
+    assert moved == pytest.approx(chosen - 0.5)
+    assert ok is kept
+
+
+@pytest.mark.parametrize("reference, chosen, kept", [(-70.0, -70.49, True), (-70.0, -70.51, False),
+                                                     (-70.51, -70.0, False), (-70.49, -70.0, True)])
+def test_thd_moves_within_half_a_decibel_in_both_directions(reference, chosen, kept):
+    assert judge("fft", "thd_db", reference, chosen)[1] is kept
+
+
+@pytest.mark.parametrize("chosen, kept", [(34.99, True), (35.01, False)])
+def test_settling_and_enable_tolerances(chosen, kept):
+    assert judge("settle", "t_settle_ns", 34.5, chosen)[1] is kept
+    assert judge("enable", "t_first_us", 1.2, 1.2 + (chosen - 34.5) / 25)[1] is kept
+
+
+@pytest.mark.parametrize("value", [None, math.nan, math.inf, "0.1"])
+def test_unreadable_figure_fails(value):
+    with pytest.raises(StudyError):
+        change(0.1, value)
+    with pytest.raises(StudyError):
+        change(value, 0.1)
+
+
+def test_figure_without_a_tolerance_fails():
+    with pytest.raises(StudyError, match="no tolerance"):
+        judge("twocell", "error_signed_pct", 0.1, 0.1)
+
+
+def test_missing_figure_of_a_run_fails():
+    with pytest.raises(StudyError, match="sndr_db"):
+        figures_of("fft", {"thd_db": -70.0})
+    assert figures_of("fft", {"thd_db": -70.0, "sndr_db": 69.0, "other": 1.0}) == {"thd_db": -70.0, "sndr_db": 69.0}
+
+
+def test_every_studied_bench_has_corners_and_tolerances():
+    for setting in SETTINGS:
+        for bench in setting.benches:
+            assert bench in BENCHES
+            assert STUDY_CORNERS[bench][0] == "tt"
+            assert any(name == bench for name, _ in TOLERANCES), bench
+
+
+def test_each_setting_changes_its_benches(spec, sizing):
+    jobs = study_jobs(spec, sizing, SIZING_PATH)
+    for setting in SETTINGS:
+        for bench in setting.benches:
+            for corner in STUDY_CORNERS[bench]:
+                print(f"study: {setting.name} on {bench} at {corner}")
+                assert jobs[(setting.name, bench, corner)] != jobs[("chosen", bench, corner)]
+    twocell = jobs[("chosen", "twocell", "tt")]
+    assert f"reltol={BENCH_RELTOL}" in twocell
+    assert "reltol=1e-5" in jobs[("reltol", "twocell", "tt")]
+    assert "xloadbias" in jobs[("load_bias", "twocell", "tt")] and "xloadbias" not in twocell
+
+
+def test_setting_that_changes_nothing_fails(spec, sizing):
+    idle = Setting("idle", "nothing", "a", "a", ("twocell",), with_values())
+    with pytest.raises(StudyError, match="does not change"):
+        study_jobs(spec, sizing, SIZING_PATH, [idle])
+
+
+def fake_results(reference, chosen, cpu=10.0):
+    return {("chosen", "twocell", corner): {"values": {"error_pct": chosen}, "cpu_s": cpu}
+            for corner in STUDY_CORNERS["twocell"]} | {
+            ("reltol", "twocell", corner): {"values": {"error_pct": reference}, "cpu_s": 2 * cpu}
+            for corner in STUDY_CORNERS["twocell"]}
+
+
+def test_study_rows_and_document():
+    setting = Setting("reltol", "tolerance", "1e-5", "1e-4", ("twocell",), with_values())
+    rows = study_rows(fake_results(0.14, 0.15), [setting])
+    assert [row["corner"] for row in rows] == list(STUDY_CORNERS["twocell"])
+    assert all(row["kept"] and row["change"] == pytest.approx(0.01) for row in rows)
+    text = settings_document(rows, [setting], "abc1234", 2)
+    assert "abc1234" in text and "| reltol | twocell | tt | error_pct | 0.14 | 0.15 | +0.01 | 0.02 | yes |" in text
+    assert not any(row["kept"] for row in study_rows(fake_results(0.14, 0.17), [setting]))
+
+
+def test_study_rows_without_a_run_fail():
+    setting = Setting("reltol", "tolerance", "1e-5", "1e-4", ("twocell",), with_values())
+    results = fake_results(0.14, 0.15)
+    del results[("reltol", "twocell", "ff_cold")]
+    with pytest.raises(KeyError):
+        study_rows(results, [setting])
+
+
+def test_cpu_rows_against_the_budgets():
+    rows = cpu_rows({"fft": {"cpu_s": 240.0}, "code": {"cpu_s": 5.0}, "twocell": {"cpu_s": 80.0}})
+    assert [(row["budget_s"], row["ratio"]) for row in rows] == [(120.0, 2.0), (10.0, 0.5), (40.0, 2.0)]
+    text = cpu_document(rows, "abc1234", 2)
+    assert "| fft | 240.0 | 120 | 2.00 |" in text and "Sum of one run of every bench: 325 s" in text
+
+
+@pytest.mark.parametrize("cpu", [0.0, -1.0, math.nan, None])
+def test_cpu_rows_without_a_time_fail(cpu):
+    with pytest.raises(StudyError):
+        cpu_rows({"twocell": {"cpu_s": cpu}})
+
+
+def test_cpu_benches_follow_the_configuration(tmp_path):
+    names = cpu_benches()
+    assert names[:2] == ["twocell", "supply"] and "fft" in names and "hold8" in names
+    assert len(names) == len(set(names))
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[bench]\nname = ")
+    with pytest.raises(StudyError):
+        cpu_benches(garbled)
+    empty = tmp_path / "empty.toml"
+    empty.write_text('name = "sitap"\n')
+    with pytest.raises(StudyError, match="no bench"):
+        cpu_benches(empty)
+    with pytest.raises(StudyError):
+        cpu_benches(tmp_path / "missing.toml")
+
+
+def test_copied_load_bias_follows_the_driving_tap(spec, sizing):
+    for name, driver in (("twocell", "xtap2"), ("fft", "xtap")):
+        deck = render_bench(name, spec, sizing, SIZING_PATH)
+        for node in ("vmem", "vcn", "vcp"):
+            assert f"e{node}load {node}load 0 {driver}.xcore.{node} 0 1" in deck
+        assert "xloadbias" not in deck and "xrefload" not in deck
+        own = render_bench(name, spec, sizing, SIZING_PATH, dict(BENCHES[name](spec, sizing, SIZING_PATH), load_bias="own"))
+        assert "xloadbias ibiasload" in own and "xrefload ibiasload" in own
+
+
+def test_main_needs_a_known_study(capsys):
+    assert study.main(["spec", "sizing", "build", "other"]) == 2
+    assert "usage" in capsys.readouterr().err
