@@ -4,7 +4,7 @@ import json
 import math
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 from dibtap.bias import BiasError, startup_estimate_us
@@ -15,7 +15,7 @@ from dibtap.stimulus import CONTROLLER_DELAY_NS, EDGE_NS, FIRST_EDGE_NS, Stimulu
 from dibtap.measure import (MeasureError, code_figures, enable_time_us, fft_figures, held_spread, ktc_hand_v2, noise_figures,
                             random_amplitude, read_transfer, read_waveform, settle_figures)
 from dibtap.render import control_ports, environment
-from dibtap.sim import SimulationError, run_deck, worker_count
+from dibtap.sim import SimulationError, parallel_workers, run_deck, run_parallel
 from dibtap.sizing import REPORT_SNR_RATIO, unit_input_ua
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, load_spec, models_file, spec_corners
@@ -713,10 +713,9 @@ def run_checks(spec_path, sizing_path, build, say=print, misses=frozenset()):
     jobs = [(name, corners[corner]) for name, wanted in CHECKS.items() for corner in (wanted or corners)]
     say(f"benches: running {', '.join(CHECKS)} in {len(jobs)} runs in {folder}, and noise and ktc_static at tt")
     noise_lines = []
-    with ThreadPoolExecutor(max(1, min(len(jobs), worker_count()))) as pool:
-        noise = pool.submit(noise_checks, spec, sizing, sizing_path, build, noise_lines.append)
-        results = list(pool.map(lambda job: run_bench(job[0], decks[job[0]], job[1], models_file(spec), folder), jobs))
-        noise_failures, noise_report = noise.result()
+    calls = [partial(noise_checks, spec, sizing, sizing_path, build, noise_lines.append)]
+    calls += [partial(run_bench, name, decks[name], corner, models_file(spec), folder) for name, corner in jobs]
+    (noise_failures, noise_report), *results = run_parallel(calls, parallel_workers(len(jobs)))
 
     # Judge and print
     failures, report = [], {}
@@ -763,9 +762,8 @@ def compare_code_forms(spec_path, build, seed, say=print):
     folder = Path(build) / "code_forms"
     decks = {name: (Path(build) / "benches" / f"{name}.sp").read_text() for name in names}
     say(f"benches: running {', '.join(names)} at tt, mismatch sample {seed}, in {folder}")
-    with ThreadPoolExecutor(max(1, min(len(names), worker_count()))) as pool:
-        results = dict(zip(names, pool.map(lambda name: run_bench(name, decks[name], corner, models_file(spec), folder, seed),
-                                           names)))
+    found = run_parallel([partial(run_bench, name, decks[name], corner, models_file(spec), folder, seed) for name in names])
+    results = dict(zip(names, found))
     inl = {name: values["inl_lsb"] for name, (values, _) in results.items()}
     for name, (values, cpu) in results.items():
         say(f"  {name:<15} INL {values['inl_lsb']:.4f} LSB at code {int(values['inl_code']):06b} ({cpu:.0f} s CPU)")
@@ -824,9 +822,8 @@ def main(argv=None):
             raise BenchError(f"no bench {name} or no corner among {', '.join(wanted)}")
         deck = (Path(build) / "benches" / f"{name}.sp").read_text()
         jobs = [corners[corner] for corner in wanted]
-        with ThreadPoolExecutor(max(1, min(len(jobs), worker_count()))) as pool:
-            results = list(pool.map(lambda corner: run_bench(name, deck, corner, models_file(spec),
-                                                             Path(build) / "benches" / "runs"), jobs))
+        results = run_parallel([partial(run_bench, name, deck, corner, models_file(spec), Path(build) / "benches" / "runs")
+                                for corner in jobs])
         for corner, (values, cpu) in zip(jobs, results):
             print(f"benches: {name} at {corner.name}: "
                   + ", ".join(f"{key} = {value:.5g}" for key, value in values.items()) + f" ({cpu:.1f} s CPU)")

@@ -2,15 +2,14 @@
 
 import json
 import math
-import resource
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from functools import partial
 from pathlib import Path
 
 from dibtap.corners import CornerError, model_header
 from dibtap.render import environment
-from dibtap.sim import SimulationError, run_deck, worker_count
+from dibtap.sim import SimulationError, parallel_workers, run_deck, run_parallel
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, load_spec, models_file, spec_corners
 
@@ -445,25 +444,20 @@ def corner_failures(name, result, limits=LIMITS):
 
 
 def check_corner(job):
-    """Run one corner in its own folder, and return its figures and the CPU time of its ngspice process.
-
-    Each corner runs in a worker process of its own, so the children's CPU
-    time read around the run belongs to this corner alone.
-    """
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """Run one corner in its own folder, and return its figures and the CPU time of its ngspice process."""
+    usage = {}
     folder = Path(job["folder"]) / job["corner"].name
     try:
         probe_list = probes(job["sizing"], job["devices"])
         waveform = folder / WAVEFORM
         if waveform.exists():
             waveform.unlink()
-        figures = run_deck(build_deck(job), folder, "bias", expected_figures(probe_list))
+        figures = run_deck(build_deck(job), folder, "bias", expected_figures(probe_list), usage)
         result = corner_result(figures, read_waveform(waveform), job["point"],
                                design_currents(job["devices"], job["sizing"]), probe_list)
     except (SimulationError, CornerError, BiasError) as error:
         raise BiasError(f"{job['corner'].name}: {error}") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result["cpu_s"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    result["cpu_s"] = usage["cpu_s"]
     return result
 
 
@@ -538,11 +532,11 @@ def run(spec_path, sizing_path, build, say=print):
     # Simulate every corner in parallel
     folder = build / "bias"
     jobs = corner_jobs(spec, sizing, sizing_path, devices, {"group": str(group), "bias": str(netlist)}, folder, corners)
-    workers = max(1, min(len(jobs), worker_count()))
+    workers = parallel_workers(len(jobs))
     say(f"bias: simulating sitap_bias at {len(jobs)} corners on {workers} worker(s) in {folder}")
     started = time.monotonic()
-    with ProcessPoolExecutor(workers) as pool:
-        results = dict(zip((corner.name for corner in corners), pool.map(check_corner, jobs)))
+    found = run_parallel([partial(check_corner, job) for job in jobs], workers)
+    results = {corner.name: result for corner, result in zip(corners, found)}
     say(f"bias: took {time.monotonic() - started:.1f} s, {sum(result['cpu_s'] for result in results.values()):.1f} s of CPU")
     print_results(results, say)
 

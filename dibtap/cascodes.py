@@ -3,13 +3,13 @@
 import json
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 from dibtap.bias import stack_devices
 from dibtap.corners import CornerError, model_header
 from dibtap.render import environment
-from dibtap.sim import SimulationError, run_deck, worker_count
+from dibtap.sim import SimulationError, parallel_workers, run_deck, run_parallel
 from dibtap.sizing import unit_input_ua
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, all_corners, load_spec, models_file
@@ -129,13 +129,12 @@ def run(spec_path, sizing_path, build, say=print):
     folder = Path(build) / "cascodes"
 
     # Simulate every corner in parallel
-    workers = max(1, min(len(corners), worker_count()))
+    workers = parallel_workers(len(corners))
     say(f"cascodes: simulating sitap_group at {len(corners)} corners on {workers} worker(s) in {folder}")
     started = time.monotonic()
-    with ThreadPoolExecutor(workers) as pool:
-        futures = {corner.name: pool.submit(check_corner, spec, sizing, sizing_path, cell_netlist, corner, folder)
-                   for corner in corners}
-        results = {name: future.result() for name, future in futures.items()}
+    found = run_parallel([partial(check_corner, spec, sizing, sizing_path, cell_netlist, corner, folder) for corner in corners],
+                         workers)
+    results = {corner.name: result for corner, result in zip(corners, found)}
     say(f"cascodes: took {time.monotonic() - started:.1f} s")
 
     # Print the table

@@ -4,13 +4,13 @@ import json
 import math
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 from dibtap.corners import CornerError, model_header
 from dibtap.phases import OUTPUT_END_NS, START_NS
 from dibtap.render import environment
-from dibtap.sim import SimulationError, run_deck, worker_count
+from dibtap.sim import SimulationError, parallel_workers, run_deck, run_parallel
 from dibtap.spec import SpecError, load_spec, models_file, spec_corners
 
 N_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -314,12 +314,11 @@ def run(spec_path, build, names=None, say=print):
     # Simulate every corner in parallel
     folder = build / "clock"
     clock = timing()
-    workers = max(1, min(len(corners), worker_count()))
+    workers = parallel_workers(len(corners))
     say(f"clock: simulating sitap_clk and sitap_gdrv at {len(corners)} corner(s) on {workers} worker(s) in {folder}")
     started = time.monotonic()
-    with ThreadPoolExecutor(workers) as pool:
-        futures = {corner.name: pool.submit(check_corner, spec, corner, cell_netlist, clock, folder) for corner in corners}
-        results = {name: future.result() for name, future in futures.items()}
+    found = run_parallel([partial(check_corner, spec, corner, cell_netlist, clock, folder) for corner in corners], workers)
+    results = {corner.name: result for corner, result in zip(corners, found)}
     say(f"clock: took {time.monotonic() - started:.1f} s")
     print_tables(results, say)
 

@@ -7,13 +7,13 @@ import shutil
 import sys
 import tempfile
 import time
-from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
 
 from dibtap.corners import CornerError, model_header
-from dibtap.sim import SimulationError, read_raw, run_deck, worker_count
+from dibtap.sim import SimulationError, parallel_workers, read_raw, run_deck, run_parallel
 from dibtap.spec import SpecError, all_corners, load_spec, models_file
 
 VDS_V = 1.2
@@ -336,21 +336,13 @@ def characterise(corners, models, sizes, folder, generator="dibtap.devices"):
     """Characterise every corner in parallel, one ngspice process each, and return {name: table}."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    workers = max(1, min(len(corners), worker_count()))
+    workers = parallel_workers(len(corners))
     names = ", ".join(corner.name for corner in corners)
     print(f"devices: characterising {len(corners)} corner(s) on {workers} worker(s): {names}")
     started = time.monotonic()
-    with ThreadPoolExecutor(workers) as pool:
-        futures = [pool.submit(characterise_corner, corner, models, sizes, folder, generator) for corner in corners]
-        tables = {}
-        errors = []
-        for corner, future in zip(corners, futures):
-            try:
-                tables[corner.name] = future.result()
-            except DeviceError as error:
-                errors.append(str(error))
-    if errors:
-        raise DeviceError(errors[0])
+    found = run_parallel([partial(characterise_corner, corner, models, sizes, folder, generator) for corner in corners],
+                         workers)
+    tables = {corner.name: table for corner, table in zip(corners, found)}
     print(f"devices: {len(corners)} corner(s) took {time.monotonic() - started:.1f} s")
     return tables
 

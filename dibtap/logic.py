@@ -3,8 +3,8 @@
 import json
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +12,7 @@ import numpy as np
 from dibtap.corners import CornerError, model_header
 from dibtap.phases import ADVANCED_END_NS, OUTPUT_END_NS, SAMPLE_END_NS, START_NS, pulses
 from dibtap.render import environment
-from dibtap.sim import SimulationError, read_raw, run_deck, worker_count
+from dibtap.sim import SimulationError, parallel_workers, read_raw, run_deck, run_parallel
 from dibtap.spec import SpecError, load_spec, models_file, spec_corners
 
 N_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -727,12 +727,11 @@ def run(spec_path, build, say=print):
     folder = Path(build) / "logic"
 
     # Simulate every corner in parallel
-    workers = max(1, min(len(corners), worker_count()))
+    workers = parallel_workers(len(corners))
     say(f"logic: simulating sitap_logic at {len(corners)} corners on {workers} worker(s) in {folder}")
     started = time.monotonic()
-    with ThreadPoolExecutor(workers) as pool:
-        futures = {corner.name: pool.submit(check_corner, spec, corner, cell, sizes, folder) for corner in corners}
-        results = {name: future.result() for name, future in futures.items()}
+    found = run_parallel([partial(check_corner, spec, corner, cell, sizes, folder) for corner in corners], workers)
+    results = {corner.name: result for corner, result in zip(corners, found)}
     say(f"logic: took {time.monotonic() - started:.1f} s")
 
     # Print the table

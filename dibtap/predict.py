@@ -5,12 +5,12 @@ import math
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor, as_completed
+from functools import partial
 from pathlib import Path
 
 from dibtap.corners import CornerError, model_header
 from dibtap.render import environment
-from dibtap.sim import SimulationError, run_deck, worker_count
+from dibtap.sim import SimulationError, parallel_workers, run_deck, run_parallel
 from dibtap.sizing import unit_input_ua
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, load_spec, models_file, spec_corners
@@ -370,16 +370,13 @@ def run(spec_path, sizing_path, build, say=print):
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("table.md", "table.json"):
         (folder / name).unlink(missing_ok=True)
-    workers = max(1, min(len(corners), worker_count()))
+    workers = parallel_workers(len(corners))
     say(f"predict: simulating sitap_group and sitap_gsw at {len(corners)} corners on {workers} worker(s) in {folder}")
     started = time.monotonic()
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with ThreadPoolExecutor(workers) as pool:
-        futures = {pool.submit(run_corner, spec, sizing, sizing_path, cell_netlist, corner, folder, say): corner.name
-                   for corner in corners}
-        results = {}
-        for future in as_completed(futures):
-            results[futures[future]] = future.result()
+    found = run_parallel([partial(run_corner, spec, sizing, sizing_path, cell_netlist, corner, folder, say)
+                          for corner in corners], workers)
+    results = {corner.name: result for corner, result in zip(corners, found)}
     cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
     say(f"predict: took {time.monotonic() - started:.1f} s, {cpu:.1f} s of ngspice CPU in all")

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -37,6 +38,27 @@ def worker_count():
     else:
         count = os.cpu_count() or 1
     return max(1, count)
+
+
+def parallel_workers(runs):
+    """Workers for a set of runs of one ngspice each: one a run, within the CPU affinity."""
+    return max(1, min(runs, worker_count()))
+
+
+def run_parallel(calls, workers=None):
+    """Run every call on a pool of threads and return their results in the calls' order.
+
+    Each call runs one ngspice at a time, so the pool takes its size from the
+    CPU affinity. Every call runs to its end before the first failure, in the
+    calls' order, is raised, so a failed run fails the whole set and no run is
+    left behind.
+    """
+    calls = list(calls)
+    if not calls:
+        return []
+    with ThreadPoolExecutor(parallel_workers(len(calls)) if workers is None else workers) as pool:
+        futures = [pool.submit(call) for call in calls]
+    return [future.result() for future in futures]
 
 
 def ngspice_command():

@@ -5,7 +5,6 @@ import json
 import math
 import re
 import shutil
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -464,7 +463,6 @@ def build_with_group(tmp_path):
 
 
 def test_command_fails_in_one_line_and_writes_the_report(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(bias, "ProcessPoolExecutor", ThreadPoolExecutor)
     monkeypatch.setattr(bias, "check_corner", fake_corner)
     print("running the command with stand-in corners, ff_hot moving vmem by 1.2 mV for the step")
     assert bias.main([str(SPEC), str(EXAMPLE), str(build_with_group(tmp_path))]) == 1

@@ -1,11 +1,14 @@
 """ngspice runs."""
 
 import os
+import threading
+import time
 from pathlib import Path
 
 import pytest
 
-from dibtap.sim import SimulationError, models_path, parse_figures, read_raw, run_deck, worker_count
+from dibtap.sim import (SimulationError, models_path, parallel_workers, parse_figures, read_raw, run_deck, run_parallel,
+                        worker_count)
 
 DIVIDER = """Resistor divider
 v1 top 0 2
@@ -157,3 +160,63 @@ def test_no_runner_counts_cpus_itself():
     assert sources
     callers = [path.name for path in sources if path.name != "sim.py" and "cpu_count" in path.read_text()]
     assert callers == []
+
+
+def test_parallel_workers_stay_within_the_runs_and_the_affinity(monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 5}, raising=False)
+    print("sizing pools for 1, 2 and 7 runs on 2 cores")
+    assert [parallel_workers(runs) for runs in (0, 1, 2, 7)] == [1, 1, 2, 2]
+
+
+def test_parallel_runs_keep_the_calls_order():
+    def call(index, delay):
+        def run():
+            time.sleep(delay)
+            return index
+        return run
+
+    print("running three calls that end in reverse order on 3 workers")
+    assert run_parallel([call(0, 0.06), call(1, 0.03), call(2, 0.0)], workers=3) == [0, 1, 2]
+    assert run_parallel([]) == []
+
+
+@pytest.mark.parametrize("failing", [0, 2])
+def test_a_failed_run_fails_the_set_after_every_run_ends(failing):
+    ended = []
+    lock = threading.Lock()
+
+    def call(index):
+        def run():
+            time.sleep(0.02 * (3 - index))
+            with lock:
+                ended.append(index)
+            if index == failing:
+                raise SimulationError(f"run {index} failed")
+            return index
+        return run
+
+    print(f"running three calls of which call {failing} fails")
+    with pytest.raises(SimulationError, match=f"run {failing} failed"):
+        run_parallel([call(index) for index in range(3)], workers=2)
+    assert sorted(ended) == [0, 1, 2]
+
+
+def test_the_first_failure_in_order_is_raised():
+    def fail(message, delay):
+        def run():
+            time.sleep(delay)
+            raise SimulationError(message)
+        return run
+
+    print("running two failing calls, the later one ending first")
+    with pytest.raises(SimulationError, match="first"):
+        run_parallel([fail("first", 0.05), fail("second", 0.0)], workers=2)
+
+
+def test_no_module_builds_a_pool_of_its_own():
+    package = Path(__file__).resolve().parent.parent / "dibtap"
+    sources = sorted(package.rglob("*.py"))
+    print("looking for executors in", len(sources), "modules")
+    assert sources
+    builders = [path.name for path in sources if path.name != "sim.py" and "Executor" in path.read_text()]
+    assert builders == []
