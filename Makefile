@@ -8,6 +8,8 @@ SPEC ?= spec/tap.toml
 BUILD ?= build
 SIZING := $(BUILD)/sizing/tap.json
 CELLS := sitap_group sitap_gsw sitap_half sitap_dump sitap_cross sitap_keep sitap_bias sitap_core sitap_clk sitap_logic sitap
+SIZING_SOURCES := $(wildcard dibtap/sizing/*.py dibtap/equations/*.py) dibtap/devices.py dibtap/sim.py dibtap/spec.py \
+	dibtap/corners.py dibtap/phases.py dibtap/sizing_file.py
 
 .PHONY: tap setup sizing netlists decks cascodes predict bias clock logic benches code-forms layout hold test signoff check clean
 
@@ -24,13 +26,13 @@ $(VENV)/.installed: requirements.txt
 # Size from the specification
 sizing: $(SIZING)
 
-$(SIZING): $(SPEC) signoff/sitap.limits.toml $(wildcard dibtap/*.py dibtap/equations/*.py) | setup
+$(SIZING): $(SPEC) signoff/sitap.limits.toml $(SIZING_SOURCES) | setup
 	$(RUN) -m dibtap.sizing $(SPEC) $(BUILD)
 
 # Render the cell netlists
 netlists: $(CELLS:%=$(BUILD)/netlist/%.spice)
 
-$(CELLS:%=$(BUILD)/netlist/%.spice) &: $(SIZING) $(CELLS:%=templates/cells/%.spice.j2) dibtap/render.py dibtap/bias.py dibtap/clock.py dibtap/logic.py
+$(CELLS:%=$(BUILD)/netlist/%.spice) &: $(SIZING) $(CELLS:%=templates/cells/%.spice.j2) dibtap/render.py
 	$(RUN) -m dibtap.render $(SIZING) $(BUILD)/netlist
 
 # Write the benches that signoff runs
@@ -51,10 +53,10 @@ bias: netlists
 
 # Check the clock generator and the code logic at every corner
 clock: netlists
-	$(RUN) -m dibtap.clock $(SPEC) $(BUILD)
+	$(RUN) -m dibtap.clock $(SPEC) $(SIZING) $(BUILD)
 
 logic: netlists
-	$(RUN) -m dibtap.logic $(SPEC) $(BUILD)
+	$(RUN) -m dibtap.logic $(SPEC) $(SIZING) $(BUILD)
 
 # Write the tap's benches, then check J_AB at every corner and a long hold
 benches: netlists

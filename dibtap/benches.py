@@ -16,7 +16,8 @@ from dibtap.measure import (MeasureError, code_figures, enable_time_us, fft_figu
                             random_amplitude, read_transfer, read_waveform, settle_figures)
 from dibtap.render import control_ports, environment
 from dibtap.sim import SimulationError, parallel_workers, run_deck, run_parallel
-from dibtap.sizing import REPORT_SNR_RATIO, unit_input_ua
+from dibtap.sizing.bias import unit_input_ua
+from dibtap.sizing.memory import REPORT_SNR_RATIO
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, load_spec, models_file, spec_corners
 

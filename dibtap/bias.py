@@ -1,4 +1,4 @@
-"""Tap bias cell."""
+"""Bias cell check."""
 
 import json
 import math
@@ -8,52 +8,19 @@ from functools import partial
 from pathlib import Path
 
 from dibtap.corners import CornerError, model_header
-from dibtap.render import environment
+from dibtap.render import environment, stack_devices
 from dibtap.sim import SimulationError, parallel_workers, run_deck, run_parallel
+from dibtap.sizing.bias_cell import N_OUTPUTS, P_OUTPUTS, ROLES
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, load_spec, models_file, spec_corners
 
-N_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
 P_MODEL = "sky130_fd_pr__pfet_g5v0d10v5"
-MAX_INPUT_UNITS = 64
-RATIO_TOLERANCE = 0.005
-P_INPUT_CURRENT_UA = 1.3
-FOLLOWER_UNIT_CURRENT_UA = 0.3
 
-# Unit devices. The P mirror unit is long because the replica feed works at a
-# different Vsd from the P input diode, and because the ff models give the
-# 1 um by 4 um bin a drain-to-well current of 1.5 % at 1.3 V.
-MIRROR_N = {"w_um": 1.0, "l_um": 4.0}
-MIRROR_P = {"w_um": 1.0, "l_um": 12.0}
-MIRROR_CASCODE = {"w_um": 2.0, "l_um": 1.0}
-FEED_CASCODE = {"w_um": 4.0, "l_um": 1.0}
-# Sixteen follower units at the follower's unit current each put the regulator's loop near 20 MHz, so vmem
-# recovers from the kick of each sampling phase 1 within the settling budget
-FOLLOWER = {"w_um": 4.0, "l_um": 2.0, "shift_units": 1, "follow_units": 16}
-PASS = {"w_um": 6.0, "l_um": 2.0, "units": 1}
 # Oxide capacitance of the 5 V devices, 3.9 e0 over the models' toxe of 11.6 nm, and a saturated gate's share of it
 OXIDE_FF_PER_UM2 = 3.9 * 8.854e-3 / 0.0116
 SATURATED_GATE_SHARE = 2 / 3
 # vmem must come within about this of its settled value before a held output is within 0.1 %
 STARTUP_BAND_V = 0.1
-COMPENSATION = {"w_um": 8.0, "l_um": 4.0, "units": 1}
-# Units of the follower on its gate, so that each carries the follower's unit current. They damp
-# the regulator when nothing else loads vmem with a conductance, as in the bias check.
-SHUNT_UNITS = 32
-# Holds shift against the gate capacitance of the followers and the shunt, which would otherwise
-# carry each kick on vmem into the reference for about 100 ns
-SHIFT_DECOUPLING = {"w_um": 8.0, "l_um": 8.0, "units": 4}
-# About 0.3 pF. More moves the regulator's output pole below its loop bandwidth, and none lets the
-# gate switch edges move the twocell error by 0.3 %.
-DECOUPLING = {"w_um": 10.0, "l_um": 5.0, "units": 2}
-SWITCH_N = {"w_um": 0.42, "l_um": 0.5}
-SWITCH_P = {"w_um": 0.42, "l_um": 0.5}
-INVERTER_N = {"w_um": 0.42, "l_um": 0.5}
-INVERTER_P = {"w_um": 0.84, "l_um": 0.5}
-ROLES = ("bias_mirror_n", "bias_mirror_p", "bias_mirror_cascode", "bias_feed_cascode", "bias_follower", "bias_pass",
-         "bias_compensation", "bias_shunt", "bias_shift_decoupling", "bias_decoupling", "bias_switch_n", "bias_switch_p", "bias_inverter_n", "bias_inverter_p")
-N_OUTPUTS = (("mirror_p", "pgate_low"), ("vcp", "vcp"), ("shift", "shift"), ("follower", "drive"))
-P_OUTPUTS = (("vcn", "vcn_feed"), ("replica", "replica"))
 
 # Testbench reference and array load
 REFERENCE = {"model": P_MODEL, "w_um": 4.0, "l_um": 8.0}
@@ -72,80 +39,19 @@ LIMITS = {"vmem_mv": 10.0, "current_pct": 10.0, "step_mv": 1.0, "ipd_na": 100.0,
 
 
 class BiasError(Exception):
-    """A bias design or check run that failed or gave an unusable figure."""
+    """A bias check run that failed or gave an unusable figure."""
 
 
 # Sizing
 
 
-def mirror_split(ibias_ua, currents_ua, max_units=MAX_INPUT_UNITS, tolerance=RATIO_TOLERANCE):
-    """Fewest input units whose unit current divides every current into whole units.
-
-    Returns the input unit count and the unit count of each current.
-    """
-    for units in range(1, max_units + 1):
-        unit = ibias_ua / units
-        counts = {name: round(value / unit) for name, value in currents_ua.items()}
-        if all(counts[name] >= 1 and abs(counts[name] * unit / value - 1) <= tolerance
-               for name, value in currents_ua.items()):
-            return units, counts
-    raise BiasError(f"no split of {ibias_ua:g} uA into at most {max_units} units gives "
-                    + ", ".join(f"{name} {value:.4f} uA" for name, value in currents_ua.items()))
-
-
-def bias_devices(sizing, spec):
-    """Devices of the bias cell by role, with the unit count of every mirror branch."""
-    table = sizing["bias"]
-    ibias = spec["bias"]["ibias_ua"]
-    stacks = {"vcn": table["vcn_stack_current_ua"], "vcp": table["vcp_stack_current_ua"],
-              "replica": table["vmem_replica_current_ua"]}
-    input_units, counts = mirror_split(ibias, stacks)
-    unit = ibias / input_units
-
-    # Round the follower and P mirror currents to whole units
-    follower_units = max(1, round(FOLLOWER_UNIT_CURRENT_UA / unit))
-    shift_units = follower_units * FOLLOWER["shift_units"]
-    p_input_units = max(1, round(P_INPUT_CURRENT_UA / unit))
-
-    return {
-        "bias_mirror_n": {"model": N_MODEL, **MIRROR_N, "unit_current_ua": round(unit, 6),
-                          "branches": {"input": input_units, "mirror_p": p_input_units, "vcp": counts["vcp"],
-                                       "shift": shift_units,
-                                       "follower": follower_units * FOLLOWER["follow_units"]}},
-        "bias_mirror_p": {"model": P_MODEL, **MIRROR_P, "unit_current_ua": round(unit, 6),
-                          "branches": {"input": p_input_units, "vcn": counts["vcn"],
-                                       "replica": counts["replica"] + shift_units}},
-        "bias_mirror_cascode": {"model": N_MODEL, **MIRROR_CASCODE,
-                                "input_units": max(1, round(input_units / p_input_units)), "output_units": 1},
-        "bias_feed_cascode": {"model": P_MODEL, **FEED_CASCODE},
-        "bias_follower": {"model": P_MODEL, **FOLLOWER},
-        "bias_pass": {"model": P_MODEL, **PASS},
-        "bias_compensation": {"model": P_MODEL, **COMPENSATION},
-        "bias_shunt": {"model": P_MODEL, "w_um": FOLLOWER["w_um"], "l_um": FOLLOWER["l_um"], "units": SHUNT_UNITS},
-        "bias_shift_decoupling": {"model": P_MODEL, **SHIFT_DECOUPLING},
-        "bias_decoupling": {"model": N_MODEL, **DECOUPLING},
-        "bias_switch_n": {"model": N_MODEL, **SWITCH_N},
-        "bias_switch_p": {"model": P_MODEL, **SWITCH_P},
-        "bias_inverter_n": {"model": N_MODEL, **INVERTER_N},
-        "bias_inverter_p": {"model": P_MODEL, **INVERTER_P},
-    }
-
-
-def cell_devices(sizing, spec=None):
-    """The sizing's own bias devices when it has them all, otherwise sized here from the specification."""
+def cell_devices(sizing):
+    """Devices of the bias cell, as the sizing gives them."""
     devices = sizing["devices"]
-    if all(role in devices for role in ROLES):
-        return {role: devices[role] for role in ROLES}
-    if spec is None:
-        missing = ", ".join(role for role in ROLES if role not in devices)
-        raise SizingError(f"the sizing has no bias devices {missing} (size them with dibtap.bias.bias_devices)")
-    return bias_devices(sizing, spec)
-
-
-def replica_units(sizing):
-    """Sampling groups of the vmem replica, from the sizing's replica and unit currents."""
-    table = sizing["bias"]
-    return max(1, round(table["vmem_replica_current_ua"] / table["unit_current_ua"]))
+    missing = [role for role in ROLES if role not in devices]
+    if missing:
+        raise SizingError(f"the sizing has no bias devices {', '.join(missing)} (run make sizing)")
+    return {role: devices[role] for role in ROLES}
 
 
 def design_currents(devices, sizing):
@@ -162,27 +68,6 @@ def design_currents(devices, sizing):
 
 
 # Netlists
-
-
-def stack_devices(devices, kind):
-    """Unit devices of one cascode gate stack, each an instance of its own."""
-    stack = {}
-    for part in ("bottom", "top"):
-        device = devices.get(f"bias_{kind}_{part}")
-        stack[part] = [device] * device["units"] if device else []
-    return stack
-
-
-def bias_values(sizing, spec=None):
-    """Template values of sitap_bias."""
-    return {"bias": cell_devices(sizing, spec), "stack_n": stack_devices(sizing["devices"], "n"),
-            "stack_p": stack_devices(sizing["devices"], "p"), "n_outputs": N_OUTPUTS, "p_outputs": P_OUTPUTS,
-            "replica_units": replica_units(sizing)}
-
-
-def render_bias(sizing, sizing_path, spec=None):
-    return environment().get_template("cells/sitap_bias.spice.j2").render(
-        generator="dibtap.bias", sizing_path=Path(sizing_path).as_posix(), **bias_values(sizing, spec))
 
 
 def probes(sizing, devices):
@@ -463,7 +348,7 @@ def check_corner(job):
 
 def corner_jobs(spec, sizing, sizing_path, devices, netlists, folder, corners):
     return [{"sizing": sizing, "sizing_path": str(sizing_path), "devices": devices,
-             "replica_units": replica_units(sizing), "netlists": netlists, "corner": corner,
+             "replica_units": sizing["bias_cell"]["replica_units"], "netlists": netlists, "corner": corner,
              "models": models_file(spec), "ibias_ua": spec["bias"]["ibias_ua"],
              "point": sizing["corners"][corner.name], "folder": str(folder)} for corner in corners]
 
@@ -523,7 +408,7 @@ def run(spec_path, sizing_path, build, say=print):
         raise BiasError(f"the sizing has no bias for {', '.join(missing)}")
 
     # Read the rendered cell
-    devices = cell_devices(sizing, spec)
+    devices = cell_devices(sizing)
     netlist = build / "netlist" / "sitap_bias.spice"
     if not netlist.is_file():
         raise BiasError(f"no netlist {netlist} (run make netlists)")

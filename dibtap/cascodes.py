@@ -6,11 +6,10 @@ import time
 from functools import partial
 from pathlib import Path
 
-from dibtap.bias import stack_devices
 from dibtap.corners import CornerError, model_header
-from dibtap.render import environment
+from dibtap.render import environment, stack_devices
 from dibtap.sim import SimulationError, parallel_workers, run_deck, run_parallel
-from dibtap.sizing import unit_input_ua
+from dibtap.sizing.bias import unit_input_ua
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, all_corners, load_spec, models_file
 

@@ -8,42 +8,12 @@ from functools import partial
 from pathlib import Path
 
 from dibtap.corners import CornerError, model_header
-from dibtap.phases import OUTPUT_END_NS, START_NS
 from dibtap.render import environment
 from dibtap.sim import SimulationError, parallel_workers, run_deck, run_parallel
+from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, load_spec, models_file, spec_corners
 
 N_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
-P_MODEL = "sky130_fd_pr__pfet_g5v0d10v5"
-
-# Gate sizes in um: N width and length, then P width and length.
-# The gate drivers pull down harder than they pull up. The switch and dummy
-# channels form above mid-rail, so their charge delays the 50 % point of every
-# falling edge, and the stronger pull-down brings gate and gate_b back together.
-GATES = {
-    "logic": (0.42, 0.5, 0.84, 0.5),
-    "logic_nand2": (0.42, 0.5, 0.84, 0.5),
-    "logic_nor2": (0.42, 0.5, 1.68, 0.5),
-    "front_nand2": (2.52, 0.5, 2.52, 0.5),
-    "front_aoi": (2.52, 0.5, 5.04, 0.5),
-    "start": (1.5, 0.5, 4.5, 0.5),
-    "output_nor": (1.0, 0.5, 4.0, 0.5),
-    "nand3": (1.26, 0.5, 0.84, 0.5),
-    "output": (1.0, 0.5, 2.0, 0.5),
-    "gate_nand2": (0.84, 0.5, 1.68, 0.5),
-    "branch": (0.42, 0.5, 1.68, 0.5),
-    "branch_pass": (0.42, 0.5, 1.68, 0.5),
-    "switch_driver": (0.46, 1.06, 1.1, 1.06),
-    "dummy_driver": (0.42, 1.17, 1.15, 1.38),
-}
-
-# Delay line segments at tt, against the phase lines' 1, 2 and 1 ns. The first
-# is longer because ff at -40 C runs the line 27 % fast and the keeper still
-# needs its 0.7 ns. The stage delay below is that of a stage that also drives
-# an output gate, and most stages of the second segment drive only the next
-# stage, so it asks for 0.2 ns more to end p2 near 3.5 ns after the edge.
-SEGMENTS_NS = {"sample_end": 1.2, "output_end": 2.2, "late": START_NS - OUTPUT_END_NS}
-DELAY_STAGE = {"n_um": 0.42, "p_um": 1.26, "fixed_ns": 0.17, "ns_per_um2": 0.148, "max_l_um": 2.0, "min_l_um": 0.5}
 
 # Testbench loads. start clocks the sel and code flip-flops, and the gate
 # switches and dummies of both halves have their channels at the memory gates'
@@ -84,46 +54,10 @@ class ClockError(Exception):
     """A clock check that failed to run, gave an unusable figure or broke a rule."""
 
 
-def device(model, width, length):
-    return {"model": model, "w_um": width, "l_um": length}
-
-
-def design(segments_ns=SEGMENTS_NS, stage=DELAY_STAGE, gates=GATES):
-    """Gate sizes and the delay line with its taps.
-
-    A stage's delay is a fixed part and a part that goes as the square of its
-    length. Each segment takes the fewest pairs of stages that stay within the
-    longest length, at the length that makes up its delay. Pairs keep every tap
-    at the polarity of ck1_b and give both clock edges the same rising and
-    falling stages.
-    """
-    sized = {name: {"n": device(N_MODEL, wn, ln), "p": device(P_MODEL, wp, lp)}
-             for name, (wn, ln, wp, lp) in gates.items()}
-    line, taps = [], {}
-    longest_ns = stage["fixed_ns"] + stage["ns_per_um2"] * stage["max_l_um"] ** 2
-    for segment, delay_ns in segments_ns.items():
-        if not delay_ns > 0:
-            raise ClockError(f"segment {segment} of {delay_ns} ns leaves no delay")
-        stages = 2 * math.ceil(delay_ns / (2 * longest_ns))
-        square = (delay_ns / stages - stage["fixed_ns"]) / stage["ns_per_um2"]
-        length = round(math.sqrt(max(square, 0.0)), 2)
-        if length < stage["min_l_um"]:
-            raise ClockError(f"segment {segment} of {delay_ns} ns needs stages shorter than {stage['min_l_um']} um")
-        name = f"delay_{segment}"
-        sized[name] = {"n": device(N_MODEL, stage["n_um"], length), "p": device(P_MODEL, stage["p_um"], length)}
-        line += [name] * stages
-        taps[segment] = len(line)
-    return {"gates": sized, "delay_line": line, "taps": taps}
-
-
-def render_cell(values):
-    return environment().get_template("cells/sitap_clk.spice.j2").render(**values)
-
-
-def device_table(values):
+def device_table(netlist):
     """Every transistor of the rendered cells, one row each, from the netlist text."""
     rows, cell = [], None
-    for line in render_cell(values).splitlines():
+    for line in netlist.splitlines():
         words = line.split()
         if words and words[0] == ".subckt":
             cell = words[1]
@@ -294,7 +228,7 @@ def print_tables(results, say):
     say("  gate edges 10 to 90 % and skew of gate_b at 50 % in ns, supply current of each tap's generator and driver")
 
 
-def run(spec_path, build, names=None, say=print):
+def run(spec_path, sizing_path, build, names=None, say=print):
     spec = load_spec(spec_path)
     corners = spec_corners(spec)
     if names is not None:
@@ -304,12 +238,12 @@ def run(spec_path, build, names=None, say=print):
         corners = [corner for corner in corners if corner.name in names]
     build = Path(build)
 
-    # Render the cell
-    values = design()
+    # Read the rendered cell
+    values = load_sizing(sizing_path)["clock"]
     cell_netlist = build / "netlist" / "sitap_clk.spice"
-    cell_netlist.parent.mkdir(parents=True, exist_ok=True)
-    cell_netlist.write_text(render_cell(values))
-    say(f"clock: wrote {cell_netlist}, delay line of {len(values['delay_line'])} stages with taps {values['taps']}")
+    if not cell_netlist.is_file():
+        raise ClockError(f"no netlist {cell_netlist} (run make netlists)")
+    say(f"clock: read {cell_netlist}, delay line of {len(values['delay_line'])} stages with taps {values['taps']}")
 
     # Simulate every corner in parallel
     folder = build / "clock"
@@ -327,12 +261,12 @@ def run(spec_path, build, names=None, say=print):
     failures = verdict(by_corner)
     least = worst(by_corner)
     report = {
-        "generator": f"dibtap.clock from {spec_path}",
+        "generator": f"dibtap.clock from {spec_path} and {sizing_path}",
         "netlist": cell_netlist.as_posix(),
         "clock_mhz": CLOCK_MHZ,
         "limits": LIMITS,
         "loads": LOAD,
-        "devices": device_table(values),
+        "devices": device_table(cell_netlist.read_text()),
         "delay_line": {"stages": values["delay_line"], "taps": values["taps"]},
         "corners": results,
         "worst": {rule: {"margin": margin, "corner": corner, "phase": tap} for rule, (margin, corner, tap) in least.items()},
@@ -352,12 +286,12 @@ def run(spec_path, build, names=None, say=print):
 
 def main(argv=None):
     arguments = list(sys.argv[1:] if argv is None else argv)
-    if len(arguments) != 2:
-        print("usage: python -m dibtap.clock SPEC BUILD", file=sys.stderr)
+    if len(arguments) != 3:
+        print("usage: python -m dibtap.clock SPEC SIZING BUILD", file=sys.stderr)
         return 2
     try:
         run(*arguments)
-    except (ClockError, SpecError, CornerError) as error:
+    except (ClockError, SpecError, CornerError, SizingError) as error:
         print(f"clock: {error}", file=sys.stderr)
         return 1
     return 0

@@ -10,7 +10,7 @@ from pathlib import Path
 from dibtap.corners import CornerError, model_header
 from dibtap.render import environment
 from dibtap.sim import SimulationError, run_deck
-from dibtap.sizing import unit_input_ua
+from dibtap.sizing.bias import unit_input_ua
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, load_spec, models_file, nominal_corner
 

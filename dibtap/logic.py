@@ -1,4 +1,4 @@
-"""Code logic of the tap."""
+"""Code logic check."""
 
 import json
 import sys
@@ -13,29 +13,9 @@ from dibtap.corners import CornerError, model_header
 from dibtap.phases import ADVANCED_END_NS, OUTPUT_END_NS, SAMPLE_END_NS, START_NS, pulses
 from dibtap.render import environment
 from dibtap.sim import SimulationError, parallel_workers, read_raw, run_deck, run_parallel
+from dibtap.sizing.logic import P_MODEL, WIRE_FF, line_loads
+from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, load_spec, models_file, spec_corners
-
-N_MODEL = "sky130_fd_pr__nfet_g5v0d10v5"
-P_MODEL = "sky130_fd_pr__pfet_g5v0d10v5"
-MIN_WIDTH_UM = 0.42
-
-# Gate widths in um, N then P, at the switch length
-GATES = {
-    "inverter": (0.42, 0.84),
-    "pass": (0.42, 0.84),
-    "nand2": (0.84, 0.84),
-    "nand3": (1.26, 0.84),
-    "nor2": (0.42, 1.68),
-}
-
-# Drivers: load per um of driver N width, and P over N
-FANOUT = 20.0
-P_OVER_N = 2.0
-
-# Keeper input on samp, the wiring of a line across both halves, and the switch gate capacitance with overlap
-KEEPER_INPUT_UM = (0.42, 0.84)
-WIRE_FF = 50.0
-GATE_FF_PER_UM = 3.0
 
 # Timing of start and the controller, after the clk edge
 BUFFER_NS = (0.3, 0.6)
@@ -73,67 +53,15 @@ class LogicError(Exception):
     """A logic check that failed to run or gave an unusable figure."""
 
 
-def round_width_um(width_um):
-    return float(max(MIN_WIDTH_UM, np.ceil(width_um * 100.0 - 1e-6) / 100.0))
-
-
-def line_loads(groups, drain_width_um, length_um):
-    """Gate loads of every output line, as (model, width, length, count) devices."""
-    drain = (N_MODEL, drain_width_um, length_um)
-    cross = (N_MODEL, round_width_um(drain_width_um * max(groups)), length_um)
-    loads = {"samp": [(N_MODEL, KEEPER_INPUT_UM[0], length_um, 1), (P_MODEL, KEEPER_INPUT_UM[1], length_um, 1)],
-             "to_in": [drain + (2 * sum(groups),)]}
-    for bit, units in enumerate(groups):
-        loads[f"to_out{bit}"] = [drain + (2 * units,)]
-        loads[f"to_dump{bit}"] = [drain + (2 * units,)]
-    loads["direct"] = [cross + (2,)]
-    loads["swap"] = [cross + (2,)]
-    return loads
-
-
-def size_logic(groups=(1, 2, 4, 8, 16), drain_width_um=0.42, length_um=0.5):
-    """Device widths of sitap_logic: fixed gates and a driver per output line scaled to its load."""
-    drivers = {}
-    for name, devices in line_loads(groups, drain_width_um, length_um).items():
-        load_um = sum(width * count for _, width, _, count in devices) + WIRE_FF / GATE_FF_PER_UM
-        n_um = round_width_um(load_um / FANOUT)
-        p_um = round_width_um(P_OVER_N * n_um)
-
-        # Double the P devices of the NOR drivers, which are in series
-        if name in ("direct", "swap"):
-            p_um = round_width_um(2 * p_um)
-        drivers[name] = {"n": n_um, "p": p_um, "load_um": round(load_um, 4)}
-    return {
-        "n_model": N_MODEL,
-        "p_model": P_MODEL,
-        "length_um": length_um,
-        "bits": len(groups),
-        "gates": {name: {"n": n, "p": p} for name, (n, p) in GATES.items()},
-        "drivers": drivers,
-    }
-
-
 def ports(bits):
     return (["start", "p1", "a1", "p2", "en", "sel"] + [f"c{bit}" for bit in range(bits + 1)] + ["samp", "to_in"]
             + [f"to_out{bit}" for bit in range(bits)] + [f"to_dump{bit}" for bit in range(bits)] + ["direct", "swap"])
 
 
-def render_cell(sizes):
-    template = environment().get_template("cells/sitap_logic.spice.j2")
-    return template.render(sizes=sizes, bits=sizes["bits"], gates=sizes["gates"], drivers=sizes["drivers"])
-
-
-def write_cell(build, sizes):
-    target = Path(build) / "netlist" / "sitap_logic.spice"
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(render_cell(sizes))
-    return target
-
-
-def device_table(sizes):
+def device_table(netlist):
     """Count and summed width of every model in sitap_logic, each subcircuit counted once an instance."""
     cells, current = {}, None
-    for line in render_cell(sizes).splitlines():
+    for line in netlist.splitlines():
         words = line.split()
         if not words:
             continue
@@ -718,11 +646,13 @@ def check_corner(spec, corner, cell_netlist, sizes, folder):
     return result
 
 
-def run(spec_path, build, say=print):
+def run(spec_path, sizing_path, build, say=print):
     spec = load_spec(spec_path)
-    sizes = size_logic(tuple(spec["array"]["groups"]), spec["switch"]["drain_width_um"], spec["switch"]["length_um"])
-    cell = write_cell(build, sizes)
-    say(f"logic: wrote {cell}")
+    sizes = load_sizing(sizing_path)["logic"]
+    cell = Path(build) / "netlist" / "sitap_logic.spice"
+    if not cell.is_file():
+        raise LogicError(f"no netlist {cell} (run make netlists)")
+    say(f"logic: read {cell}")
     corners = spec_corners(spec)
     folder = Path(build) / "logic"
 
@@ -749,8 +679,8 @@ def run(spec_path, build, say=print):
 
     # Judge and report
     failures = [f"{name}: {line}" for name, result in results.items() for line in result["failures"]]
-    report = {"generator": f"dibtap.logic from {spec_path}", "cell": str(cell), "sizes": sizes,
-              "devices": device_table(sizes), "corners": results, "failures": failures}
+    report = {"generator": f"dibtap.logic from {spec_path} and {sizing_path}", "cell": str(cell), "sizes": sizes,
+              "devices": device_table(cell.read_text()), "corners": results, "failures": failures}
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "report.json").write_text(json.dumps(report, indent=2) + "\n")
     for line in failures:
@@ -764,12 +694,12 @@ def run(spec_path, build, say=print):
 
 def main(argv=None):
     arguments = list(sys.argv[1:] if argv is None else argv)
-    if len(arguments) != 2:
-        print("usage: python -m dibtap.logic SPEC BUILD", file=sys.stderr)
+    if len(arguments) != 3:
+        print("usage: python -m dibtap.logic SPEC SIZING BUILD", file=sys.stderr)
         return 2
     try:
         run(*arguments)
-    except (LogicError, SpecError, CornerError) as error:
+    except (LogicError, SpecError, CornerError, SizingError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
     return 0

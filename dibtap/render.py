@@ -28,26 +28,37 @@ def control_ports(groups):
     return ["gate", "gate_b", "to_in"] + [f"to_out{bit}" for bit in bits] + [f"to_dump{bit}" for bit in bits]
 
 
+def stack_devices(devices, kind):
+    """Unit devices of one cascode gate stack, each an instance of its own."""
+    stack = {}
+    for part in ("bottom", "top"):
+        device = devices.get(f"bias_{kind}_{part}")
+        stack[part] = [device] * device["units"] if device else []
+    return stack
+
+
+def bias_values(sizing):
+    """Template values of sitap_bias."""
+    cell, devices = sizing["bias_cell"], sizing["devices"]
+    return {"bias": {role: devices[role] for role in cell["roles"]}, "stack_n": stack_devices(devices, "n"),
+            "stack_p": stack_devices(devices, "p"), "n_outputs": cell["n_outputs"], "p_outputs": cell["p_outputs"],
+            "replica_units": cell["replica_units"]}
+
+
 def render_cell(cell, sizing, sizing_path, units=1):
     """Render one cell. The unit cells take units as a width multiple, the others the half's unit count."""
-    if cell == "sitap_clk":
-        from dibtap.clock import design, render_cell as render_clock
-
-        return render_clock(design())
-    if cell == "sitap_logic":
-        from dibtap.logic import render_cell as render_logic, size_logic
-
-        drain = sizing["devices"]["switch_drain"]
-        return render_logic(size_logic(tuple(sizing["groups"]), drain["w_um"], drain["l_um"]))
     template = environment().get_template(f"cells/{cell}.spice.j2")
+    if cell == "sitap_clk":
+        return template.render(**sizing["clock"])
+    if cell == "sitap_logic":
+        sizes = sizing["logic"]
+        return template.render(sizes=sizes, bits=sizes["bits"], gates=sizes["gates"], drivers=sizes["drivers"])
     values = dict(sizing=sizing, devices=sizing["devices"], units=units, sizing_path=sizing_path)
     if cell in CORE_CELLS:
         values.update(units=sizing["units"], groups=sizing["groups"], control_ports=control_ports(sizing["groups"]),
                       bits=list(range(len(sizing["groups"]))),
                       taps=sizing["bus_taps"], dump_units=sizing["dump_units"])
     if cell == "sitap_bias":
-        from dibtap.bias import bias_values
-
         values.update(bias_values(sizing))
     return template.render(**values)
 

@@ -10,10 +10,13 @@ from pathlib import Path
 import pytest
 
 from dibtap import bias
-from dibtap.bias import (LIMITS, ROLES, TIMING, BiasError, bias_devices, bias_values, cell_devices, corner_failures,
-                         corner_result, design_currents, expected_figures, least_margin, mirror_split, probes,
-                         read_waveform, render_bias, replica_units, step_figures, window_margin_v, worst_current)
+from dibtap.bias import (LIMITS, TIMING, BiasError, cell_devices, corner_failures, corner_result, design_currents,
+                         expected_figures, least_margin, probes, read_waveform, step_figures, window_margin_v, worst_current)
+from dibtap.render import bias_values, render_cell
 from dibtap.sim import SimulationError, parse_figures
+from dibtap.sizing import bias_cell
+from dibtap.sizing.bias_cell import ROLES, bias_devices, mirror_split, replica_units
+from dibtap.sizing.tables import DesignError
 from dibtap.sizing_file import SizingError
 from dibtap.spec import load_spec, spec_corners
 
@@ -68,7 +71,7 @@ def test_mirror_split_takes_the_fewest_units():
 
 def test_mirror_split_without_whole_units_fails():
     print("splitting 5 uA for an eighth of a unit current, which needs 248 input units")
-    with pytest.raises(BiasError, match="no split of 5 uA into at most 64 units"):
+    with pytest.raises(DesignError, match="no split of 5 uA into at most 64 units"):
         mirror_split(5.0, {"vcn": 0.3226 / 8, "vcp": 2.5806})
 
 
@@ -76,7 +79,7 @@ def test_bias_devices_are_kit_devices_of_legal_size(devices):
     for role in ROLES:
         device = devices[role]
         print(f"{role}: {device['model']} W {device['w_um']} um L {device['l_um']} um")
-        assert device["model"] in (bias.N_MODEL, bias.P_MODEL)
+        assert device["model"] in (bias_cell.N_MODEL, bias_cell.P_MODEL)
         assert device["w_um"] >= MIN_WIDTH_UM and 0.5 <= device["l_um"] <= 20
 
 
@@ -95,29 +98,23 @@ def test_bias_devices_give_the_sizing_currents(devices, sizing):
 
 
 
-def test_cell_devices_prefer_the_sizing_roles(sizing, spec, devices):
+def test_cell_devices_are_the_sizing_roles(sizing, devices):
     stored = copy.deepcopy(sizing)
-    stored["devices"].update(copy.deepcopy(devices))
     stored["devices"]["bias_pass"]["w_um"] = 12.0
-    print("reading bias devices from a sizing that stores them, with the pass device 12 um wide")
-    assert cell_devices(stored, spec)["bias_pass"]["w_um"] == 12.0
+    print("reading bias devices from a sizing with the pass device 12 um wide")
+    assert cell_devices(stored)["bias_pass"]["w_um"] == 12.0
     print("reading bias devices from a sizing that stores all but one")
     del stored["devices"]["bias_inverter_p"]
-    assert cell_devices(stored, spec)["bias_pass"]["w_um"] == bias.PASS["w_um"]
+    with pytest.raises(SizingError, match="no bias devices bias_inverter_p"):
+        cell_devices(stored)
 
 
-def test_bias_values_need_stored_devices_or_the_specification(sizing, spec, devices):
-    print("taking template values from a sizing without bias devices and no specification")
-    bare = copy.deepcopy(sizing)
-    for role in bias.ROLES:
-        bare["devices"].pop(role, None)
-    with pytest.raises(SizingError, match="no bias devices bias_mirror_n"):
-        bias_values(bare)
-    stored = copy.deepcopy(bare)
-    stored["devices"].update(copy.deepcopy(devices))
-    print("taking template values from a sizing that stores them")
-    values = bias_values(stored)
+def test_bias_values_are_read_from_the_sizing(sizing, devices):
+    print("taking template values from the sizing's devices and bias cell table")
+    values = bias_values(sizing)
     assert values["bias"] == devices and values["replica_units"] == 4
+    assert values["n_outputs"] == [list(output) for output in bias_cell.N_OUTPUTS]
+    assert len(values["stack_n"]["bottom"]) == sizing["devices"]["bias_n_bottom"]["units"]
 
 
 def test_replica_units_follow_the_sizing_currents(sizing):
@@ -139,7 +136,7 @@ def test_design_currents_take_the_stacks_from_the_sizing(devices, sizing):
 
 
 def test_rendered_cell_is_made_of_kit_units(sizing, spec):
-    text = render_bias(sizing, "tap.json", spec)
+    text = render_cell("sitap_bias", sizing, "tap.json")
     lines = subcircuit_lines(text)
     print(f"rendered sitap_bias with {len(lines)} instances")
     assert re.search(r"^\.subckt sitap_bias ibias en vdd vss vmem vcn vcp$", text, re.M)
@@ -150,13 +147,13 @@ def test_rendered_cell_is_made_of_kit_units(sizing, spec):
         if words[0].startswith("XREPLICA"):
             assert words[-1] == "sitap_group"
             continue
-        assert words[5] in (bias.N_MODEL, bias.P_MODEL), line
+        assert words[5] in (bias_cell.N_MODEL, bias_cell.P_MODEL), line
         width = float(re.search(r"\bw=(\S+)", line).group(1))
         assert width >= MIN_WIDTH_UM, line
 
 
 def test_rendered_cell_has_every_unit(sizing, spec, devices):
-    lines = subcircuit_lines(render_bias(sizing, "tap.json", spec))
+    lines = subcircuit_lines(render_cell("sitap_bias", sizing, "tap.json"))
     mirror_n, mirror_p = devices["bias_mirror_n"], devices["bias_mirror_p"]
     expected = {"XMNIN": mirror_n["branches"]["input"], "XMNVCP": mirror_n["branches"]["vcp"],
                 "XMNSHIFT": mirror_n["branches"]["shift"], "XMPREPLICA": mirror_p["branches"]["replica"],
@@ -169,7 +166,7 @@ def test_rendered_cell_has_every_unit(sizing, spec, devices):
 
 
 def test_rendered_cell_ties_each_well_to_its_source_rail(sizing, spec):
-    lines = subcircuit_lines(render_bias(sizing, "tap.json", spec))
+    lines = subcircuit_lines(render_cell("sitap_bias", sizing, "tap.json"))
     wells = {"XVCPBOTTOM": "vmem", "XFOLLOW": "vmem", "XSHIFT": "replica", "XPASS": "vdd", "XMPREPLICA": "vdd"}
     for prefix, well in wells.items():
         print(f"{prefix} well on {well}")
@@ -178,7 +175,7 @@ def test_rendered_cell_ties_each_well_to_its_source_rail(sizing, spec):
 
 
 def test_rendered_replica_groups_sample(sizing, spec):
-    lines = subcircuit_lines(render_bias(sizing, "tap.json", spec))
+    lines = subcircuit_lines(render_cell("sitap_bias", sizing, "tap.json"))
     for words in instances(lines, "XREPLICA"):
         print(" ".join(words))
         node = words[1]
@@ -524,11 +521,11 @@ def test_testbench_at_tt_meets_every_limit(tmp_path, spec):
         if not path.is_file():
             pytest.fail(f"no {path}: run make netlists first")
     sizing = json.loads(SIZING.read_text())
-    devices = cell_devices(sizing, spec)
+    devices = cell_devices(sizing)
     (tmp_path / "netlist").mkdir()
     group = shutil.copy(BUILD / "netlist" / "sitap_group.spice", tmp_path / "netlist")
     netlist = tmp_path / "netlist" / "sitap_bias.spice"
-    netlist.write_text(render_bias(sizing, SIZING, spec))
+    netlist.write_text(render_cell("sitap_bias", sizing, SIZING.as_posix()))
     corner = next(corner for corner in spec_corners(spec) if corner.name == "tt")
     print(f"running the bias testbench at {corner.describe()} in {tmp_path}")
     job = bias.corner_jobs(spec, sizing, SIZING, devices, {"group": str(group), "bias": str(netlist)},

@@ -8,15 +8,19 @@ from pathlib import Path
 import pytest
 
 from dibtap import clock
-from dibtap.clock import (EDGES, LIMITS, REST_SIGNALS, RULES, TAPS, ClockError, design, device_table, expected_figures,
-                          margins, render_cell, tap_figures, verdict, worst)
+from dibtap.clock import (EDGES, LIMITS, REST_SIGNALS, RULES, TAPS, ClockError, device_table, expected_figures, margins,
+                          tap_figures, verdict, worst)
 from dibtap.phases import ADVANCED_END_NS, OUTPUT_END_NS, SAMPLE_END_NS, START_NS
+from dibtap.render import render_cell
 from dibtap.sim import SimulationError, parse_figures
+from dibtap.sizing.clock import design
+from dibtap.sizing.tables import DesignError
 from dibtap.spec import load_spec, spec_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec" / "tap.toml"
 CASES = Path(__file__).parent / "cases" / "clock"
+EXAMPLE = Path(__file__).parent / "cases" / "sizing_example.json"
 LOG = CASES / "clock_tt.txt"
 SUPPLY_V = 3.3
 MODELS = {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"}
@@ -60,6 +64,16 @@ def passing():
     return both(raw())
 
 
+def clock_build(folder, values):
+    """A build folder with a sizing whose clock table is values, and the netlist rendered from it."""
+    sizing = dict(json.loads(EXAMPLE.read_text()), clock=values)
+    path = folder / "tap.json"
+    path.write_text(json.dumps(sizing))
+    (folder / "netlist").mkdir()
+    (folder / "netlist" / "sitap_clk.spice").write_text(render_cell("sitap_clk", sizing, path.as_posix()))
+    return path
+
+
 # The cell
 
 
@@ -70,7 +84,7 @@ def values():
 
 @pytest.fixture(scope="module")
 def netlist(values):
-    return render_cell(values)
+    return render_cell("sitap_clk", {"clock": values}, "example")
 
 
 def test_design_orders_the_taps(values):
@@ -92,7 +106,7 @@ def test_design_scales_the_stage_length():
 @pytest.mark.parametrize("delay_ns", [0.0, -1.0, 0.4])
 def test_design_refuses_a_segment_without_room(delay_ns):
     print(f"sizing a segment of {delay_ns} ns")
-    with pytest.raises(ClockError, match="segment"):
+    with pytest.raises(DesignError, match="segment"):
         design({"sample_end": delay_ns})
 
 
@@ -104,7 +118,7 @@ def test_cells_have_the_agreed_ports(netlist):
 
 
 def test_cells_use_only_the_3v3_devices(netlist, values):
-    rows = device_table(values)
+    rows = device_table(netlist)
     print(f"{len(rows)} transistors, widths {min(row['w_um'] for row in rows)} to {max(row['w_um'] for row in rows)} um")
     assert rows and {row["model"] for row in rows} == MODELS
     assert all(row["w_um"] >= 0.42 and row["l_um"] >= 0.5 for row in rows)
@@ -282,7 +296,7 @@ def test_missing_kit_fails_on_one_line(tmp_path, capsys):
     spec = tmp_path / "nokit.toml"
     spec.write_text(text)
     print("running on the kit nokit")
-    assert clock.main([str(spec), str(tmp_path / "build")]) == 1
+    assert clock.main([str(spec), str(EXAMPLE), str(tmp_path / "build")]) == 1
     error = capsys.readouterr().err.strip().splitlines()
     assert len(error) == 1 and "nokit" in error[0]
 
@@ -290,7 +304,14 @@ def test_missing_kit_fails_on_one_line(tmp_path, capsys):
 def test_unknown_corner_fails(tmp_path):
     print("asking for the corner xx_warm")
     with pytest.raises(ClockError, match="no corner xx_warm"):
-        clock.run(SPEC, tmp_path, names=["xx_warm"])
+        clock.run(SPEC, EXAMPLE, tmp_path, names=["xx_warm"])
+
+
+def test_missing_netlist_fails_on_one_line(tmp_path, capsys):
+    print("running on a build without the rendered sitap_clk")
+    assert clock.main([str(SPEC), str(EXAMPLE), str(tmp_path)]) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "sitap_clk.spice (run make netlists)" in error[0]
 
 
 def test_broken_netlist_fails(tmp_path):
@@ -309,7 +330,8 @@ def test_broken_netlist_fails(tmp_path):
 def test_real_run_at_tt(tmp_path):
     print("simulating the generator and driver at tt")
     lines = []
-    report = clock.run(SPEC, tmp_path, names=["tt"], say=lambda line: (print(line), lines.append(line)))
+    sizing = clock_build(tmp_path, design())
+    report = clock.run(SPEC, sizing, tmp_path, names=["tt"], say=lambda line: (print(line), lines.append(line)))
     assert report["failures"] == []
     assert json.loads((tmp_path / "clock" / "report.json").read_text())["corners"]["tt"]["cpu_s"] > 0
     stand_in = {"a1_end_ns": ADVANCED_END_NS, "p1_end_ns": SAMPLE_END_NS, "p2_end_ns": OUTPUT_END_NS,
@@ -324,10 +346,10 @@ def test_real_run_at_tt(tmp_path):
 
 def test_short_first_segment_fails_on_one_line(tmp_path, monkeypatch, capsys):
     run = clock.run
-    monkeypatch.setattr(clock, "design", lambda: design({"sample_end": 0.45, "output_end": 2.0, "late": 1.0}))
-    monkeypatch.setattr(clock, "run", lambda spec, build: run(spec, build, names=["tt"]))
+    sizing = clock_build(tmp_path, design({"sample_end": 0.45, "output_end": 2.0, "late": 1.0}))
+    monkeypatch.setattr(clock, "run", lambda spec, sizing, build: run(spec, sizing, build, names=["tt"]))
     print("simulating at tt a generator whose phase 1 ends about 0.45 ns after its advanced phase 1")
-    assert clock.main([str(SPEC), str(tmp_path)]) == 1
+    assert clock.main([str(SPEC), str(sizing), str(tmp_path)]) == 1
     error = capsys.readouterr().err.strip().splitlines()
     print(error)
     assert len(error) == 1 and re.match(r"clock: FAIL tt phase (low|high): a1 end to p1 end .* misses by 0\.\d+ ns", error[0])

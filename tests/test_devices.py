@@ -40,7 +40,7 @@ from dibtap.devices import (
     switches_from_vectors,
 )
 from dibtap.sim import run_deck
-from dibtap.sizing import current_per_um, threshold_v
+from dibtap.sizing.tables import current_per_um, threshold_v
 from dibtap.spec import all_corners, load_spec, models_file
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -19,7 +19,7 @@ from dibtap.hold import (
     net_total,
     wiring_capacitance,
 )
-from dibtap.sizing import unit_input_ua
+from dibtap.sizing.bias import unit_input_ua
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"

@@ -12,14 +12,18 @@ from dibtap import logic
 from dibtap.logic import (HIGH, LOW, OVERLAP_LIMIT_NS, PROBES, SWITCH_EDGE_LIMIT_NS, LogicError, Period, Schedule,
                           Waves, bench_lines, check_levels, check_tails, device_table, edge_failures, edge_times,
                           expected_figures, expected_levels, expected_table, flop_times, lead_failures, margin_failures,
-                          output_names, overlap_failures, read_waves, register_margins, render_cell, samp_leads,
-                          size_logic, slowest_edge, switch_overlaps, tail_table)
+                          output_names, overlap_failures, read_waves, register_margins, samp_leads, slowest_edge,
+                          switch_overlaps, tail_table)
+from dibtap.render import render_cell
 from dibtap.sim import SimulationError, run_deck
+from dibtap.sizing import logic as logic_sizing
+from dibtap.sizing.logic import size_logic
 from dibtap.spec import load_spec, spec_corners
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec" / "tap.toml"
 CASE = ROOT / "tests" / "cases" / "logic" / "expected_table.json"
+EXAMPLE = ROOT / "tests" / "cases" / "sizing_example.json"
 SUPPLY_V = 3.3
 BITS = 5
 PORTS = ("start p1 a1 p2 en sel c0 c1 c2 c3 c4 c5 samp to_in to_out0 to_out1 to_out2 to_out3 to_out4"
@@ -30,6 +34,18 @@ SCHEDULE = Schedule(1e3 / 3.84)
 @pytest.fixture(scope="module")
 def sizes():
     return size_logic()
+
+
+def render(sizes):
+    return render_cell("sitap_logic", {"logic": sizes}, "example")
+
+
+def logic_build(folder, sizes):
+    """A build folder with the example sizing and the netlist rendered from sizes."""
+    (folder / "netlist").mkdir()
+    cell = folder / "netlist" / "sitap_logic.spice"
+    cell.write_text(render(sizes))
+    return cell
 
 
 def cell_body(text, name):
@@ -43,17 +59,17 @@ def cell_body(text, name):
 
 def test_cell_ports(sizes):
     print("reading the port line of sitap_logic")
-    line = next(line for line in render_cell(sizes).splitlines() if line.startswith(".subckt sitap_logic "))
+    line = next(line for line in render(sizes).splitlines() if line.startswith(".subckt sitap_logic "))
     assert line.split()[2:] == PORTS.split()
 
 
 def test_cell_has_only_3v3_devices_at_least_minimum_width(sizes):
-    text = render_cell(sizes)
+    text = render(sizes)
     devices = [line.split() for line in text.splitlines() if line[:1] == "X"]
     print(f"checking {len(devices)} device lines")
     assert devices
     for words in devices:
-        assert words[5] in (logic.N_MODEL, logic.P_MODEL), words
+        assert words[5] in (logic_sizing.N_MODEL, logic_sizing.P_MODEL), words
         assert float(words[6].removeprefix("w=")) >= 0.42, words
         assert words[7] == "l=0.5", words
     elements = [line for line in text.splitlines() if line and line[0].upper() in "RCLVIEFGHBK"]
@@ -62,9 +78,9 @@ def test_cell_has_only_3v3_devices_at_least_minimum_width(sizes):
 
 def test_device_table_counts_every_instance(sizes):
     # Top level 110, seven flip-flops of 24 and six latches of 8
-    table = device_table(sizes)
+    table = device_table(render(sizes))
     print("device table:", table)
-    assert table[logic.N_MODEL]["count"] == table[logic.P_MODEL]["count"] == (110 + 7 * 24 + 6 * 8) // 2
+    assert table[logic_sizing.N_MODEL]["count"] == table[logic_sizing.P_MODEL]["count"] == (110 + 7 * 24 + 6 * 8) // 2
 
 
 def test_drivers_follow_their_load(sizes):
@@ -72,11 +88,11 @@ def test_drivers_follow_their_load(sizes):
     print({name: (driver["n"], driver["p"]) for name, driver in drivers.items()})
     assert drivers["to_in"]["n"] > drivers["to_out4"]["n"] > drivers["to_out3"]["n"] > drivers["to_out0"]["n"] >= 0.42
     assert drivers["to_out4"] == drivers["to_dump4"]
-    assert drivers["direct"]["p"] == pytest.approx(2 * logic.P_OVER_N * drivers["direct"]["n"], abs=0.011)
+    assert drivers["direct"]["p"] == pytest.approx(2 * logic_sizing.P_OVER_N * drivers["direct"]["n"], abs=0.011)
 
 
 def test_latches_open_in_phase_1_only(sizes):
-    text = render_cell(sizes)
+    text = render(sizes)
     print("checking that each code latch is clocked by p1 and feeds the output gates")
     for bit in range(BITS + 1):
         assert f"xlatch_c{bit} code_reg{bit} p1 p1_b code{bit} vdd vss sitap_logic_latch" in text
@@ -528,7 +544,7 @@ def test_wrong_kit_fails_in_one_line(tmp_path, capsys):
     spec = tmp_path / "tap.toml"
     spec.write_text(text.replace('"signoff/', f'"{ROOT.as_posix()}/signoff/'))
     print("running the check on a specification that names the kit nokit")
-    assert logic.main([str(spec), str(tmp_path / "build")]) == 1
+    assert logic.main([str(spec), str(EXAMPLE), str(tmp_path / "build")]) == 1
     error = capsys.readouterr().err.strip().splitlines()
     assert len(error) == 1 and "nokit" in error[0]
 
@@ -544,12 +560,20 @@ def test_failing_corner_fails_in_one_line(tmp_path, capsys, monkeypatch):
         return fake_result(["hold margin -0.05 ns"] if corner.name == "ss_hot" else [])
 
     monkeypatch.setattr(logic, "check_corner", check)
+    logic_build(tmp_path, size_logic())
     print("running the check with ss_hot failing its hold margin")
-    assert logic.main([str(SPEC), str(tmp_path)]) == 1
+    assert logic.main([str(SPEC), str(EXAMPLE), str(tmp_path)]) == 1
     error = capsys.readouterr().err.strip().splitlines()
     assert error == ["logic: 1 check(s) fail at ss_hot, first ss_hot: hold margin -0.05 ns"]
     report = json.loads((tmp_path / "logic" / "report.json").read_text())
     assert report["failures"] == ["ss_hot: hold margin -0.05 ns"] and len(report["corners"]) == 7
+
+
+def test_missing_netlist_fails_in_one_line(tmp_path, capsys):
+    print("running the check on a build without the rendered sitap_logic")
+    assert logic.main([str(SPEC), str(EXAMPLE), str(tmp_path)]) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "sitap_logic.spice (run make netlists)" in error[0]
 
 
 def test_corner_that_cannot_run_fails_in_one_line(tmp_path, capsys, monkeypatch):
@@ -559,8 +583,9 @@ def test_corner_that_cannot_run_fails_in_one_line(tmp_path, capsys, monkeypatch)
         return fake_result([])
 
     monkeypatch.setattr(logic, "check_corner", check)
+    logic_build(tmp_path, size_logic())
     print("running the check with ff_cold failing to run")
-    assert logic.main([str(SPEC), str(tmp_path)]) == 1
+    assert logic.main([str(SPEC), str(EXAMPLE), str(tmp_path)]) == 1
     error = capsys.readouterr().err.strip().splitlines()
     assert error == ["logic: ff_cold: ngspice exited with 1"]
 
@@ -573,7 +598,7 @@ def test_real_run_at_tt(tmp_path, sizes):
         pytest.fail("ngspice is not on PATH")
     spec = load_spec(SPEC)
     corner = next(corner for corner in spec_corners(spec) if corner.name == "tt")
-    cell = logic.write_cell(tmp_path, sizes)
+    cell = logic_build(tmp_path, sizes)
     print(f"simulating {cell} at tt")
     result = logic.check_corner(spec, corner, cell, sizes, tmp_path / "logic")
     for key in ("switch_edge_ns", "overlap_ns", "gap_ns", "samp_lead_ns", "setup_to_clk_ns", "hold_to_clk_ns",

@@ -23,7 +23,8 @@ from dibtap.predict import (
     worst_row,
 )
 from dibtap.sim import SimulationError, parse_figures
-from dibtap.sizing import gate_voltage, transconductance_per_um, unit_input_ua
+from dibtap.sizing.bias import unit_input_ua
+from dibtap.sizing.tables import gate_voltage, transconductance_per_um
 from dibtap.sizing_file import load_sizing
 from dibtap.spec import load_spec, nominal_corner
 

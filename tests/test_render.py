@@ -1,5 +1,6 @@
 """Cell netlist rendering."""
 
+import ast
 import json
 import re
 from pathlib import Path
@@ -9,6 +10,7 @@ import pytest
 from dibtap.render import CELLS, CORE_CELLS, main, render_cell, render_cells
 from dibtap.sizing_file import SizingError, load_sizing
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 EXAMPLE = CASES / "sizing_example.json"
 
@@ -102,6 +104,12 @@ def test_garbled_sizing_file_fails(tmp_path, capsys):
         (lambda s: s["devices"]["memory_p"].update(l_um="4"), "not a finite number"),
         (lambda s: s["bias"].pop("vmem_v"), "bias.vmem_v"),
         (lambda s: s["devices"]["switch_gate"].update(model="nokit_fd_pr__nfet"), "no kit model"),
+        (lambda s: s.pop("clock"), "no clock table"),
+        (lambda s: s["logic"].pop("drivers"), "no logic table"),
+        (lambda s: s.pop("bias_cell"), "no bias_cell table"),
+        (lambda s: s["bias_cell"].update(roles="bias_pass"), "bias_cell.roles is not a list"),
+        (lambda s: s["devices"].pop("bias_shunt"), "bias_shunt is missing"),
+        (lambda s: s["devices"]["bias_decoupling"].update(w_um="wide"), "bias_decoupling.w_um is not a finite number"),
     ],
 )
 def test_incomplete_sizing_file_fails(tmp_path, change, message):
@@ -109,6 +117,62 @@ def test_incomplete_sizing_file_fails(tmp_path, change, message):
     path = write_copy(tmp_path, change)
     with pytest.raises(SizingError, match=message):
         load_sizing(path)
+
+
+def test_sizing_without_a_clock_table_renders_nothing(tmp_path, capsys):
+    print("rendering from a sizing file without the clock generator's sizes")
+    path = write_copy(tmp_path, lambda s: s.pop("clock"))
+    assert main([str(path), str(tmp_path / "out")]) == 1
+    assert "no clock table" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def package_imports():
+    """Modules of dibtap that each module imports, at the top or inside a function."""
+    package = ROOT / "dibtap"
+    names = {}
+    for path in package.rglob("*.py"):
+        parts = path.relative_to(ROOT).with_suffix("").parts
+        names[".".join(parts[:-1] if parts[-1] == "__init__" else parts)] = path
+    graph = {}
+    for name, path in names.items():
+        found = set()
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.ImportFrom) and node.module:
+                found.add(node.module)
+                found.update(f"{node.module}.{alias.name}" for alias in node.names)
+            elif isinstance(node, ast.Import):
+                found.update(alias.name for alias in node.names)
+        graph[name] = {module for module in found if module in names and module != name}
+    return graph
+
+
+def circles(graph):
+    """Modules that reach themselves through their imports."""
+    found = []
+    for start in graph:
+        seen, todo = set(), list(graph[start])
+        while todo:
+            module = todo.pop()
+            if module not in seen:
+                seen.add(module)
+                todo.extend(graph[module])
+        if start in seen:
+            found.append(start)
+    return sorted(found)
+
+
+def test_no_module_imports_itself_through_others():
+    graph = package_imports()
+    print(f"following the imports of {len(graph)} modules")
+    assert "dibtap.render" in graph and circles(graph) == []
+    assert graph["dibtap.render"] <= {"dibtap.sizing_file"}
+
+
+def test_a_circle_of_imports_is_found():
+    print("finding the circle in render -> bias -> render and none in a chain")
+    assert circles({"render": {"bias"}, "bias": {"render"}, "sim": set()}) == ["bias", "render"]
+    assert circles({"render": {"sizing_file"}, "sizing_file": set()}) == []
 
 
 def test_width_at_the_minimum_passes(tmp_path):

@@ -9,33 +9,31 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dibtap import sizing
 from dibtap.devices import load_devices
-from dibtap.sizing import (
-    DesignError,
+from dibtap.sizing import bias as bias_sizing, flow, memory
+from dibtap.sizing.bias import (
     cascode_window,
     check_bias,
     choose_stack,
     class_ab_current_ua,
-    current_per_um,
-    charge_balance_width_um,
-    choose_length,
-    gate_voltage,
-    least_threshold,
-    memory_overdrive_v,
     replica_current_ua,
+    stack_margins,
+    unit_current_ua,
+    window_margin_v,
+)
+from dibtap.sizing.flow import settle_sizes, size, size_devices, write_sizing
+from dibtap.sizing.memory import choose_length, least_threshold, memory_overdrive_v
+from dibtap.sizing.switches import charge_balance_width_um
+from dibtap.sizing.tables import (
+    DesignError,
+    current_per_um,
+    gate_voltage,
     round_width_um,
     row,
     saturation_voltage,
-    settle_sizes,
-    size,
-    size_devices,
-    stack_margins,
+    table_width_um,
     threshold_v,
     transconductance_per_um,
-    unit_current_ua,
-    window_margin_v,
-    write_sizing,
 )
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import load_spec
@@ -248,7 +246,7 @@ def tables():
 
 def fixture_spec(tables):
     """The specification at the memory length the fixtures were characterised at."""
-    return sizing.with_length(load_spec(SPEC), tables["tt"]["curves"]["memory_n"]["l_um"])
+    return flow.with_length(load_spec(SPEC), tables["tt"]["curves"]["memory_n"]["l_um"])
 
 
 @pytest.fixture(scope="module")
@@ -336,7 +334,7 @@ def test_sizing_without_headroom_fails(tables):
 def test_stack_choice_takes_the_deepest_margin_in_both_orders(monkeypatch):
     voltages = {1: {"tt": 1.50, "hot": 1.40}, 2: {"tt": 1.60, "hot": 1.45}}
     points = {"tt": {"vmem_v": 2.2, "vcn_window_v": (1.30, 1.70)}, "hot": {"vmem_v": 2.0, "vcn_window_v": (1.35, 1.60)}}
-    monkeypatch.setattr(sizing, "stack_voltage", lambda table, devices, kind, stack, vmem, name: voltages[stack["bottom_units"]][name])
+    monkeypatch.setattr(bias_sizing, "stack_voltage", lambda table, devices, kind, stack, vmem, name: voltages[stack["bottom_units"]][name])
     for order in ((1, 2), (2, 1)):
         candidates = [{"current_ua": 0.1, "top_units": 1, "bottom_units": units} for units in order]
         print(f"choosing between stacks {order}: least margins 50 mV and 100 mV")
@@ -346,7 +344,7 @@ def test_stack_choice_takes_the_deepest_margin_in_both_orders(monkeypatch):
 
 def test_stack_choice_prefers_the_smaller_stack_on_a_tie(monkeypatch):
     points = {"tt": {"vmem_v": 2.2, "vcn_window_v": (1.30, 1.70)}}
-    monkeypatch.setattr(sizing, "stack_voltage",
+    monkeypatch.setattr(bias_sizing, "stack_voltage",
                         lambda table, devices, kind, stack, vmem, name: 1.5 + 0.001 * stack["bottom_units"])
     candidates = [{"current_ua": 0.1, "top_units": 1, "bottom_units": units} for units in (4, 1, 2)]
     print("choosing among three stacks whose margins lie within 5 mV")
@@ -357,7 +355,7 @@ def test_stack_choice_with_no_usable_stack_fails(monkeypatch):
     def refuse(*arguments):
         raise DesignError("outside the sweep")
 
-    monkeypatch.setattr(sizing, "stack_voltage", refuse)
+    monkeypatch.setattr(bias_sizing, "stack_voltage", refuse)
     print("choosing among stacks that all leave the sweep")
     with pytest.raises(DesignError, match="no P cascode bias stack"):
         choose_stack("p", [{"current_ua": 0.1, "top_units": 0, "bottom_units": 1}], {}, {"tt": {}},
@@ -372,12 +370,12 @@ def fake_pass(monkeypatch, widths):
     sequence = iter(widths)
 
     def fake_size(spec, table, say):
-        devices = sizing.initial_sizes(spec)
+        devices = flow.initial_sizes(spec)
         devices["memory_p"] = dict(devices["memory_p"], w_um=next(sequence))
         return devices, {}
 
-    monkeypatch.setattr(sizing, "characterise", lambda corners, models, sizes, folder: {corners[0].name: {}})
-    monkeypatch.setattr(sizing, "size_devices", fake_size)
+    monkeypatch.setattr(flow, "characterise", lambda corners, models, sizes, folder: {corners[0].name: {}})
+    monkeypatch.setattr(flow, "size_devices", fake_size)
 
 
 def test_widths_settle_when_a_pass_repeats_its_input(monkeypatch, tmp_path):
@@ -403,7 +401,7 @@ def test_bad_spec_fails_in_one_line(tmp_path, monkeypatch, capsys):
     spec_path.write_text(SPEC.read_text().replace('corner = "tt"\n', ""))
     build = tmp_path / "build"
     print("sizing from a specification without a corner")
-    assert sizing.main([str(spec_path), str(build)]) == 1
+    assert flow.main([str(spec_path), str(build)]) == 1
     error = capsys.readouterr().err
     assert len(error.splitlines()) == 1 and error.startswith("sizing: "), error
     assert not build.exists()
@@ -420,7 +418,7 @@ def test_spec_without_a_solution_writes_nothing(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
     build = tmp_path / "build"
     print("sizing from a specification that the reader takes but that has no headroom")
-    assert sizing.main([str(no_solution_spec(tmp_path)), str(build)]) == 1
+    assert flow.main([str(no_solution_spec(tmp_path)), str(build)]) == 1
     error = capsys.readouterr().err
     assert len(error.splitlines()) == 1 and "no headroom" in error, error
     assert not build.exists()
@@ -434,7 +432,7 @@ def test_failed_run_never_replaces_a_good_sizing(tmp_path, monkeypatch, capsys):
     shutil.copy(EXAMPLE, target)
     good = target.read_text()
     print("sizing without a solution over a build that holds a good sizing")
-    assert sizing.main([str(no_solution_spec(tmp_path)), str(build)]) == 1
+    assert flow.main([str(no_solution_spec(tmp_path)), str(build)]) == 1
     assert target.read_text() == good
     assert sorted(path.name for path in build.rglob("*")) == ["sizing", "tap.json"]
 
@@ -522,10 +520,10 @@ def test_tighter_settling_budget_shortens_the_memory(tables, sized):
 
 def fake_settling(monkeypatch, values):
     """Settling by corner and length scale, and an area that grows with the scale."""
-    monkeypatch.setattr(sizing, "settling_ns", lambda spec, table, devices, point, units, width, scale=1.0:
+    monkeypatch.setattr(memory, "settling_ns", lambda spec, table, devices, point, units, width, scale=1.0:
                         values[table["corner"]] * scale)
-    monkeypatch.setattr(sizing, "outline_area_um2", lambda devices, spec, scale=1.0: 1000.0 * scale)
-    monkeypatch.setattr(sizing, "snr_db", lambda *arguments, **options: 60.0)
+    monkeypatch.setattr(memory, "outline_area_um2", lambda devices, spec, scale=1.0: 1000.0 * scale)
+    monkeypatch.setattr(memory, "snr_db", lambda *arguments, **options: 60.0)
 
 
 @pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
@@ -576,4 +574,4 @@ def test_area_budget_bounds_the_memory_length(monkeypatch):
     (0.4201, 0.42, 0.43), (0.3, 0.42, 0.42)])
 def test_width_kept_one_grid_step_above_its_target(width, characterised, expected):
     print(f"drawing a target of {width} um from a table characterised at {characterised} um")
-    assert sizing.table_width_um(width, 0.42, characterised) == pytest.approx(expected, abs=1e-9)
+    assert table_width_um(width, 0.42, characterised) == pytest.approx(expected, abs=1e-9)
