@@ -9,7 +9,7 @@ BUILD ?= build
 SIZING := $(BUILD)/sizing/tap.json
 CELLS := sitap_group sitap_gsw sitap_half sitap_dump sitap_cross sitap_keep sitap_bias sitap_core sitap_clk sitap_logic sitap
 SIZING_SOURCES := $(wildcard dibtap/sizing/*.py dibtap/equations/*.py) dibtap/devices.py dibtap/sim.py dibtap/spec.py \
-	dibtap/corners.py dibtap/phases.py dibtap/sizing_file.py
+	dibtap/corners.py dibtap/phases.py dibtap/sizing_file.py dibtap/render.py $(CELLS:%=templates/cells/%.spice.j2)
 
 .PHONY: tap setup sizing netlists decks cascodes predict bias clock logic benches code-forms layout hold test signoff check clean
 

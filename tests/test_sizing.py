@@ -507,12 +507,11 @@ def test_widest_switch_caps_the_charge_balance(tables):
 
 def test_tighter_settling_budget_shortens_the_memory(tables, sized):
     spec, sizing_table = sized
-    devices = sizing_table["devices"]
     points = {name: dict(point, crossing=False) for name, point in sizing_table["corners"].items()}
     print("choosing the memory length at settling budgets of 35 ns and 27 ns")
-    loose, _ = choose_length(spec, devices, tables, points, 4.0, say=lambda line: None)
+    loose, _ = choose_length(spec, sizing_table, tables, points, 4.0, say=lambda line: None)
     spec = dict(spec, budget=dict(spec["budget"], settling_ns=27.0))
-    tight, candidates = choose_length(spec, devices, tables, points, 4.0, say=lambda line: None)
+    tight, candidates = choose_length(spec, sizing_table, tables, points, 4.0, say=lambda line: None)
     print(f"  chosen {loose} and {tight} um")
     assert tight < loose
     assert all(candidate["settling_ns"] > 27.0 for candidate in candidates if candidate["length_um"] > tight)
@@ -522,7 +521,7 @@ def fake_settling(monkeypatch, values):
     """Settling by corner and length scale, and an area that grows with the scale."""
     monkeypatch.setattr(memory, "settling_ns", lambda spec, table, devices, point, units, width, scale=1.0:
                         values[table["corner"]] * scale)
-    monkeypatch.setattr(memory, "outline_area_um2", lambda devices, spec, scale=1.0: 1000.0 * scale)
+    monkeypatch.setattr(memory, "cell_areas_um2", lambda sizing, packing_factor, scale=1.0: {"sitap_half": 1000.0 * scale})
     monkeypatch.setattr(memory, "snr_db", lambda *arguments, **options: 60.0)
 
 
@@ -530,10 +529,10 @@ def fake_settling(monkeypatch, values):
 def test_length_choice_takes_the_slowest_corner_in_both_orders(monkeypatch, order):
     fake_settling(monkeypatch, {"tt": 20.0, "ff_hot": 25.0})
     spec = load_spec(SPEC)
-    devices = {"memory_n": {"l_um": 4.0}, "switch_gate": {"w_um": 1.0}}
+    sizing = {"devices": {"memory_n": {"l_um": 4.0}, "switch_gate": {"w_um": 1.0}}}
     tables = {name: {"corner": name} for name in order}
     print(f"choosing a length with corners in the order {order}, settling 20 and 25 ns at L = 4 um")
-    length, candidates = choose_length(spec, devices, tables, {name: {} for name in order}, 4.0, say=lambda line: None)
+    length, candidates = choose_length(spec, sizing, tables, {name: {} for name in order}, 4.0, say=lambda line: None)
     assert candidates[0]["settling_ns"] == pytest.approx(25.0)
     assert length == 4.5 and candidates[1]["settling_ns"] == pytest.approx(25.0 * (4.5 / 4.0) ** 2)
 
@@ -543,30 +542,31 @@ def test_length_choice_at_the_settling_budget(monkeypatch, budget, expected):
     fake_settling(monkeypatch, {"tt": 30.0})
     spec = load_spec(SPEC)
     spec = dict(spec, budget=dict(spec["budget"], settling_ns=budget))
-    devices = {"memory_n": {"l_um": 4.0}, "switch_gate": {"w_um": 1.0}}
+    sizing = {"devices": {"memory_n": {"l_um": 4.0}, "switch_gate": {"w_um": 1.0}}}
     print(f"choosing a length at a settling budget of {budget:.6f} ns")
-    length, _ = choose_length(spec, devices, {"tt": {"corner": "tt"}}, {"tt": {}}, 4.0, say=lambda line: None)
+    length, _ = choose_length(spec, sizing, {"tt": {"corner": "tt"}}, {"tt": {}}, 4.0, say=lambda line: None)
     assert length == expected
 
 
 def test_length_choice_keeps_the_shortest_when_nothing_fits(monkeypatch):
     fake_settling(monkeypatch, {"tt": 50.0})
     lines = []
-    devices = {"memory_n": {"l_um": 4.0}, "switch_gate": {"w_um": 1.0}}
+    sizing = {"devices": {"memory_n": {"l_um": 4.0}, "switch_gate": {"w_um": 1.0}}}
     print("choosing a length when even 4 um settles in 50 ns against 35 ns")
-    length, candidates = choose_length(load_spec(SPEC), devices, {"tt": {"corner": "tt"}}, {"tt": {}}, 4.0, say=lines.append)
+    length, candidates = choose_length(load_spec(SPEC), sizing, {"tt": {"corner": "tt"}}, {"tt": {}}, 4.0, say=lines.append)
     assert length == 4.0 and not any(candidate["fits"] for candidate in candidates)
     assert any("no memory length meets" in line for line in lines)
 
 
-def test_area_budget_bounds_the_memory_length(monkeypatch):
-    fake_settling(monkeypatch, {"tt": 1.0})
+@pytest.mark.parametrize("area_um2", [1.0, 1e6])
+def test_area_budget_does_not_bound_the_memory_length(monkeypatch, area_um2):
+    fake_settling(monkeypatch, {"tt": 20.0})
     spec = load_spec(SPEC)
-    spec = dict(spec, budget=dict(spec["budget"], area_um2=1000.0 * 1.5 * spec["layout"]["packing_factor"]))
-    devices = {"memory_n": {"l_um": 4.0}, "switch_gate": {"w_um": 1.0}}
-    print("choosing a length whose area may reach 1.5 times the one at 4 um")
-    length, _ = choose_length(spec, devices, {"tt": {"corner": "tt"}}, {"tt": {}}, 4.0, say=lambda line: None)
-    assert length == 6.0
+    spec = dict(spec, budget=dict(spec["budget"], area_um2=area_um2))
+    sizing = {"devices": {"memory_n": {"l_um": 4.0}, "switch_gate": {"w_um": 1.0}}}
+    print(f"choosing a length against an area budget of {area_um2:g} um2, settling 20 ns at 4 um")
+    length, candidates = choose_length(spec, sizing, {"tt": {"corner": "tt"}}, {"tt": {}}, 4.0, say=lambda line: None)
+    assert length == 5.0 and candidates[2]["area_um2"] == pytest.approx(1250.0)
 
 
 @pytest.mark.parametrize("width, characterised, expected", [

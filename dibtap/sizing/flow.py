@@ -8,13 +8,13 @@ import tempfile
 from pathlib import Path
 
 from dibtap.devices import DeviceError, characterise
-from dibtap.sizing.area import outline_area_um2
+from dibtap.sizing.area import cell_areas_um2
 from dibtap.sizing.bias import replica_current_ua, size_bias, stack_roles
 from dibtap.sizing.bias_cell import bias_cell, bias_devices
 from dibtap.sizing.clock import design as clock_design
 from dibtap.sizing.logic import size_logic
-from dibtap.sizing.memory import (choose_length, conductance_errors, device_models, half_figures, settling_ns, size_memory,
-                                  snr_db)
+from dibtap.sizing.memory import (choose_length, conductance_errors, device_models, half_figures, print_areas, settling_ns,
+                                  size_memory, snr_db)
 from dibtap.sizing.switches import core_switches, injection_error, size_gate_switch
 from dibtap.sizing.tables import DesignError, current_per_um
 from dibtap.sizing_file import SizingError, load_sizing
@@ -133,6 +133,10 @@ def print_corners(points, say=print):
     say("  * a crossing outside the specification's corners, printed only")
 
 
+def four(value):
+    return round(float(value), 4)
+
+
 def check_characterised(tables, devices):
     """Refuse tables characterised at other sizes than the drawn ones."""
     for name, table in tables.items():
@@ -150,11 +154,8 @@ def print_devices(devices, say=print):
         say(f"  {role:<14} {device['model']:<30} {device['w_um']:>6.2f} {device['l_um']:>6.2f} {device.get('units', 1):>5}")
 
 
-def sizing_table(spec, spec_path, corner, passes, figures, points, predictions, stacks, devices, candidates):
+def sizing_table(spec, spec_path, corner, passes, figures, points, predictions, stacks, devices):
     """The sizing output of the analog core, with devices as the shared table that the cells below add to."""
-    def four(value):
-        return round(float(value), 4)
-
     point = points[corner.name]
     array = spec["array"]
     nominal_prediction = predictions[corner.name]
@@ -202,9 +203,7 @@ def sizing_table(spec, spec_path, corner, passes, figures, points, predictions, 
             "gate_capacitance_pf": four(nominal_prediction["gate_capacitance_ff"] / 1e3),
             "snr_db": four(nominal_prediction["snr_db"]),
             "settling_ns": four(max(prediction["settling_ns"] for prediction in predictions.values())),
-            "area_um2": four(spec["layout"]["packing_factor"] * outline_area_um2(devices, spec)),
             "error_per_transfer_pct": four(max(abs(prediction["error_pct"]) / 2 for prediction in predictions.values())),
-            "length_candidates": rounded(candidates, four),
         },
         "corners": {name: rounded(point, four) for name, point in points.items()},
         "devices": devices,
@@ -229,14 +228,12 @@ def size(spec, tables, passes=1, spec_path="", say=print, shortest_um=None):
     print_predictions(spec, predictions, say)
     for name, prediction in predictions.items():
         points[name]["prediction"] = prediction
-    shortest = spec["memory"]["length_um"] if shortest_um is None else shortest_um
-    chosen_length, candidates = choose_length(spec, devices, tables, points, shortest, say)
 
     # Add the stacks and the crossing and keeper switches
     devices.update(stack_roles(stacks, devices))
     devices.update(core_switches(spec, nominal, points[corner.name]))
     print_devices(devices, say)
-    sizing = sizing_table(spec, spec_path, corner, passes, figures, points, predictions, stacks, devices, candidates)
+    sizing = sizing_table(spec, spec_path, corner, passes, figures, points, predictions, stacks, devices)
 
     # Size the bias cell, the clock generator and the logic
     devices.update(bias_devices(sizing, spec))
@@ -244,6 +241,14 @@ def size(spec, tables, passes=1, spec_path="", say=print, shortest_um=None):
     sizing["clock"] = clock_design()
     drain = devices["switch_drain"]
     sizing["logic"] = size_logic(tuple(sizing["groups"]), drain["w_um"], drain["l_um"])
+
+    # Choose the memory length and estimate the area of every cell
+    shortest = spec["memory"]["length_um"] if shortest_um is None else shortest_um
+    chosen_length, candidates = choose_length(spec, sizing, tables, points, shortest, say)
+    areas = cell_areas_um2(sizing, spec["layout"]["packing_factor"])
+    print_areas(areas, candidates, spec, say)
+    sizing["budget"].update(area_um2=four(sum(areas.values())), area_cells_um2=rounded(areas, four),
+                            length_candidates=rounded(candidates, four))
     return sizing, chosen_length
 
 

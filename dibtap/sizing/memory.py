@@ -7,7 +7,7 @@ from dibtap.equations.conductance_error import output_conductance_function
 from dibtap.equations.constant_gm import width_ratio_function
 from dibtap.equations.headroom import overdrive_function
 from dibtap.equations.settling import settling_time
-from dibtap.sizing.area import outline_area_um2
+from dibtap.sizing.area import cell_areas_um2
 from dibtap.sizing.bias import corner_point, spec_currents, stack_point, unit_input_ua
 from dibtap.sizing.tables import (DesignError, column_at, current_per_um, drain_gate_capacitance_per_um, gate_voltage,
                                   body_transconductance_per_um, output_conductance_per_um, switch_conductance_per_um,
@@ -224,15 +224,18 @@ def snr_db(spec, table, devices, point, units, scale=1.0):
 # Memory length
 
 
-def choose_length(spec, devices, tables, points, shortest_um, say=print):
-    """Longest memory on the grid whose settling and area stay within budget, with W and L scaled together.
+def choose_length(spec, sizing, tables, points, shortest_um, say=print):
+    """Longest memory on the grid whose settling stays within budget, with W and L scaled together.
 
     A longer memory at the same W/L keeps gm and the overdrive and raises C_g
     with L squared, which buys SNR, matching and less injection against
-    settling and area.
+    settling. The area of every cell is printed beside each length but does
+    not bound it, because the cells that the length leaves alone already take
+    more than the area budget.
     """
     budget = spec["budget"]
     units = spec["array"]["units"]
+    devices = sizing["devices"]
     length = devices["memory_n"]["l_um"]
     nominal = nominal_corner(spec).name
     candidates = []
@@ -240,20 +243,34 @@ def choose_length(spec, devices, tables, points, shortest_um, say=print):
         scale = candidate / length
         settling = max(settling_ns(spec, tables[name], devices, points[name], units, devices["switch_gate"]["w_um"], scale**2)
                        for name, table in tables.items() if not table.get("crossing"))
-        area = spec["layout"]["packing_factor"] * outline_area_um2(devices, spec, scale)
+        area = sum(cell_areas_um2(sizing, spec["layout"]["packing_factor"], scale).values())
         snr = snr_db(spec, tables[nominal], devices, points[nominal], units, scale**2)
-        fits = settling <= budget["settling_ns"] and area <= budget["area_um2"]
+        fits = settling <= budget["settling_ns"]
         candidates.append({"length_um": round(float(candidate), 2), "settling_ns": settling, "area_um2": area,
                            "snr_db": snr, "fits": fits})
     fitting = [candidate for candidate in candidates if candidate["fits"]]
     chosen = fitting[-1] if fitting else candidates[0]
-    say(f"sizing: memory length against the budgets of {budget['settling_ns']:g} ns, {budget['area_um2']:g} um2 and"
-        f" {budget['snr_db']:g} dB, scaled from L = {length:g} um")
+    say(f"sizing: memory length against the settling budget of {budget['settling_ns']:g} ns, scaled from L = {length:g} um,"
+        f" with the area of every cell (budget {budget['area_um2']:g} um2) and the SNR (budget {budget['snr_db']:g} dB)")
     say(f"  {'L um':>5} {'settling ns':>11} {'area um2':>9} {'SNR dB':>7}")
     for candidate in candidates:
         mark = " chosen" if candidate is chosen else ""
         say(f"  {candidate['length_um']:>5.2f} {candidate['settling_ns']:>11.1f} {candidate['area_um2']:>9.0f}"
             f" {candidate['snr_db']:>7.1f}{mark}")
     if not fitting:
-        say("sizing: no memory length meets both the settling and the area budget, so the shortest is kept")
+        say("sizing: no memory length meets the settling budget, so the shortest is kept")
     return chosen["length_um"], candidates
+
+
+def print_areas(areas, candidates, spec, say=print):
+    """Area of every cell at the length sized in this round, against the budget."""
+    budget = spec["budget"]["area_um2"]
+    say(f"sizing: area of every cell at L = {spec['memory']['length_um']:g} um (summed device outlines times the packing"
+        f" factor {spec['layout']['packing_factor']:g})")
+    for name, area in sorted(areas.items(), key=lambda item: -item[1]):
+        say(f"  {name:<12} {area:>9.0f} um2")
+    say(f"  {'total':<12} {sum(areas.values()):>9.0f} um2 against the budget of {budget:g} um2")
+    least = min(candidates, key=lambda candidate: candidate["area_um2"])
+    if least["area_um2"] > budget:
+        say(f"sizing: no memory length meets the area budget, the least area is {least['area_um2']:.0f} um2"
+            f" at L = {least['length_um']:g} um")
