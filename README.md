@@ -123,13 +123,27 @@ The report's equations 36 and 37 are missing from its text. The window relation 
 
 The gate switch is sized by its charge. The sizing reads the conductance error of one transfer at tt, with the cascodes biased mid-window, and picks the width whose signal-dependent injection cancels it. `charge_to_gate` is the share of the switch's channel charge that the relation sends to the gate, fitted to the study "Gate switch injection in the two-cell delay line" for switches of 0.6 to 2 um, so the width is capped at `max_gate_width_um` (2 um). The on-resistance only has to meet the settling budget, which any switch of the minimum width already does. The relation asks for 3.02 um, so the cap sets the switch at 2.00/0.5 um with a 1.00/0.5 um dummy. That is the study's 2.0 um point, between its best point of 1.5 um (-0.12 % for two cells at tt) and the 5.5 um of an on-resistance of 0.1/G_m (+2.2 %). The study measured -0.01 % at tt for two transfers at 2.0 um. The prediction bench gives -0.306 % for the conductance part and +0.346 % for the injection part at tt, a sum of +0.04 %.
 
-The memory length sets C_g, and the SNR, settling and area are budgeted at one C_g (`[budget]` in the specification). The sizing scales W and L together from the characterised length, so the overdrive and G_m stay and C_g grows with L squared. It keeps the longest length on a 0.5 um grid whose settling at the slowest corner stays within 35 ns and whose area stays within 9,500 um2. A new length is characterised and sized again. The area is the summed outlines of the drawn devices times `packing_factor`, a planning figure until the tap is drawn. Results of `make tap` at commit 3756b84, scaled from the characterised 4.5 um:
+The memory length sets C_g, and the SNR, settling and area are budgeted at one C_g (`[budget]` in the specification). The sizing scales W and L together from the characterised length, so the overdrive and G_m stay and C_g grows with L squared. It keeps the longest length on a 0.5 um grid whose settling at the slowest corner stays within 35 ns. A new length is characterised and sized again. The area of each candidate is printed beside it but does not bound the length, because the cells that the length leaves alone already take more than the area budget. The area is a planning figure until the tap is drawn: the sizing renders every cell, sums the outlines of its drawn devices and multiplies the sum by `packing_factor`. The keeper, one for each input bus, is counted with the tap. Results of `make clean decks` at commit a1345e5, scaled from the characterised 4.5 um:
 
 | L um | Settling at the slowest corner ns | Area um2 | SNR at tt dB |
 |---|---|---|---|
-| 4.0 | 25.5 | 8,326 | 63.2 |
-| 4.5 (chosen) | 30.9 | 9,122 | 64.2 |
-| 5.0 | 36.8 | 9,977 | 65.1 |
+| 4.0 | 25.5 | 29,597 | 63.2 |
+| 4.5 (chosen) | 30.9 | 30,882 | 64.2 |
+| 5.0 | 36.8 | 32,258 | 65.1 |
+
+The area at the chosen length, by cell (the same run):
+
+| Cell | Area um2 |
+|---|---|
+| `sitap_bias` | 15,922 |
+| `sitap_half`, both halves | 8,577 |
+| `sitap_logic` | 3,692 |
+| `sitap_clk` | 1,142 |
+| `sitap_dump` | 1,090 |
+| `sitap_cross` | 215 |
+| `sitap_gdrv` | 171 |
+| `sitap_keep` | 74 |
+| total | 30,882 |
 
 At the chosen length the relations give, per half at m = 0.5 (`make tap` at commit 3756b84):
 
