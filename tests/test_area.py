@@ -12,7 +12,7 @@ CASES = Path(__file__).parent / "cases"
 SMALL_TAP = CASES / "area" / "small_tap.spice"
 EXAMPLE = CASES / "sizing_example.json"
 
-# Outlines of the small tap by part, summed by hand from its device sizes
+# Outlines of the small tap by part, from the three outlines that its header gives
 HAND_OUTLINES_UM2 = {
     "sitap_half": 2 * 2 * 4.0,
     "sitap_dump": 9.0,
