@@ -6,14 +6,13 @@ import math
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from dibtap.benches import (BENCHES, BENCH_RELTOL, CHECKS, CONFIGURATION, ENABLE_PERIODS, LOAD_BIAS, ROOT, BenchError,
                             enable_values, render_bench, run_bench)
 from dibtap.corners import CornerError
-from dibtap.sim import SimulationError, worker_count
+from dibtap.sim import SimulationError, run_parallel, worker_count
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, load_spec, models_file, spec_corners
 
@@ -159,8 +158,7 @@ def run_jobs(jobs, spec, folder, say=print):
         say(f"study: {key[0]} {bench} at {corner}: {result['cpu_s']:.1f} s CPU")
         return key, result
 
-    with ThreadPoolExecutor(max(1, min(len(jobs), worker_count()))) as pool:
-        return dict(pool.map(one, sorted(jobs)))
+    return dict(run_parallel([lambda key=key: one(key) for key in sorted(jobs)]))
 
 
 def study_rows(results, settings=SETTINGS):
