@@ -335,6 +335,30 @@ Third review
        signoff/sitap.toml fft --schematic``, clean at commit 8f3f6ce and
        with the patch of commit 366257c applied to a copy of it).
 
+   * - E5
+     - major
+     - The area model counted only the memory groups and gate switches,
+       about a third of the devices. The summed outlines of every cell
+       times the packing factor come to about 31,000 um2 against the
+       10,000 um2 stretch row, and the memory length had been chosen
+       against a 9,500 um2 budget on the old model.
+     - The sizing renders every cell from its own output, sums the device
+       outlines of the halves, the dump replica, the bias cell, the
+       crossing, the clock generator, the gate driver, the logic and the
+       bus keeper, multiplies by the packing factor and writes each
+       cell's area to ``budget.area_cells_um2``. The candidate table of
+       ``make decks`` at commit b00b245 shows that settling chose 4.5 um
+       (5.0 um settles in 36.8 ns against 35 ns). No length meets the
+       area budget once every cell is counted, so area no longer bounds
+       the length, and settling alone still chooses 4.5 um.
+     - ``tests/test_area.py`` and
+       ``tests/test_sizing.py::test_area_budget_does_not_bound_the_memory_length``.
+       ``make clean decks`` at commit a1345e5 gives 30,882 um2 at 4.5 um
+       (bias cell 15,922, both halves 8,577, logic 3,692), with the
+       netlists and bench decks byte for byte those of commit b00b245.
+       The row stays listed as ``dibtap:sizing:outputs`` until the tap
+       is drawn.
+
 Findings of the project's benches
 ---------------------------------
 
