@@ -295,7 +295,7 @@ Each cell is a stack of rows. A row of N devices sits in a P+ ring tied to `vss`
 
 ## Continuous integration
 
-`.ci/run` installs the system packages it needs, runs `make clean` and `make check` from scratch, and prints `signoff/pending`. It fails when a test fails or when `signoff run` ends in `SIGNOFF FAIL`.
+`.ci/run` installs the system packages it needs, runs `make clean`, then `make test` and `make signoff` (together `make check`) from scratch, prints how long each took, and prints `signoff/pending`. It fails when a test fails or when `signoff run` ends in `SIGNOFF FAIL`.
 
 ## Design review
 
