@@ -156,10 +156,15 @@ def window(end_ns):
     return (round(end_ns - TIMING["window_ns"], 4), round(end_ns, 4))
 
 
-def twocell_values(spec, sizing, sizing_path):
-    """Two taps at code +31: the first samples while clk is high, the second while it is low."""
-    read = end_of(spec, 1, 0)
-    taps = {"1": tap(spec, 0, [True] * 2, [FULL_CODE] * 2), "2": tap(spec, 1, [True] * 2, [FULL_CODE] * 2)}
+def twocell_values(spec, sizing, sizing_path, lead_periods=0):
+    """Two taps at code +31: the first samples while clk is high, the second while it is low.
+
+    lead_periods adds whole periods of sampling before the transfer that is read.
+    """
+    periods = 2 + lead_periods
+    read = end_of(spec, 1, lead_periods)
+    taps = {"1": tap(spec, 0, [True] * periods, [FULL_CODE] * periods),
+            "2": tap(spec, 1, [True] * periods, [FULL_CODE] * periods)}
     return dict(common_values(spec, sizing, sizing_path), code="011111", taps=taps, clock=clock(period_ns(spec)),
                 stop_ns=round(read + 1.0, 4), window_ns=window(read))
 
