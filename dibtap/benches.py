@@ -32,6 +32,7 @@ FIGURES = {
     "supply": ("iq_ua", "ipd_na", "ipd_stopped_na", "ipd_running_na"),
     "single": ("gain_plus", "gain_minus"),
     "bus": ("share", "holding_change_pct"),
+    "bus_step": ("error_pct", "inp_high_v", "inp_low_v", "inn_high_v", "inn_low_v"),
     "core_dc": ("half_a_ua", "half_b_ua"),
     "hold8": ("held_change_pct", "inp_low", "inp_high", "inn_low", "inn_high"),
     "twocell_skew_high": ("error_pct",),
@@ -224,6 +225,16 @@ def bus_values(spec, sizing, sizing_path):
                 stop_ns=round(second[1] + 1.0, 4))
 
 
+def bus_step_values(spec, sizing, sizing_path):
+    """Minus m sampled and held through the first period, then plus m from the clock edge that starts the second
+    sampling phase 1, read at the end of that period's phase 2."""
+    edges = start_edges(period_ns(spec), 0, 2)
+    read = end_of(spec, 0, 1)
+    return dict(common_values(spec, sizing, sizing_path), tap=tap(spec, 0, [True, True], [FULL_CODE] * 2),
+                clock=clock(period_ns(spec)), input_step_ns=round(edges[1], 4), edge_ns=EDGE_NS,
+                window_ns=window(read), stop_ns=round(read + 1.0, 4))
+
+
 def core_dc_values(spec, sizing, sizing_path):
     """Every unit of both halves of the core, for the sum of their N memory currents."""
     units = [f"xg{bit}_{unit}" for bit, group in enumerate(sizing["groups"]) for unit in range(group)]
@@ -407,7 +418,8 @@ def render_static(spec, sizing, sizing_path, amplitude_na, samples=STATIC_SAMPLE
 
 BENCHES = {"twocell": twocell_values, "twocell_skew_high": skew_values("high"),
            "twocell_skew_low": skew_values("low"), "supply": supply_values,
-           "single": single_values, "bus": bus_values, "core_dc": core_dc_values, "hold8": hold8_values,
+           "single": single_values, "bus": bus_values, "bus_step": bus_step_values, "core_dc": core_dc_values,
+           "hold8": hold8_values,
            "enable": enable_values, "latch": latch_values, "disabled": disabled_values, "fft": fft_values,
            "fft_long": lambda *values: fft_values(*values, samples=FFT_LONG_SAMPLES, cycles=FFT_LONG_CYCLES),
            "settle": settle_values, "settle_long": lambda *values: settle_values(*values, phase1_scale=2.0),

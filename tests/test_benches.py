@@ -4,6 +4,7 @@ import json
 import math
 import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -745,3 +746,116 @@ def test_long_code_forms_within_a_twentieth_of_an_lsb(registers, resample, faili
     failures = benches.check_code_forms(inl)
     print(f"code 0.10 LSB against {registers} and {resample}: {failures}")
     assert [failure.split()[0] for failure in failures] == failing
+
+
+# Bus step
+
+
+def pwl_points(wave):
+    """(time in ns, value) points of a rendered pwl(...) source with unit suffixes."""
+    scale = {"n": 1e-9, "u": 1e-6, "": 1.0}
+    words = re.search(r"pwl\(([^)]*)\)", wave).group(1).split()
+    value = [float(word.rstrip("nu")) * scale[word[-1] if word[-1] in "nu" else ""] for word in words]
+    return [(value[index] * 1e9 if words[index].endswith("n") else value[index], value[index + 1])
+            for index in range(0, len(words), 2)]
+
+
+def source_line(deck, name):
+    lines = [line for line in deck.splitlines() if line.split()[:1] == [name]]
+    assert len(lines) == 1, f"{name}: {lines}"
+    return lines[0]
+
+
+def test_bus_step_deck_steps_at_the_edge_that_starts_the_second_sampling_phase(spec, sizing, decks):
+    values = BENCHES["bus_step"](spec, sizing, EXAMPLE.as_posix())
+    deck = decks["bus_step"]
+    period = benches.period_ns(spec)
+    edge = benches.start_edges(period, 0, 2)[1]
+    current = benches.half_current_ua(spec, sizing) * 1e-6
+    print(f"bus_step: step at {values['input_step_ns']} ns, second rising clk edge at {edge:.4f} ns, read {values['window_ns']}")
+
+    # Check the clock's second rising edge and the step's 1 ns edge on both lines
+    delay, period_text = re.search(r"pulse\(0 \{vdd\} ([0-9.]+)n 1n 1n [0-9.]+n ([0-9.]+)n\)", values["clock"]).groups()
+    assert float(delay) + float(period_text) == pytest.approx(edge, abs=1e-3)
+    for name, sign in (("iinp", 1), ("iinn", -1)):
+        points = pwl_points(source_line(deck, name))
+        times, levels = [time for time, _ in points], [level for _, level in points]
+        for time, level in ((values["ramp_ns"][1] + 1.0, -sign * current), (edge - 0.01, -sign * current),
+                            (edge + 1.01, sign * current), (values["stop_ns"], sign * current)):
+            assert float(np.interp(time, times, levels)) == pytest.approx(level, rel=1e-6), (name, time)
+        assert float(np.interp(edge + 0.5, times, levels)) == pytest.approx(0.0, abs=current * 1e-3)
+
+    # Check that the tap samples in both periods and that the read lies in the second period's phase 2
+    assert pwl_level(values["tap"]["lines"]["sel"], edge) == 1.0
+    start, end = values["window_ns"]
+    assert edge + period / 2 + 4.5 < start < end < edge + period + 3.5 and end < values["stop_ns"]
+    assert f"meas tran inp_high_v max v(inp) from={values['input_step_ns']}n" in deck
+    assert f"meas tran inn_low_v min v(inn) from={values['input_step_ns']}n" in deck
+
+
+def test_bus_step_rows_name_its_figures_at_three_corners():
+    rows = [row for row in tomllib.loads(benches.CONFIGURATION.read_text())["spec"] if row["figure"].startswith("bus_step.")]
+    print("bus_step rows:", ", ".join(f"{row['name']} ({row['figure']})" for row in rows))
+    assert sorted(row["figure"].split(".")[1] for row in rows) == sorted(FIGURES["bus_step"])
+    for row in rows:
+        assert row["stretch"] and row["corners"] == ["tt", "ss_cold", "ff_hot"] and row["reason"]
+
+
+def own_row_values(tmp_path, changes):
+    """A values file that meets every own row of the configuration at every corner it names, with changes."""
+    lines = []
+    for row in tomllib.loads(benches.CONFIGURATION.read_text())["spec"]:
+        low, high = row.get("min", -math.inf), row.get("max", math.inf)
+        value = (low + high) / 2 if math.isfinite(low) and math.isfinite(high) else (high if math.isfinite(high) else low)
+        for corner in row["corners"]:
+            lines.append(f"{row['name']},{corner},{changes.get((row['name'], corner), value)},,schematic")
+    return values_file(tmp_path, lines)
+
+
+@pytest.mark.parametrize("name, corner, value, fails", [
+    ("bus_step", "ss_cold", 0.5, False), ("bus_step", "ss_cold", 0.501, True),
+    ("bus_step", "ff_hot", -0.5, False), ("bus_step", "ff_hot", -0.501, True),
+    ("bus_step_inp_high", "tt", 3.3, False), ("bus_step_inp_high", "tt", 3.301, True),
+    ("bus_step_inn_low", "ss_cold", 0.0, False), ("bus_step_inn_low", "ss_cold", -0.001, True)])
+def test_judge_holds_the_bus_step_rows(tmp_path, name, corner, value, fails):
+    path = own_row_values(tmp_path, {(name, corner): value})
+    print(f"judging the configuration's own rows with {name} = {value} at {corner}")
+    if fails:
+        with pytest.raises(BenchError, match=f"{name} at {corner}"):
+            benches.judge_rows(path, benches.CONFIGURATION, say=lambda line: None)
+    else:
+        printed = []
+        benches.judge_rows(path, benches.CONFIGURATION, say=printed.append)
+        assert sum(line.split()[0].startswith("bus_step") for line in printed) == 15
+
+
+def test_judge_fails_a_bus_step_corner_that_signoff_did_not_measure(tmp_path):
+    path = own_row_values(tmp_path, {})
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if line != "bus_step,ff_hot,0.0,,schematic"))
+    print("judging the configuration's own rows without bus_step at ff_hot")
+    with pytest.raises(BenchError, match="bus_step at ff_hot: None"):
+        benches.judge_rows(path, benches.CONFIGURATION, say=lambda line: None)
+
+
+def test_bus_step_at_tt(spec, monkeypatch, tmp_path):
+    # Copy the build, which a running sign-off may rewrite
+    files = [BUILD / "sizing" / "tap.json", *(BUILD / "netlist" / f"{cell}.spice" for cell in CORE_NETLISTS)]
+    missing = [path.as_posix() for path in files if not path.is_file()]
+    assert not missing, f"build incomplete, run make tap first: {', '.join(missing)}"
+    for path in files:
+        target = tmp_path / path.relative_to(ROOT)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(path, target)
+    sizing_path = tmp_path / "build" / "sizing" / "tap.json"
+
+    # Render and run against the copy
+    deck = render_bench("bus_step", spec, load_sizing(sizing_path), sizing_path.as_posix())
+    original = benches.local_deck
+    monkeypatch.setattr(benches, "local_deck", lambda text, corner, models, seed=None: original(text, corner, models, root=tmp_path, seed=seed))
+    corner = next(corner for corner in spec_corners(spec) if corner.name == "tt")
+    print(f"running bus_step at {corner.describe()} in {tmp_path}")
+    values, cpu = run_bench("bus_step", deck, corner, models_file(spec), tmp_path / "runs")
+    print("bus_step at tt: " + ", ".join(f"{key} {value:.4g}" for key, value in values.items()) + f" ({cpu:.1f} s CPU)")
+    assert -0.5 <= values["error_pct"] <= 0.5
+    for node in ("inp", "inn"):
+        assert 0.0 <= values[f"{node}_low_v"] < values[f"{node}_high_v"] <= SUPPLY_V
