@@ -4,7 +4,7 @@ Design review
 This table follows the findings of the plan's design review (R1 to R12), the
 cases of the second review of the plan (C1 to C5), the review of its fixes
 (D1 to D4), the finding E6 of the third review, and what the project's own
-benches and checks have shown since (B1 to B12). For each you find the failing
+benches and checks have shown since (B1 to B13). For each you find the failing
 case in short, its severity, the fix, and the test or run that covers it. "Not
 built yet" means that the part the fix lives in does not exist in the project
 yet, so nothing covers the finding. The fix then stands here as the rule that
@@ -13,7 +13,7 @@ part must follow.
 The figures in the failing cases of R1 to R12, C1 to C5 and D1 to D4 come from the plan's
 reviews, which worked by hand calculation and short ngspice runs outside the
 project. They were not repeated here. Those of E6 come from the third review's
-probes on copies of the project's benches. Every figure of B1 to B12 names the run of
+probes on copies of the project's benches. Every figure of B1 to B13 names the run of
 the project that made it.
 
 Findings of the plan
@@ -503,3 +503,45 @@ Findings of the project's benches
        running the tap draws 6.65 and 4.60 nA at tt, 51.90 and 51.85 nA at
        ff_hot, and 5.33 and 3.54 nA at ss_cold (``signoff sim
        signoff/sitap.toml supply --schematic`` at commit df6b408).
+   * - B13
+     - major
+     - A bus current that jumps from minus to plus m = 0.5 between periods
+       reaches the tap as the keeper releases the bus on the rise of `samp`,
+       while the gate switches are only partly on, so the input nodes could
+       be driven far from their quiescent voltage. The case was named in
+       earlier notes and never benched. The `bus_step` bench shows that the
+       closed keeper takes the step for about 5 ns before phase 1 starts
+       (`inp` moves by 73 mV at ss_cold and 94 mV at ff_hot). The input
+       switches and the gate switches then close together, and the keeper
+       opens 0.15 to 0.2 ns after `samp` crosses half the supply, so the bus
+       is never left open. The input nodes peak as `samp` rises, 1.83 V at
+       ss_cold and 1.71 V at ff_hot, on a common bump that starts on `dump`
+       about 1 ns earlier and that the closed keeper
+       passes to both lines: `dump` rises by 0.38 V at ss_cold and 0.47 V
+       at ff_hot. The bump does not come from the step, because the deck
+       without the step of the next sentence peaks at 1.709 V against
+       1.712 V at ff_hot. The error of the sample is -0.003 %
+       at tt and -0.002 % at ss_cold, and +0.516 % at ff_hot, over the 0.5 %
+       of one transfer. A copy of the deck with the input held at plus m
+       throughout reads +0.515 % at ff_hot, so the step adds less than
+       0.001 %, and the miss is the tap's own error of a sample taken after
+       the first period. `single`, which reads the first sample taken from
+       the operating point, gives a gain of 1.0036 at ff_hot. The waveforms and
+       the deck without the step come from copies of the deck of commit
+       1849b48 outside the project, which are not kept.
+     - None for the step. The error at ff_hot is listed as
+       ``dibtap:miss:bus_step`` in signoff/pending.
+     - `bus_step` at tt, ss_cold and ff_hot, whose error row (within
+       -0.5 to 0.5 %) and input rows (between 0 and 3.3 V) are gated by
+       ``make signoff``. Peaks and troughs after the step: `inp` 1.778 and
+       0.789 V, `inn` 1.627 and 0.763 V at tt, `inp` 1.826 and 0.875 V,
+       `inn` 1.667 and 0.832 V at ss_cold, `inp` 1.712 and 0.671 V, `inn`
+       1.552 and 0.662 V at ff_hot. The runs took 58.2, 60.4 and 56.8 s of
+       CPU, over the plan's 40 s (``python -m dibtap.benches spec/tap.toml
+       build/sizing/tap.json build bus_step tt ss_cold ff_hot`` at commit
+       1849b48, and the same figures from ``signoff sim signoff/sitap.toml
+       bus_step --corner CORNER --schematic``). `single` at ff_hot comes
+       from ``python -m dibtap.benches spec/tap.toml build/sizing/tap.json
+       build single ff_hot`` at the same commit.
+       ``tests/test_benches.py::test_bus_step_deck_steps_at_the_edge_that_starts_the_second_sampling_phase``,
+       ``test_judge_holds_the_bus_step_rows`` and ``test_bus_step_at_tt``.

@@ -837,6 +837,20 @@ def test_judge_fails_a_bus_step_corner_that_signoff_did_not_measure(tmp_path):
         benches.judge_rows(path, benches.CONFIGURATION, say=lambda line: None)
 
 
+@pytest.mark.parametrize("misses", [set(), {"bus_step"}])
+def test_judge_prints_a_listed_bus_step_miss(tmp_path, misses):
+    path = own_row_values(tmp_path, {("bus_step", "ff_hot"): 0.516})
+    printed = []
+    print(f"judging bus_step = 0.516 % at ff_hot with the misses {sorted(misses)}")
+    if not misses:
+        with pytest.raises(BenchError, match="bus_step at ff_hot: 0.516"):
+            benches.judge_rows(path, benches.CONFIGURATION, printed.append, misses)
+        return
+    benches.judge_rows(path, benches.CONFIGURATION, printed.append, misses)
+    assert [line.strip() for line in printed if "listed miss" in line] == [
+        "listed miss: bus_step at ff_hot: 0.516, outside -0.5 to 0.5"]
+
+
 def test_bus_step_at_tt(spec, monkeypatch, tmp_path):
     # Copy the build, which a running sign-off may rewrite
     files = [BUILD / "sizing" / "tap.json", *(BUILD / "netlist" / f"{cell}.spice" for cell in CORE_NETLISTS)]
