@@ -205,6 +205,7 @@ The benches are plain decks in `build/benches/` that `signoff` runs on the schem
 | `enable` | `en` rises with the clock running and a DC input of m = 0.5 | `t_first_us`, from `dibtap/measure.py` |
 | `single` | one tap at 011111 and one at 111111 | `gain_plus`, `gain_minus` |
 | `bus` | two taps and one keeper on one bus, each sampling while the other holds | `share`, `holding_change_pct` |
+| `bus_step` | one tap and its keeper at minus m = 0.5 through one sampling period, the bus stepped to plus m = 0.5 on the `clk` edge that starts the next phase 1, read in that period's phase 2 | `error_pct` against the ideal sample, and the peak and trough of `inp` and `inn` after the step (`inp_high_v`, `inp_low_v`, `inn_high_v`, `inn_low_v`) |
 | `latch` | a hold while `sel` and `c` change 2 ns after the edge and the tap's clock is 1 ns late | `held_change_pct` |
 | `disabled` | a tap with `en` low on a live tap's bus, beside the same live tap alone | `live_change_pct` |
 | `twocell_skew_high`, `twocell_skew_low` | the delay line in both phase orders, the receiver's clock 1 ns late | `error_pct` |
@@ -219,7 +220,7 @@ The benches are plain decks in `build/benches/` that `signoff` runs on the schem
 | `noise` | the core alone on DC lines in the sampling state at zero input | `snr_db` at m = 0.5, `noise_uv` and the parts of the noise, from `dibtap/measure.py` |
 | `ktc_static` | the core alone on ideal lines, sampling zero input 40 times with a seeded random current at each input node, at tt in `make benches` only | `held_std_na`, the spread of the held differential output |
 
-`single`, `bus`, `latch`, `disabled` and the skewed delay lines are rows of the project's own in `signoff/sitap.toml`, with limits of 0.5 %, the share of one transfer in the two-transfer limit, or 1 % for the skewed delay lines. They are stretch rows while the tap has no layout, because `signoff` fails a row whose cells are not laid out, and `make signoff` then holds `signoff`'s figures of these rows to the same limits. `core_dc` must find each half within 10 % of J_AB, and `hold8` must keep the held output within 1 % and the inputs between the rails. `settle` and `settle_long` at tt must agree within 10 %, and `settle` must lie within a ratio of 1.5 of the settling relations' figure at tt. `make signoff` also holds the enable time at tt against a hand estimate: the P mirror's gates fall from `vdd` on the N mirror's current, the follower's sink slews the Miller capacitance, and the first sample whose phase 1 starts after that is read at the end of its phase 2. The two must lie within a ratio of 1.5. A failing row or check whose name is listed as `dibtap:miss:NAME` in `signoff/pending` is printed as a listed miss and does not fail, and a listed miss that passes fails until its row is removed.
+`single`, `bus`, `bus_step`, `latch`, `disabled` and the skewed delay lines are rows of the project's own in `signoff/sitap.toml`, with limits of 0.5 %, the share of one transfer in the two-transfer limit, or 1 % for the skewed delay lines. The inputs of `bus_step` must also stay between 0 and 3.3 V after the step. They are stretch rows while the tap has no layout, because `signoff` fails a row whose cells are not laid out, and `make signoff` then holds `signoff`'s figures of these rows to the same limits. `core_dc` must find each half within 10 % of J_AB, and `hold8` must keep the held output within 1 % and the inputs between the rails. `settle` and `settle_long` at tt must agree within 10 %, and `settle` must lie within a ratio of 1.5 of the settling relations' figure at tt. `make signoff` also holds the enable time at tt against a hand estimate: the P mirror's gates fall from `vdd` on the N mirror's current, the follower's sink slews the Miller capacitance, and the first sample whose phase 1 starts after that is read at the end of its phase 2. The two must lie within a ratio of 1.5. A failing row or check whose name is listed as `dibtap:miss:NAME` in `signoff/pending` is printed as a listed miss and does not fail, and a listed miss that passes fails until its row is removed.
 
 `doc/core.md` holds the results at every corner with the commit that made them. On the schematic every specification row that has a bench is met at the 7 corners (`signoff run` at commit 7a2a76d): the two-transfer error is at most 0.871 % (ff_cold), THD at worst -60.1 dB (ff_hot), the memory gates settle in 29.5 to 51.5 ns, a tap draws 58.1 to 61.7 uA, and the enable time is 1.24 to 1.50 us. The skewed delay lines read at most 0.705 % (ff_hot). The rows stay open in `signoff/pending` until the tap is laid out.
 
