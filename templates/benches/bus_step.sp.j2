@@ -16,7 +16,7 @@ voutn outn 0 {{ quiescent_v }}
 
 .control
 set num_threads=1
-{{ bench.transient(step_ns, stop_ns, max_step_ns) }}
+{{ bench.transient(step_ns, stop_ns, max_step_ns, reltol) }}
 meas tran outp_held avg i(voutp) from={{ window_ns[0] }}n to={{ window_ns[1] }}n
 meas tran outn_held avg i(voutn) from={{ window_ns[0] }}n to={{ window_ns[1] }}n
 meas tran inp_high_v max v(inp) from={{ input_step_ns }}n
