@@ -77,6 +77,9 @@ CODE_RELTOL = "1e-4"
 # Both long forms of the code bench must give the short form's INL within this many LSB
 CODE_FORM_AGREEMENT = 0.05
 SKEW_NS = 1.0
+# The delay lines sample this many whole periods before the transfer that they read, because the first
+# sample after the operating point reads 0.1 % low at ff_hot
+LEAD_PERIODS = 1
 # The signal current rises once the first tap samples, so its held gates start from a zero sample that matches the bus
 INPUT_DELAY_NS = 8.0
 INPUT_RAMP_NS = 4.0
@@ -157,7 +160,7 @@ def window(end_ns):
     return (round(end_ns - TIMING["window_ns"], 4), round(end_ns, 4))
 
 
-def twocell_values(spec, sizing, sizing_path, lead_periods=0):
+def twocell_values(spec, sizing, sizing_path, lead_periods=LEAD_PERIODS):
     """Two taps at code +31: the first samples while clk is high, the second while it is low.
 
     lead_periods adds whole periods of sampling before the transfer that is read.
@@ -174,12 +177,12 @@ def skew_values(order):
     """One delay line at code +31 whose receiver's clock is SKEW_NS late, the first tap on the given clock half."""
     first = 0 if order == "high" else 1
 
-    def values(spec, sizing, sizing_path):
+    def values(spec, sizing, sizing_path, lead_periods=LEAD_PERIODS):
         receiver = 1 - first
-        periods = 2 + first
-        taps = {"1": tap(spec, first, [True] * 2, [FULL_CODE] * 2),
+        periods = 2 + first + lead_periods
+        taps = {"1": tap(spec, first, [True] * (2 + lead_periods), [FULL_CODE] * (2 + lead_periods)),
                 "2": tap(spec, receiver, [True] * periods, [FULL_CODE] * periods, "clklate")}
-        read = end_of(spec, receiver, first, SKEW_NS)
+        read = end_of(spec, receiver, first + lead_periods, SKEW_NS)
         return dict(common_values(spec, sizing, sizing_path), taps=taps, order=order, skew_ns=SKEW_NS,
                     clock=clock(period_ns(spec)), late_clock=clock(period_ns(spec), SKEW_NS),
                     window_ns=window(read), stop_ns=round(read + 1.0, 4))

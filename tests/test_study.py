@@ -10,7 +10,7 @@ from dibtap.benches import BENCH_RELTOL, BENCHES, render_bench
 from dibtap.sizing_file import load_sizing
 from dibtap.spec import load_spec
 from dibtap.study import (SETTINGS, STUDY_CORNERS, TOLERANCES, Setting, StudyError, change, cpu_benches, cpu_document,
-                          cpu_rows, figures_of, judge, settings_document, study_jobs, study_rows, with_values)
+                          cpu_rows, deck_key, figures_of, judge, settings_document, study_jobs, study_rows, with_values)
 
 ROOT = Path(__file__).resolve().parent.parent
 EXAMPLE = Path(__file__).parent / "cases" / "sizing_example.json"
@@ -161,3 +161,24 @@ def test_copied_load_bias_follows_the_driving_tap(spec, sizing):
 def test_main_needs_a_known_study(capsys):
     assert study.main(["spec", "sizing", "build", "other"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+def test_deck_key_follows_the_included_netlists(tmp_path):
+    (tmp_path / "cell.spice").write_text(".subckt cell a\n.ends\n")
+    deck = 'title\n.include "cell.spice"\n.end\n'
+    first = deck_key(deck, tmp_path)
+    assert deck_key(deck, tmp_path) == first
+    (tmp_path / "cell.spice").write_text(".subckt cell a b\n.ends\n")
+    assert deck_key(deck, tmp_path) != first
+    with pytest.raises(StudyError, match="cannot read"):
+        deck_key('title\n.include "missing.spice"\n.end\n', tmp_path)
+
+
+def test_lead_in_of_the_delay_lines(spec, sizing):
+    jobs = study_jobs(spec, sizing, SIZING_PATH)
+    for bench in ("twocell", "twocell_skew_high", "twocell_skew_low"):
+        chosen, longer = jobs[("chosen", bench, "tt")], jobs[("lead_periods", bench, "tt")]
+        stop = [float(line.split()[2].rstrip("n")) for deck in (chosen, longer) for line in deck.splitlines()
+                if line.startswith("tran ")]
+        print(f"study: {bench} stops at {stop[0]:.1f} ns, and {stop[1]:.1f} ns with one more period")
+        assert stop[1] - stop[0] == pytest.approx(1e3 / spec["signal"]["clock_mhz"], abs=0.01)
