@@ -4,7 +4,7 @@ Design review
 This table follows the findings of the plan's design review (R1 to R12), the
 cases of the second review of the plan (C1 to C5), the review of its fixes
 (D1 to D4), the finding E6 of the third review, and what the project's own
-benches and checks have shown since (B1 to B13). For each you find the failing
+benches and checks have shown since (B1 to B14). For each you find the failing
 case in short, its severity, the fix, and the test or run that covers it. "Not
 built yet" means that the part the fix lives in does not exist in the project
 yet, so nothing covers the finding. The fix then stands here as the rule that
@@ -13,7 +13,7 @@ part must follow.
 The figures in the failing cases of R1 to R12, C1 to C5 and D1 to D4 come from the plan's
 reviews, which worked by hand calculation and short ngspice runs outside the
 project. They were not repeated here. Those of E6 come from the third review's
-probes on copies of the project's benches. Every figure of B1 to B13 names the run of
+probes on copies of the project's benches. Every figure of B1 to B14 names the run of
 the project that made it.
 
 Findings of the plan
@@ -569,3 +569,21 @@ Findings of the project's benches
        build single ff_hot`` at the same commit.
        ``tests/test_benches.py::test_bus_step_deck_steps_at_the_edge_that_starts_the_second_sampling_phase``,
        ``test_judge_holds_the_bus_step_rows`` and ``test_bus_step_at_tt``.
+   * - B14
+     - major
+     - The delay lines read the first transfer after the operating point
+       that the run starts from. At ff_hot that transfer reads 0.1 % of
+       two transfers low: the delay line reads 0.218 % with no lead-in,
+       0.319 % with one period of sampling before the transfer it reads,
+       0.323 % with two and 0.316 % with three. At ff_cold, the worst
+       corner of the row, it reads 0.916 % with none and 0.917 % with two
+       (``twocell_values`` with ``lead_periods`` 0 to 3, run through
+       ``dibtap.benches.run_bench`` at commit 773386b). The `bus_step`
+       probe of B13 saw the same at ff_hot for one tap: 0.365 % in its
+       first sample, then 0.515 %.
+     - `twocell` and both skewed delay lines sample one whole period
+       (``LEAD_PERIODS``) before the transfer they read. `single`, `bus`,
+       `latch` and `disabled` still read the first sample, at tt only,
+       and are not changed.
+     - The ``lead_periods`` rows of ``doc/settings_study.md``, which
+       compare one period of lead-in with two.
