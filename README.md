@@ -238,6 +238,20 @@ The benches are plain decks in `build/benches/` that `signoff` runs on the schem
 
 `doc/core.md` holds the results at every corner with the commit that made them. On the schematic every specification row that has a bench is met at the 7 corners (`signoff run` at commit 7a2a76d): the two-transfer error is at most 0.871 % (ff_cold), THD at worst -60.1 dB (ff_hot), the memory gates settle in 29.5 to 51.5 ns, a tap draws 58.1 to 61.7 uA, and the enable time is 1.24 to 1.50 us. The skewed delay lines read at most 0.705 % (ff_hot). The rows stay open in `signoff/pending` until the tap is laid out.
 
+### Bench cost
+
+Every tap in a bench switches its own transistor-level clock generator and logic, so the benches run well over the plan's CPU budgets. `make bench-cpu` runs every bench of `signoff/sitap.toml` and of `make benches` once at tt and writes their CPU time beside the budgets into `doc/bench_cpu.md`. `make settings-study` sets each bench setting back alone to a reference value at tt and at the worst corner of the bench's row, and writes the change of every figure into `doc/settings_study.md`. A setting is kept only where every figure moves by less than these amounts:
+
+| Figure | Tolerance |
+|---|---|
+| transmission error and the own rows' changes, in % | 0.02 |
+| gains and shares | 0.0002 |
+| THD and SNDR | 0.5 dB |
+| settling time | 0.5 ns |
+| enable time | 20 ns |
+
+The settings in use are a relative tolerance of 1e-4 in every tap bench, the bias of the following tap in `twocell` and `fft` copied from the driving tap's `vmem`, `vcn` and `vcp` by voltage-controlled sources, one period of sampling before the transfer that a delay line reads, and 10 periods in `enable`. Both targets keep their results by the text of each deck and of the netlists it includes, so a second call runs only what changed.
+
 ### Coefficient INL
 
 The `code` bench samples a DC input of m = 0.5 into `sitap_core` with one phase 1 from ideal line sources, with the gate switches opening 3 ns before the input switches as the clock generator orders them. The core then holds, and the bench sets the output, dump and sign lines of each of the 64 codes in turn for 6 ns. The differential output current is read over the last 2 ns of each slot with both outputs on the quiescent input voltage. `dibtap.measure` draws the line through codes 111111 (-31) and 011111 (+31) and gives the worst deviation of any code, both zero codes included, in steps of that line. It fails when a code is missing or printed twice, when an output is not a number, and when +31 does not lie above -31, so a tap that inverts never reads as linear. `signoff` runs `code` at 40 mismatch samples at tt, each in about 12 s of CPU. In CI at commit 6b458db the 40 samples read 0.022 to 0.176 LSB (mean 0.080 LSB) against the 0.5 LSB row, on the schematic.
