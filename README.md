@@ -214,7 +214,7 @@ The benches are plain decks in `build/benches/` that `signoff` runs on the schem
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| `twocell` | two taps at code 011111 in a delay line, DC inputs of plus and minus m = 0.5, the last tap held into the two halves of a following tap held sampling | `error_pct`, the magnitude of the two-transfer error |
+| `twocell` | two taps at code 011111 in a delay line, DC inputs of plus and minus m = 0.5, read in the second transfer, the last tap held into the two halves of a following tap held sampling | `error_pct`, the magnitude of the two-transfer error |
 | `supply` | one tap sampling every period at zero input, then `en` low with `clk` stopped for 2.1 us, then `en` low with `clk` running again, read over two whole periods after two periods of settling | `iq_ua`, and `ipd_na`, the larger of `ipd_stopped_na` and `ipd_running_na` |
 | `enable` | `en` rises with the clock running and a DC input of m = 0.5 | `t_first_us`, from `dibtap/measure.py` |
 | `single` | one tap at 011111 and one at 111111 | `gain_plus`, `gain_minus` |
