@@ -9,7 +9,7 @@ BUILD ?= build
 SIZING := $(BUILD)/sizing/tap.json
 CELLS := sitap_group sitap_gsw sitap_half sitap_dump sitap_cross sitap_keep sitap_bias sitap_core sitap_clk sitap_logic sitap
 
-.PHONY: tap setup sizing netlists decks cascodes predict bias clock logic benches code-forms layout hold test signoff check clean
+.PHONY: tap setup sizing netlists decks cascodes predict bias clock logic benches code-forms breakdown layout hold test signoff check clean
 
 tap: cascodes predict bias clock logic benches hold
 
@@ -63,6 +63,10 @@ benches: netlists
 # Hold the code bench against its two long forms on one mismatch sample, outside CI
 code-forms: decks
 	$(RUN) -m dibtap.benches $(SPEC) $(SIZING) $(BUILD) --code-forms 2
+
+# Break the two-transfer error into its parts at ff_cold and tt, outside CI
+breakdown: decks
+	$(RUN) -m dibtap.breakdown $(SPEC) $(SIZING) $(BUILD)
 
 # Draw the layouts
 layout: netlists | setup
