@@ -1,5 +1,6 @@
 """Breakdown of the two-transfer error."""
 
+import hashlib
 import json
 import math
 import re
@@ -29,6 +30,10 @@ SLOPE_FLOOR_PCT = 0.005
 # Capacitance a unit of the third review's extracted sitap_group, in aF
 EXTRACTED_AF = {("gn", "drain"): 11.0, ("gn", "to_in"): 5.5}
 TWOCELL_FIGURE = "error_signed_pct"
+# Edge of the shaped gate switch drive, as the group chain's
+EDGE_NS = 1.0
+# A wider dummy than the sized one, for the slope of the error against the dummy's width
+DUMMY_UM = 1.15
 
 
 class BreakdownError(Exception):
@@ -131,11 +136,40 @@ IDEAL_SWITCH = """* sitap_gsw: ideal gate switch, bench only
 sswitch in gate phase vss breakdown_gate_switch
 .ends sitap_gsw
 """
+SHAPED_LINES = """* 1 ns edges from the gate line's mid-point, bench only
+bsharp sharp vss v = v(phase, vss) > {threshold:g} ? {supply:g} : 0
+aedge sharp shaped breakdown_edge
+.model breakdown_edge slew(rise_slope={slope:g} fall_slope={slope:g})
+bshaped shaped_b vss v = {supply:g} - v(shaped, vss)
+"""
 GROUP_INSTANCE = re.compile(r"^(x\S+ .*) sitap_group\s*$", re.M)
 
 
 def ideal_switch_cell(supply_v):
     return IDEAL_SWITCH.format(threshold=supply_v / 2)
+
+
+def shaped_switch_cell(switch_text, supply_v, edge_ns):
+    """The rendered gate switch driven by straight edges of edge_ns from the gate line's mid-point, the dummy by their inverse."""
+    replaced = switch_text
+    for old, new in (("XSW in phase gate ", "XSW in shaped gate "), ("XDUMMY gate phase_b gate ", "XDUMMY gate shaped_b gate ")):
+        if replaced.count(old) != 1:
+            raise BreakdownError(f"the gate switch's netlist has no single line starting {old.strip()!r}")
+        replaced = replaced.replace(old, new)
+    if replaced.count(".ends sitap_gsw") != 1:
+        raise BreakdownError("the gate switch's netlist has no single .ends sitap_gsw")
+    lines = SHAPED_LINES.format(threshold=supply_v / 2, supply=supply_v, slope=supply_v / (edge_ns * 1e-9))
+    return replaced.replace(".ends sitap_gsw", lines + ".ends sitap_gsw")
+
+
+def dummy_switch_cell(switch_text, width_um):
+    """The rendered gate switch with its dummy drawn width_um wide."""
+    pattern = re.compile(r"^(XDUMMY gate phase_b gate vss \S+ w=)(\S+)( .*)$", re.M)
+    found = pattern.findall(switch_text)
+    if len(found) != 1:
+        raise BreakdownError("the gate switch's netlist has no single dummy line")
+    finite(width_um, "the dummy width")
+    return pattern.sub(lambda match: f"{match.group(1)}{width_um:g}{match.group(3)}", switch_text)
 
 
 def probe_half(half_text, group_text, gate, node, farad_ff, units):
@@ -182,6 +216,8 @@ def twocell_jobs(corners):
     for name in corners:
         jobs.append((f"{name}_real", name, "real", None, 0.0))
         jobs.append((f"{name}_ideal", name, "ideal", None, 0.0))
+        jobs.append((f"{name}_edges", name, "edges", None, 0.0))
+        jobs.append((f"{name}_dummy_{DUMMY_UM:g}um", name, "dummy", None, 0.0))
         for gate, node in COUPLINGS:
             for farad_ff in STEPS_FF[name]:
                 jobs.append((f"{name}_{gate}_{node}_{farad_ff:g}ff", name, "real", (gate, node), farad_ff))
@@ -193,9 +229,13 @@ def twocell_run(job, deck, corner, models, netlists, folder, units):
     cells = Path(folder) / "cells" / label
     cells.mkdir(parents=True, exist_ok=True)
     replacements = {}
-    if switches == "ideal":
+    if switches != "real":
         path = cells / "sitap_gsw.spice"
-        path.write_text(ideal_switch_cell(corner.supply_v))
+        rendered = (netlists / "sitap_gsw.spice").read_text()
+        cells_text = {"ideal": lambda: ideal_switch_cell(corner.supply_v),
+                      "edges": lambda: shaped_switch_cell(rendered, corner.supply_v, EDGE_NS),
+                      "dummy": lambda: dummy_switch_cell(rendered, DUMMY_UM)}
+        path.write_text(cells_text[switches]())
         replacements["sitap_gsw"] = path
     if coupling is not None:
         path = cells / "sitap_half.spice"
@@ -203,13 +243,28 @@ def twocell_run(job, deck, corner, models, netlists, folder, units):
                                    (netlists / "sitap_group.spice").read_text(), *coupling, farad_ff, units))
         replacements["sitap_half"] = path
     text = variant_deck(local_deck(deck, corner, models), replacements)
+
+    # Reuse a finished run whose deck and cells are the same as this one's
+    run_folder = Path(folder) / "twocell" / label
+    digest = hashlib.sha256("".join([text] + [Path(path).read_text() for path in replacements.values()])
+                            .encode()).hexdigest()
+    done = run_folder / "result.json"
+    if done.is_file():
+        result = json.loads(done.read_text())
+        if result.get("digest") == digest:
+            print(f"breakdown: twocell {label}: {result['error_pct']:+.4f} % from the finished run in {run_folder}",
+                  flush=True)
+            return {"error_pct": finite(result["error_pct"], f"the stored error of {label}"), "cpu_s": result["cpu_s"]}
+    done.unlink(missing_ok=True)
     usage = {}
     started = time.monotonic()
-    figures = run_deck(text, Path(folder) / "twocell" / label, "twocell", ("error_pct", TWOCELL_FIGURE), usage)
+    figures = run_deck(text, run_folder, "twocell", ("error_pct", TWOCELL_FIGURE), usage)
     error = finite(figures[TWOCELL_FIGURE][-1], f"the twocell error of {label}")
     print(f"breakdown: twocell {label}: {error:+.4f} % ({usage['cpu_s']:.1f} s CPU, {time.monotonic() - started:.0f} s)",
           flush=True)
-    return {"error_pct": error, "cpu_s": round(usage["cpu_s"], 1)}
+    result = {"error_pct": error, "cpu_s": round(usage["cpu_s"], 1)}
+    done.write_text(json.dumps(dict(result, digest=digest)) + "\n")
+    return result
 
 
 def hold_run(spec, sizing, sizing_path, cell_netlist, corner, folder):
@@ -244,14 +299,23 @@ def hold_run(spec, sizing, sizing_path, cell_netlist, corner, folder):
 # Tables
 
 
-def corner_summary(name, twocell, chain, hold):
+def corner_summary(name, twocell, chain, hold, dummy_um):
     """Parts of one corner's two-transfer error."""
-    tap = switch_parts(twocell[f"{name}_real"]["error_pct"], twocell[f"{name}_ideal"]["error_pct"])
+    def error(label):
+        run = twocell.get(f"{name}_{label}")
+        if not isinstance(run, dict):
+            raise BreakdownError(f"no twocell run {name}_{label}")
+        return finite(run.get("error_pct"), f"the twocell error of {name}_{label}")
+
+    tap = switch_parts(error("real"), error("ideal"))
     group = switch_parts(chain["error_pct_sitap_gsw"], chain["error_pct_ideal"])
+    shaped = switch_parts(error("edges"), error("ideal"))
     rows = {
         "tap_total": tap["total"],
         "tap_conductance": tap["conductance"],
         "tap_injection": tap["injection"],
+        "shaped_injection": shaped["injection"],
+        "generator_edges": residual(tap["total"], {"shaped": shaped["total"]}),
         "group_conductance": group["conductance"],
         "group_injection": group["injection"],
         "tap_conductance_over_group": residual(tap["conductance"], {"group": group["conductance"]}),
@@ -259,22 +323,27 @@ def corner_summary(name, twocell, chain, hold):
         "hold_drain_step": hold["drain_step"],
         "hold_dump_node": hold["dump_node"],
     }
-    base = tap["total"]
+
+    # Slopes against the dummy's width and the added coupling
+    widened = finite(DUMMY_UM - finite(dummy_um, "the sized dummy width"), "the dummy's widening")
+    (_, dummy_slope), = slopes(tap["total"], {widened: error(f"dummy_{DUMMY_UM:g}um")})
     sensitivity = {}
     for gate, node in COUPLINGS:
-        shifted = {farad_ff: twocell[f"{name}_{gate}_{node}_{farad_ff:g}ff"]["error_pct"] for farad_ff in STEPS_FF[name]}
-        points = slopes(base, shifted)
+        shifted = {farad_ff: error(f"{gate}_{node}_{farad_ff:g}ff") for farad_ff in STEPS_FF[name]}
+        points = slopes(tap["total"], shifted)
         spread, linear = linearity(points)
         sensitivity[f"{gate}_{node}"] = {"slopes": points, "per_ff": points[0][1], "spread": spread, "linear": linear}
     table = {(gate, node): sensitivity[f"{gate}_{node}"]["per_ff"] for gate, node in COUPLINGS}
     extracted = predicted_shift(table, {coupling: 31 * farad_af / 1e3 for coupling, farad_af in EXTRACTED_AF.items()})
-    return {"parts": rows, "sensitivity": sensitivity, "extracted_shift": extracted}
+    return {"parts": rows, "sensitivity": sensitivity, "extracted_shift": extracted, "dummy_per_um": dummy_slope}
 
 
 PART_LABELS = (
     ("tap_total", "two-transfer error, real gate switches", "twocell"),
     ("tap_conductance", "with ideal gate switches (conductance part)", "twocell"),
     ("tap_injection", "injection part (real less ideal)", "twocell"),
+    ("shaped_injection", "injection part with 1 ns edges from the gate line's mid-point", "twocell"),
+    ("generator_edges", "part of the generator's own gate edges", "twocell"),
     ("group_conductance", "conductance part, group chain", "group_predict"),
     ("group_injection", "injection part, group chain", "group_predict"),
     ("tap_conductance_over_group", "conductance, tap less group chain", "twocell, group_predict"),
@@ -309,6 +378,8 @@ def markdown(summary, command):
         lines.append(f"| `{gate}` | `{node}` | "
                      + " | ".join(f"{summary[name]['sensitivity'][key]['per_ff']:+.4f}" for name in names)
                      + f" | {', '.join(verdicts) or 'not run'} |")
+    lines += ["", f"Slope against the dummy's width, from the sized width to {DUMMY_UM:g} um: "
+              + ", ".join(f"{name} {summary[name]['dummy_per_um']:+.3f} % per um" for name in names) + "."]
     lines += ["", "Shift predicted for the third review's extracted unit (11 aF from the drain and 5.5 aF from `to_in`"
               " to `gn`, a unit of 31): " + ", ".join(f"{name} {summary[name]['extracted_shift']:+.3f} %" for name in names)
               + "."]
@@ -355,7 +426,8 @@ def run(spec_path, sizing_path, build, corners=CORNERS):
             lambda job: twocell_run(job, deck, known[job[1]], models, netlists, folder, units), jobs)))
 
     # Take each corner apart
-    summary = {name: corner_summary(name, results, chains[name]["unit"], holds[name]) for name in corners}
+    dummy_um = sizing["devices"]["switch_dummy"]["w_um"]
+    summary = {name: corner_summary(name, results, chains[name]["unit"], holds[name], dummy_um) for name in corners}
     command = f"python -m dibtap.breakdown {Path(spec_path).as_posix()} {Path(sizing_path).as_posix()} {build.as_posix()}"
     text = markdown(summary, command)
     report = {

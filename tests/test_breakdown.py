@@ -6,15 +6,21 @@ from pathlib import Path
 import pytest
 
 from dibtap.breakdown import (
+    COUPLINGS,
+    DUMMY_UM,
     LINEARITY_LIMIT,
     SLOPE_FLOOR_PCT,
+    STEPS_FF,
     BreakdownError,
+    corner_summary,
+    dummy_switch_cell,
     hold_parts,
     linearity,
     main,
     predicted_shift,
     probe_half,
     residual,
+    shaped_switch_cell,
     slopes,
     switch_parts,
     variant_deck,
@@ -23,6 +29,16 @@ from dibtap.breakdown import (
 CASES = Path(__file__).resolve().parent / "cases" / "breakdown"
 HALF = (CASES / "sitap_half.spice").read_text()
 GROUP = (CASES / "sitap_group.spice").read_text()
+SWITCH = (CASES / "sitap_gsw.spice").read_text()
+
+
+def synthetic_runs(name, base=-0.87, slope=-0.2):
+    """Twocell errors of every variant at one corner, each coupling moving the error by slope per fF."""
+    runs = {"real": base, "ideal": -0.30, "edges": -0.75, f"dummy_{DUMMY_UM:g}um": base + 0.15 * 2.0}
+    for gate, node in COUPLINGS:
+        for farad_ff in STEPS_FF[name]:
+            runs[f"{gate}_{node}_{farad_ff:g}ff"] = base + slope * farad_ff
+    return {f"{name}_{label}": {"error_pct": value} for label, value in runs.items()}
 
 
 # Parts
@@ -132,7 +148,62 @@ def test_predicted_shift_refuses_missing_or_garbled_input(table, capacitance):
         predicted_shift(table, capacitance)
 
 
+def test_corner_summary_parts_add_up():
+    print("checking that the parts of a corner add up to its totals and the slopes come out of the runs")
+    chain = {"error_pct_sitap_gsw": -0.57, "error_pct_ideal": -0.27}
+    hold = {"drain_step": -0.054, "dump_node": 0.0}
+    summary = corner_summary("ff_cold", synthetic_runs("ff_cold"), chain, hold, 1.0)
+    parts = summary["parts"]
+    assert parts["tap_conductance"] + parts["tap_injection"] == pytest.approx(parts["tap_total"])
+    assert parts["shaped_injection"] + parts["generator_edges"] + parts["tap_conductance"] == pytest.approx(
+        parts["tap_total"])
+    assert parts["group_conductance"] + parts["tap_conductance_over_group"] == pytest.approx(parts["tap_conductance"])
+    assert parts["group_injection"] + parts["tap_injection_over_group"] == pytest.approx(parts["tap_injection"])
+    assert summary["dummy_per_um"] == pytest.approx(2.0)
+    for key, item in summary["sensitivity"].items():
+        assert item["per_ff"] == pytest.approx(-0.2), key
+        assert item["linear"] is True
+    assert summary["extracted_shift"] == pytest.approx(-0.2 * 31 * (11.0 + 5.5) / 1e3)
+
+
+def test_corner_summary_refuses_a_missing_or_garbled_run():
+    print("checking that a corner without one of its runs, or with a garbled one, fails")
+    chain = {"error_pct_sitap_gsw": -0.57, "error_pct_ideal": -0.27}
+    hold = {"drain_step": -0.054, "dump_node": 0.0}
+    runs = synthetic_runs("tt")
+    del runs["tt_edges"]
+    with pytest.raises(BreakdownError, match="no twocell run tt_edges"):
+        corner_summary("tt", runs, chain, hold, 1.0)
+    runs = synthetic_runs("tt")
+    runs["tt_gp_to_in_1ff"]["error_pct"] = math.nan
+    with pytest.raises(BreakdownError, match="gp_to_in"):
+        corner_summary("tt", runs, chain, hold, 1.0)
+    with pytest.raises(BreakdownError, match="no slope"):
+        corner_summary("tt", synthetic_runs("tt"), chain, hold, DUMMY_UM)
+
+
 # Netlists
+
+
+def test_shaped_switch_cell_drives_both_devices_from_the_shaped_edge():
+    print("checking the gate switch driven by straight edges")
+    text = shaped_switch_cell(SWITCH, 3.3, 1.0)
+    assert "XSW in shaped gate " in text and "XDUMMY gate shaped_b gate " in text
+    assert "rise_slope=3.3e+09" in text and "> 1.65 ?" in text
+    assert text.index("aedge") < text.index(".ends sitap_gsw")
+    with pytest.raises(BreakdownError):
+        shaped_switch_cell(SWITCH.replace("XSW in phase gate", "XSW in other gate"), 3.3, 1.0)
+
+
+def test_dummy_switch_cell_changes_the_dummy_alone():
+    print("checking that the dummy variant widens the dummy and leaves the switch")
+    text = dummy_switch_cell(SWITCH, 1.15)
+    assert "XDUMMY gate phase_b gate vss sky130_fd_pr__nfet_g5v0d10v5 w=1.15 l=0.5" in text
+    assert "XSW in phase gate vss sky130_fd_pr__nfet_g5v0d10v5 w=2.0 l=0.5" in text
+    with pytest.raises(BreakdownError):
+        dummy_switch_cell(SWITCH.replace("XDUMMY", "XOTHER"), 1.15)
+    with pytest.raises(BreakdownError):
+        dummy_switch_cell(SWITCH, math.nan)
 
 
 def test_probe_half_spreads_the_drain_coupling_over_every_unit():
