@@ -32,6 +32,9 @@ EXTRACTED_AF = {("gn", "drain"): 11.0, ("gn", "to_in"): 5.5}
 TWOCELL_FIGURE = "error_signed_pct"
 # Edge of the shaped gate switch drive, as the group chain's
 EDGE_NS = 1.0
+# An edge that started at the gate line's mid-point opened the switch about 0.5 ns late, after the keeper had
+# taken the input bus, and read -4.5 % at ff_cold. The shaped edge therefore starts where the line leaves the rail.
+EDGE_START = 0.9
 # A wider dummy than the sized one, for the slope of the error against the dummy's width
 DUMMY_UM = 1.15
 
@@ -136,7 +139,7 @@ IDEAL_SWITCH = """* sitap_gsw: ideal gate switch, bench only
 sswitch in gate phase vss breakdown_gate_switch
 .ends sitap_gsw
 """
-SHAPED_LINES = """* 1 ns edges from the gate line's mid-point, bench only
+SHAPED_LINES = """* straight edges from where the gate line leaves its rail, bench only
 bsharp sharp vss v = v(phase, vss) > {threshold:g} ? {supply:g} : 0
 aedge sharp shaped breakdown_edge
 .model breakdown_edge slew(rise_slope={slope:g} fall_slope={slope:g})
@@ -150,7 +153,12 @@ def ideal_switch_cell(supply_v):
 
 
 def shaped_switch_cell(switch_text, supply_v, edge_ns):
-    """The rendered gate switch driven by straight edges of edge_ns from the gate line's mid-point, the dummy by their inverse."""
+    """The rendered gate switch driven by straight edges of edge_ns, the dummy by their inverse.
+
+    Each edge starts as the gate line leaves the supply rail, so the switch
+    opens no later than the rendered one and the keeper still takes the bus
+    after it.
+    """
     replaced = switch_text
     for old, new in (("XSW in phase gate ", "XSW in shaped gate "), ("XDUMMY gate phase_b gate ", "XDUMMY gate shaped_b gate ")):
         if replaced.count(old) != 1:
@@ -158,7 +166,7 @@ def shaped_switch_cell(switch_text, supply_v, edge_ns):
         replaced = replaced.replace(old, new)
     if replaced.count(".ends sitap_gsw") != 1:
         raise BreakdownError("the gate switch's netlist has no single .ends sitap_gsw")
-    lines = SHAPED_LINES.format(threshold=supply_v / 2, supply=supply_v, slope=supply_v / (edge_ns * 1e-9))
+    lines = SHAPED_LINES.format(threshold=EDGE_START * supply_v, supply=supply_v, slope=supply_v / (edge_ns * 1e-9))
     return replaced.replace(".ends sitap_gsw", lines + ".ends sitap_gsw")
 
 

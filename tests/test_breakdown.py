@@ -189,7 +189,7 @@ def test_shaped_switch_cell_drives_both_devices_from_the_shaped_edge():
     print("checking the gate switch driven by straight edges")
     text = shaped_switch_cell(SWITCH, 3.3, 1.0)
     assert "XSW in shaped gate " in text and "XDUMMY gate shaped_b gate " in text
-    assert "rise_slope=3.3e+09" in text and "> 1.65 ?" in text
+    assert "rise_slope=3.3e+09" in text and "> 2.97 ?" in text
     assert text.index("aedge") < text.index(".ends sitap_gsw")
     with pytest.raises(BreakdownError):
         shaped_switch_cell(SWITCH.replace("XSW in phase gate", "XSW in other gate"), 3.3, 1.0)
