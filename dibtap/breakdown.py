@@ -460,13 +460,50 @@ def run(spec_path, sizing_path, build, corners=CORNERS):
     return report
 
 
+def run_dummy(spec_path, sizing_path, build, corners):
+    """The error with the sized and the widened dummy at further corners, and its slope against the width."""
+    spec = load_spec(spec_path)
+    sizing = load_sizing(sizing_path)
+    build = Path(build)
+    netlists = build / "netlist"
+    deck_path = build / "benches" / "twocell.sp"
+    if not deck_path.is_file():
+        raise BreakdownError(f"no {deck_path} (run make decks)")
+    known = {corner.name: corner for corner in spec_corners(spec)}
+    missing = [name for name in corners if name not in known]
+    if not corners or missing:
+        raise BreakdownError(f"no corner {', '.join(missing) or 'named'} in the specification")
+    deck = deck_path.read_text()
+    folder = build / "breakdown"
+    jobs = [job for name in corners for job in ((f"{name}_real", name, "real", None, 0.0),
+                                                 (f"{name}_dummy_{DUMMY_UM:g}um", name, "dummy", None, 0.0))]
+    print(f"breakdown: {len(jobs)} twocell runs with the sized and the widened dummy", flush=True)
+    with ThreadPoolExecutor(max(1, worker_count())) as pool:
+        results = dict(zip([job[0] for job in jobs], pool.map(
+            lambda job: twocell_run(job, deck, known[job[1]], models_file(spec), netlists, folder, sizing["units"]),
+            jobs)))
+    widened = DUMMY_UM - sizing["devices"]["switch_dummy"]["w_um"]
+    found = {}
+    for name in corners:
+        (_, slope), = slopes(results[f"{name}_real"]["error_pct"], {widened: results[f"{name}_dummy_{DUMMY_UM:g}um"]["error_pct"]})
+        found[name] = {"error_pct": results[f"{name}_real"]["error_pct"], "dummy_per_um": slope}
+        print(f"breakdown: {name}: {found[name]['error_pct']:+.4f} % with the sized dummy, {slope:+.3f} % per um of dummy")
+    (folder / "dummy.json").write_text(json.dumps({"generator": f"python -m dibtap.breakdown {spec_path} {sizing_path}"
+                                                                f" {build.as_posix()} --dummy {' '.join(corners)}",
+                                                   "corners": found}, indent=2) + "\n")
+    return found
+
+
 def main(argv=None):
     arguments = list(sys.argv[1:] if argv is None else argv)
-    if len(arguments) != 3:
-        print("usage: python -m dibtap.breakdown SPEC SIZING BUILD", file=sys.stderr)
+    if len(arguments) < 3 or (len(arguments) > 3 and arguments[3] != "--dummy"):
+        print("usage: python -m dibtap.breakdown SPEC SIZING BUILD [--dummy CORNER ...]", file=sys.stderr)
         return 2
     try:
-        run(*arguments)
+        if len(arguments) > 3:
+            run_dummy(*arguments[:3], arguments[4:])
+        else:
+            run(*arguments)
     except (BreakdownError, BenchError, PredictError, SimulationError, SizingError, SpecError, CornerError) as error:
         print(f"breakdown: {error}", file=sys.stderr)
         return 1

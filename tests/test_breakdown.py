@@ -254,3 +254,16 @@ def test_main_fails_without_a_build(tmp_path, capsys):
                  str(tmp_path)]) == 1
     assert "breakdown:" in capsys.readouterr().err
     assert main([]) == 2
+    assert main(["a", "b", "c", "--other"]) == 2
+
+
+def test_dummy_runs_need_a_known_corner(tmp_path, capsys):
+    print("checking that the dummy runs fail without a corner or with one the specification lacks")
+    root = Path(__file__).resolve().parent.parent
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "twocell.sp").write_text("* twocell\n.end\n")
+    arguments = [str(root / "spec" / "tap.toml"), str(root / "tests" / "cases" / "sizing_example.json"), str(tmp_path),
+                 "--dummy"]
+    assert main(arguments) == 1
+    assert main(arguments + ["warm"]) == 1
+    assert "warm" in capsys.readouterr().err
