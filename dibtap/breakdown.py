@@ -35,6 +35,8 @@ EDGE_NS = 1.0
 # An edge that started at the gate line's mid-point opened the switch about 0.5 ns late, after the keeper had
 # taken the input bus, and read -4.5 % at ff_cold. The shaped edge therefore starts where the line leaves the rail.
 EDGE_START = 0.9
+# Delay added to the keeper's switches, short of the input switches' opening
+KEEPER_DELAY_NS = 0.4
 # A wider dummy than the sized one, for the slope of the error against the dummy's width
 DUMMY_UM = 1.15
 
@@ -180,6 +182,21 @@ def dummy_switch_cell(switch_text, width_um):
     return pattern.sub(lambda match: f"{match.group(1)}{width_um:g}{match.group(3)}", switch_text)
 
 
+def delayed_keeper_cell(keeper_text, delay_ns):
+    """The rendered keeper with its bus switches closing delay_ns later, through an ideal delay line."""
+    replaced = keeper_text
+    for old, new in (("XKEEP_P inp keep dump ", "XKEEP_P inp keepd dump "), ("XKEEP_N inn keep dump ", "XKEEP_N inn keepd dump ")):
+        if replaced.count(old) != 1:
+            raise BreakdownError(f"the keeper's netlist has no single line starting {old.strip()!r}")
+        replaced = replaced.replace(old, new)
+    if replaced.count(".ends sitap_keep") != 1:
+        raise BreakdownError("the keeper's netlist has no single .ends sitap_keep")
+    finite(delay_ns, "the keeper delay")
+    lines = (f"* keeper delayed by {delay_ns:g} ns, bench only\nebreakdown keepe vss keep vss 1\n"
+             f"tbreakdown keepe vss keepd vss z0=50 td={delay_ns:g}n\nrbreakdown keepd vss 50\n")
+    return replaced.replace(".ends sitap_keep", lines + ".ends sitap_keep")
+
+
 def probe_half(half_text, group_text, gate, node, farad_ff, units):
     """The half's netlist with farad_ff from gate to node, the drain share spread over every unit."""
     if node not in ("drain", "to_in") or gate not in ("gn", "gp"):
@@ -226,6 +243,7 @@ def twocell_jobs(corners):
         jobs.append((f"{name}_ideal", name, "ideal", None, 0.0))
         jobs.append((f"{name}_edges", name, "edges", None, 0.0))
         jobs.append((f"{name}_dummy_{DUMMY_UM:g}um", name, "dummy", None, 0.0))
+        jobs.append((f"{name}_keeper", name, "keeper", None, 0.0))
         for gate, node in COUPLINGS:
             for farad_ff in STEPS_FF[name]:
                 jobs.append((f"{name}_{gate}_{node}_{farad_ff:g}ff", name, "real", (gate, node), farad_ff))
@@ -237,7 +255,11 @@ def twocell_run(job, deck, corner, models, netlists, folder, units):
     cells = Path(folder) / "cells" / label
     cells.mkdir(parents=True, exist_ok=True)
     replacements = {}
-    if switches != "real":
+    if switches == "keeper":
+        path = cells / "sitap_keep.spice"
+        path.write_text(delayed_keeper_cell((netlists / "sitap_keep.spice").read_text(), KEEPER_DELAY_NS))
+        replacements["sitap_keep"] = path
+    elif switches != "real":
         path = cells / "sitap_gsw.spice"
         rendered = (netlists / "sitap_gsw.spice").read_text()
         cells_text = {"ideal": lambda: ideal_switch_cell(corner.supply_v),
@@ -324,6 +346,7 @@ def corner_summary(name, twocell, chain, hold, dummy_um):
         "tap_injection": tap["injection"],
         "shaped_injection": shaped["injection"],
         "generator_edges": residual(tap["total"], {"shaped": shaped["total"]}),
+        "keeper_delay": residual(error("keeper"), {"real": tap["total"]}),
         "group_conductance": group["conductance"],
         "group_injection": group["injection"],
         "tap_conductance_over_group": residual(tap["conductance"], {"group": group["conductance"]}),
@@ -350,8 +373,9 @@ PART_LABELS = (
     ("tap_total", "two-transfer error, real gate switches", "twocell"),
     ("tap_conductance", "with ideal gate switches (conductance part)", "twocell"),
     ("tap_injection", "injection part (real less ideal)", "twocell"),
-    ("shaped_injection", "injection part with 1 ns edges from the gate line's mid-point", "twocell"),
-    ("generator_edges", "part of the generator's own gate edges", "twocell"),
+    ("shaped_injection", "injection part with 1 ns edges from where the gate line leaves its rail", "twocell"),
+    ("generator_edges", "real less shaped edges", "twocell"),
+    ("keeper_delay", f"change with the keeper {KEEPER_DELAY_NS:g} ns later", "twocell"),
     ("group_conductance", "conductance part, group chain", "group_predict"),
     ("group_injection", "injection part, group chain", "group_predict"),
     ("tap_conductance_over_group", "conductance, tap less group chain", "twocell, group_predict"),

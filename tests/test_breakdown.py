@@ -13,6 +13,7 @@ from dibtap.breakdown import (
     STEPS_FF,
     BreakdownError,
     corner_summary,
+    delayed_keeper_cell,
     dummy_switch_cell,
     hold_parts,
     linearity,
@@ -34,7 +35,7 @@ SWITCH = (CASES / "sitap_gsw.spice").read_text()
 
 def synthetic_runs(name, base=-0.87, slope=-0.2):
     """Twocell errors of every variant at one corner, each coupling moving the error by slope per fF."""
-    runs = {"real": base, "ideal": -0.30, "edges": -0.75, f"dummy_{DUMMY_UM:g}um": base + 0.15 * 2.0}
+    runs = {"real": base, "ideal": -0.30, "edges": -0.75, "keeper": base + 0.2, f"dummy_{DUMMY_UM:g}um": base + 0.15 * 2.0}
     for gate, node in COUPLINGS:
         for farad_ff in STEPS_FF[name]:
             runs[f"{gate}_{node}_{farad_ff:g}ff"] = base + slope * farad_ff
@@ -160,6 +161,7 @@ def test_corner_summary_parts_add_up():
     assert parts["group_conductance"] + parts["tap_conductance_over_group"] == pytest.approx(parts["tap_conductance"])
     assert parts["group_injection"] + parts["tap_injection_over_group"] == pytest.approx(parts["tap_injection"])
     assert summary["dummy_per_um"] == pytest.approx(2.0)
+    assert parts["keeper_delay"] == pytest.approx(0.2)
     for key, item in summary["sensitivity"].items():
         assert item["per_ff"] == pytest.approx(-0.2), key
         assert item["linear"] is True
@@ -193,6 +195,18 @@ def test_shaped_switch_cell_drives_both_devices_from_the_shaped_edge():
     assert text.index("aedge") < text.index(".ends sitap_gsw")
     with pytest.raises(BreakdownError):
         shaped_switch_cell(SWITCH.replace("XSW in phase gate", "XSW in other gate"), 3.3, 1.0)
+
+
+def test_delayed_keeper_cell_moves_both_bus_switches():
+    print("checking that both keeper switches take the delayed line")
+    keeper = (CASES / "sitap_keep.spice").read_text()
+    text = delayed_keeper_cell(keeper, 0.4)
+    assert "XKEEP_P inp keepd dump " in text and "XKEEP_N inn keepd dump " in text
+    assert "td=0.4n" in text and text.index("tbreakdown") < text.index(".ends sitap_keep")
+    with pytest.raises(BreakdownError):
+        delayed_keeper_cell(keeper.replace("XKEEP_N", "XOTHER"), 0.4)
+    with pytest.raises(BreakdownError):
+        delayed_keeper_cell(keeper, None)
 
 
 def test_dummy_switch_cell_changes_the_dummy_alone():
