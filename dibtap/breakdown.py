@@ -183,7 +183,7 @@ def dummy_switch_cell(switch_text, width_um):
 
 
 def delayed_keeper_cell(keeper_text, delay_ns):
-    """The rendered keeper with its bus switches closing delay_ns later, through an ideal delay line."""
+    """The rendered keeper with its bus switches closing about delay_ns later."""
     replaced = keeper_text
     for old, new in (("XKEEP_P inp keep dump ", "XKEEP_P inp keepd dump "), ("XKEEP_N inn keep dump ", "XKEEP_N inn keepd dump ")):
         if replaced.count(old) != 1:
@@ -191,9 +191,12 @@ def delayed_keeper_cell(keeper_text, delay_ns):
         replaced = replaced.replace(old, new)
     if replaced.count(".ends sitap_keep") != 1:
         raise BreakdownError("the keeper's netlist has no single .ends sitap_keep")
-    finite(delay_ns, "the keeper delay")
-    lines = (f"* keeper delayed by {delay_ns:g} ns, bench only\nebreakdown keepe vss keep vss 1\n"
-             f"tbreakdown keepe vss keepd vss z0=50 td={delay_ns:g}n\nrbreakdown keepd vss 50\n")
+    delay = finite(delay_ns, "the keeper delay")
+
+    # Delay through a buffered RC, because an ideal delay line stopped the run on a too small time step
+    # The RC's output reaches the switches' threshold, about 55 % of the swing, after 0.8 time constants.
+    lines = (f"* keeper delayed by about {delay:g} ns, bench only\nebreakdown keepe vss keep vss 1\n"
+             f"rbreakdown keepe keepd 10k\ncbreakdown keepd vss {delay * 1e-9 / 0.8 / 10e3 * 1e12:.4g}p\n")
     return replaced.replace(".ends sitap_keep", lines + ".ends sitap_keep")
 
 

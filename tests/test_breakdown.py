@@ -202,7 +202,7 @@ def test_delayed_keeper_cell_moves_both_bus_switches():
     keeper = (CASES / "sitap_keep.spice").read_text()
     text = delayed_keeper_cell(keeper, 0.4)
     assert "XKEEP_P inp keepd dump " in text and "XKEEP_N inn keepd dump " in text
-    assert "td=0.4n" in text and text.index("tbreakdown") < text.index(".ends sitap_keep")
+    assert "cbreakdown keepd vss 0.05p" in text and text.index("rbreakdown") < text.index(".ends sitap_keep")
     with pytest.raises(BreakdownError):
         delayed_keeper_cell(keeper.replace("XKEEP_N", "XOTHER"), 0.4)
     with pytest.raises(BreakdownError):
