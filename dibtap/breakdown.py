@@ -35,8 +35,9 @@ EDGE_NS = 1.0
 # An edge that started at the gate line's mid-point opened the switch about 0.5 ns late, after the keeper had
 # taken the input bus, and read -4.5 % at ff_cold. The shaped edge therefore starts where the line leaves the rail.
 EDGE_START = 0.9
-# Delay added to the keeper's switches, short of the input switches' opening
+# Delay added to the keeper's switches, short of the input switches' opening, alone and beside the shaped edges
 KEEPER_DELAY_NS = 0.4
+SHAPED_KEEPER_DELAY_NS = 0.7
 # A wider dummy than the sized one, for the slope of the error against the dummy's width
 DUMMY_UM = 1.15
 
@@ -247,6 +248,7 @@ def twocell_jobs(corners):
         jobs.append((f"{name}_edges", name, "edges", None, 0.0))
         jobs.append((f"{name}_dummy_{DUMMY_UM:g}um", name, "dummy", None, 0.0))
         jobs.append((f"{name}_keeper", name, "keeper", None, 0.0))
+        jobs.append((f"{name}_edges_keeper", name, "edges_keeper", None, 0.0))
         for gate, node in COUPLINGS:
             for farad_ff in STEPS_FF[name]:
                 jobs.append((f"{name}_{gate}_{node}_{farad_ff:g}ff", name, "real", (gate, node), farad_ff))
@@ -258,15 +260,17 @@ def twocell_run(job, deck, corner, models, netlists, folder, units):
     cells = Path(folder) / "cells" / label
     cells.mkdir(parents=True, exist_ok=True)
     replacements = {}
-    if switches == "keeper":
+    if switches in ("keeper", "edges_keeper"):
         path = cells / "sitap_keep.spice"
-        path.write_text(delayed_keeper_cell((netlists / "sitap_keep.spice").read_text(), KEEPER_DELAY_NS))
+        delay = KEEPER_DELAY_NS if switches == "keeper" else SHAPED_KEEPER_DELAY_NS
+        path.write_text(delayed_keeper_cell((netlists / "sitap_keep.spice").read_text(), delay))
         replacements["sitap_keep"] = path
-    elif switches != "real":
+    if switches not in ("real", "keeper"):
         path = cells / "sitap_gsw.spice"
         rendered = (netlists / "sitap_gsw.spice").read_text()
         cells_text = {"ideal": lambda: ideal_switch_cell(corner.supply_v),
                       "edges": lambda: shaped_switch_cell(rendered, corner.supply_v, EDGE_NS),
+                      "edges_keeper": lambda: shaped_switch_cell(rendered, corner.supply_v, EDGE_NS),
                       "dummy": lambda: dummy_switch_cell(rendered, DUMMY_UM)}
         path.write_text(cells_text[switches]())
         replacements["sitap_gsw"] = path
@@ -343,12 +347,14 @@ def corner_summary(name, twocell, chain, hold, dummy_um):
     tap = switch_parts(error("real"), error("ideal"))
     group = switch_parts(chain["error_pct_sitap_gsw"], chain["error_pct_ideal"])
     shaped = switch_parts(error("edges"), error("ideal"))
+    shaped_late = switch_parts(error("edges_keeper"), error("ideal"))
     rows = {
         "tap_total": tap["total"],
         "tap_conductance": tap["conductance"],
         "tap_injection": tap["injection"],
         "shaped_injection": shaped["injection"],
-        "generator_edges": residual(tap["total"], {"shaped": shaped["total"]}),
+        "shaped_late_injection": shaped_late["injection"],
+        "generator_edges": residual(tap["total"], {"shaped": shaped_late["total"]}),
         "keeper_delay": residual(error("keeper"), {"real": tap["total"]}),
         "group_conductance": group["conductance"],
         "group_injection": group["injection"],
@@ -377,7 +383,8 @@ PART_LABELS = (
     ("tap_conductance", "with ideal gate switches (conductance part)", "twocell"),
     ("tap_injection", "injection part (real less ideal)", "twocell"),
     ("shaped_injection", "injection part with 1 ns edges from where the gate line leaves its rail", "twocell"),
-    ("generator_edges", "real less shaped edges", "twocell"),
+    ("shaped_late_injection", f"the same with the keeper {SHAPED_KEEPER_DELAY_NS:g} ns later", "twocell"),
+    ("generator_edges", "real less shaped edges, keeper later", "twocell"),
     ("keeper_delay", f"change with the keeper {KEEPER_DELAY_NS:g} ns later", "twocell"),
     ("group_conductance", "conductance part, group chain", "group_predict"),
     ("group_injection", "injection part, group chain", "group_predict"),

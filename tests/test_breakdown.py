@@ -35,7 +35,7 @@ SWITCH = (CASES / "sitap_gsw.spice").read_text()
 
 def synthetic_runs(name, base=-0.87, slope=-0.2):
     """Twocell errors of every variant at one corner, each coupling moving the error by slope per fF."""
-    runs = {"real": base, "ideal": -0.30, "edges": -0.75, "keeper": base + 0.2, f"dummy_{DUMMY_UM:g}um": base + 0.15 * 2.0}
+    runs = {"real": base, "ideal": -0.30, "edges": -0.75, "edges_keeper": -0.80, "keeper": base + 0.2, f"dummy_{DUMMY_UM:g}um": base + 0.15 * 2.0}
     for gate, node in COUPLINGS:
         for farad_ff in STEPS_FF[name]:
             runs[f"{gate}_{node}_{farad_ff:g}ff"] = base + slope * farad_ff
@@ -156,8 +156,9 @@ def test_corner_summary_parts_add_up():
     summary = corner_summary("ff_cold", synthetic_runs("ff_cold"), chain, hold, 1.0)
     parts = summary["parts"]
     assert parts["tap_conductance"] + parts["tap_injection"] == pytest.approx(parts["tap_total"])
-    assert parts["shaped_injection"] + parts["generator_edges"] + parts["tap_conductance"] == pytest.approx(
+    assert parts["shaped_late_injection"] + parts["generator_edges"] + parts["tap_conductance"] == pytest.approx(
         parts["tap_total"])
+    assert parts["shaped_injection"] == pytest.approx(-0.45)
     assert parts["group_conductance"] + parts["tap_conductance_over_group"] == pytest.approx(parts["tap_conductance"])
     assert parts["group_injection"] + parts["tap_injection_over_group"] == pytest.approx(parts["tap_injection"])
     assert summary["dummy_per_um"] == pytest.approx(2.0)
