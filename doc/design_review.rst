@@ -4,7 +4,7 @@ Design review
 This table follows the findings of the plan's design review (R1 to R12), the
 cases of the second review of the plan (C1 to C5), the review of its fixes
 (D1 to D4), the finding E6 of the third review, and what the project's own
-benches and checks have shown since (B1 to B12). For each you find the failing
+benches and checks have shown since (B1 to B13). For each you find the failing
 case in short, its severity, the fix, and the test or run that covers it. "Not
 built yet" means that the part the fix lives in does not exist in the project
 yet, so nothing covers the finding. The fix then stands here as the rule that
@@ -13,7 +13,7 @@ part must follow.
 The figures in the failing cases of R1 to R12, C1 to C5 and D1 to D4 come from the plan's
 reviews, which worked by hand calculation and short ngspice runs outside the
 project. They were not repeated here. Those of E6 come from the third review's
-probes on copies of the project's benches. Every figure of B1 to B12 names the run of
+probes on copies of the project's benches. Every figure of B1 to B13 names the run of
 the project that made it.
 
 Findings of the plan
@@ -503,3 +503,43 @@ Findings of the project's benches
        running the tap draws 6.65 and 4.60 nA at tt, 51.90 and 51.85 nA at
        ff_hot, and 5.33 and 3.54 nA at ss_cold (``signoff sim
        signoff/sitap.toml supply --schematic`` at commit df6b408).
+   * - B13
+     - major
+     - The two-transfer error at ff_cold is -0.871 % against the 1 % limit,
+       and it is a sum of parts of opposite sign that the layout will move.
+       Taken apart on the schematic, the gate switch injection sets it: the
+       ideal gate switches leave -0.302 % (the conductance part, almost all
+       drain step), and the real switches add -0.569 %. At tt the injection
+       is +0.208 % and cancels most of the conductance part of -0.347 %.
+       One unit with ideal 1 ns gate phases gives -0.305 % of the injection
+       at ff_cold. The tap's further -0.264 % is neither the keeper
+       hand-over (+0.003 % for a keeper 0.4 ns later) nor the edge shape,
+       and it is not yet assigned. The hold bench's dump-node part is
+       0.000 % at both corners. Capacitance added from each half's memory
+       gate moves the error, per fF, by -10.5 % (`gn` to `to_in`), +3.46 %
+       (`gp` to `to_in`), -1.37 % (`gn` to the drains) and -0.59 % (`gp` to
+       the drains) at ff_cold, and by -7.69, +3.14, -1.34 and -0.62 % at
+       tt. The slopes at 1 and 2 fF agree within 4 %. The keeper's gates
+       cross mid-supply 0.16 ns after `samp` at ff_cold, and gate switches
+       that open about 0.2 ns later than drawn drop the error to -3.26 %.
+     - None in the cells here, because others change them now. A gate
+       switch dummy of 1.05 um instead of 1.0 um is predicted from the
+       slopes against its width (+7.17, +3.99, +5.91 and +0.045 % per um at
+       ff_cold, tt, tt_cold and ss_hot) to move ff_cold from -0.871 to
+       -0.513 %, tt from -0.140 to +0.060 %, tt_cold from -0.457 to
+       -0.162 % and ss_hot from +0.530 to +0.533 %, which leaves the worst
+       of these four corners at 0.53 %. The other three corners were not
+       run. A higher cascode gain alone would not help, because the hot
+       corners rely on the conductance part against their positive
+       injection. For the layout, the net coupling of `to_in` onto `gn`
+       must stay near 20 aF a half (0.6 aF a unit) for the wiring budget of
+       0.2 % over two transfers, unless it is balanced by equal coupling to
+       `to_out<k>` and `to_dump<k>`, and the gate line's delay to the gate
+       switches must stay well below 0.2 ns.
+     - ``make breakdown`` at commit 94ed317 and ``python -m dibtap.breakdown
+       spec/tap.toml build/sizing/tap.json build --dummy ss_hot tt_cold`` at
+       the same commit, in the document Breakdown of the two-transfer
+       error. The keeper timing comes from a probe outside the project on
+       copies of its decks. ``tests/test_breakdown.py`` holds the part
+       sums, the slopes and their linearity limit, and the netlist
+       variants.

@@ -192,6 +192,8 @@ Results of `make tap` at commit 3756b84, at tt, 27 C, with the drain held at 1.0
 
 The conductance part is mostly the drain step reaching the N gate through wiring. The output conductance of the cascoded stack alone gives -0.010 %. The offset is the kick of the falling `to_in` and rising `to_dump` tracks on the N gate. `python -m dibtap.hold` fails if any ratio leaves 0.7 to 1.4.
 
+`make breakdown`, which is not part of CI, takes the whole tap's two-transfer error apart at ff_cold and tt by the same method: ideal and real gate switches, the drain-step and dump-node parts of the hold bench, and the change per fF of added capacitance from each memory gate to the drains and to `to_in`. Its results are in the document Breakdown of the two-transfer error.
+
 ## Analog core and benches
 
 A tap is `sitap_core` driven by `sitap_clk`, `sitap_gdrv` and `sitap_logic`. After every clock edge the advanced phase 1 ends first, then phase 1, then phase 2, and every phase starts after all have ended. The gate switch line is also `samp`, so a bus keeper closes only after the gate switches have opened. `doc/core.md` holds the delays and the setup and hold times of `sel` and `c` at every corner.
