@@ -32,8 +32,9 @@ EXTRACTED_AF = {("gn", "drain"): 11.0, ("gn", "to_in"): 5.5}
 TWOCELL_FIGURE = "error_signed_pct"
 # Edge of the shaped gate switch drive, as the group chain's
 EDGE_NS = 1.0
-# An edge that started at the gate line's mid-point opened the switch about 0.5 ns late, after the keeper had
-# taken the input bus, and read -4.5 % at ff_cold. The shaped edge therefore starts where the line leaves the rail.
+# Start the shaped edge where the gate line leaves its rail. One started at the line's mid-point opened the switch
+# after the keeper had taken the input bus (-4.5 % at ff_cold), and even this start opens it about 0.2 ns after the
+# keeper, so the shaped edges also run with the keeper delayed.
 EDGE_START = 0.9
 # Delay added to the keeper's switches, short of the input switches' opening, alone and beside the shaped edges
 KEEPER_DELAY_NS = 0.4
