@@ -11,7 +11,7 @@ CELLS := sitap_group sitap_gsw sitap_half sitap_dump sitap_cross sitap_keep sita
 SIZING_SOURCES := $(wildcard dibtap/sizing/*.py dibtap/equations/*.py) dibtap/devices.py dibtap/sim.py dibtap/spec.py \
 	dibtap/corners.py dibtap/phases.py dibtap/sizing_file.py dibtap/render.py $(CELLS:%=templates/cells/%.spice.j2)
 
-.PHONY: tap setup sizing netlists decks cascodes predict bias clock logic benches code-forms bench-cpu settings-study layout hold test signoff check clean
+.PHONY: tap setup sizing netlists decks cascodes predict bias clock logic benches code-forms bench-cpu settings-study breakdown layout hold test signoff check clean
 
 tap: cascodes predict bias clock logic benches hold
 
@@ -73,6 +73,10 @@ bench-cpu: decks
 # Study the bench settings at tt and at each row's worst corner, outside CI
 settings-study: decks
 	$(RUN) -m dibtap.study $(SPEC) $(SIZING) $(BUILD) settings
+
+# Break the two-transfer error into its parts at ff_cold and tt, outside CI
+breakdown: decks
+	$(RUN) -m dibtap.breakdown $(SPEC) $(SIZING) $(BUILD)
 
 # Draw the layouts
 layout: netlists | setup
