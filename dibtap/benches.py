@@ -278,6 +278,7 @@ def settle_values(spec, sizing, sizing_path, phase1_scale=1.0):
     return dict(common_values(spec, sizing, sizing_path), clock=clock(period, high_ns=half * phase1_scale),
                 tap=tap(spec, 0, [True, True], [FULL_CODE] * 2, period=period),
                 step_ns_at=round(edges[0] + half * phase1_scale + half / 2, 4), read_before_ns=SETTLE_READ_BEFORE_NS,
+                bus_load_ff=spec["array"]["bus_load_ff"],
                 stop_ns=round(edges[1] + half * phase1_scale + 10.0, 4))
 
 

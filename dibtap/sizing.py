@@ -375,6 +375,20 @@ def settling_ns(spec, table, devices, point, units, switch_width_um, scale=1.0):
                                spec["memory"]["input_node_ff"] * 1e-15)
 
 
+def bus_capacitance_ff(spec):
+    """Input node of a half on the FIR's bus: its own drains and wiring, and the load of the other taps."""
+    return spec["memory"]["input_node_ff"] + spec["array"]["bus_load_ff"]
+
+
+def bus_settling_ns(spec, table, devices, point, units):
+    """Settling of a half to 0.1 % on the FIR's input bus, through both gate switches at the highest input voltage."""
+    transconductance, capacitance = half_figures(table, devices, point, units)
+    conductance = 2 * devices["switch_gate"]["w_um"] * switch_conductance_per_um(
+        table["switches"]["switch_gate"], point["input_plus_v"], "switch_gate")
+    return 1e9 * settling_time(transconductance * 1e-6, conductance * 1e-6, capacitance * 1e-15,
+                               bus_capacitance_ff(spec) * 1e-15)
+
+
 def settling_width_um(spec, table, devices, point, units):
     """Narrowest gate switch on the 0.01 um grid that settles within the budget, or the widest tried."""
     budget = spec["budget"]["settling_ns"]
@@ -832,7 +846,7 @@ def predict_corner(spec, devices, table, point):
         "conductance_error_pct": 100 * conductance,
         "injection_error_pct": 100 * injection,
         "error_pct": 100 * (conductance + injection),
-        "settling_ns": settling_ns(spec, table, devices, point, units, devices["switch_gate"]["w_um"]),
+        "settling_ns": bus_settling_ns(spec, table, devices, point, units),
         "snr_db": snr_db(spec, table, devices, point, units),
     }
 

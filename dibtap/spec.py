@@ -41,6 +41,7 @@ KEYS = {
         "groups": Key("integers", 1, 1024),
         "replica_units": Key("integer", 1, 64),
         "bus_taps": Key("integer", 1, 16),
+        "bus_load_ff": Key("number", 0.0, 100000.0),
         "dump_units": Key("integer", 1, 1024),
     },
     "memory": {

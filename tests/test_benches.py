@@ -745,3 +745,10 @@ def test_long_code_forms_within_a_twentieth_of_an_lsb(registers, resample, faili
     failures = benches.check_code_forms(inl)
     print(f"code 0.10 LSB against {registers} and {resample}: {failures}")
     assert [failure.split()[0] for failure in failures] == failing
+
+
+def test_settle_deck_loads_both_bus_lines(decks, spec):
+    load = spec["array"]["bus_load_ff"]
+    print(f"settle and its long form carry {load} fF on inp and inn")
+    for name in ("settle", "settle_long"):
+        assert f"cbusp inp 0 {load}f" in decks[name] and f"cbusn inn 0 {load}f" in decks[name]

@@ -13,6 +13,7 @@ from dibtap import sizing
 from dibtap.devices import load_devices
 from dibtap.sizing import (
     DesignError,
+    bus_settling_ns,
     cascode_window,
     check_bias,
     choose_stack,
@@ -577,3 +578,14 @@ def test_area_budget_bounds_the_memory_length(monkeypatch):
 def test_width_kept_one_grid_step_above_its_target(width, characterised, expected):
     print(f"drawing a target of {width} um from a table characterised at {characterised} um")
     assert sizing.table_width_um(width, 0.42, characterised) == pytest.approx(expected, abs=1e-9)
+
+
+def test_bus_load_slows_the_predicted_settling(sized, tables):
+    spec, sizing_table = sized
+    devices, point = sizing_table["devices"], sizing_table["corners"]["tt"]
+    loaded = bus_settling_ns(spec, tables["tt"], devices, point, spec["array"]["units"])
+    light = dict(spec, array=dict(spec["array"], bus_load_ff=0.0))
+    alone = bus_settling_ns(light, tables["tt"], devices, point, spec["array"]["units"])
+    print(f"settling at tt: {loaded:.1f} ns with {spec['array']['bus_load_ff']} fF of bus, {alone:.1f} ns without")
+    assert loaded > 1.2 * alone
+    assert sizing_table["corners"]["tt"]["prediction"]["settling_ns"] == pytest.approx(loaded, rel=1e-3)

@@ -1,5 +1,5 @@
 {% import "benches/tap.j2" as bench -%}
-{{ bench.header(name, "a step from minus to plus m = " ~ modulation_index ~ " into one tap, the memory gates written for dibtap.measure", sizing_path, includes, "settle") }}
+{{ bench.header(name, "a step from minus to plus m = " ~ modulation_index ~ " into one tap on the FIR's loaded bus, the memory gates written for dibtap.measure", sizing_path, includes, "settle") }}
 
 {{ bench.supplies(reference, ibias_ua, [""]) }}
 ven en 0 {vdd}
@@ -9,6 +9,10 @@ vclk clk 0 {{ clock }}
 iinp 0 inp pwl(0 0 {{ ramp_ns[0] }}n 0 {{ ramp_ns[1] }}n {{ -current_ua }}u {{ step_ns_at }}n {{ -current_ua }}u {{ step_ns_at + 1 }}n {{ current_ua }}u)
 iinn 0 inn pwl(0 0 {{ ramp_ns[0] }}n 0 {{ ramp_ns[1] }}n {{ current_ua }}u {{ step_ns_at }}n {{ current_ua }}u {{ step_ns_at + 1 }}n {{ -current_ua }}u)
 xkeep inp inn dump samp 0 vdd 0 sitap_keep
+
+* the other taps of the FIR's input bus and its wire, {{ bus_load_ff }} fF a line
+cbusp inp 0 {{ bus_load_ff }}f
+cbusn inn 0 {{ bus_load_ff }}f
 
 {{ bench.tap("", tap, "inp", "inn", "outp", "outn", quiescent_v=quiescent_v) }}
 voutp outp 0 {{ quiescent_v }}
