@@ -9,7 +9,6 @@ import tempfile
 from pathlib import Path
 
 import numpy as np
-import sympy
 from scipy.optimize import brentq
 
 from dibtap.bias import BiasError, bias_devices
@@ -19,7 +18,7 @@ from dibtap.equations.charge_injection import relative_error_function
 from dibtap.equations.conductance_error import output_conductance_function
 from dibtap.equations.constant_gm import width_ratio_function
 from dibtap.equations.headroom import overdrive_function, window_function
-from dibtap.equations.settling import damping_conductance, settling_time
+from dibtap.equations.settling import settling_time
 from dibtap.equations.input_range import peak_input, quiescent, quiescent_function
 from dibtap.sizing_file import SizingError, load_sizing
 from dibtap.spec import SpecError, all_corners, load_spec, models_file, nominal_corner
@@ -38,9 +37,6 @@ WINDOW = window_function()
 OUTPUT_CONDUCTANCE = output_conductance_function()
 INJECTION = relative_error_function()
 TAP_SNR = tap_snr_function()
-DAMPING_CONDUCTANCE = sympy.lambdify((sympy.Symbol('g_m', positive=True), sympy.Symbol('C_g', positive=True),
-                                       sympy.Symbol('C_d', positive=True), damping_conductance()[0]),
-                                      damping_conductance()[1])
 BOLTZMANN_J_PER_K = 1.380649e-23
 REPORT_SNR_RATIO = 0.45
 MAX_PASSES = 8
@@ -384,37 +380,11 @@ def bus_capacitance_ff(spec):
     return spec["memory"]["input_node_ff"] + spec["array"]["bus_load_ff"]
 
 
-def gate_path_conductance_us(table, devices, point, damping_ohm):
-    """Both gate switches in parallel at the highest input voltage, behind the half's damping resistor."""
-    switches = 2 * devices["switch_gate"]["w_um"] * switch_conductance_per_um(
-        table["switches"]["switch_gate"], point["input_plus_v"], "switch_gate")
-    return 1e6 / (1e6 / switches + damping_ohm)
-
-
-def damping_ohm(table, devices):
-    """The drawn damping resistor at one corner, from the characterised sheet resistance."""
-    resistor = devices["resistor_damping"]
-    return table["passives"]["resistor"]["ohm_per_square"] * resistor["l_um"] / resistor["w_um"]
-
-
-def damping_resistor(spec, table, devices, point, units):
-    """Poly resistor in series with a half's gate switches that gives the sampling loop on the bus its quality factor."""
-    transconductance, capacitance = half_figures(table, devices, point, units)
-    target = DAMPING_CONDUCTANCE(transconductance, capacitance, bus_capacitance_ff(spec), spec["switch"]["damping_q"])
-    switches = gate_path_conductance_us(table, devices, point, 0.0)
-    ohm = 1e6 / target - 1e6 / switches
-    if not ohm > 0:
-        raise DesignError(f"{table['corner']}: the gate switches alone give the loop a Q above"
-                          f" {spec['switch']['damping_q']}, so no damping resistor fits")
-    resistor = table["passives"]["resistor"]
-    length = round(ohm / resistor["ohm_per_square"] * resistor["w_um"], 2)
-    return {"model": resistor["model"], "w_um": resistor["w_um"], "l_um": length}
-
-
 def bus_settling_ns(spec, table, devices, point, units):
-    """Settling of a half to 0.1 % on the FIR's input bus, through the damping resistor and both gate switches."""
+    """Settling of a half to 0.1 % on the FIR's input bus, through both gate switches at the highest input voltage."""
     transconductance, capacitance = half_figures(table, devices, point, units)
-    conductance = gate_path_conductance_us(table, devices, point, damping_ohm(table, devices))
+    conductance = 2 * devices["switch_gate"]["w_um"] * switch_conductance_per_um(
+        table["switches"]["switch_gate"], point["input_plus_v"], "switch_gate")
     return 1e9 * settling_time(transconductance * 1e-6, conductance * 1e-6, capacitance * 1e-15,
                                bus_capacitance_ff(spec) * 1e-15)
 
@@ -961,10 +931,6 @@ def size(spec, tables, passes=1, spec_path="", say=print, shortest_um=None):
 
     stacks, points = size_bias(spec, devices, tables, say)
     print_corners(points, say)
-    devices["resistor_damping"] = damping_resistor(spec, nominal, devices, points[corner.name], spec["array"]["units"])
-    say(f"sizing: damping resistor {devices['resistor_damping']['l_um']:g} um long,"
-        f" {damping_ohm(nominal, devices) / 1e3:.2f} kohm at {corner.name}, for Q = {spec['switch']['damping_q']:g} on"
-        f" {bus_capacitance_ff(spec):g} fF of bus")
     predictions = {name: predict_corner(spec, devices, tables[name], point)
                    for name, point in points.items() if not point["crossing"]}
     print_predictions(spec, predictions, say)

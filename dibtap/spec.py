@@ -65,7 +65,6 @@ KEYS = {
         "charge_to_gate": Key("number", 0.0, 1.0),
         "max_gate_width_um": Key("number", 0.42, 100.0),
         "keeper_kohm": Key("number", 0.01, 1000.0),
-        "damping_q": Key("number", 0.1, 2.0),
     },
     "bias": {
         "ibias_ua": Key("number", 0.1, 100.0),

@@ -453,17 +453,3 @@ def test_tap_snr_function_rejects_garbled_input():
     with pytest.raises(TypeError):
         function("0.5", 0.266, 0.42e-12, 1, BOLTZMANN_TEMPERATURE)
     assert math.isnan(function(float("nan"), 0.266, 0.42e-12, 1, BOLTZMANN_TEMPERATURE))
-
-
-def test_damping_conductance_returns_the_switch_of_a_given_q():
-    print("g_s for the Q of g_m 100 uS, g_s 40 uS, C_g 1 pF, C_d 0.5 pF")
-    g_m, g_s, c_g, c_d = SETTLING.values()
-    quality = math.sqrt(g_m * c_g * c_d / g_s) / (c_g + c_d)
-
-    # Square equation 27 and solve it for g_s by hand
-    expected = g_m * c_g * c_d / (quality**2 * (c_g + c_d) ** 2)
-    symbol, conductance = settling.damping_conductance()
-    value = float(conductance.subs(settling_point()).subs(symbol, quality))
-    print(f"  Q {quality:.4f}, g_s {value * 1e6:.3f} uS against {expected * 1e6:.3f} uS")
-    assert expected == pytest.approx(g_s, rel=1e-12)
-    assert value == pytest.approx(expected, rel=1e-12)

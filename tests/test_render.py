@@ -136,10 +136,7 @@ def test_half_holds_every_unit_in_its_group():
         assert len(members) == size
         assert all(line[9] == f"to_out{bit}" and line[10] == f"to_dump{bit}" and line[8] == "to_in" for line in members)
     switches = [line for line in lines if line[-1] == "sitap_gsw"]
-    assert sorted(line[2] for line in switches) == ["gn", "gp"] and all(line[1] == "gsin" for line in switches)
-    damping = sizing["devices"]["resistor_damping"]
-    resistors = [line for line in lines if line[0] == "xdamp"]
-    assert resistors == [["xdamp", "in", "gsin", "vss", damping["model"], f"w={damping['w_um']}", f"l={damping['l_um']}"]]
+    assert sorted(line[2] for line in switches) == ["gn", "gp"] and all(line[1] == "in" for line in switches)
     assert "dump" in ports and "to_in" in ports
 
 

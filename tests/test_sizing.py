@@ -19,10 +19,6 @@ from dibtap.sizing import (
     choose_stack,
     class_ab_current_ua,
     current_per_um,
-    damping_ohm,
-    damping_resistor,
-    gate_path_conductance_us,
-    half_figures,
     charge_balance_width_um,
     choose_length,
     gate_voltage,
@@ -582,40 +578,6 @@ def test_area_budget_bounds_the_memory_length(monkeypatch):
 def test_width_kept_one_grid_step_above_its_target(width, characterised, expected):
     print(f"drawing a target of {width} um from a table characterised at {characterised} um")
     assert sizing.table_width_um(width, 0.42, characterised) == pytest.approx(expected, abs=1e-9)
-
-
-def loop_quality(spec, table, devices, point):
-    """Q of the sampling loop on the bus with the drawn damping resistor, from report equation 27."""
-    transconductance, capacitance = half_figures(table, devices, point, spec["array"]["units"])
-    conductance = gate_path_conductance_us(table, devices, point, damping_ohm(table, devices))
-    drain = sizing.bus_capacitance_ff(spec)
-    return (transconductance * capacitance * drain / conductance) ** 0.5 / (capacitance + drain)
-
-
-def test_damping_resistor_gives_the_quality_factor(sized, tables):
-    spec, sizing_table = sized
-    devices, point = sizing_table["devices"], sizing_table["corners"]["tt"]
-    quality = loop_quality(spec, tables["tt"], devices, point)
-    print(f"damping resistor {devices['resistor_damping']['l_um']} um long gives Q {quality:.4f} against"
-          f" {spec['switch']['damping_q']}")
-    assert devices["resistor_damping"]["model"] == tables["tt"]["passives"]["resistor"]["model"]
-    assert quality == pytest.approx(spec["switch"]["damping_q"], abs=0.002)
-
-
-@pytest.mark.parametrize("target, fits", [(0.2, True), (0.15, False)])
-def test_damping_resistor_needs_a_q_above_the_switches_alone(sized, tables, target, fits):
-    spec, sizing_table = sized
-    devices, point = sizing_table["devices"], sizing_table["corners"]["tt"]
-    alone = loop_quality(spec, tables["tt"], dict(devices, resistor_damping=dict(devices["resistor_damping"], l_um=0.0)),
-                         point)
-    print(f"damping for Q {target} where the gate switches alone give Q {alone:.4f}")
-    assert 0.15 < alone < 0.2
-    spec = dict(spec, switch=dict(spec["switch"], damping_q=target))
-    if fits:
-        assert damping_resistor(spec, tables["tt"], devices, point, spec["array"]["units"])["l_um"] > 0
-    else:
-        with pytest.raises(DesignError, match="no damping resistor fits"):
-            damping_resistor(spec, tables["tt"], devices, point, spec["array"]["units"])
 
 
 def test_bus_load_slows_the_predicted_settling(sized, tables):

@@ -39,15 +39,6 @@ def quality_factor():
     return sympy.simplify(sympy.sqrt(constant * leading) / middle)
 
 
-def damping_conductance():
-    """g_s that gives the quality factor Q, from report equation 27 solved for g_s."""
-    quality = sympy.Symbol("Q", positive=True)
-    solutions = sympy.solve(sympy.Eq(quality_factor(), quality), switch_conductance)
-    if len(solutions) != 1:
-        raise ValueError(f"equation 27 gives {len(solutions)} switch conductances for one Q")
-    return quality, sympy.simplify(solutions[0])
-
-
 def poles(gm_s, switch_s, gate_f, drain_f):
     """Both poles in 1/s of the transfer at the given values."""
     leading = gate_f * drain_f / switch_s
