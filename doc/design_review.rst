@@ -3,7 +3,7 @@ Design review
 
 This table follows the findings of the plan's design review (R1 to R12), the
 cases of the second review of the plan (C1 to C5), the review of its fixes
-(D1 to D4), the finding E6 of the third review, and what the project's own
+(D1 to D4), the findings E2 and E6 of the third review, and what the project's own
 benches and checks have shown since (B1 to B12). For each you find the failing
 case in short, its severity, the fix, and the test or run that covers it. "Not
 built yet" means that the part the fix lives in does not exist in the project
@@ -12,7 +12,7 @@ part must follow.
 
 The figures in the failing cases of R1 to R12, C1 to C5 and D1 to D4 come from the plan's
 reviews, which worked by hand calculation and short ngspice runs outside the
-project. They were not repeated here. Those of E6 come from the third review's
+project. They were not repeated here. Those of E2 and E6 come from the third review's
 probes on copies of the project's benches. Every figure of B1 to B12 names the run of
 the project that made it.
 
@@ -315,6 +315,44 @@ Third review
      - Failing case
      - Fix
      - Covered by
+   * - E2
+     - major
+     - The `settle` bench drove one tap, whose input node carried only its
+       own drains and the keeper. In the FIR nine taps share one input bus,
+       and with 800 fF more on each line the review read 66.9 ns at ff_hot
+       against the 60 ns row.
+     - Each line of the `settle` bench carries `bus_load_ff` (800 fF) of the
+       specification, the eight other taps holding, the keeper and the wire.
+       Their open switches come to 15 to 17 fF a tap with drawn junction
+       areas (an AC operating point outside the project) and 1.6 mm of
+       `met2` to about 130 fF, about 270 fF in all, so the review's 800 fF
+       is kept. The settling relation adds the same load to the input node
+       and now predicts 52.0 to 78.0 ns (``make decks`` at commit 3053082).
+       A poly resistor in series with the gate switches, sized for a loop Q
+       of 0.49 (commit d2549f4), gave 58.6 ns at tt but 71.7 ns at ss_cold,
+       because the resistor corner is high with ss while G_m is highest
+       cold. It was taken out again. The row is not met and is listed as
+       ``dibtap:miss:bus_load_settling``. The hot corners follow `vmem`,
+       which the halves' P currents ring by +23 and -8 mV at ss_hot. In a
+       damping study outside the project on copies of the `settle` deck,
+       `vmem` held by 1 uF and 6 kohm of damping gave 35.6 ns at tt and
+       42.6 ns at ss_hot, so the row needs a regulator that the sampling
+       step does not ring and a damping conductance that follows G_m over
+       the corners.
+     - `settle` at every corner with the load, ``python -m dibtap.benches
+       spec/tap.toml build/sizing/tap.json build settle`` with the 7
+       corners at commit 3053082: 64.6 ns at tt, 55.4 at tt_cold, 71.4
+       at tt_hot, 54.4 at ss_cold, 76.1 at ss_hot, 55.9 at ff_cold and
+       66.9 at ff_hot. The `settle` checks of ``make benches`` hold on
+       these figures (``dibtap.benches.check_settle``): `settle_long` reads
+       66.1 ns at tt (the same command with ``settle_long tt``), and the
+       relations give 63.3 ns. With the resistor of commit d2549f4 the same
+       bench read 58.6, 64.9, 66.1, 71.7, 67.8, 50.8 and
+       63.8 ns in that order (its decks rendered and run by
+       `dibtap.benches` on a build of that commit in a scratch folder).
+       `twocell` does not change, because no device of the tap changed:
+       -0.140 % at tt, -0.871 % at ff_cold and +0.211 % at ff_hot (the
+       decks of commit b00b245 run by `dibtap.benches`).
    * - E6
      - major
      - The P half-width fault was planted in the sizing, whose own checks

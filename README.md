@@ -114,7 +114,7 @@ The sizing takes its relations from `dibtap/equations/`. Each is derived in symp
 | Saturation headroom and the cascode gate windows | equations 6 to 9, 34 to 37 | `headroom` | the overdrive, and the `vcn` and `vcp` windows at every corner and state |
 | Conductance error, both terms divided by the cascode gain | equations 16 to 24 | `conductance_error` | the error of each transfer at every corner |
 | Charge injection with a half-size dummy | equations 28 to 33 | `charge_injection` | the gate switch width |
-| Settling of the sampling memory | equations 25 to 27 | `settling` | the switch's on-resistance bound and the memory length |
+| Settling of the sampling memory | equations 25 to 27 | `settling` | the switch's on-resistance bound and the memory length on one tap's input node, and the settling predicted on the FIR's bus |
 | SNR and the cascode's penalty | equations 36 to 38 | `cascode_snr` | the memory length |
 
 The report's equations 36 and 37 are missing from its text. The window relation gives them: the N and P windows close where V_gt = (V_t - V_gtc) / 2m. The window edges are evaluated with the curves' saturation voltages and with each cascode's gate-source voltage at its own body voltage. The SNR of the cascoded memory over a plain class-AB one at the same threshold is ((V_t - V_gtc) / V_t)^2. The sizing prints it beside the 0.45 that the report gives for its process and never gates on it. It is 0.76 at tt. The tap's SNR is the report's equation 38, with `noise_factor` as its process constant m_th. It leaves out the switches' noise, which the `noise` bench adds.
@@ -122,6 +122,8 @@ The report's equations 36 and 37 are missing from its text. The window relation 
 ### Gate switch and memory length
 
 The gate switch is sized by its charge. The sizing reads the conductance error of one transfer at tt, with the cascodes biased mid-window, and picks the width whose signal-dependent injection cancels it. `charge_to_gate` is the share of the switch's channel charge that the relation sends to the gate, fitted to the study "Gate switch injection in the two-cell delay line" for switches of 0.6 to 2 um, so the width is capped at `max_gate_width_um` (2 um). The on-resistance only has to meet the settling budget, which any switch of the minimum width already does. The relation asks for 3.02 um, so the cap sets the switch at 2.00/0.5 um with a 1.00/0.5 um dummy. That is the study's 2.0 um point, between its best point of 1.5 um (-0.12 % for two cells at tt) and the 5.5 um of an on-resistance of 0.1/G_m (+2.2 %). The study measured -0.01 % at tt for two transfers at 2.0 um. The prediction bench gives -0.306 % for the conductance part and +0.346 % for the injection part at tt, a sum of +0.04 %.
+
+In the FIR nine taps share one input bus, so a sampling half sees the other taps' open input switches, the keeper and the wire beside its own node. The specification gives that load as `bus_load_ff`, 800 fF a line, which is larger than the roughly 270 fF that the open switches and 1.6 mm of wire come to. The `settle` bench carries it on both lines, and the settling relation that the sizing prints for every corner adds it to the input node. The memory length below is still chosen on one tap's own node, because no length meets the 35 ns budget on the bus.
 
 The memory length sets C_g, and the SNR, settling and area are budgeted at one C_g (`[budget]` in the specification). The sizing scales W and L together from the characterised length, so the overdrive and G_m stay and C_g grows with L squared. It keeps the longest length on a 0.5 um grid whose settling at the slowest corner stays within 35 ns and whose area stays within 9,500 um2. A new length is characterised and sized again. The area is the summed outlines of the drawn devices times `packing_factor`, a planning figure until the tap is drawn. Results of `make tap` at commit 3756b84, scaled from the characterised 4.5 um:
 
@@ -211,7 +213,7 @@ The benches are plain decks in `build/benches/` that `signoff` runs on the schem
 | `core_dc` | the core sampling at zero input | the current of each half |
 | `hold8` | one sample of m = 0.5 held for 8 periods with the input driven | the change of the held output, the range of both input nodes |
 | `fft` | one tap at 011111 sampling a coherent sine of m = 0.5 every period, 7 cycles in 32 held samples, into the two halves of a following tap | `thd_db`, `sndr_db`, from `dibtap/measure.py` (2nd to 10th harmonics) |
-| `settle` | a step from minus to plus m = 0.5 while the tap holds, then one sampling period | `t_settle_ns`, from the rise of `samp` until both memory gates stay within 0.1 % of their step, with the final value read 2 ns before `samp` falls. A gate that still moves by more than 0.1 % of its step in the 10 ns before that reading fails the bench |
+| `settle` | a step from minus to plus m = 0.5 while the tap holds, then one sampling period, with `bus_load_ff` (800 fF) on each input line for the FIR's other taps, keeper and wire | `t_settle_ns`, from the rise of `samp` until both memory gates stay within 0.1 % of their step, with the final value read 2 ns before `samp` falls. A gate that still moves by more than 0.1 % of its step in the 10 ns before that reading fails the bench |
 | `settle_long` | `settle` with phase 1 twice as long, at tt in `make benches` only | `t_settle_ns` |
 | `fft_long` | `fft` with 15 cycles in 64 samples, run once outside CI | `thd_db`, `sndr_db` |
 | `code` | the core alone on ideal lines samples m = 0.5 once, then holds while every code of the 64 is set in turn for 6 ns | `inl_lsb`, from `dibtap/measure.py`, at 40 mismatch samples |
@@ -221,7 +223,7 @@ The benches are plain decks in `build/benches/` that `signoff` runs on the schem
 
 `single`, `bus`, `latch`, `disabled` and the skewed delay lines are rows of the project's own in `signoff/sitap.toml`, with limits of 0.5 %, the share of one transfer in the two-transfer limit, or 1 % for the skewed delay lines. They are stretch rows while the tap has no layout, because `signoff` fails a row whose cells are not laid out, and `make signoff` then holds `signoff`'s figures of these rows to the same limits. `core_dc` must find each half within 10 % of J_AB, and `hold8` must keep the held output within 1 % and the inputs between the rails. `settle` and `settle_long` at tt must agree within 10 %, and `settle` must lie within a ratio of 1.5 of the settling relations' figure at tt. `make signoff` also holds the enable time at tt against a hand estimate: the P mirror's gates fall from `vdd` on the N mirror's current, the follower's sink slews the Miller capacitance, and the first sample whose phase 1 starts after that is read at the end of its phase 2. The two must lie within a ratio of 1.5. A failing row or check whose name is listed as `dibtap:miss:NAME` in `signoff/pending` is printed as a listed miss and does not fail, and a listed miss that passes fails until its row is removed.
 
-`doc/core.md` holds the results at every corner with the commit that made them. On the schematic every specification row that has a bench is met at the 7 corners (`signoff run` at commit 7a2a76d): the two-transfer error is at most 0.871 % (ff_cold), THD at worst -60.1 dB (ff_hot), the memory gates settle in 29.5 to 51.5 ns, a tap draws 58.1 to 61.7 uA, and the enable time is 1.24 to 1.50 us. The skewed delay lines read at most 0.705 % (ff_hot). The rows stay open in `signoff/pending` until the tap is laid out.
+`doc/core.md` holds the results at every corner with the commit that made them. On the schematic, before the `settle` bench carried the FIR's bus load, every specification row that has a bench was met at the 7 corners (`signoff run` at commit 7a2a76d): the two-transfer error is at most 0.871 % (ff_cold), THD at worst -60.1 dB (ff_hot), the memory gates settle in 29.5 to 51.5 ns, a tap draws 58.1 to 61.7 uA, and the enable time is 1.24 to 1.50 us. The skewed delay lines read at most 0.705 % (ff_hot). The rows stay open in `signoff/pending` until the tap is laid out. With 800 fF of bus on each input line the memory gates settle in 54.4 to 76.1 ns, worst at ss_hot against the 60 ns row (`python -m dibtap.benches spec/tap.toml build/sizing/tap.json build settle` at the 7 corners, commit 3053082), which is listed as `dibtap:miss:bus_load_settling`.
 
 ### Coefficient INL
 
