@@ -352,7 +352,13 @@ Third review
        `dibtap.benches` on a build of that commit in a scratch folder).
        `twocell` does not change, because no device of the tap changed:
        -0.140 % at tt, -0.871 % at ff_cold and +0.211 % at ff_hot (the
-       decks of commit b00b245 run by `dibtap.benches`).
+       decks of commit b00b245 run by `dibtap.benches`). With the same
+       800 fF added to its input bus it read -0.127 %, -0.318 % and
+       -0.316 % (the `twocell` deck of commit 3053082 with the two
+       capacitors added, run by `dibtap.benches`). `twocell` and `fft`
+       keep one tap's bus, because that line gives the larger worst error
+       of the two, and the row is judged on the delay line of the
+       specification. `fft` was not run with the load.
    * - E6
      - major
      - The P half-width fault was planted in the sizing, whose own checks
