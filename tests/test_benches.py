@@ -873,3 +873,10 @@ def test_bus_step_at_tt(spec, monkeypatch, tmp_path):
     assert -0.5 <= values["error_pct"] <= 0.5
     for node in ("inp", "inn"):
         assert 0.0 <= values[f"{node}_low_v"] < values[f"{node}_high_v"] <= SUPPLY_V
+
+
+def test_settle_deck_loads_both_bus_lines(decks, spec):
+    load = spec["array"]["bus_load_ff"]
+    print(f"settle and its long form carry {load} fF on inp and inn")
+    for name in ("settle", "settle_long"):
+        assert f"cbusp inp 0 {load}f" in decks[name] and f"cbusn inn 0 {load}f" in decks[name]

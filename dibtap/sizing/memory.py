@@ -212,6 +212,20 @@ def settling_ns(spec, table, devices, point, units, switch_width_um, scale=1.0):
                                spec["memory"]["input_node_ff"] * 1e-15)
 
 
+def bus_capacitance_ff(spec):
+    """Input node of a half on the FIR's bus: its own drains and wiring, and the load of the other taps."""
+    return spec["memory"]["input_node_ff"] + spec["array"]["bus_load_ff"]
+
+
+def bus_settling_ns(spec, table, devices, point, units):
+    """Settling of a half to 0.1 % on the FIR's input bus, through both gate switches at the highest input voltage."""
+    transconductance, capacitance = half_figures(table, devices, point, units)
+    conductance = 2 * devices["switch_gate"]["w_um"] * switch_conductance_per_um(
+        table["switches"]["switch_gate"], point["input_plus_v"], "switch_gate")
+    return 1e9 * settling_time(transconductance * 1e-6, conductance * 1e-6, capacitance * 1e-15,
+                               bus_capacitance_ff(spec) * 1e-15)
+
+
 def snr_db(spec, table, devices, point, units, scale=1.0):
     _, capacitance = half_figures(table, devices, point, units)
     overdrive = point["input_quiescent_v"] - threshold_v(table["curves"]["memory_n"], "memory_n")
