@@ -9,7 +9,7 @@ BUILD ?= build
 SIZING := $(BUILD)/sizing/tap.json
 CELLS := sitap_group sitap_gsw sitap_half sitap_dump sitap_cross sitap_keep sitap_bias sitap_core sitap_clk sitap_logic sitap
 
-.PHONY: tap setup sizing netlists decks cascodes predict bias clock logic benches code-forms layout hold test signoff check clean
+.PHONY: tap setup sizing netlists decks cascodes predict bias clock logic benches code-forms layout hold drawn-unit test signoff check clean
 
 tap: cascodes predict bias clock logic benches hold
 
@@ -72,6 +72,11 @@ layout: netlists | setup
 hold: layout
 	signoff extract signoff/sitap.toml sitap_group
 	$(RUN) -m dibtap.hold $(SPEC) $(SIZING) $(BUILD)
+
+# Run the delay line with the extracted memory group in every unit of both halves, outside CI
+drawn-unit: decks layout
+	signoff extract signoff/sitap.toml sitap_group
+	$(RUN) -m dibtap.drawn_unit $(SPEC) $(SIZING) $(BUILD)
 
 # Run the tests and the sign-off
 test: tap
