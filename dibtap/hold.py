@@ -7,6 +7,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from dibtap.benches import PENDING, BenchError, apply_misses, listed_misses
 from dibtap.corners import CornerError, model_header
 from dibtap.render import environment
 from dibtap.sim import SimulationError, run_deck
@@ -44,6 +45,7 @@ PARAMETERS = ("gm", "gds", "gmbs", "cgg", "cgd", "id")
 AGREEMENT_BAND = (0.7, 1.4)
 RATIOS = ("conductance_ratio", "injection_ratio", "offset_ratio")
 CURRENT_TOLERANCE = 0.05
+MISS = "hold_agreement"
 VOLTAGE_TOLERANCE_V = 0.010
 
 
@@ -230,14 +232,27 @@ def number(figures, name, what):
     return float(value)
 
 
-def check_agreement(figures):
-    """Fail unless every ratio of a simulated part to its hand value lies in the agreement band."""
+def agreement_failures(figures):
+    """One message for each ratio of a simulated part to its hand value that is missing or outside the agreement band."""
     low, high = AGREEMENT_BAND
+    failures = []
     for name in RATIOS:
         figure = name.replace("_", " ")
-        ratio = number(figures, name, figure)
+        try:
+            ratio = number(figures, name, figure)
+        except HoldError as error:
+            failures.append(str(error))
+            continue
         if not low <= ratio <= high:
-            raise HoldError(f"the {figure} is {ratio:.3f}, outside {low} to {high}")
+            failures.append(f"the {figure} is {ratio:.3f}, outside {low} to {high}")
+    return failures
+
+
+def check_agreement(figures):
+    """Fail unless every ratio of a simulated part to its hand value lies in the agreement band."""
+    failures = agreement_failures(figures)
+    if failures:
+        raise HoldError(failures[0])
 
 
 def check_quiescent(point, unit_current_ua, quiescent_v):
@@ -298,9 +313,10 @@ def characterise_hold(spec_path, sizing_path, build):
     total = hold_error(held["plus"], held["minus"], current)
     injection = hold_error(held["plus_reference"], held["minus_reference"], current)
     conductance = total - injection
-    for name in ("conductance", "injection", "offset_na"):
-        if hand[name] == 0:
-            raise HoldError(f"the hand value of the {name} part is zero")
+
+    # A part whose hand value is zero has no ratio, which fails below
+    def ratio(simulated, name):
+        return simulated / hand[name] if hand[name] != 0 else None
 
     modulation_index = spec["signal"]["modulation_index"]
     result = {
@@ -319,28 +335,33 @@ def characterise_hold(spec_path, sizing_path, build):
         "conductance_error": conductance,
         "injection_error": injection,
         "hand": hand,
-        "conductance_ratio": conductance / hand["conductance"],
-        "injection_ratio": injection / hand["injection"],
-        "offset_ratio": held["zero"] * 1e3 / hand["offset_na"],
+        "conductance_ratio": ratio(conductance, "conductance"),
+        "injection_ratio": ratio(injection, "injection"),
+        "offset_ratio": ratio(held["zero"] * 1e3, "offset_na"),
     }
 
     # Print the table
+    def shown(value):
+        return f"{value:>7.3f}" if value is not None else f"{'none':>7}"
+
     print(f"hold: sitap_group at {corner.describe()}, {supply:g} V, m = {modulation_index}, i = {current:.4f} uA,"
           f" held at {quiescent:.4f} V")
     print(f"  {'figure':<28} {'extracted':>11} {'hand':>11} {'ratio':>7}")
     print(f"  {'held, plus input uA':<28} {held['plus']:>11.6f}")
     print(f"  {'held, minus input uA':<28} {held['minus']:>11.6f}")
-    print(f"  {'offset nA':<28} {result['offset_na']:>11.3f} {hand['offset_na']:>11.3f} {result['offset_ratio']:>7.3f}")
+    print(f"  {'offset nA':<28} {result['offset_na']:>11.3f} {hand['offset_na']:>11.3f} {shown(result['offset_ratio'])}")
     print(f"  {'  of which drain step':<28} {'':>11} {hand['offset_step_na']:>11.3f}")
     print(f"  {'hold error %':<28} {total * 100:>11.4f}")
     print(f"  {'conductance part %':<28} {conductance * 100:>11.4f} {hand['conductance'] * 100:>11.4f}"
-          f" {result['conductance_ratio']:>7.3f}")
+          f" {shown(result['conductance_ratio'])}")
     print(f"  {'  of which output conductance':<28} {'':>11} {hand['output_conductance'] * 100:>11.4f}")
     print(f"  {'injection part %':<28} {injection * 100:>11.4f} {hand['injection'] * 100:>11.4f}"
-          f" {result['injection_ratio']:>7.3f}")
+          f" {shown(result['injection_ratio'])}")
 
-    # Write the figures only when they agree with the hand values
-    check_agreement(result)
+    # Write the figures only when they agree with the hand values or the disagreement is a listed miss
+    failures = apply_misses({MISS: agreement_failures(result)}, [MISS], listed_misses(PENDING))
+    if failures:
+        raise HoldError("; ".join(failures))
     target.write_text(json.dumps(result, indent=2) + "\n")
     print(f"hold: wrote {target}")
     return result
@@ -353,7 +374,7 @@ def main(argv=None):
         return 2
     try:
         characterise_hold(*arguments)
-    except (HoldError, SimulationError, SizingError, SpecError, CornerError) as error:
+    except (HoldError, BenchError, SimulationError, SizingError, SpecError, CornerError) as error:
         print(f"hold: {error}", file=sys.stderr)
         return 1
     return 0

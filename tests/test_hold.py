@@ -7,9 +7,12 @@ from pathlib import Path
 import pytest
 
 import dibtap.hold
+from dibtap.benches import PENDING, listed_misses
 from dibtap.hold import (
+    MISS,
     RATIOS,
     HoldError,
+    agreement_failures,
     cascode_output_conductance,
     characterise_hold,
     check_agreement,
@@ -171,6 +174,15 @@ def test_missing_ratio_fails(name):
         check_agreement(figures)
 
 
+def test_every_failing_ratio_is_reported():
+    print("checking figures with a conductance ratio of 1.65 and no injection ratio")
+    failures = agreement_failures(dict(in_band(), conductance_ratio=1.65, injection_ratio=None))
+    assert len(failures) == 2
+    assert failures[0].startswith("the conductance ratio is 1.650")
+    assert failures[1].startswith("no usable injection ratio")
+    assert agreement_failures(in_band()) == []
+
+
 def test_ratio_outside_the_band_stops_the_command(monkeypatch, capsys):
     print("running the command on figures whose offset ratio is 1.5")
 
@@ -235,9 +247,14 @@ def test_extracted_hold_error_agrees_with_the_hand_value(tmp_path):
         shutil.copy(BUILD / folder / "sitap_group.spice", tmp_path / folder)
     result = characterise_hold(SPEC, SIZING, tmp_path)
     print(f"  held {result['held_ua']['plus']:.6f} and {result['held_ua']['minus']:.6f} uA at {result['quiescent_v']:.4f} V")
-    print(f"  conductance ratio {result['conductance_ratio']:.3f}, injection ratio {result['injection_ratio']:.3f},"
-          f" offset ratio {result['offset_ratio']:.3f}")
-    check_agreement(result)
+    print(f"  conductance ratio {result['conductance_ratio']}, injection ratio {result['injection_ratio']},"
+          f" offset ratio {result['offset_ratio']}")
+
+    # A listed miss must still miss
+    if MISS in listed_misses(PENDING):
+        assert agreement_failures(result)
+    else:
+        check_agreement(result)
 
     # Check that the bench held the drain at its own zero-input voltage
     deck = (tmp_path / "hold" / "extracted" / "group_hold.sp").read_text()

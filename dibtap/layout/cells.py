@@ -33,7 +33,8 @@ def group_plan(sizing):
     )
     ports = ["in", "out", "dump", "gn", "gp", "vcn", "vcp", "to_in", "to_out", "to_dump", "vmem", "vss"]
     return CellPlan(
-        "sitap_group", [n_row, p_row], ports, clock_nets=("to_in", "to_out", "to_dump"), shield_net="vss"
+        "sitap_group", [n_row, p_row], ports, clock_nets=("to_in", "to_out", "to_dump"), shield_net="vss",
+        gate_nets=("gn", "gp"),
     )
 
 

@@ -20,6 +20,10 @@ VIA_PAD = 0.32
 CONTACT_SIZE = 0.17
 CONTACT_PAD = 0.29
 CLEARANCE = 0.14
+# A second shield track in one channel is a track of its own, named after the shield net
+EXTRA_SHIELD = "#2"
+# Shortest first-metal piece laid on a shield track, which must hold its via
+SHIELD_PIECE = 1.0
 
 
 def snap(value):
@@ -80,6 +84,12 @@ class CellPlan:
     outline: Box = None
     clock_nets: tuple = ()
     shield_net: str = None
+    gate_nets: tuple = ()
+
+
+def net_of(track):
+    """The net that a track carries."""
+    return track.split("#")[0]
 
 
 def kinds_of(plan):
@@ -133,6 +143,110 @@ def shield_clocks(plan, order, stubs):
     return clocks + shield + rest if sides == {False} else rest + shield + clocks
 
 
+def shield_gates(plan, order, row_below, row_above):
+    """Put shield tracks on both sides of each memory gate track, and between the other tracks and a row of memory gates.
+
+    Below the lowest row the gate tracks lie next to that row, whose ring
+    must be on the shield net, and the other tracks and the clocks lie
+    further out. Above the top row they lie at the outer edge between two
+    shields. Between rows, a shield track lies next to each row that holds a
+    memory gate, so the poly of those gates never sees a drain or bus track.
+    """
+    if not plan.gate_nets:
+        return order
+    shield, extra = plan.shield_net, plan.shield_net + EXTRA_SHIELD
+    gates = [net for net in order if net in plan.gate_nets]
+    rest = [net for net in order if net not in plan.gate_nets and net != shield]
+    if gates and row_below is None:
+        if row_above.ring_net != shield:
+            raise LayoutError(f"{plan.name}: gate tracks {', '.join(gates)} lie next to a ring that is not on {shield}")
+        clocks = [net for net in rest if net in plan.clock_nets]
+        others = [net for net in rest if net not in plan.clock_nets]
+        return clocks + [shield] + (others + [extra] if others else []) + gates
+    if gates and row_above is None:
+        if any(net in plan.clock_nets for net in rest):
+            raise LayoutError(f"{plan.name}: gate tracks {', '.join(gates)} share the top channel with clock tracks")
+        return rest + [shield] + gates + [extra]
+    if gates:
+        raise LayoutError(f"{plan.name}: gate tracks {', '.join(gates)} lie between two rows")
+
+    def holds_gates(row):
+        return row is not None and any(device.gate in plan.gate_nets for device in row.devices)
+
+    lower = [shield] if holds_gates(row_below) or shield in order else []
+    upper = [extra if lower else shield] if holds_gates(row_above) else []
+    return lower + rest + upper
+
+
+def strap_stubs(plan, channels, ring):
+    """Tie every shield track above the first row to that row's ring with one strap at its right end."""
+    if not plan.gate_nets:
+        return []
+    if plan.rows[0].ring_net != plan.shield_net:
+        raise LayoutError(f"{plan.name}: the first row's ring is not on {plan.shield_net}, so no strap can tie the shields")
+    x = snap(ring.right - RING_TIE_OFFSET)
+    return [Stub(net, index, x, 0.0, True, 0, tie=True) for index, nets in enumerate(channels) if index > 0
+            for net in nets if net_of(net) == plan.shield_net]
+
+
+def check_gate_tracks(plan, stubs, track_y, extents):
+    """Fail when a memory gate track has a neighbour or a crossing that is not the shield net or its own."""
+    for index, nets in enumerate(channels_of(track_y)):
+        for position, net in enumerate(nets):
+            if net not in plan.gate_nets:
+                continue
+            for neighbour in nets[max(0, position - 1):position + 2]:
+                if neighbour != net and net_of(neighbour) != plan.shield_net:
+                    raise LayoutError(f"{plan.name}: gate track {net} lies beside {neighbour}")
+            low, high = extents[index, net]
+            for stub in stubs:
+                span = sorted((stub.start, stub.track_y))
+                crosses = low - VIA_PAD <= stub.x <= high + VIA_PAD and span[0] < track_y[index, net] < span[1]
+                if crosses and stub.net != net and net_of(stub.net) != plan.shield_net:
+                    raise LayoutError(f"{plan.name}: the stub of {stub.net} crosses gate track {net}")
+
+
+def shield_pieces(plan, stubs, track_y, extents):
+    """First metal laid on every shield track between the stubs of other nets, each piece with a via to its track.
+
+    Second metal alone leaves the fringe from a clock or drain track to a
+    memory gate's poly nearly unshielded in the extraction, and first metal
+    on the same track removes it.
+    """
+    if not plan.gate_nets:
+        return []
+    shapes = []
+    reach = TRACK_WIDTH / 2 + CLEARANCE
+    for (channel, net), y in track_y.items():
+        if net_of(net) != plan.shield_net:
+            continue
+        blocked = []
+        for stub in stubs:
+            low, high = sorted((stub.start, stub.track_y))
+            if net_of(stub.net) != plan.shield_net and low - VIA_PAD / 2 < y + reach and high + VIA_PAD / 2 > y - reach:
+                half = max(stub.width, VIA_PAD) / 2 + CLEARANCE
+                blocked.append((stub.x - half, stub.x + half))
+        start, end = extents[channel, net]
+        for left, right in sorted(blocked) + [(end, end)]:
+            if right <= start:
+                continue
+            if min(left, end) - start >= SHIELD_PIECE:
+                piece = Box(snap(start), snap(y - TRACK_WIDTH / 2), snap(min(left, end)), snap(y + TRACK_WIDTH / 2))
+                middle, via = snap(piece.centre_x), VIA_SIZE / 2
+                shapes.append(("metal1", piece))
+                shapes.append(("via1", Box(middle - via, y - via, middle + via, y + via)))
+            start = max(start, right)
+    return shapes
+
+
+def channels_of(track_y):
+    """Tracks of each channel from the bottom."""
+    channels = defaultdict(list)
+    for (index, net), y in sorted(track_y.items(), key=lambda item: (item[0][0], item[1])):
+        channels[index].append(net)
+    return [channels[index] for index in range(max(channels) + 1)] if channels else []
+
+
 def place(plan, prototypes):
     """Place devices and rings, route every net on first and second metal."""
     rows = plan.rows
@@ -179,7 +293,17 @@ def place(plan, prototypes):
     for index in range(len(rows) + 1):
         members = [stub for stub in stubs if stub.channel == index]
         nets = list(dict.fromkeys(stub.net for stub in members))
-        channels.append(shield_clocks(plan, order_tracks(nets, members), members))
+        order = shield_clocks(plan, order_tracks(nets, members), members)
+        below = rows[index - 1] if index > 0 else None
+        above = rows[index] if index < len(rows) else None
+        channels.append(shield_gates(plan, order, below, above))
+
+    # Tie the added shields: below the first row from its ring, above it through one strap
+    for index, nets in enumerate(channels):
+        if index == 0 and plan.shield_net + EXTRA_SHIELD in nets:
+            stubs.append(Stub(plan.shield_net + EXTRA_SHIELD, 0, RING_TIE_OFFSET, 0.0, False, 0, tie=True))
+    straps = strap_stubs(plan, channels, ring_boxes[0])
+    stubs += straps
 
     # Stack channels and rows from the bottom
     y = 0.0
@@ -208,7 +332,7 @@ def place(plan, prototypes):
         box = ring_boxes[index].moved(0, row_offsets[index])
         plan.rings.append((row, Box(*(snap(v) for v in (box.left, box.bottom, box.right, box.top)))))
 
-    shielded = {index for index, nets in enumerate(channels) if set(nets) & set(plan.clock_nets)}
+    shielded = {index for index, nets in enumerate(channels) if set(nets) & set(plan.clock_nets) or plan.gate_nets}
 
     # Draw stubs, ring ties and vias
     shapes = plan.shapes
@@ -230,18 +354,32 @@ def place(plan, prototypes):
         shapes.append(("via1", Box(stub.x - via, stub.track_y - via, stub.x + via, stub.track_y + via)))
 
     # Draw tracks and port labels, ports from the left edge and shields across the cell
+    extents = {}
     for (channel, net), y_track in track_y.items():
         xs = [stub.x for stub in stubs if stub.channel == channel and stub.net == net]
         start, end = min(xs) - VIA_PAD / 2, max(xs) + VIA_PAD / 2
         if net in plan.ports:
             start = left
-        if net == plan.shield_net and channel in shielded:
+        if net_of(net) == plan.shield_net and channel in shielded:
             start, end = left, width
+        extents[channel, net] = (start, end)
         half = TRACK_WIDTH / 2
         track = Box(snap(start), snap(y_track - half), snap(end), snap(y_track + half))
         shapes.append(("metal2", track))
         if net in plan.ports and not any(label[0] == net for label in plan.labels):
             plan.labels.append((net, Box(track.left, track.bottom, snap(track.left + TRACK_WIDTH), track.top)))
+
+    # The strap runs on first metal past every row above the first, so no other net's stub may come near it
+    for strap in straps:
+        for stub in stubs:
+            reach = max(stub.width, VIA_PAD) / 2 + VIA_PAD / 2 + CLEARANCE
+            if net_of(stub.net) != plan.shield_net and abs(stub.x - strap.x) < reach:
+                raise LayoutError(f"{plan.name}: the stub of {stub.net} at x = {stub.x} um meets the shield strap")
+        for row, ring in plan.rings[1:]:
+            if ring.right + CLEARANCE + STUB_WIDTH / 2 > stub.x:
+                raise LayoutError(f"{plan.name}: a ring reaches the shield strap at x = {stub.x} um")
+    check_gate_tracks(plan, stubs, track_y, extents)
+    shapes += shield_pieces(plan, stubs, track_y, extents)
 
     missing = [port for port in plan.ports if not any(label[0] == port for label in plan.labels)]
     if missing:
