@@ -24,6 +24,8 @@ UNIT = "sitap_group"
 DRAWN_UNIT = "sitap_group_drawn"
 GATES = ("gn", "gp")
 VARIANTS = ("schematic", "drawn")
+# The twocell deck measures these and nothing else
+SAVED = ("i(vsensep)", "i(vsensen)", "v(inp)", "v(inn)")
 SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
 
 
@@ -74,6 +76,23 @@ def drawn_deck(deck, half_path, unit_path):
     index = places[0]
     lines[index:index + 1] = [f'.include "{Path(unit_path).resolve().as_posix()}"',
                               f'.include "{Path(half_path).resolve().as_posix()}"']
+    return "\n".join(lines) + "\n"
+
+
+def lean_deck(deck, saved=SAVED):
+    """The bench saving only the vectors it measures.
+
+    A twocell run that keeps every node takes about 1.8 GB, and on a shared
+    machine two of them at once were stopped by the out-of-memory killer.
+    """
+    lines = deck.splitlines()
+    places = [index for index, line in enumerate(lines) if re.match(r"^\s*tran\s", line)]
+    if len(places) != 1:
+        raise DrawnUnitError(f"the {BENCH} deck has {len(places)} tran lines, not one")
+    missing = [vector for vector in saved if vector not in deck.replace(lines[places[0]], "")]
+    if missing:
+        raise DrawnUnitError(f"the {BENCH} deck does not measure {', '.join(missing)}")
+    lines.insert(places[0], "save " + " ".join(saved))
     return "\n".join(lines) + "\n"
 
 
@@ -148,7 +167,7 @@ def run_corners(spec_path, sizing_path, build, say=print):
     unit_path.write_text(drawn_unit(extracted, paths["schematic unit"].read_text()))
     half_path.write_text(drawn_half(paths["half"].read_text(), sizing["units"]))
     deck = paths["bench"].read_text()
-    decks = {"schematic": deck, "drawn": drawn_deck(deck, half_path, unit_path)}
+    decks = {"schematic": lean_deck(deck), "drawn": lean_deck(drawn_deck(deck, half_path, unit_path))}
     couplings = gate_couplings(wiring_capacitance(extracted))
     limit = row_limit()
 

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from dibtap.drawn_unit import (DrawnUnitError, drawn_deck, drawn_half, drawn_unit, gate_couplings, judge, main,
+from dibtap.drawn_unit import (DrawnUnitError, drawn_deck, drawn_half, drawn_unit, gate_couplings, judge, lean_deck, main,
                                row_limit)
 from dibtap.hold import HoldError, wiring_capacitance
 
@@ -166,3 +166,29 @@ def test_missing_files_fail(tmp_path, capsys):
 def test_wrong_argument_count_fails():
     print("running the drawn unit with two arguments")
     assert main(["spec/tap.toml", "build"]) == 2
+
+
+CONTROL = """.control
+tran 0.05n 400n 0 2n
+meas tran outp_a avg i(vsensep) from=380n to=400n
+meas tran outn_a avg i(vsensen) from=380n to=400n
+meas tran inp_low min v(inp) from=13n
+meas tran inn_low min v(inn) from=13n
+.endc
+"""
+
+
+def test_lean_deck_saves_only_what_it_measures():
+    print("adding a save line before the transient of a twocell control block")
+    lines = lean_deck(DECK.replace(".end\n", CONTROL + ".end\n")).splitlines()
+    index = lines.index("save i(vsensep) i(vsensen) v(inp) v(inn)")
+    assert lines[index + 1].startswith("tran ")
+
+
+@pytest.mark.parametrize("control, message", [("", "0 tran lines"), (CONTROL.replace("i(vsensen)", "i(vnokit)"),
+                                                                      "does not measure i\\(vsensen\\)")],
+                         ids=["no transient", "other measurement"])
+def test_deck_that_lean_deck_cannot_read_fails(control, message):
+    print("adding a save line to a deck with", message)
+    with pytest.raises(DrawnUnitError, match=message):
+        lean_deck(DECK.replace(".end\n", control + ".end\n"))
