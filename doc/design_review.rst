@@ -315,6 +315,44 @@ Third review
      - Failing case
      - Fix
      - Covered by
+   * - E1
+     - blocker
+     - With the extracted `sitap_group` in every unit of both halves, the
+       review read a two-transfer error of -1.34 % at tt and -1.55 % at
+       ff_cold against -0.14 % and -0.87 % on the schematic. The project's
+       run misses the 1 % row at all 7 corners, from -1.28 % (ss_cold) to
+       -2.38 % (ff_hot), while the schematic reads -0.87 % to +0.53 %
+       (``make drawn-unit`` at commit 6539a85). Each unit coupled 11.35 aF
+       from its drain, 5.51 aF from `to_in`, 1.1 to 2.2 aF from `to_dump`,
+       `to_out`, `in` and `out`, and 4.37 aF from `memp` to `gn`, and 1.6 aF
+       from `dump` and 1.24 aF from `out` to `gp`.
+     - `gn` and `gp` run between two `vss` tracks, next to the N row's
+       `vss` ring and at the top edge of the cell. The channel between the
+       rows has a `vss` track next to each row, and every shield track
+       carries `met1` with vias between the stubs of other nets, because
+       `met2` alone left the fringe to the gate poly. The cell grows from
+       398.6 to 448.3 um2. The couplings left on `gn` are `vss`, `memn`
+       43.1 aF, `vcn` 40.9 aF and the drain 1.08 aF, and on `gp` `vss`,
+       `vmem`, `memp` 107 aF and `vcp` 40.5 aF (``signoff extract`` at
+       commit 3602e65). A 2 um cascode was studied and not made (Dibtap,
+       section "Cascode gain").
+     - ``make drawn-unit`` runs `twocell` with the extracted unit at the 7
+       corners beside the schematic. After the shield it reads -0.354 %
+       (tt), -0.270 % (tt_cold), -0.245 % (ss_cold) and -0.315 %
+       (ff_cold), within the row, and -1.688 % (tt_hot), -1.321 % (ss_hot)
+       and -2.092 % (ff_hot), outside it (``python -m dibtap.drawn_unit
+       spec/tap.toml build/sizing/tap.json build``, the last step of
+       ``make drawn-unit``, at commit 9efb132). The hot corners are listed
+       as ``dibtap:miss:extracted_unit``. At tt_hot, the same run with the
+       capacitance from the drain switch lines to `vcn` removed (80 aF a
+       unit) reads -0.62 %, with no wiring capacitance -0.08 %, and with
+       only the capacitance to `vss` and `vmem` -0.46 %, so the kick of
+       `to_in` on the shared `vcn` now sets most of the miss, and the
+       wiring's own gate capacitance the rest (copies of the tt_hot deck
+       with the shielded unit of commit 3602e65, run once and not kept).
+       DRC, LVS and extraction of `sitap_group` pass (``signoff run
+       signoff/sitap.toml --only drc,lvs,pex`` at commit 9efb132). ``tests/test_drawn_unit.py`` and the gate track
+       tests of ``tests/test_layout.py``.
    * - E6
      - major
      - The P half-width fault was planted in the sizing, whose own checks

@@ -92,6 +92,7 @@ The first target makes a virtual environment in `.venv` from `requirements.txt` 
 | `benches` | writes the benches, then runs the DC check of J_AB at every corner, the long hold at tt, ss_cold and ff_hot, `settle` at tt with a normal and a doubled phase 1, and `noise` and the static noise check at tt | `build/benches/*.sp`, `build/core/report.json` |
 | `layout` | writes Magic Tcl that draws every device with the kit's generators, places the rows in guard rings and routes them, and prints each cell's area as the bounding box of its GDS, which is the figure `signoff` reports | `build/gds/*.gds` |
 | `hold` | extracts `sitap_group` with `signoff extract` and runs its hold bench at the nominal corner | `build/extracted/sitap_group.spice`, `build/hold/sitap_group.json` |
+| `drawn-unit` | extracts `sitap_group` and runs `twocell` at every corner with the extracted unit in every unit of both halves, beside the schematic tap, outside `make tap` | `build/drawn_unit/report.json` |
 
 A bad specification stops the sizing with one line that names the problem. The sizing works in a scratch folder and copies its tables and `tap.json` into `build/` only when every step has passed, so a failed run writes nothing and never replaces a good sizing.
 
@@ -151,6 +152,22 @@ The error parts are those of two transfers, differential. The sizing flags ff_ho
 
 G_m, the quiescent current and the conductance part agree at every corner. The worst ratio is 1.162 (the conductance part at tt_hot). The injection part misses at every corner, with ratios from -1.40 to 6.02. The relation holds each memory's g_m constant and sends one share of the switch's charge to both gates. A charge accounting of the tt deck, made once and not kept, put 0.71 to 1.04 of the switch's channel charge on the gates and found that the class-AB g_m swing on the common pedestal adds about -0.6 % of two transfers. At the hot corners the simulated injection part is 1.1 to 1.3 %, five times the prediction.
 
+### Cascode gain
+
+Both terms of the conductance error are divided by the cascode's gain, so a longer cascode lowers the error that the gate switch must cancel. The relations were run with both cascodes 2 um long instead of 1 um, on two copies of `spec/tap.toml` (`python -m dibtap.sizing SPEC BUILD` at commit 3602e65, into folders outside the project): one with the memory length free, one with it held at 4.5 um.
+
+| Figure | Cascodes at 1 um, as sized | Cascodes at 2 um, memory free | Cascodes at 2 um, memory at 4.5 um |
+|---|---|---|---|
+| cascode widths N / P | 0.42 / 1.19 um | 0.74 / 2.02 um | 0.74 / 2.02 um |
+| memory length | 4.5 um | 4.0 um | 4.5 um |
+| conductance error of one transfer at tt | -0.165 % | -0.075 % | -0.071 % |
+| gate switch width that cancels it | 3.02 um, drawn at the 2 um cap | 1.14 um | 1.30 um |
+| least predicted `vcn` margin | 64 mV | 47 mV | 43 mV |
+| SNR at tt from the relations | 64.2 dB | 62.8 dB | |
+| outcome | | sized | the sizing stops, because the N cascode's Vds falls to 0.098 V in one state, below its characterised 0.1 V |
+
+The longer cascode more than doubles the gain, and the gate switch shrinks with the error it cancels. Its area takes the planning model to 10,469 um2 even at the shortest memory, so the sizing keeps 4.0 um, which costs 1.4 dB of SNR while the `noise` bench has 0.55 dB to spare at ff_cold. `make cascodes` and `make predict` on that sizing (same commit) keep every device saturated at the 7 corners, with the least cascode margin 40 mV (ff_cold) against 58 mV, and the least memory margin 33 mV (ff_hot) against 36 mV. The conductance part of two transfers falls to -0.18 to -0.51 % from -0.22 to -0.95 % ("Predicted and simulated figures of sitap_group and sitap_gsw", at commit 3756b84), most of it at the hot corners. At ff_cold, where the schematic tap has the least margin, the sum of both parts stays at -0.57 % because the injection part there is negative. The sizing is therefore not changed.
+
 ### Bias
 
 `vmem` is set by a replica of `replica_units` unit pairs at the array's current density, so it is the sum of the N and P gate voltages at the unit current. The cascode gates come from diode-connected stacks. `vcn` is taken from 24 N memory units under one N cascode unit at 0.161 uA, referred to ground, and the stack is drawn four times over at that current density (96 under 4 at 0.645 uA) so that `vcn` recovers from the drain switch edges within the settling time. `vcp` is taken from one P memory unit, diode-connected from `vmem`, at 2.58 uA. The sizing chooses these stacks from a grid of unit counts and currents. It predicts, at each corner of the specification, the window of gate voltages in which the memory and the cascode of each side stay saturated in all five states: sampling at minus, zero and plus m, and holding each sign with the drain at the other sign's input voltage. It then keeps the stack that sits deepest inside every window, and never closer than `bias_headroom_v` (0.25 V) to the rail that its own current source needs. The two stacks above are the ones that `make tap` at commit 3756b84 chose.
@@ -190,7 +207,44 @@ Results of `make tap` at commit 3756b84, at tt, 27 C, with the drain held at 1.0
 | conductance part | -0.137 % | -0.118 % | 1.16 |
 | injection part | -0.255 % | -0.270 % | 0.95 |
 
-The conductance part is mostly the drain step reaching the N gate through wiring. The output conductance of the cascoded stack alone gives -0.010 %. The offset is the kick of the falling `to_in` and rising `to_dump` tracks on the N gate. `python -m dibtap.hold` fails if any ratio leaves 0.7 to 1.4.
+The conductance part is mostly the drain step reaching the N gate through wiring. The output conductance of the cascoded stack alone gives -0.010 %. The offset is the kick of the falling `to_in` and rising `to_dump` tracks on the N gate. `python -m dibtap.hold` fails if any ratio leaves 0.7 to 1.4, unless the disagreement is listed as `dibtap:miss:hold_agreement` in `signoff/pending`.
+
+With the gate tracks shielded (`python -m dibtap.hold spec/tap.toml build/sizing/tap.json build` at commit 3602e65), the hold error at tt is -0.061 %, all of it the conductance part. The extraction leaves no capacitance from a phase track to either gate, so the injection part and the offset are zero in the bench and in the hand values and have no ratio. The conductance part is 1.65 times its hand value of -0.037 %, of which the output conductance gives -0.010 %. The hand values miss about 0.024 %, which was a fifth of the part before the shield and is now most of it. Both disagreements are listed misses.
+
+## Drawn unit
+
+`make drawn-unit` extracts `sitap_group`, puts the extracted unit in every unit of both halves of the `twocell` bench, and runs it at the 7 corners beside the schematic tap. The bias replica and the dump replica keep the schematic unit. Both decks save only the vectors that the bench measures. The command fails when the drawn tap leaves the transmission error row at any corner, unless `dibtap:miss:extracted_unit` is listed in `signoff/pending`. It runs outside `make tap`, because its 14 runs take about 35 minutes of CPU.
+
+Two-transfer error in %, before the gate shield (`make drawn-unit` at commit 6539a85) and after it (`python -m dibtap.drawn_unit spec/tap.toml build/sizing/tap.json build`, its last step, at commit 9efb132):
+
+| Corner | Schematic | Drawn, before | Drawn, after |
+|---|---|---|---|
+| tt | -0.140 | -1.312 | -0.354 |
+| tt_cold | -0.457 | -1.397 | -0.270 |
+| tt_hot | +0.322 | -2.044 | -1.688 |
+| ss_cold | -0.095 | -1.282 | -0.245 |
+| ss_hot | +0.530 | -1.707 | -1.321 |
+| ff_cold | -0.871 | -1.525 | -0.315 |
+| ff_hot | +0.211 | -2.376 | -2.092 |
+
+Capacitance of one unit from the memory gates to every other net, in aF, from the extracted netlist at the same commits (the shielded layout is that of commit 3602e65):
+
+| Net | `gn` before | `gn` after | `gp` before | `gp` after |
+|---|---|---|---|---|
+| `vss` | 2264.2 | 2408.2 | 840.4 | 1936.8 |
+| `vmem` | | | 1599.3 | 1489.5 |
+| `vcn`, `vcp` | 444.2 | 40.9 | 238.9 | 40.5 |
+| `memn`, `memp` (own memory drain) | 43.1 | 43.1 | 108.6 | 107.0 |
+| drain | 11.35 | 1.08 | | |
+| `to_in` | 5.51 | | | |
+| `memp` | 4.37 | | | |
+| `to_dump` | 2.20 | | | |
+| `to_out` | 1.46 | | | |
+| `in` | 1.38 | | | |
+| `out` | 1.08 | | 1.24 | |
+| `dump` | | | 1.60 | |
+
+The shield brings the cold corners and tt within the row, and the hot corners remain outside it. Copies of the tt_hot deck with parts of the shielded unit's wiring removed, run once and not kept, locate the rest: without the capacitance from the drain switch lines to `vcn` (80 aF a unit) the error is -0.62 %, with only the capacitance to `vss` and `vmem` -0.46 %, and without any wiring capacitance -0.08 %. Most of the miss is therefore the kick of `to_in` on the shared `vcn`, and most of the rest is the wiring's own capacitance on the memory gates, about 2.4 fF on `gn` and 3.4 fF on `gp` a unit, which the gate switch's charge balance does not count.
 
 ## Analog core and benches
 
@@ -278,6 +332,8 @@ A memory samples and replays through the same devices, so most of the imbalance 
 ## Layout
 
 Each cell is a stack of rows. A row of N devices sits in a P+ ring tied to `vss`, a row of P devices in an N+ ring and n-well tied to `vmem`. Device terminals leave each row on one side and gates on the other, into routing channels of horizontal `met2` tracks joined to `met1` stubs. Where the drain switch gates share a channel with the memory gates, the phase tracks are placed behind a `vss` shield track, on the side away from the row, so only the switch gate stubs cross the shield. Every port is labelled on `met2` at the left edge of the cell.
+
+In `sitap_group` the memory gate tracks `gn` and `gp` run only beside `vss`. Under the N row, `gn` lies next to the row's `vss` ring with a second `vss` track below it, then `vcn`, the shield and the phase tracks. Over the P row, `gp` lies between two `vss` tracks at the top of the cell. The channel between the rows has a `vss` track next to each row, so no drain or bus track faces a memory gate. Every shield track also carries `met1` wherever no stub of another net crosses it, with a via in each piece, because `met2` alone left the fringe from the phase and drain tracks to the gate poly in Magic's extraction. The shields above the N row reach its ring through one `met1` strap at the right edge of the cell. `dibtap.layout` stops if a gate track has a neighbour other than `vss` or a stub of another net crosses it.
 
 ## Continuous integration
 
