@@ -11,7 +11,7 @@ CELLS := sitap_group sitap_gsw sitap_half sitap_dump sitap_cross sitap_keep sita
 SIZING_SOURCES := $(wildcard dibtap/sizing/*.py dibtap/equations/*.py) dibtap/devices.py dibtap/sim.py dibtap/spec.py \
 	dibtap/corners.py dibtap/phases.py dibtap/sizing_file.py dibtap/render.py $(CELLS:%=templates/cells/%.spice.j2)
 
-.PHONY: tap setup sizing netlists decks cascodes predict bias clock logic benches code-forms bench-cpu settings-study breakdown layout hold test signoff check clean
+.PHONY: tap setup sizing netlists decks cascodes predict bias clock logic benches code-forms bench-cpu settings-study breakdown layout hold drawn-unit test signoff check clean
 
 tap: cascodes predict bias clock logic benches hold
 
@@ -86,6 +86,11 @@ layout: netlists | setup
 hold: layout
 	signoff extract signoff/sitap.toml sitap_group
 	$(RUN) -m dibtap.hold $(SPEC) $(SIZING) $(BUILD)
+
+# Run the delay line with the extracted memory group in every unit of both halves, outside CI
+drawn-unit: decks layout
+	signoff extract signoff/sitap.toml sitap_group
+	$(RUN) -m dibtap.drawn_unit $(SPEC) $(SIZING) $(BUILD)
 
 # Run the tests and the sign-off
 test: tap
