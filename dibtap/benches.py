@@ -32,7 +32,7 @@ FIGURES = {
     "supply": ("iq_ua", "ipd_na", "ipd_stopped_na", "ipd_running_na"),
     "single": ("gain_plus", "gain_minus"),
     "bus": ("share", "holding_change_pct"),
-    "core_dc": ("half_a_ua", "half_b_ua"),
+    "core_dc": ("half_a_ua", "half_b_ua", "input_v", "keeper_v", "keeper_ua"),
     "hold8": ("held_change_pct", "inp_low", "inp_high", "inn_low", "inn_high"),
     "twocell_skew_high": ("error_pct",),
     "twocell_skew_low": ("error_pct",),
@@ -104,6 +104,10 @@ STATIC_RELTOL = "1e-3"
 CONFIGURATION = ROOT / "signoff" / "sitap.toml"
 PENDING = ROOT / "signoff" / "pending"
 QUIESCENT_TOLERANCE = 0.10
+# The keeper's reference must lie closer to the sampling input's voltage than the signal's own swing at
+# m = 0.5 (about 0.15 V), and draw under 5 % of a tap's quiescent current
+KEEPER_OFFSET_V = 0.10
+KEEPER_CURRENT_UA = 3.0
 # A long hold may cost no more than the transmission error allows two transfers
 HOLD_LIMIT_PCT = 1.0
 
@@ -227,7 +231,8 @@ def bus_values(spec, sizing, sizing_path):
 def core_dc_values(spec, sizing, sizing_path):
     """Every unit of both halves of the core, for the sum of their N memory currents."""
     units = [f"xg{bit}_{unit}" for bit, group in enumerate(sizing["groups"]) for unit in range(group)]
-    return dict(common_values(spec, sizing, sizing_path), units=units, model_n=sizing["devices"]["memory_n"]["model"])
+    return dict(common_values(spec, sizing, sizing_path), units=units, model_n=sizing["devices"]["memory_n"]["model"],
+                bus_taps=sizing["bus_taps"])
 
 
 def hold8_values(spec, sizing, sizing_path):
@@ -487,6 +492,18 @@ def check_quiescent(values, j_ab_ua, corner, tolerance=QUIESCENT_TOLERANCE):
     return failures
 
 
+def check_keeper(values, corner, offset_v=KEEPER_OFFSET_V, current_ua=KEEPER_CURRENT_UA):
+    """Failures of a corner whose keeper holds the bus away from the sampling input's voltage or draws too much."""
+    failures = []
+    offset = values["keeper_v"] - values["input_v"]
+    if not abs(offset) <= offset_v:
+        failures.append(f"core_dc at {corner}: the keeper holds the bus at {values['keeper_v']:.4f} V, {offset:+.4f} V from"
+                        f" the sampling input (limit {offset_v} V)")
+    if not 0 < values["keeper_ua"] <= current_ua:
+        failures.append(f"core_dc at {corner}: the keeper draws {values['keeper_ua']:.3f} uA (limit {current_ua} uA)")
+    return failures
+
+
 def check_hold(values, supply_v, corner, limit_pct=HOLD_LIMIT_PCT):
     """Failures of a long hold whose held output moved or whose input left the rails."""
     failures = []
@@ -723,6 +740,7 @@ def run_checks(spec_path, sizing_path, build, say=print, misses=frozenset()):
     for (name, corner), (values, cpu) in zip(jobs, results):
         if name == "core_dc":
             failures += check_quiescent(values, sizing["bias"]["j_ab_ua"], corner.name)
+            failures += check_keeper(values, corner.name)
         elif name == "hold8":
             failures += check_hold(values, corner.supply_v, corner.name)
         report.setdefault(name, {})[corner.name] = dict(values, cpu_s=round(cpu, 2))

@@ -35,6 +35,8 @@ GATES = {
     "branch_pass": (0.42, 0.5, 1.68, 0.5),
     "switch_driver": (0.46, 1.06, 1.1, 1.06),
     "dummy_driver": (0.42, 1.17, 1.15, 1.38),
+    "samp_first": (0.42, 0.5, 0.84, 0.5),
+    "samp_driver": (4.0, 0.5, 8.0, 0.5),
 }
 
 # Delay line segments at tt, against the phase lines' 1, 2 and 1 ns. The first
@@ -42,8 +44,19 @@ GATES = {
 # needs its 0.7 ns. The stage delay below is that of a stage that also drives
 # an output gate, and most stages of the second segment drive only the next
 # stage, so it asks for 0.2 ns more to end p2 near 3.5 ns after the edge.
-SEGMENTS_NS = {"sample_end": 1.2, "output_end": 2.2, "late": START_NS - OUTPUT_END_NS}
+SEGMENTS_NS = {"sample_end": 4.5, "output_end": 2.2, "late": START_NS - OUTPUT_END_NS}
 DELAY_STAGE = {"n_um": 0.42, "p_um": 1.26, "fixed_ns": 0.17, "ns_per_um2": 0.148, "max_l_um": 2.0, "min_l_um": 0.5}
+
+# samp runs to the keeper of the FIR's input bus across all nine taps. The wire is met2 of the least
+# width over met1 with a neighbour at the least spacing on each side, from the kit's Magic extraction
+# rules (18.7 aF/um to met1 below, 134 aF/um of fringe, 100 aF/um to the neighbours, 125 mohm/sq),
+# across nine taps of at most 200 um each along the bus. The keeper is the FIR's, a NOR of nine
+# inputs whose slowest input is the one nearest vdd.
+FIR_TAPS = 9
+TAP_PITCH_UM = 200.0
+WIRE = {"width_um": 0.14, "af_per_um": 18.7 + 134.0 + 100.0, "ohm_per_square": 0.125}
+SAMP_WIRE = {"ff": round(FIR_TAPS * TAP_PITCH_UM * WIRE["af_per_um"] * 1e-3, 1),
+             "ohm": round(FIR_TAPS * TAP_PITCH_UM / WIRE["width_um"] * WIRE["ohm_per_square"], 1), "segments": 3}
 
 # Testbench loads. start clocks the sel and code flip-flops, and the gate
 # switches and dummies of both halves have their channels at the memory gates'
@@ -56,6 +69,9 @@ LOAD = {
     "switches": 4,
     "switch": {"model": N_MODEL, "w_um": 2.0, "l_um": 0.5},
     "dummy": {"model": N_MODEL, "w_um": 1.0, "l_um": 0.5},
+    "samp_wire": SAMP_WIRE,
+    "keeper": {"inputs": FIR_TAPS, "n": {"model": N_MODEL, "w_um": 0.42, "l_um": 0.5},
+               "p": {"model": P_MODEL, "w_um": 0.84, "l_um": 0.5}, "switch": {"model": N_MODEL, "w_um": 1.75, "l_um": 0.5}},
 }
 CLOCK_MHZ = 3.84
 TIMING = {"delay_ns": 10.0, "edge_ns": 1.0, "off_after_ns": 20.0, "quiet_ns": 20.0, "step_ns": 0.02, "max_step_ns": 0.1}
@@ -65,10 +81,13 @@ LIMITS = {"keeper_ns": 0.7, "skew_ns": 1.0, "edge_min_ns": 0.5, "edge_max_ns": 2
           "rest_fraction": 0.1}
 EDGES = (("start", "rise", "start"), ("a1", "rise", "start"), ("p1", "rise", "start"), ("p2", "fall", "start"),
          ("a1", "fall", "end"), ("p1", "fall", "end"), ("p2", "rise", "end"),
-         ("gate", "rise", "start"), ("gate_b", "fall", "start"), ("gate", "fall", "end"), ("gate_b", "rise", "end"))
-REST_SIGNALS = ("start", "a1", "p1", "p2", "gate", "gate_b")
+         ("gate", "rise", "start"), ("gate_b", "fall", "start"), ("gate", "fall", "end"), ("gate_b", "rise", "end"),
+         ("samp", "rise", "start"), ("samp", "fall", "end"), ("keep", "fall", "start"), ("keep", "rise", "end"))
+REST_SIGNALS = ("start", "a1", "p1", "p2", "gate", "gate_b", "samp")
 RULES = {
     "keeper_ns": ("a1 end to p1 end over the keeper's turn-on", "ns"),
+    "keeper_close_ns": ("keeper closed before p1 ends, with samp on the FIR's wire", "ns"),
+    "keeper_order_ns": ("keeper closed after the gate line falls", "ns"),
     "p1_to_p2_ns": ("p1 end to p2 start", "ns"),
     "skew_ns": ("p2 end after the other tap's p1 end and the clock skew", "ns"),
     "p2_to_p1_ns": ("p2 end to p1 and a1 start", "ns"),
@@ -77,7 +96,8 @@ RULES = {
     "gate_skew_ns": ("gate to gate_b skew", "ns"),
     "rest_v": ("outputs at rest with en low", "V"),
 }
-DELAYS = ("start_ns", "a1_end_ns", "p1_end_ns", "p2_start_ns", "p2_end_ns", "p1_start_ns", "a1_start_ns")
+DELAYS = ("start_ns", "a1_end_ns", "p1_end_ns", "p2_start_ns", "p2_end_ns", "p1_start_ns", "a1_start_ns", "samp_off_ns",
+          "keep_on_ns")
 
 
 class ClockError(Exception):
@@ -202,6 +222,10 @@ def tap_figures(figures, tap):
         "p2_to_p1_gap_ns": min(at("p1", "rise", "low_ns"), at("a1", "rise", "low_ns")) - at("p2", "fall", "low_ns"),
         "gate_on_ns": at("gate", "rise"),
         "gate_off_ns": at("gate", "fall"),
+        "samp_on_ns": at("samp", "rise"),
+        "samp_off_ns": at("samp", "fall"),
+        "keep_off_ns": at("keep", "fall"),
+        "keep_on_ns": at("keep", "rise"),
         "gate_rise_ns": span("gate", "rise"),
         "gate_fall_ns": span("gate", "fall"),
         "gate_b_rise_ns": span("gate_b", "rise"),
@@ -226,6 +250,8 @@ def margins(taps, supply_v, limits=LIMITS):
         highest = max(value for signal, value in rest.items() if signal != "gate_b")
         result[tap] = {
             "keeper_ns": found["p1_end_ns"] - found["a1_end_ns"] - limits["keeper_ns"],
+            "keeper_close_ns": found["p1_end_ns"] - found["keep_on_ns"],
+            "keeper_order_ns": found["keep_on_ns"] - found["gate_off_ns"],
             "p1_to_p2_ns": found["p1_to_p2_gap_ns"],
             "skew_ns": found["p2_end_ns"] - peer["p1_end_ns"] - limits["skew_ns"],
             "p2_to_p1_ns": found["p2_to_p1_gap_ns"],

@@ -44,7 +44,8 @@ def render_cell(cell, sizing, sizing_path, units=1):
     if cell in CORE_CELLS:
         values.update(units=sizing["units"], groups=sizing["groups"], control_ports=control_ports(sizing["groups"]),
                       bits=list(range(len(sizing["groups"]))),
-                      taps=sizing["bus_taps"], dump_units=sizing["dump_units"])
+                      taps=sizing["bus_taps"], dump_units=sizing["dump_units"],
+                      keeper_units=sizing["keeper_units"])
     if cell == "sitap_bias":
         from dibtap.bias import bias_values
 

@@ -796,7 +796,7 @@ def size_bias(spec, devices, tables, say=print):
 
 
 def core_switches(spec, table, point):
-    """Crossing and keeper switches and the keeper's logic devices.
+    """Crossing and keeper switches, the keeper's logic devices and the P diode of its reference.
 
     A crossing switch passes a whole half's output, so it is as wide as the
     largest group's drain switches together. The keeper's on-resistance is
@@ -812,6 +812,7 @@ def core_switches(spec, table, point):
                         "l_um": length},
         "logic_n": {"model": model, "w_um": minimum, "l_um": length},
         "logic_p": {"model": spec["memory"]["p_model"], "w_um": round_width_um(2 * minimum, minimum), "l_um": length},
+        "keeper_ref_p": {"model": spec["memory"]["p_model"], "w_um": minimum, "l_um": spec["array"]["keeper_p_length_um"]},
     }
 
 
@@ -951,6 +952,7 @@ def size(spec, tables, passes=1, spec_path="", say=print, shortest_um=None):
         "groups": list(array["groups"]),
         "bus_taps": array["bus_taps"],
         "dump_units": array["dump_units"],
+        "keeper_units": array["keeper_units"],
         "passes": passes,
         "bias": {
             "j_ab_ua": four(figures["j_ab_ua"]),

@@ -10,7 +10,7 @@ iinp 0 inp pwl(0 0 {{ ramp_ns[0] }}n 0 {{ ramp_ns[1] }}n {{ first_ua }}u {{ inpu
 iinn 0 inn pwl(0 0 {{ ramp_ns[0] }}n 0 {{ ramp_ns[1] }}n {{ -first_ua }}u {{ input_step_ns }}n {{ -first_ua }}u {{ input_step_ns + 1 }}n {{ -second_ua }}u)
 
 * one keeper for the bus, closed while neither samp is high
-xkeep inp inn dumpa {% for name in taps %}samp{{ name }} {% endfor %}vdd 0 sitap_keep
+xkeep inp inn {% for name in taps %}samp{{ name }} {% endfor %}vdd 0 sitap_keep
 {% for name, tap in taps.items() %}
 
 {{ bench.tap(name, tap, "inp", "inn", "outp" ~ name, "outn" ~ name, quiescent_v=quiescent_v) }}

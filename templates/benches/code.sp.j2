@@ -7,7 +7,7 @@ ven en 0 {vdd}
 * signal current, plus into inp, and the keeper of that bus on the gate switch line
 iinp 0 inp pwl(0 0 {{ ramp_ns[0] }}n 0 {{ ramp_ns[1] }}n {{ current_ua }}u)
 iinn 0 inn pwl(0 0 {{ ramp_ns[0] }}n 0 {{ ramp_ns[1] }}n {{ -current_ua }}u)
-xkeep inp inn dump gate 0 vdd 0 sitap_keep
+xkeep inp inn gate 0 vdd 0 sitap_keep
 
 * core, its registered lines from the bench, its outputs on the quiescent input voltage
 {% for line in order -%}

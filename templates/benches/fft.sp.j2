@@ -8,7 +8,7 @@ vclk clk 0 {{ clock }}
 * sine current, {{ cycles }} cycles in {{ samples }} samples, and the keeper of that bus
 iinp 0 inp sin(0 {{ current_ua }}u {{ input_hz }} {{ ramp_ns[0] }}n)
 iinn 0 inn sin(0 {{ -current_ua }}u {{ input_hz }} {{ ramp_ns[0] }}n)
-xkeep inp inn dump samp 0 vdd 0 sitap_keep
+xkeep inp inn samp 0 vdd 0 sitap_keep
 
 {{ bench.tap("", tap, "inp", "inn", "outp", "outn", quiescent_v=quiescent_v) }}
 

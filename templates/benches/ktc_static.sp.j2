@@ -11,7 +11,7 @@ ven en 0 {vdd}
 * so a source there meets the same loop and the same switch opening as the devices' own noise.
 inoise_a 0 inp dc 0 trrandom(2 {{ noise_step_ns }}n 0 {{ amplitude_na }}n 0)
 inoise_b 0 inn dc 0 trrandom(2 {{ noise_step_ns }}n 0 {{ amplitude_na }}n 0)
-xkeep inp inn dump samp 0 vdd 0 sitap_keep
+xkeep inp inn samp 0 vdd 0 sitap_keep
 
 * ideal phase and bit lines, sampling every period at code 011111
 {% for line, wave in lines.items() %}

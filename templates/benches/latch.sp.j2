@@ -8,7 +8,7 @@ vclk clk 0 {{ clock }}
 * signal current and the keeper
 iinp 0 inp pwl(0 0 {{ ramp_ns[0] }}n 0 {{ ramp_ns[1] }}n {{ current_ua }}u)
 iinn 0 inn pwl(0 0 {{ ramp_ns[0] }}n 0 {{ ramp_ns[1] }}n {{ -current_ua }}u)
-xkeep inp inn dump samp 0 vdd 0 sitap_keep
+xkeep inp inn samp 0 vdd 0 sitap_keep
 
 {{ bench.tap("", tap, "inp", "inn", "outp", "outn", quiescent_v=quiescent_v) }}
 voutp outp 0 {{ quiescent_v }}

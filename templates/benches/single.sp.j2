@@ -9,7 +9,7 @@ vclk clk 0 {{ clock }}
 * {{ name }}: plus into inp, outputs on the quiescent input voltage
 iinp{{ name }} 0 inp{{ name }} pwl(0 0 {{ ramp_ns[0] }}n 0 {{ ramp_ns[1] }}n {{ current_ua }}u)
 iinn{{ name }} 0 inn{{ name }} pwl(0 0 {{ ramp_ns[0] }}n 0 {{ ramp_ns[1] }}n {{ -current_ua }}u)
-xkeep{{ name }} inp{{ name }} inn{{ name }} dump{{ name }} samp{{ name }} 0 vdd 0 sitap_keep
+xkeep{{ name }} inp{{ name }} inn{{ name }} samp{{ name }} 0 vdd 0 sitap_keep
 {{ bench.tap(name, tap, "inp" ~ name, "inn" ~ name, "outp" ~ name, "outn" ~ name, quiescent_v=quiescent_v) }}
 voutp{{ name }} outp{{ name }} 0 {{ quiescent_v }}
 voutn{{ name }} outn{{ name }} 0 {{ quiescent_v }}

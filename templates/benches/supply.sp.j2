@@ -12,7 +12,7 @@ xref refout refd vdd vdd {{ reference.model }} w={{ reference.w_um }} l={{ refer
 vreference refout ibias 0
 
 * keeper of the idle input bus, timed by the tap's samp
-xkeep inp inn dump samp 0 vdd 0 sitap_keep
+xkeep inp inn samp 0 vdd 0 sitap_keep
 
 * the tap, sampling every period at code {{ code }}, its outputs on the quiescent input voltage
 vphase phase 0 0

@@ -8,7 +8,7 @@ vclk clk 0 {{ clock }}
 * signal current, plus into inp and minus into inn, and the keeper of that bus
 iinp 0 inp pwl(0 0 {{ ramp_ns[0] }}n 0 {{ ramp_ns[1] }}n {{ current_ua }}u)
 iinn 0 inn pwl(0 0 {{ ramp_ns[0] }}n 0 {{ ramp_ns[1] }}n {{ -current_ua }}u)
-xkeep inp inn dump1 samp1 0 vdd 0 sitap_keep
+xkeep inp inn samp1 0 vdd 0 sitap_keep
 
 {{ bench.tap("1", taps["1"], "inp", "inn", "busp", "busn", quiescent_v=quiescent_v) }}
 
