@@ -3,10 +3,11 @@
 from dataclasses import dataclass
 
 # Delays after each clock edge: every phase ends first, and every phase starts later
+# Phase 1 ends 4 ns after the advanced phase 1, once the keeper of a nine-tap bus has closed
 ADVANCED_END_NS = 0.5
-SAMPLE_END_NS = 1.5
-OUTPUT_END_NS = 3.5
-START_NS = 4.5
+SAMPLE_END_NS = 4.5
+OUTPUT_END_NS = 6.5
+START_NS = 7.5
 INITIAL_SAMPLE_NS = 1.0
 
 

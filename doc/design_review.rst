@@ -3,7 +3,7 @@ Design review
 
 This table follows the findings of the plan's design review (R1 to R12), the
 cases of the second review of the plan (C1 to C5), the review of its fixes
-(D1 to D4), the finding E6 of the third review, and what the project's own
+(D1 to D4), the findings E3, E4 and E6 of the third review, and what the project's own
 benches and checks have shown since (B1 to B12). For each you find the failing
 case in short, its severity, the fix, and the test or run that covers it. "Not
 built yet" means that the part the fix lives in does not exist in the project
@@ -13,7 +13,9 @@ part must follow.
 The figures in the failing cases of R1 to R12, C1 to C5 and D1 to D4 come from the plan's
 reviews, which worked by hand calculation and short ngspice runs outside the
 project. They were not repeated here. Those of E6 come from the third review's
-probes on copies of the project's benches. Every figure of B1 to B12 names the run of
+probes on copies of the project's benches. The failing cases of E3 and E4 were
+run again on copies of the project's benches at the commit before the fix, and
+each figure names that run. Every figure of B1 to B12 names the run of
 the project that made it.
 
 Findings of the plan
@@ -265,10 +267,12 @@ Review of the second review's fixes
      - Each tap drives `samp` until its advanced phase 1 ends, and the keeper
        closes on the NOR of the `samp` inputs, so the hand-over is
        make-before-break.
-     - `samp` is the driven gate switch line of `sitap`, so the keeper closes
-       only after the gate switches open, and phase 1 ends later (``make
-       clock``: at least 0.18 ns beyond 0.7 ns at ff_cold). Every bench with
-       a continuous source has a keeper on the taps' own `samp`. `bus` and
+     - `samp` is buffered from the driven gate switch line of `sitap` (see
+       E3), so the keeper closes only after the gate switches open, and
+       ``make clock`` measures the keeper's close with the FIR's wire and
+       nine-input NOR on `samp` and fails unless phase 1 ends later, by at
+       least 0.18 ns at ff_cold (commit eb5fd2b). Every bench with a
+       continuous source has a keeper on the taps' own `samp`. `bus` and
        the skewed `twocell` cover the case at tt.
    * - D2
      - major

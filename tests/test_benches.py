@@ -11,7 +11,7 @@ import pytest
 
 from dibtap import benches
 from dibtap.benches import (BENCHES, CORE_NETLISTS, FIGURES, RUNNING_READ_PERIODS, RUNNING_SETTLE_PERIODS, BenchError,
-                            check_hold, check_quiescent, local_deck, main, render_bench, run_bench, supply_values,
+                            check_hold, check_keeper, check_quiescent, local_deck, main, render_bench, run_bench, supply_values,
                             write_benches)
 from dibtap.bias import BiasError, startup_estimate_us
 from dibtap.corners import Corner
@@ -97,6 +97,30 @@ def test_check_quiescent(half_a, half_b, failing):
     assert len(failures) == len(failing), failures
     for half, failure in zip(failing, failures):
         assert f"half {half} " in failure and "tt" in failure
+
+
+@pytest.mark.parametrize(
+    "keeper_v, keeper_ua, failing",
+    [
+        (1.05, 1.2, []),
+        (1.149, 1.2, []),
+        (0.951, 1.2, []),
+        (1.151, 1.2, ["holds the bus"]),
+        (0.949, 1.2, ["holds the bus"]),
+        (1.05, 3.0, []),
+        (1.05, 3.01, ["draws"]),
+        (1.05, 0.0, ["draws"]),
+        (1.2, 3.5, ["holds the bus", "draws"]),
+        (math.nan, 1.2, ["holds the bus"]),
+        (1.05, math.nan, ["draws"]),
+    ],
+)
+def test_check_keeper(keeper_v, keeper_ua, failing):
+    print(f"keeper at {keeper_v} V and {keeper_ua} uA beside a sampling input at 1.05 V, expecting {failing or 'no'} failure")
+    failures = check_keeper({"input_v": 1.05, "keeper_v": keeper_v, "keeper_ua": keeper_ua}, "ss_hot")
+    assert len(failures) == len(failing), failures
+    for text, failure in zip(failing, failures):
+        assert text in failure and "ss_hot" in failure
 
 
 # Hold check
@@ -635,7 +659,8 @@ def test_noise_checks_hold_both_figures_to_the_hand_value(spec, sizing, monkeypa
 
 def stand_in_run(name, deck, corner, models, folder):
     """Figures of each checked bench as a run that meets every check would give them."""
-    values = {"core_dc": {"half_a_ua": 10.0, "half_b_ua": 10.0}, "hold8": HOLD, "settle": {"t_settle_ns": 30.0},
+    values = {"core_dc": {"half_a_ua": 10.0, "half_b_ua": 10.0, "input_v": 1.05, "keeper_v": 1.04, "keeper_ua": 1.2},
+              "hold8": HOLD, "settle": {"t_settle_ns": 30.0},
               "settle_long": {"t_settle_ns": 30.5},
               "noise": {"snr_db": 61.3, "noise_uv": 81.14, "switch_share": 0.14, "kit_switch_ratio": 0.4,
                         "held_noise_na": 24.4, "noise_factor": 1.6, "noise_capacitance_ff": 331.0},

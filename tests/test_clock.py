@@ -32,8 +32,12 @@ TIMES = {
     ("p2", "rise"): (4.5, 4.4, 4.6),
     ("gate", "rise"): (5.0, 4.5, 5.5),
     ("gate_b", "fall"): (5.0, 5.5, 4.5),
-    ("gate", "fall"): (1.2, 1.7, 0.7),
-    ("gate_b", "rise"): (1.2, 0.7, 1.7),
+    ("gate", "fall"): (0.9, 1.4, 0.4),
+    ("gate_b", "rise"): (0.9, 0.4, 1.4),
+    ("samp", "rise"): (5.3, 5.2, 5.4),
+    ("samp", "fall"): (1.0, 1.1, 0.9),
+    ("keep", "fall"): (5.5, 5.6, 5.4),
+    ("keep", "rise"): (1.1, 1.0, 1.2),
 }
 
 
@@ -100,7 +104,7 @@ def test_cells_have_the_agreed_ports(netlist):
     headers = [line.split()[1:] for line in netlist.splitlines() if line.startswith(".subckt")]
     print("subcircuits:", headers)
     assert headers == [["sitap_clk", "clk", "phase", "en", "start", "p1", "a1", "p2", "vdd", "vss"],
-                       ["sitap_gdrv", "a1", "en", "gate", "gate_b", "vdd", "vss"]]
+                       ["sitap_gdrv", "a1", "en", "gate", "gate_b", "samp", "vdd", "vss"]]
 
 
 def test_cells_use_only_the_3v3_devices(netlist, values):
@@ -141,12 +145,14 @@ def test_passing_taps_keep_every_rule():
 CASES_BY_RULE = [
     # rule, changed figures of the low tap, at the limit
     ("keeper_ns", lambda step: {"low_p1_fall_ns": 0.5 + LIMITS["keeper_ns"] + step}),
+    ("keeper_close_ns", lambda step: {"low_keep_rise_ns": 1.5 - step}),
+    ("keeper_order_ns", lambda step: {"low_keep_rise_ns": 0.9 + step}),
     ("p1_to_p2_ns", lambda step: {"low_p2_rise_low_ns": 1.6 + step}),
     ("skew_ns", lambda step: {"low_p2_fall_ns": 1.5 + LIMITS["skew_ns"] + step}),
     ("p2_to_p1_ns", lambda step: {"low_p2_fall_low_ns": 4.4 - step}),
     ("edge_slow_ns", lambda step: {"low_gate_b_fall_low_ns": 4.5 + LIMITS["edge_max_ns"] - step}),
     ("edge_fast_ns", lambda step: {"low_gate_rise_high_ns": 4.5 + LIMITS["edge_min_ns"] + step}),
-    ("gate_skew_ns", lambda step: {"low_gate_b_rise_ns": 1.2 - LIMITS["gate_skew_ns"] + step}),
+    ("gate_skew_ns", lambda step: {"low_gate_b_rise_ns": 0.9 - LIMITS["gate_skew_ns"] + step}),
     ("gate_skew_ns", lambda step: {"low_gate_b_fall_ns": 5.0 + LIMITS["gate_skew_ns"] - step}),
     ("rest_v", lambda step: {"low_p2_rest_v": LIMITS["rest_fraction"] * SUPPLY_V - step}),
     ("rest_v", lambda step: {"low_gate_b_rest_v": SUPPLY_V * (1 - LIMITS["rest_fraction"]) + step}),
@@ -326,9 +332,10 @@ def test_short_first_segment_fails_on_one_line(tmp_path, monkeypatch, capsys):
     run = clock.run
     monkeypatch.setattr(clock, "design", lambda: design({"sample_end": 0.45, "output_end": 2.0, "late": 1.0}))
     monkeypatch.setattr(clock, "run", lambda spec, build: run(spec, build, names=["tt"]))
-    print("simulating at tt a generator whose phase 1 ends about 0.45 ns after its advanced phase 1")
+    print("simulating at tt a generator whose phase 1 ends about 0.45 ns after its advanced phase 1, before the keeper closes")
     assert clock.main([str(SPEC), str(tmp_path)]) == 1
     error = capsys.readouterr().err.strip().splitlines()
     print(error)
-    assert len(error) == 1 and re.match(r"clock: FAIL tt phase (low|high): a1 end to p1 end .* misses by 0\.\d+ ns", error[0])
+    assert len(error) == 1 and re.match(r"clock: FAIL tt phase (low|high): keeper closed before p1 ends.* misses by \d\.\d+ ns",
+                                        error[0])
     assert json.loads((tmp_path / "clock" / "report.json").read_text())["failures"]

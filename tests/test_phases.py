@@ -10,8 +10,8 @@ SUPPLY_V = 3.3
 BITS = 5
 FIRST_NS = 1.0
 NOMINAL = Timing(period_ns=1e3 / 3.84)
-SHORTEST = Timing(period_ns=20.0)
-TIMINGS = {"3.84 MHz": NOMINAL, "20 ns": SHORTEST}
+SHORTEST = Timing(period_ns=32.0)
+TIMINGS = {"3.84 MHz": NOMINAL, "32 ns": SHORTEST}
 PATTERNS = {
     "every period": ([True] * 4, [0b011111] * 4),
     "mixed plus": ([True, False, True, True, False], [0b010101, 0b001010, 0b011111, 0b000000, 0b010000]),
@@ -273,9 +273,9 @@ def test_impossible_run_raises(samples, codes):
 
 
 def test_short_period_raises():
-    print("a 20 ns period is accepted, 19.9 ns and a zero edge are refused")
-    Timing(period_ns=20.0)
+    print("a 32 ns period is accepted, 31.9 ns and a zero edge are refused")
+    Timing(period_ns=32.0)
     with pytest.raises(PhaseError):
-        Timing(period_ns=19.9)
+        Timing(period_ns=31.9)
     with pytest.raises(PhaseError):
         Timing(period_ns=260.0, edge_ns=0.0)

@@ -169,7 +169,22 @@ def test_keeper_closes_only_when_no_tap_samples():
     assert all(line[1] == "keep" and line[3] == "vss" for line in downs)
     assert pulls[0][3] == "vdd" and pulls[-1][1] == "keep" and all(line[4] == "vdd" for line in pulls)
     switches = [line for line in lines if line[0].startswith("XKEEP")]
-    assert sorted(line[1] for line in switches) == ["inn", "inp"] and all(line[2:4] == ["keep", "dump"] for line in switches)
+    assert sorted(line[1] for line in switches) == ["inn", "inp"] and all(line[2:4] == ["keep", "ref"] for line in switches)
+    assert "dump" not in ports
+
+
+def test_keeper_holds_its_own_reference_from_the_supplies():
+    sizing = load_sizing(EXAMPLE)
+    ports, lines = instances("sitap_keep", sizing)
+    feeds = [line for line in lines if line[0].startswith("XREF_P")]
+    units = [line for line in lines if line[0].startswith("XREF_N")]
+    print(f"checking the keeper's reference: {len(feeds)} P diode and {len(units)} N units against"
+          f" keeper_units = {sizing['keeper_units']}")
+    assert ports[-2:] == ["vdd", "vss"]
+    assert [line[1:5] for line in feeds] == [["ref", "ref", "vdd", "vdd"]]
+    assert len(units) == sizing["keeper_units"] and all(line[1:5] == ["ref", "ref", "vss", "vss"] for line in units)
+    memory = sizing["devices"]["memory_n"]
+    assert all(line[5] == memory["model"] and line[6:8] == [f"w={memory['w_um']}", f"l={memory['l_um']}"] for line in units)
 
 
 def test_core_joins_both_halves_to_one_dump():

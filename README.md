@@ -13,8 +13,8 @@ The whole tap `sitap` is built as a schematic: the analog core, the clock genera
 | `sitap_dump` | The dump replica, 8 sampling units that hold the dump node at the quiescent input voltage |
 | `sitap_cross` | The sign crossing from the half output buses to `outp` and `outn` |
 | `sitap_core` | Both halves, the bias cell, the dump replica and the crossing, with the phase and bit lines as ports |
-| `sitap_keep` | The bus keeper: two switches from `inp` and `inn` to a tap's `dump`, closed by the NOR of one `samp` input for each tap on the bus |
-| `sitap_clk` | The clock generator: phase 1, the advanced phase 1 and phase 2 from `clk`, and `start`, the buffered edge that starts phase 1; `sitap_gdrv` in the same file drives the gate switches and their dummies |
+| `sitap_keep` | The bus keeper: two switches from `inp` and `inn` to a reference of its own, closed by the NOR of one `samp` input for each tap on the bus |
+| `sitap_clk` | The clock generator: phase 1, the advanced phase 1 and phase 2 from `clk`, and `start`, the buffered edge that starts phase 1; `sitap_gdrv` in the same file drives the gate switches and their dummies, and `samp` through a buffer from the gate line |
 | `sitap_logic` | Flip-flops for `sel` and `c` on `start`, a code latch open in phase 1, and the decode of the phase table with the `en` low row |
 | `sitap` | The tap: generator, gate driver, logic and core, with the ports of the plan |
 
@@ -23,8 +23,8 @@ The whole tap `sitap` is built as a schematic: the analog core, the clock genera
 | Port | Function |
 |---|---|
 | `inp`, `inn`, `outp`, `outn` | differential input and output currents, positive into `inp` and out of `outp` |
-| `dump` | the dump node, for the keeper of the input bus |
-| `samp` | high from the start of a sampling phase 1 until the gate switches open, for the keeper |
+| `dump` | the dump node of both halves, for probing only, as the keeper holds the bus on its own reference |
+| `samp` | high from the start of a sampling phase 1 until the gate switches open, for the keeper, from a buffer of its own |
 | `ibias`, `en` | 5 uA reference sunk, enable |
 | `clk`, `phase` | sample clock, and which half of it is phase 1 (low: the high half) |
 | `sel`, `c0` to `c5` | sample in this period, and the sign-magnitude code, registered on the edge that starts phase 1 |
@@ -36,7 +36,7 @@ The whole tap `sitap` is built as a schematic: the analog core, the clock genera
 |---|---|
 | `inp`, `inn` | differential input, positive into `inp` |
 | `outp`, `outn` | differential output, positive out of `outp` |
-| `dump` | the dump node, for the keeper of the input bus |
+| `dump` | the dump node of both halves |
 | `ibias` | 5 uA sunk from a sourcing reference, pulled to `vdd` while `en` is low |
 | `en` | high enables the bias cell |
 | `gate`, `gate_b` | advanced phase 1 for the gate switches, and its complement for their dummies |
@@ -45,6 +45,14 @@ The whole tap `sitap` is built as a schematic: the analog core, the clock genera
 | `to_dump0` to `to_dump4` | group k's dump switch, closed whenever the group neither samples nor outputs |
 | `direct`, `swap` | the sign crossing, `swap` for a positive code |
 | `vdd`, `vss` | supply and ground |
+
+### Ports of `sitap_keep`
+
+| Port | Function |
+|---|---|
+| `inp`, `inn` | the input bus, tied to the keeper's reference while no tap on it samples |
+| `samp0` to `samp<n-1>` | the `samp` output of each of the `bus_taps` taps on the bus |
+| `vdd`, `vss` | supply and ground, from which the keeper's reference is drawn |
 
 ### Ports of `sitap_group`
 
@@ -194,7 +202,35 @@ The conductance part is mostly the drain step reaching the N gate through wiring
 
 ## Analog core and benches
 
-A tap is `sitap_core` driven by `sitap_clk`, `sitap_gdrv` and `sitap_logic`. After every clock edge the advanced phase 1 ends first, then phase 1, then phase 2, and every phase starts after all have ended. The gate switch line is also `samp`, so a bus keeper closes only after the gate switches have opened. `doc/core.md` holds the delays and the setup and hold times of `sel` and `c` at every corner.
+A tap is `sitap_core` driven by `sitap_clk`, `sitap_gdrv` and `sitap_logic`. After every clock edge the advanced phase 1 ends first, then phase 1, then phase 2, and every phase starts after all have ended. `doc/core.md` holds the delays and the setup and hold times of `sel` and `c` at every corner.
+
+`samp` is buffered from the gate line by two inverters in `sitap_gdrv`, so it can only fall once the gate line has fallen, and the wire to the keeper does not load the gate switch edges. The worst load of `samp` is the FIR's: a met2 wire of the least width across nine taps of at most 200 um each, with a neighbour at the least spacing on both sides, which the kit's Magic extraction rules put at 455 fF and 1.6 kohm, into one input of a nine-input NOR. The keeper's nine P devices in series make its turn-on the slow part, so phase 1 ends 4 ns after the advanced phase 1 (the first delay segment of `sitap_clk` is 4.5 ns at tt instead of 1.2 ns), and every later phase moves with it. The buffer's sizes are `samp_first` and `samp_driver` in `GATES` of `dibtap/clock.py`, and the wire and keeper loads are in its `LOAD`. `make clock` loads `samp` that way at every corner and fails unless the keeper's switch line rises after the gate line falls and before phase 1 ends, both at half the supply. Results of `make clock` at commit eb5fd2b, the worse of the two `phase` values, in ns from the `clk` edge:
+
+| Corner | gate line falls | `samp` falls | keeper closes | phase 1 ends | margin |
+|---|---|---|---|---|---|
+| tt | 1.348 | 2.265 | 3.990 | 4.559 | 0.569 |
+| tt_cold | 1.077 | 1.845 | 3.391 | 3.595 | 0.204 |
+| tt_hot | 1.645 | 2.801 | 4.750 | 5.857 | 1.107 |
+| ss_cold | 1.268 | 2.128 | 3.809 | 4.041 | 0.232 |
+| ss_hot | 1.819 | 3.109 | 5.230 | 6.436 | 1.206 |
+| ff_cold | 0.981 | 1.671 | 3.104 | 3.285 | 0.181 |
+| ff_hot | 1.499 | 2.539 | 4.355 | 5.366 | 1.011 |
+
+The gate and dummy edges stay within 0.62 to 1.82 ns and the gate to dummy skew within 0.09 ns at every corner, against 0.62 to 1.68 ns and 0.09 ns before the buffer (`make clock` at commit b00b245). The input switches open later still, because `to_in` passes the logic after phase 1.
+
+The keeper holds the bus on a reference of its own: `keeper_units` N memory units (4) as diodes, fed from `vdd` by a P diode of 0.42/9 um (`keeper_p_length_um`), so the units run near their quiescent current density and their gate voltage follows the taps' input voltage over the corners. The reference needs no tap's bias, so a disabled tap anywhere on the bus leaves the keeper working. `core_dc` holds it against the voltage of the sampling input at every corner, within 0.1 V, and its current within 3 uA. From `python -m dibtap.benches spec/tap.toml build/sizing/tap.json build core_dc CORNER` at commit eb5fd2b:
+
+| Corner | sampling input V | keeper V | offset mV | keeper uA |
+|---|---|---|---|---|
+| tt | 1.0551 | 1.0466 | -8.5 | 1.21 |
+| tt_cold | 1.0973 | 1.0998 | +2.5 | 1.29 |
+| tt_hot | 0.9907 | 0.9702 | -20.5 | 1.17 |
+| ss_cold | 1.1461 | 1.1259 | -20.2 | 1.06 |
+| ss_hot | 1.0444 | 0.9945 | -50.0 | 0.99 |
+| ff_cold | 1.0508 | 1.0738 | +23.0 | 1.55 |
+| ff_hot | 0.9398 | 0.9456 | +5.8 | 1.38 |
+
+The keeper draws at most 1.55 uA, about 2.6 % of one tap's quiescent current, once for each bus of nine taps.
 
 The benches are plain decks in `build/benches/` that `signoff` runs on the schematic until the tap is laid out. Each takes its supply from `{vdd}`, its clock and controller lines from ideal sources (the controller changes `sel` and `c` 2 ns after the edge that starts phase 1, one period ahead), and `ibias` from a PMOS output device. Each with a continuous source has a keeper on the taps' own `samp`, ramps its signal current in after the first clock edge, starts the held gates from a zero sample, and fails when `inp` or `inn` leaves the rails.
 
@@ -206,9 +242,9 @@ The benches are plain decks in `build/benches/` that `signoff` runs on the schem
 | `single` | one tap at 011111 and one at 111111 | `gain_plus`, `gain_minus` |
 | `bus` | two taps and one keeper on one bus, each sampling while the other holds | `share`, `holding_change_pct` |
 | `latch` | a hold while `sel` and `c` change 2 ns after the edge and the tap's clock is 1 ns late | `held_change_pct` |
-| `disabled` | a tap with `en` low on a live tap's bus, beside the same live tap alone | `live_change_pct` |
+| `disabled` | a tap with `en` low on a live tap's input and output buses, beside the same live tap alone | `live_change_pct` |
 | `twocell_skew_high`, `twocell_skew_low` | the delay line in both phase orders, the receiver's clock 1 ns late | `error_pct` |
-| `core_dc` | the core sampling at zero input | the current of each half |
+| `core_dc` | the core sampling at zero input, and a closed keeper | the current of each half, the keeper's voltage and current |
 | `hold8` | one sample of m = 0.5 held for 8 periods with the input driven | the change of the held output, the range of both input nodes |
 | `fft` | one tap at 011111 sampling a coherent sine of m = 0.5 every period, 7 cycles in 32 held samples, into the two halves of a following tap | `thd_db`, `sndr_db`, from `dibtap/measure.py` (2nd to 10th harmonics) |
 | `settle` | a step from minus to plus m = 0.5 while the tap holds, then one sampling period | `t_settle_ns`, from the rise of `samp` until both memory gates stay within 0.1 % of their step, with the final value read 2 ns before `samp` falls. A gate that still moves by more than 0.1 % of its step in the 10 ns before that reading fails the bench |
