@@ -796,7 +796,7 @@ def size_bias(spec, devices, tables, say=print):
 
 
 def core_switches(spec, table, point):
-    """Crossing and keeper switches, the keeper's logic devices and the P diode of its reference.
+    """Crossing and keeper switches, the keeper's logic devices, and the P diode and capacitor of its reference.
 
     A crossing switch passes a whole half's output, so it is as wide as the
     largest group's drain switches together. The keeper's on-resistance is
@@ -813,6 +813,8 @@ def core_switches(spec, table, point):
         "logic_n": {"model": model, "w_um": minimum, "l_um": length},
         "logic_p": {"model": spec["memory"]["p_model"], "w_um": round_width_um(2 * minimum, minimum), "l_um": length},
         "keeper_ref_p": {"model": spec["memory"]["p_model"], "w_um": minimum, "l_um": spec["array"]["keeper_p_length_um"]},
+        "keeper_cap_p": {"model": spec["memory"]["p_model"], "w_um": spec["array"]["keeper_cap_side_um"],
+                         "l_um": spec["array"]["keeper_cap_side_um"]},
     }
 
 

@@ -44,6 +44,7 @@ KEYS = {
         "dump_units": Key("integer", 1, 1024),
         "keeper_units": Key("integer", 1, 64),
         "keeper_p_length_um": Key("number", 0.5, 20.0),
+        "keeper_cap_side_um": Key("number", 0.5, 20.0),
     },
     "memory": {
         "n_model": Key("model", prefix="sky130_fd_pr__nfet_"),

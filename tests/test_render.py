@@ -185,6 +185,8 @@ def test_keeper_holds_its_own_reference_from_the_supplies():
     assert len(units) == sizing["keeper_units"] and all(line[1:5] == ["ref", "ref", "vss", "vss"] for line in units)
     memory = sizing["devices"]["memory_n"]
     assert all(line[5] == memory["model"] and line[6:8] == [f"w={memory['w_um']}", f"l={memory['l_um']}"] for line in units)
+    capacitors = [line for line in lines if line[0].startswith("XREF_C")]
+    assert [line[1:5] for line in capacitors] == [["vdd", "ref", "vdd", "vdd"]]
 
 
 def test_core_joins_both_halves_to_one_dump():
