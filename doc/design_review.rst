@@ -319,6 +319,67 @@ Third review
      - Failing case
      - Fix
      - Covered by
+   * - E3
+     - major
+     - `samp` was the driven gate switch line itself, so the keeper's wire
+       loaded the gate switch edges and delayed the keeper's close. With
+       150 fF from `samp1` to ground in a copy of `twocell` at tt, the keeper
+       closed after the input switch opened: `inp` rose to 8.56 V and the
+       two-transfer error read +18.43 % (the rendered deck with the capacitor
+       added, run at tt through ``dibtap.benches.local_deck`` and
+       ``dibtap.sim.run_deck`` at commit b00b245). The review's probe also
+       read -2.07 % at ff_cold with 50 fF, which was not repeated.
+     - `sitap_gdrv` buffers `samp` from the gate line with two inverters of
+       its own (``samp_first`` and ``samp_driver`` in ``GATES`` of
+       ``dibtap/clock.py``), so `samp` can only fall after the gate line. The
+       worst load of `samp` is the FIR's: a least-width met2 wire across nine
+       taps of at most 200 um, with neighbours at the least spacing, 455 fF
+       and 1.6 kohm from the kit's Magic extraction rules, into one input of
+       a nine-input NOR. That keeper closes 2.1 to 3.4 ns after the gate
+       line falls, so the first delay segment of `sitap_clk` grows from 1.2
+       to 4.5 ns at tt, and phase 1 ends 4 ns after the advanced phase 1.
+       The ideal phase lines of ``dibtap/phases.py`` follow the generator.
+     - ``make clock`` at every corner with that load: the keeper's switch
+       line rises after the gate line falls, by 2.12 ns or more, and before
+       phase 1 ends, by 0.18 ns (ff_cold) to 1.21 ns (ss_hot); gate and dummy
+       edges 0.62 to 1.82 ns and gate to dummy skew within 0.09 ns, against
+       0.62 to 1.68 ns and 0.09 ns at commit b00b245 (commit eb5fd2b, whose
+       generator and driver are those of 14c85cb).
+       ``tests/test_clock.py`` holds each new rule just inside and just
+       outside its limit. The copy of `twocell` with 150 fF on `samp1` at tt
+       reads -0.117 % with `inp` and `inn` within 0.80 to 1.29 V (commit
+       14c85cb).
+       `twocell` reads TWOCELL_FIGURES.
+   * - E4
+     - major
+     - `sitap_keep` tied the bus to the `dump` port of one tap. In a copy of
+       `disabled` whose keeper takes the disabled tap's `dump` and whose
+       disabled tap also sits on the live tap's input bus, the keeper held
+       the bus down to 0.41 V (`inn`) and 0.48 V (`inp`) against a quiescent
+       input voltage of 1.056 V at tt (run as for E3, at commit b00b245). It
+       stayed above ground in this run. The review saw `inn` below ground
+       with the disabled host's inputs held apart from the bus, a variant
+       whose run was stopped by the machine's memory limit and not repeated.
+     - `sitap_keep` has a reference of its own and no `dump` port: four N
+       memory units as diodes (``keeper_units``), fed from `vdd` by a
+       0.42/9 um P diode (``keeper_p_length_um``), with a 14/14 um P device
+       from the reference to `vdd` (``keeper_cap_side_um``) that takes the
+       kick of the input switches. It draws 0.99 to 1.55 uA, about 2.6 % of
+       one tap's quiescent current, once for each bus.
+     - The `core_dc` check of ``make benches`` holds the keeper within 0.1 V
+       of the sampling input and under 3 uA at every corner: -50.0 mV
+       (ss_hot) to +23.0 mV (ff_cold), 0.99 to 1.55 uA (``python -m
+       dibtap.benches spec/tap.toml build/sizing/tap.json build core_dc
+       CORNER`` at commit 14c85cb), and
+       ``tests/test_benches.py::test_check_keeper`` holds both limits. The
+       `disabled` bench now puts the disabled tap on the live tap's input
+       and output buses and fails when the live bus leaves the rails. At tt
+       the live output changes by 0.027 % against the live tap alone (limit
+       0.5 %), the live bus stays within 0.81 to 1.29 V, and the run takes
+       226.5 s of CPU against 222.3 s for the former bench at commit
+       b00b245, as no tap is added (``python -m dibtap.benches
+       spec/tap.toml build/sizing/tap.json build disabled tt`` at commit
+       14c85cb).
    * - E6
      - major
      - The P half-width fault was planted in the sizing, whose own checks

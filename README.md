@@ -13,7 +13,7 @@ The whole tap `sitap` is built as a schematic: the analog core, the clock genera
 | `sitap_dump` | The dump replica, 8 sampling units that hold the dump node at the quiescent input voltage |
 | `sitap_cross` | The sign crossing from the half output buses to `outp` and `outn` |
 | `sitap_core` | Both halves, the bias cell, the dump replica and the crossing, with the phase and bit lines as ports |
-| `sitap_keep` | The bus keeper: two switches from `inp` and `inn` to a reference of its own, closed by the NOR of one `samp` input for each tap on the bus |
+| `sitap_keep` | The bus keeper: two switches from `inp` and `inn` to a reference of its own (N memory units as diodes, fed by a P diode from `vdd`, with a P capacitor to `vdd`), closed by the NOR of one `samp` input for each tap on the bus |
 | `sitap_clk` | The clock generator: phase 1, the advanced phase 1 and phase 2 from `clk`, and `start`, the buffered edge that starts phase 1; `sitap_gdrv` in the same file drives the gate switches and their dummies, and `samp` through a buffer from the gate line |
 | `sitap_logic` | Flip-flops for `sel` and `c` on `start`, a code latch open in phase 1, and the decode of the phase table with the `en` low row |
 | `sitap` | The tap: generator, gate driver, logic and core, with the ports of the plan |
@@ -218,7 +218,7 @@ A tap is `sitap_core` driven by `sitap_clk`, `sitap_gdrv` and `sitap_logic`. Aft
 
 The gate and dummy edges stay within 0.62 to 1.82 ns and the gate to dummy skew within 0.09 ns at every corner, against 0.62 to 1.68 ns and 0.09 ns before the buffer (`make clock` at commit b00b245). The input switches open later still, because `to_in` passes the logic after phase 1.
 
-The keeper holds the bus on a reference of its own: `keeper_units` N memory units (4) as diodes, fed from `vdd` by a P diode of 0.42/9 um (`keeper_p_length_um`), so the units run near their quiescent current density and their gate voltage follows the taps' input voltage over the corners. The reference needs no tap's bias, so a disabled tap anywhere on the bus leaves the keeper working. `core_dc` holds it against the voltage of the sampling input at every corner, within 0.1 V, and its current within 3 uA. From `python -m dibtap.benches spec/tap.toml build/sizing/tap.json build core_dc CORNER` at commit eb5fd2b:
+The keeper holds the bus on a reference of its own: `keeper_units` N memory units (4) as diodes, fed from `vdd` by a P diode of 0.42/9 um (`keeper_p_length_um`), so the units run near their quiescent current density and their gate voltage follows the taps' input voltage over the corners. A P device of 14/14 um from the reference to `vdd` (`keeper_cap_side_um`) takes the kick of a tap's input switches as they open onto the closed keeper. Without it that kick pulled the bus and the reference from about 1.1 V to 0.04 V (`inn`) and 0.10 V (`inp`) in `twocell` at tt (commit eb5fd2b), and with it the bus stays above 0.80 V (commit 14c85cb), against 0.76 V with the old keeper on a tap's dump node (commit b00b245), each from a copy of `twocell` run to the end of the first sampling phase. The reference needs no tap's bias, so a disabled tap anywhere on the bus leaves the keeper working. `core_dc` holds it against the voltage of the sampling input at every corner, within 0.1 V, and its current within 3 uA. From `python -m dibtap.benches spec/tap.toml build/sizing/tap.json build core_dc CORNER` at commit 14c85cb:
 
 | Corner | sampling input V | keeper V | offset mV | keeper uA |
 |---|---|---|---|---|
