@@ -338,7 +338,9 @@ Third review
        a nine-input NOR. That keeper closes 2.1 to 3.4 ns after the gate
        line falls, so the first delay segment of `sitap_clk` grows from 1.2
        to 4.5 ns at tt, and phase 1 ends 4 ns after the advanced phase 1.
-       The ideal phase lines of ``dibtap/phases.py`` follow the generator.
+       The ideal phase lines of ``dibtap/phases.py`` follow the generator,
+       and ``make logic`` still meets its setup (-0.07 to -0.02 ns) and hold
+       (0.58 to 0.60 ns) at every corner with them (commit 3c1bef3).
      - ``make clock`` at every corner with that load: the keeper's switch
        line rises after the gate line falls, by 2.12 ns or more, and before
        phase 1 ends, by 0.18 ns (ff_cold) to 1.21 ns (ss_hot); gate and dummy
@@ -349,7 +351,13 @@ Third review
        outside its limit. The copy of `twocell` with 150 fF on `samp1` at tt
        reads -0.117 % with `inp` and `inn` within 0.80 to 1.29 V (commit
        14c85cb).
-       `twocell` reads TWOCELL_FIGURES.
+       `twocell` reads -0.117 % at tt, -0.869 % at ff_cold and +0.203 % at
+       ff_hot, against -0.140 %, -0.871 % and +0.211 % at commit b00b245.
+       At tt `single` reads +1.0000 and -1.0000 (+0.99998 and -0.99998
+       before), and `bus` a share of 1.0006 with a holding change of
+       -0.0010 % (1.0005 and -0.0010 % before) (``python -m dibtap.benches
+       spec/tap.toml build/sizing/tap.json build BENCH CORNER`` at commits
+       14c85cb and b00b245). The skewed delay lines were not run.
    * - E4
      - major
      - `sitap_keep` tied the bus to the `dump` port of one tap. In a copy of
