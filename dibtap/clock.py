@@ -39,11 +39,12 @@ GATES = {
     "samp_driver": (4.0, 0.5, 8.0, 0.5),
 }
 
-# Delay line segments at tt, against the phase lines' 1, 2 and 1 ns. The first
-# is longer because ff at -40 C runs the line 27 % fast and the keeper still
-# needs its 0.7 ns. The stage delay below is that of a stage that also drives
-# an output gate, and most stages of the second segment drive only the next
-# stage, so it asks for 0.2 ns more to end p2 near 3.5 ns after the edge.
+# Delay line segments at tt, against the phase lines' 4, 2 and 1 ns. The first
+# is longer because the FIR's keeper closes 2.1 ns after the gate line falls at
+# ff -40 C, where the line runs 27 % fast. The stage delay below is that of a
+# stage that also drives an output gate, and most stages of the second segment
+# drive only the next stage, so it asks for 0.2 ns more to end p2 near 6.5 ns
+# after the edge.
 SEGMENTS_NS = {"sample_end": 4.5, "output_end": 2.2, "late": START_NS - OUTPUT_END_NS}
 DELAY_STAGE = {"n_um": 0.42, "p_um": 1.26, "fixed_ns": 0.17, "ns_per_um2": 0.148, "max_l_um": 2.0, "min_l_um": 0.5}
 
