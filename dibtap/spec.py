@@ -43,6 +43,9 @@ KEYS = {
         "bus_taps": Key("integer", 1, 16),
         "bus_load_ff": Key("number", 0.0, 100000.0),
         "dump_units": Key("integer", 1, 1024),
+        "keeper_units": Key("integer", 1, 64),
+        "keeper_p_length_um": Key("number", 0.5, 20.0),
+        "keeper_cap_side_um": Key("number", 0.5, 20.0),
     },
     "memory": {
         "n_model": Key("model", prefix="sky130_fd_pr__nfet_"),

@@ -3,7 +3,7 @@ Design review
 
 This table follows the findings of the plan's design review (R1 to R12), the
 cases of the second review of the plan (C1 to C5), the review of its fixes
-(D1 to D4), the findings E2 and E6 of the third review, and what the project's own
+(D1 to D4), the findings E1 to E6 of the third review, and what the project's own
 benches and checks have shown since (B1 to B15). For each you find the failing
 case in short, its severity, the fix, and the test or run that covers it. "Not
 built yet" means that the part the fix lives in does not exist in the project
@@ -12,8 +12,10 @@ part must follow.
 
 The figures in the failing cases of R1 to R12, C1 to C5 and D1 to D4 come from the plan's
 reviews, which worked by hand calculation and short ngspice runs outside the
-project. They were not repeated here. Those of E2 and E6 come from the third review's
-probes on copies of the project's benches. Every figure of B1 to B15 names the run of
+project. They were not repeated here. The failing cases of E1 to E6 come from the third review's
+probes on copies of the project's benches. Those of E3 and E4 were
+run again on copies of the project's benches at the commit before the fix, and
+each figure names that run. Every figure of B1 to B15 names the run of
 the project that made it.
 
 Findings of the plan
@@ -265,10 +267,12 @@ Review of the second review's fixes
      - Each tap drives `samp` until its advanced phase 1 ends, and the keeper
        closes on the NOR of the `samp` inputs, so the hand-over is
        make-before-break.
-     - `samp` is the driven gate switch line of `sitap`, so the keeper closes
-       only after the gate switches open, and phase 1 ends later (``make
-       clock``: at least 0.18 ns beyond 0.7 ns at ff_cold). Every bench with
-       a continuous source has a keeper on the taps' own `samp`. `bus` and
+     - `samp` is buffered from the driven gate switch line of `sitap` (see
+       E3), so the keeper closes only after the gate switches open, and
+       ``make clock`` measures the keeper's close with the FIR's wire and
+       nine-input NOR on `samp` and fails unless phase 1 ends later, by at
+       least 0.18 ns at ff_cold (commit eb5fd2b). Every bench with a
+       continuous source has a keeper on the taps' own `samp`. `bus` and
        the skewed `twocell` cover the case at tt.
    * - D2
      - major
@@ -315,6 +319,45 @@ Third review
      - Failing case
      - Fix
      - Covered by
+   * - E1
+     - blocker
+     - With the extracted `sitap_group` in every unit of both halves, the
+       review read a two-transfer error of -1.34 % at tt and -1.55 % at
+       ff_cold against -0.14 % and -0.87 % on the schematic. The project's
+       run misses the 1 % row at all 7 corners, from -1.28 % (ss_cold) to
+       -2.38 % (ff_hot), while the schematic reads -0.87 % to +0.53 %
+       (``make drawn-unit`` at commit 6539a85). Each unit coupled 11.35 aF
+       from its drain, 5.51 aF from `to_in`, 1.1 to 2.2 aF from `to_dump`,
+       `to_out`, `in` and `out`, and 4.37 aF from `memp` to `gn`, and 1.6 aF
+       from `dump` and 1.24 aF from `out` to `gp`.
+     - `gn` and `gp` run between two `vss` tracks, next to the N row's
+       `vss` ring and at the top edge of the cell. The channel between the
+       rows has a `vss` track next to each row, and every shield track
+       carries `met1` with vias between the stubs of other nets, because
+       `met2` alone left the fringe to the gate poly. The cell grows from
+       398.6 to 448.3 um2. The couplings left on `gn` are `vss`, `memn`
+       43.1 aF, `vcn` 40.9 aF and the drain 1.08 aF, and on `gp` `vss`,
+       `vmem`, `memp` 107 aF and `vcp` 40.5 aF (``signoff extract`` at
+       commit 3602e65). A 2 um cascode was studied and not made (Dibtap,
+       section "Cascode gain").
+     - ``make drawn-unit`` runs `twocell` with the extracted unit at the 7
+       corners beside the schematic. After the shield it reads -0.354 %
+       (tt), -0.270 % (tt_cold), -0.245 % (ss_cold) and -0.315 %
+       (ff_cold), within the row, and -1.688 % (tt_hot), -1.321 % (ss_hot)
+       and -2.092 % (ff_hot), outside it (``python -m dibtap.drawn_unit
+       spec/tap.toml build/sizing/tap.json build``, the last step of
+       ``make drawn-unit``, at commit 9efb132). The hot corners are listed
+       as ``dibtap:miss:extracted_unit``. At tt_hot, the same run with the
+       capacitance from the drain switch lines to `vcn` removed (80 aF a
+       unit) reads -0.62 %, with no wiring capacitance -0.08 %, and with
+       only the capacitance to `vss` and `vmem` -0.46 %, so the kick of
+       `to_in` on the shared `vcn` now sets most of the miss, and the
+       wiring's own gate capacitance the rest (copies of the tt_hot deck
+       with the shielded unit of commit 3602e65, run once and not kept).
+       DRC, LVS and extraction of `sitap_group` pass (``signoff run
+       signoff/sitap.toml --only drc,lvs,pex`` at commit 9efb132). ``tests/test_drawn_unit.py`` and the gate track
+       tests of ``tests/test_layout.py``.
+
    * - E2
      - major
      - The `settle` bench drove one tap, whose input node carried only its
@@ -359,63 +402,77 @@ Third review
        keep one tap's bus, because that line gives the larger worst error
        of the two, and the row is judged on the delay line of the
        specification. `fft` was not run with the load.
-   * - E1
-     - blocker
-     - With the extracted `sitap_group` in every unit of both halves, the
-       review read a two-transfer error of -1.34 % at tt and -1.55 % at
-       ff_cold against -0.14 % and -0.87 % on the schematic. The project's
-       run misses the 1 % row at all 7 corners, from -1.28 % (ss_cold) to
-       -2.38 % (ff_hot), while the schematic reads -0.87 % to +0.53 %
-       (``make drawn-unit`` at commit 6539a85). Each unit coupled 11.35 aF
-       from its drain, 5.51 aF from `to_in`, 1.1 to 2.2 aF from `to_dump`,
-       `to_out`, `in` and `out`, and 4.37 aF from `memp` to `gn`, and 1.6 aF
-       from `dump` and 1.24 aF from `out` to `gp`.
-     - `gn` and `gp` run between two `vss` tracks, next to the N row's
-       `vss` ring and at the top edge of the cell. The channel between the
-       rows has a `vss` track next to each row, and every shield track
-       carries `met1` with vias between the stubs of other nets, because
-       `met2` alone left the fringe to the gate poly. The cell grows from
-       398.6 to 448.3 um2. The couplings left on `gn` are `vss`, `memn`
-       43.1 aF, `vcn` 40.9 aF and the drain 1.08 aF, and on `gp` `vss`,
-       `vmem`, `memp` 107 aF and `vcp` 40.5 aF (``signoff extract`` at
-       commit 3602e65). A 2 um cascode was studied and not made (Dibtap,
-       section "Cascode gain").
-     - ``make drawn-unit`` runs `twocell` with the extracted unit at the 7
-       corners beside the schematic. After the shield it reads -0.354 %
-       (tt), -0.270 % (tt_cold), -0.245 % (ss_cold) and -0.315 %
-       (ff_cold), within the row, and -1.688 % (tt_hot), -1.321 % (ss_hot)
-       and -2.092 % (ff_hot), outside it (``python -m dibtap.drawn_unit
-       spec/tap.toml build/sizing/tap.json build``, the last step of
-       ``make drawn-unit``, at commit 9efb132). The hot corners are listed
-       as ``dibtap:miss:extracted_unit``. At tt_hot, the same run with the
-       capacitance from the drain switch lines to `vcn` removed (80 aF a
-       unit) reads -0.62 %, with no wiring capacitance -0.08 %, and with
-       only the capacitance to `vss` and `vmem` -0.46 %, so the kick of
-       `to_in` on the shared `vcn` now sets most of the miss, and the
-       wiring's own gate capacitance the rest (copies of the tt_hot deck
-       with the shielded unit of commit 3602e65, run once and not kept).
-       DRC, LVS and extraction of `sitap_group` pass (``signoff run
-       signoff/sitap.toml --only drc,lvs,pex`` at commit 9efb132). ``tests/test_drawn_unit.py`` and the gate track
-       tests of ``tests/test_layout.py``.
-   * - E6
+
+   * - E3
      - major
-     - The P half-width fault was planted in the sizing, whose own checks
-       refuse a half-width P memory, so its build failed and the `thd` row
-       measured nothing. With the device drawn at half width the review
-       read -61.9 dB at tt and -54.2 dB at ff_hot, within the -48 dB limit.
-     - The patch draws the P memory of every unit of `sitap_half` at half
-       width after the sizing, in a unit cell of the halves' own
-       (`sitap_half_unit`). The sizing, `sitap_group`, the `vmem` replica
-       and the dump replica keep the sized width. Only the schematic is
-       patched, because the halves have no layout yet. The fault is not
-       caught, so it is listed in ``signoff/pending`` with its worst figure.
-     - The fault ``p_half_width`` of ``signoff/sitap.toml``, built with
-       ``make decks``. THD with the fault, and clean in parentheses: tt
-       -62.0 dB (-70.5), tt_cold -61.9 (-77.4), tt_hot -53.9 (-61.7),
-       ss_cold -60.5 (-73.4), ss_hot -53.0 (-62.1), ff_cold -63.7 (-73.3)
-       and ff_hot -54.8 (-60.1), worst at ss_hot (``signoff sim
-       signoff/sitap.toml fft --schematic``, clean at commit 8f3f6ce and
-       with the patch of commit 366257c applied to a copy of it).
+     - `samp` was the driven gate switch line itself, so the keeper's wire
+       loaded the gate switch edges and delayed the keeper's close. With
+       150 fF from `samp1` to ground in a copy of `twocell` at tt, the keeper
+       closed after the input switch opened: `inp` rose to 8.56 V and the
+       two-transfer error read +18.43 % (the rendered deck with the capacitor
+       added, run at tt through ``dibtap.benches.local_deck`` and
+       ``dibtap.sim.run_deck`` at commit b00b245). The review's probe also
+       read -2.07 % at ff_cold with 50 fF, which was not repeated.
+     - `sitap_gdrv` buffers `samp` from the gate line with two inverters of
+       its own (``samp_first`` and ``samp_driver`` in ``GATES`` of
+       ``dibtap/clock.py``), so `samp` can only fall after the gate line. The
+       worst load of `samp` is the FIR's: a least-width met2 wire across nine
+       taps of at most 200 um, with neighbours at the least spacing, 455 fF
+       and 1.6 kohm from the kit's Magic extraction rules, into one input of
+       a nine-input NOR. That keeper closes 2.1 to 3.4 ns after the gate
+       line falls, so the first delay segment of `sitap_clk` grows from 1.2
+       to 4.5 ns at tt, and phase 1 ends 4 ns after the advanced phase 1.
+       The ideal phase lines of ``dibtap/phases.py`` follow the generator,
+       and ``make logic`` still meets its setup (-0.07 to -0.02 ns) and hold
+       (0.58 to 0.60 ns) at every corner with them (commit 3c1bef3).
+     - ``make clock`` at every corner with that load: the keeper's switch
+       line rises after the gate line falls, by 2.12 ns or more, and before
+       phase 1 ends, by 0.18 ns (ff_cold) to 1.21 ns (ss_hot); gate and dummy
+       edges 0.62 to 1.82 ns and gate to dummy skew within 0.09 ns, against
+       0.62 to 1.68 ns and 0.09 ns at commit b00b245 (commit eb5fd2b, whose
+       generator and driver are those of 14c85cb).
+       ``tests/test_clock.py`` holds each new rule just inside and just
+       outside its limit. The copy of `twocell` with 150 fF on `samp1` at tt
+       reads -0.117 % with `inp` and `inn` within 0.80 to 1.29 V (commit
+       14c85cb).
+       `twocell` reads -0.117 % at tt, -0.869 % at ff_cold and +0.203 % at
+       ff_hot, against -0.140 %, -0.871 % and +0.211 % at commit b00b245.
+       At tt `single` reads +1.0000 and -1.0000 (+0.99998 and -0.99998
+       before), and `bus` a share of 1.0006 with a holding change of
+       -0.0010 % (1.0005 and -0.0010 % before) (``python -m dibtap.benches
+       spec/tap.toml build/sizing/tap.json build BENCH CORNER`` at commits
+       14c85cb and b00b245). The skewed delay lines were not run.
+
+   * - E4
+     - major
+     - `sitap_keep` tied the bus to the `dump` port of one tap. In a copy of
+       `disabled` whose keeper takes the disabled tap's `dump` and whose
+       disabled tap also sits on the live tap's input bus, the keeper held
+       the bus down to 0.41 V (`inn`) and 0.48 V (`inp`) against a quiescent
+       input voltage of 1.056 V at tt (run as for E3, at commit b00b245). It
+       stayed above ground in this run. The review saw `inn` below ground
+       with the disabled host's inputs held apart from the bus, a variant
+       whose run was stopped by the machine's memory limit and not repeated.
+     - `sitap_keep` has a reference of its own and no `dump` port: four N
+       memory units as diodes (``keeper_units``), fed from `vdd` by a
+       0.42/9 um P diode (``keeper_p_length_um``), with a 14/14 um P device
+       from the reference to `vdd` (``keeper_cap_side_um``) that takes the
+       kick of the input switches. It draws 0.99 to 1.55 uA, about 2.6 % of
+       one tap's quiescent current, once for each bus.
+     - The `core_dc` check of ``make benches`` holds the keeper within 0.1 V
+       of the sampling input and under 3 uA at every corner: -50.0 mV
+       (ss_hot) to +23.0 mV (ff_cold), 0.99 to 1.55 uA (``python -m
+       dibtap.benches spec/tap.toml build/sizing/tap.json build core_dc
+       CORNER`` at commit 14c85cb), and
+       ``tests/test_benches.py::test_check_keeper`` holds both limits. The
+       `disabled` bench now puts the disabled tap on the live tap's input
+       and output buses and fails when the live bus leaves the rails. At tt
+       the live output changes by 0.027 % against the live tap alone (limit
+       0.5 %), the live bus stays within 0.81 to 1.29 V, and the run takes
+       226.5 s of CPU against 222.3 s for the former bench at commit
+       b00b245, as no tap is added (``python -m dibtap.benches
+       spec/tap.toml build/sizing/tap.json build disabled tt`` at commit
+       14c85cb).
 
    * - E5
      - major
@@ -440,6 +497,26 @@ Third review
        netlists and bench decks byte for byte those of commit b00b245.
        The row stays listed as ``dibtap:sizing:outputs`` until the tap
        is drawn.
+
+   * - E6
+     - major
+     - The P half-width fault was planted in the sizing, whose own checks
+       refuse a half-width P memory, so its build failed and the `thd` row
+       measured nothing. With the device drawn at half width the review
+       read -61.9 dB at tt and -54.2 dB at ff_hot, within the -48 dB limit.
+     - The patch draws the P memory of every unit of `sitap_half` at half
+       width after the sizing, in a unit cell of the halves' own
+       (`sitap_half_unit`). The sizing, `sitap_group`, the `vmem` replica
+       and the dump replica keep the sized width. Only the schematic is
+       patched, because the halves have no layout yet. The fault is not
+       caught, so it is listed in ``signoff/pending`` with its worst figure.
+     - The fault ``p_half_width`` of ``signoff/sitap.toml``, built with
+       ``make decks``. THD with the fault, and clean in parentheses: tt
+       -62.0 dB (-70.5), tt_cold -61.9 (-77.4), tt_hot -53.9 (-61.7),
+       ss_cold -60.5 (-73.4), ss_hot -53.0 (-62.1), ff_cold -63.7 (-73.3)
+       and ff_hot -54.8 (-60.1), worst at ss_hot (``signoff sim
+       signoff/sitap.toml fft --schematic``, clean at commit 8f3f6ce and
+       with the patch of commit 366257c applied to a copy of it).
 
 Findings of the project's benches
 ---------------------------------

@@ -39,9 +39,11 @@ def test_small_tap_matches_the_hand_sum():
 
 def test_example_crossing_and_keeper_match_the_hand_sum():
     areas = cell_areas_um2(json.loads(EXAMPLE.read_text()), 5.0)
-    # Four crossing switches of 6.72/0.5, and the keeper's two NOR stages of 0.84 and 0.42 and two switches of 1.75/0.5
+    # Four crossing switches of 6.72/0.5, and the keeper's two NOR stages of 0.84 and 0.42, two switches of 1.75/0.5,
+    # its reference's P diode of 0.42/9, four N units of 0.43/4.5 and a P capacitor of 14/14
     cross = 5.0 * 4 * (0.5 + 0.95) * (6.72 + 0.7)
-    keeper = 5.0 * 2 * (0.5 + 0.95) * ((0.84 + 0.7) + (0.42 + 0.7) + (1.75 + 0.7))
+    keeper = 5.0 * (2 * (0.5 + 0.95) * ((0.84 + 0.7) + (0.42 + 0.7) + (1.75 + 0.7)) + (9.0 + 0.95) * (0.42 + 0.7)
+                    + 4 * (4.5 + 0.95) * (0.43 + 0.7) + (14.0 + 0.95) * (14.0 + 0.7))
     print(f"crossing {areas['sitap_cross']:.3f} um2 against {cross:.3f}, keeper {areas['sitap_keep']:.3f} against {keeper:.3f}")
     assert areas["sitap_cross"] == pytest.approx(cross) and areas["sitap_keep"] == pytest.approx(keeper)
     assert set(PARTS) <= set(areas)

@@ -168,6 +168,7 @@ def sizing_table(spec, spec_path, corner, passes, figures, points, predictions, 
         "groups": list(array["groups"]),
         "bus_taps": array["bus_taps"],
         "dump_units": array["dump_units"],
+        "keeper_units": array["keeper_units"],
         "passes": passes,
         "bias": {
             "j_ab_ua": four(figures["j_ab_ua"]),

@@ -76,7 +76,7 @@ def size_gate_switch(spec, table, devices, point, conductance_error, say=print):
 
 
 def core_switches(spec, table, point):
-    """Crossing and keeper switches and the keeper's logic devices.
+    """Crossing and keeper switches, the keeper's logic devices, and the P diode and capacitor of its reference.
 
     A crossing switch passes a whole half's output, so it is as wide as the
     largest group's drain switches together. The keeper's on-resistance is
@@ -92,4 +92,7 @@ def core_switches(spec, table, point):
                         "l_um": length},
         "logic_n": {"model": model, "w_um": minimum, "l_um": length},
         "logic_p": {"model": spec["memory"]["p_model"], "w_um": round_width_um(2 * minimum, minimum), "l_um": length},
+        "keeper_ref_p": {"model": spec["memory"]["p_model"], "w_um": minimum, "l_um": spec["array"]["keeper_p_length_um"]},
+        "keeper_cap_p": {"model": spec["memory"]["p_model"], "w_um": spec["array"]["keeper_cap_side_um"],
+                         "l_um": spec["array"]["keeper_cap_side_um"]},
     }
