@@ -30,6 +30,8 @@ TIMING = {"step_ns": 0.05, "max_step_ns": 2.0, "window_ns": 20.0}
 # Solver tolerance and load of the tap benches, chosen by the settings study (python -m dibtap.study)
 BENCH_RELTOL = "1e-4"
 LOAD_BIAS = "copied"
+# The delay lines, the single tap, the bus and the bus step move by more than the study allows at 1e-4
+ERROR_RELTOL = "1e-5"
 NEGATIVE_CODE = 0b111111
 FIGURES = {
     "twocell": ("error_pct", "error_signed_pct"),
@@ -173,7 +175,7 @@ def twocell_values(spec, sizing, sizing_path, lead_periods=LEAD_PERIODS):
     read = end_of(spec, 1, lead_periods)
     taps = {"1": tap(spec, 0, [True] * periods, [FULL_CODE] * periods),
             "2": tap(spec, 1, [True] * periods, [FULL_CODE] * periods)}
-    return dict(common_values(spec, sizing, sizing_path), code="011111", taps=taps, clock=clock(period_ns(spec)),
+    return dict(common_values(spec, sizing, sizing_path), reltol=ERROR_RELTOL, code="011111", taps=taps, clock=clock(period_ns(spec)),
                 stop_ns=round(read + 1.0, 4), window_ns=window(read))
 
 
@@ -187,7 +189,7 @@ def skew_values(order):
         taps = {"1": tap(spec, first, [True] * (2 + lead_periods), [FULL_CODE] * (2 + lead_periods)),
                 "2": tap(spec, receiver, [True] * periods, [FULL_CODE] * periods, "clklate")}
         read = end_of(spec, receiver, first + lead_periods, SKEW_NS)
-        return dict(common_values(spec, sizing, sizing_path), taps=taps, order=order, skew_ns=SKEW_NS,
+        return dict(common_values(spec, sizing, sizing_path), reltol=ERROR_RELTOL, taps=taps, order=order, skew_ns=SKEW_NS,
                     clock=clock(period_ns(spec)), late_clock=clock(period_ns(spec), SKEW_NS),
                     window_ns=window(read), stop_ns=round(read + 1.0, 4))
 
@@ -225,7 +227,7 @@ def single_values(spec, sizing, sizing_path):
     """One tap at +1 and one at -1, each sampling once and read at the end of its phase 2."""
     taps = {name: tap(spec, 0, [True, False], [code] * 2) for name, code in (("plus", FULL_CODE), ("minus", NEGATIVE_CODE))}
     read = end_of(spec, 0, 0)
-    return dict(common_values(spec, sizing, sizing_path), taps=taps, clock=clock(period_ns(spec)),
+    return dict(common_values(spec, sizing, sizing_path), reltol=ERROR_RELTOL, taps=taps, clock=clock(period_ns(spec)),
                 stop_ns=round(read + 1.0, 4), window_ns=window(read))
 
 
@@ -236,7 +238,7 @@ def bus_values(spec, sizing, sizing_path):
     first, second = window(end_of(spec, 0, 0)), window(end_of(spec, 0, 1))
     reads = [("a_first", "a", first), ("a_second", "a", second), ("b_second", "b", second)]
     step = start_edges(period_ns(spec), 0, 1)[0] + 0.75 * period_ns(spec)
-    return dict(common_values(spec, sizing, sizing_path), taps=taps, reads=reads, clock=clock(period_ns(spec)),
+    return dict(common_values(spec, sizing, sizing_path), reltol=ERROR_RELTOL, taps=taps, reads=reads, clock=clock(period_ns(spec)),
                 first_ua=current, second_ua=round(current / 2, 6), input_step_ns=round(step, 4),
                 stop_ns=round(second[1] + 1.0, 4))
 
@@ -246,7 +248,7 @@ def bus_step_values(spec, sizing, sizing_path):
     sampling phase 1, read at the end of that period's phase 2."""
     edges = start_edges(period_ns(spec), 0, 2)
     read = end_of(spec, 0, 1)
-    return dict(common_values(spec, sizing, sizing_path), tap=tap(spec, 0, [True, True], [FULL_CODE] * 2),
+    return dict(common_values(spec, sizing, sizing_path), reltol=ERROR_RELTOL, tap=tap(spec, 0, [True, True], [FULL_CODE] * 2),
                 clock=clock(period_ns(spec)), input_step_ns=round(edges[1], 4), edge_ns=EDGE_NS,
                 window_ns=window(read), stop_ns=round(read + 1.0, 4))
 

@@ -9,8 +9,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from dibtap.benches import (BENCHES, BENCH_RELTOL, CHECKS, CONFIGURATION, ENABLE_PERIODS, LEAD_PERIODS, LOAD_BIAS, ROOT,
-                            BenchError, enable_values, render_bench, run_bench, skew_values, twocell_values)
+from dibtap.benches import (BENCHES, CHECKS, CONFIGURATION, ROOT, BenchError, enable_values, render_bench, run_bench,
+                            skew_values, twocell_values)
 from dibtap.corners import CornerError
 from dibtap.sim import SimulationError, run_parallel, worker_count
 from dibtap.sizing_file import SizingError, load_sizing
@@ -64,9 +64,10 @@ class Setting:
     name: str
     what: str
     reference: str
-    chosen: str
+    trial: str
     benches: tuple
-    values: object = field(repr=False)
+    reference_values: object = field(repr=False)
+    trial_values: object = field(repr=False)
 
 
 def with_values(**changes):
@@ -90,16 +91,16 @@ def lead_periods(periods):
 
 
 SETTINGS = [
-    Setting("reltol", "relative tolerance of the transient", "1e-5", BENCH_RELTOL,
+    Setting("reltol", "relative tolerance of the transient", "1e-5", "1e-4",
             ("twocell", "twocell_skew_high", "twocell_skew_low", "single", "bus", "latch", "disabled", "hold8",
              "settle", "enable"),
-            with_values(reltol="1e-5")),
-    Setting("load_bias", "bias of the following tap that loads the output", "own", LOAD_BIAS, ("twocell", "fft"),
-            with_values(load_bias="own")),
-    Setting("lead_periods", "periods that the delay lines sample before the transfer they read", "2",
-            str(LEAD_PERIODS), ("twocell", "twocell_skew_high", "twocell_skew_low"), lead_periods(2)),
-    Setting("enable_periods", "clock periods of the enable bench", "12", str(ENABLE_PERIODS), ("enable",),
-            enable_periods(12)),
+            with_values(reltol="1e-5"), with_values(reltol="1e-4")),
+    Setting("load_bias", "bias of the following tap that loads the output", "own", "copied", ("twocell", "fft"),
+            with_values(load_bias="own"), with_values(load_bias="copied")),
+    Setting("lead_periods", "periods that the delay lines sample before the transfer they read", "2", "1",
+            ("twocell", "twocell_skew_high", "twocell_skew_low"), lead_periods(2), lead_periods(1)),
+    Setting("enable_periods", "clock periods of the enable bench", "12", "10", ("enable",),
+            enable_periods(12), enable_periods(10)),
 ]
 
 
@@ -154,50 +155,71 @@ def run_cached(name, deck, corner, models, folder):
 
 
 def study_jobs(spec, sizing, sizing_path, settings=SETTINGS):
-    """Every deck of the study: each bench at its corners as chosen, and once per setting at its reference."""
-    jobs = {}
+    """Every deck of the study, and which of the two each bench now uses.
+
+    Each bench at its corners runs once with the setting at its reference
+    value and once at its trial value, with every other setting as the
+    benches now have it. The bench as written must be one of the two.
+    """
+    jobs, used = {}, {}
     for setting in settings:
         for bench in setting.benches:
-            chosen = render_bench(bench, spec, sizing, sizing_path)
-            reference = render_bench(bench, spec, sizing, sizing_path, setting.values(bench, spec, sizing, sizing_path))
-            if chosen == reference:
+            decks = {side: render_bench(bench, spec, sizing, sizing_path, values(bench, spec, sizing, sizing_path))
+                     for side, values in (("reference", setting.reference_values), ("trial", setting.trial_values))}
+            if decks["reference"] == decks["trial"]:
                 raise StudyError(f"the {setting.name} setting does not change the {bench} bench")
+            written = render_bench(bench, spec, sizing, sizing_path)
+            sides = [side for side, deck in decks.items() if deck == written]
+            if not sides:
+                raise StudyError(f"the {bench} bench uses neither value of the {setting.name} setting")
+            used[(setting.name, bench)] = sides[0]
             for corner in STUDY_CORNERS[bench]:
-                jobs[("chosen", bench, corner)] = chosen
-                jobs[(setting.name, bench, corner)] = reference
-    return jobs
+                for side, deck in decks.items():
+                    jobs[(f"{setting.name}:{side}", bench, corner)] = deck
+    return jobs, used
 
 
 def run_jobs(jobs, spec, folder, say=print):
+    """Run every job, each deck that several jobs share once, and return the result of each job."""
     corners = {corner.name: corner for corner in spec_corners(spec)}
     models = models_file(spec)
+    unique = {}
+    for key, deck in sorted(jobs.items()):
+        unique.setdefault((key[1], key[2], deck_key(deck)), (key, deck))
 
-    def one(key):
+    def one(key, deck):
         _, bench, corner = key
-        result = run_cached(bench, jobs[key], corners[corner], models, folder)
+        result = run_cached(bench, deck, corners[corner], models, folder)
         say(f"study: {key[0]} {bench} at {corner}: {result['cpu_s']:.1f} s CPU")
-        return key, result
+        return result
 
-    return dict(run_parallel([lambda key=key: one(key) for key in sorted(jobs)]))
+    found = dict(zip(unique, run_parallel([lambda key=key, deck=deck: one(key, deck) for key, deck in unique.values()])))
+    return {key: found[(key[1], key[2], deck_key(deck))] for key, deck in jobs.items()}
 
 
-def study_rows(results, settings=SETTINGS):
-    """One row per setting, bench, corner and figure, with its change and whether the setting may be kept."""
+def study_rows(results, used, settings=SETTINGS):
+    """One row per setting, bench, corner and figure, with the change from the reference to the trial value."""
     rows = []
     for setting in settings:
         for bench in setting.benches:
             for corner in STUDY_CORNERS[bench]:
-                chosen = results[("chosen", bench, corner)]
-                reference = results[(setting.name, bench, corner)]
-                chosen_figures = figures_of(bench, chosen["values"])
+                reference = results[(f"{setting.name}:reference", bench, corner)]
+                trial = results[(f"{setting.name}:trial", bench, corner)]
                 reference_figures = figures_of(bench, reference["values"])
-                for figure in chosen_figures:
-                    moved, kept = judge(bench, figure, reference_figures[figure], chosen_figures[figure])
+                trial_figures = figures_of(bench, trial["values"])
+                for figure in trial_figures:
+                    moved, within = judge(bench, figure, reference_figures[figure], trial_figures[figure])
                     rows.append({"setting": setting.name, "bench": bench, "corner": corner, "figure": figure,
-                                 "reference": reference_figures[figure], "chosen": chosen_figures[figure],
-                                 "change": moved, "tolerance": TOLERANCES[(bench, figure)], "kept": kept,
-                                 "reference_cpu_s": reference["cpu_s"], "chosen_cpu_s": chosen["cpu_s"]})
+                                 "reference": reference_figures[figure], "trial": trial_figures[figure],
+                                 "change": moved, "tolerance": TOLERANCES[(bench, figure)], "within": within,
+                                 "used": used[(setting.name, bench)],
+                                 "reference_cpu_s": reference["cpu_s"], "trial_cpu_s": trial["cpu_s"]})
     return rows
+
+
+def unsupported(rows):
+    """Rows of a bench that uses the trial value although a figure moves past its tolerance."""
+    return [row for row in rows if row["used"] == "trial" and not row["within"]]
 
 
 def commit_name():
@@ -216,18 +238,18 @@ def settings_document(rows, settings, commit, cores):
     lines = ["# Bench settings study", "",
              f"This file is generated by `python -m dibtap.study spec/tap.toml build/sizing/tap.json build settings`"
              f" at commit {commit}, with {cores} runs in parallel, one ngspice thread each.", "",
-             "Each setting below was set back alone to its reference value from the configuration that the benches now"
-             " use, at the typical corner and at the worst corner of the bench's row on the schematic. The reference"
-             " is the value used before the study, or for the lead-in of the delay lines a longer one. A setting is"
-             " kept only where every figure moves by less than its tolerance at every corner.", "",
-             "| Setting | What it sets | Reference | Now |", "|---|---|---|---|"]
-    lines += [f"| {setting.name} | {setting.what} | {setting.reference} | {setting.chosen} |" for setting in settings]
-    lines += ["", "| Setting | Bench | Corner | Figure | Reference | Now | Change | Tolerance | Kept | CPU reference s | CPU now s |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "Each setting below was run at a reference and at a cheaper trial value, alone, with every other setting"
+             " as the benches now have it, at the typical corner and at the worst corner of the bench's row on the"
+             " schematic. A bench uses the trial value only where every figure moves by less than its tolerance at"
+             " every corner, and keeps the reference value otherwise.", "",
+             "| Setting | What it sets | Reference | Trial |", "|---|---|---|---|"]
+    lines += [f"| {setting.name} | {setting.what} | {setting.reference} | {setting.trial} |" for setting in settings]
+    lines += ["", "| Setting | Bench | Corner | Figure | Reference | Trial | Change | Tolerance | Within | Bench uses"
+              " | CPU reference s | CPU trial s |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         lines.append(f"| {row['setting']} | {row['bench']} | {row['corner']} | {row['figure']} | {row['reference']:.6g}"
-                     f" | {row['chosen']:.6g} | {row['change']:+.3g} | {row['tolerance']:g} | {'yes' if row['kept'] else 'no'}"
-                     f" | {row['reference_cpu_s']:.1f} | {row['chosen_cpu_s']:.1f} |")
+                     f" | {row['trial']:.6g} | {row['change']:+.3g} | {row['tolerance']:g} | {'yes' if row['within'] else 'no'}"
+                     f" | {row['used']} | {row['reference_cpu_s']:.1f} | {row['trial_cpu_s']:.1f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -290,14 +312,17 @@ def main(argv=None):
             target = ROOT / "doc" / "bench_cpu.md"
             target.write_text(cpu_document(rows, commit, worker_count()))
         else:
-            results = run_jobs(study_jobs(spec, sizing, sizing_path), spec, Path(build) / "study")
-            rows = study_rows(results)
+            jobs, used = study_jobs(spec, sizing, sizing_path)
+            rows = study_rows(run_jobs(jobs, spec, Path(build) / "study"), used)
             target = ROOT / "doc" / "settings_study.md"
             target.write_text(settings_document(rows, SETTINGS, commit, worker_count()))
-            lost = [row for row in rows if not row["kept"]]
+            for row in rows:
+                if not row["within"]:
+                    print(f"study: the {row['setting']} trial moves {row['bench']}.{row['figure']} at {row['corner']} by"
+                          f" {row['change']:+.3g}, past {row['tolerance']:g}; the bench uses the {row['used']} value")
+            lost = unsupported(rows)
             for row in lost:
-                print(f"study: {row['setting']} moves {row['bench']}.{row['figure']} at {row['corner']} by"
-                      f" {row['change']:+.3g}, past {row['tolerance']:g}", file=sys.stderr)
+                print(f"study: {row['bench']} uses the {row['setting']} trial value against the study", file=sys.stderr)
             if lost:
                 print(f"study: wrote {target}", file=sys.stderr)
                 return 1

@@ -6,11 +6,12 @@ from pathlib import Path
 import pytest
 
 from dibtap import study
-from dibtap.benches import BENCH_RELTOL, BENCHES, render_bench
+from dibtap.benches import BENCH_RELTOL, BENCHES, ERROR_RELTOL, render_bench
 from dibtap.sizing_file import load_sizing
 from dibtap.spec import load_spec
 from dibtap.study import (SETTINGS, STUDY_CORNERS, TOLERANCES, Setting, StudyError, change, cpu_benches, cpu_document,
-                          cpu_rows, deck_key, figures_of, judge, settings_document, study_jobs, study_rows, with_values)
+                          cpu_rows, deck_key, figures_of, judge, settings_document, study_jobs, study_rows, unsupported,
+                          with_values)
 
 ROOT = Path(__file__).resolve().parent.parent
 EXAMPLE = Path(__file__).parent / "cases" / "sizing_example.json"
@@ -76,47 +77,68 @@ def test_every_studied_bench_has_corners_and_tolerances():
 
 
 def test_each_setting_changes_its_benches(spec, sizing):
-    jobs = study_jobs(spec, sizing, SIZING_PATH)
+    jobs, used = study_jobs(spec, sizing, SIZING_PATH)
     for setting in SETTINGS:
         for bench in setting.benches:
             for corner in STUDY_CORNERS[bench]:
-                print(f"study: {setting.name} on {bench} at {corner}")
-                assert jobs[(setting.name, bench, corner)] != jobs[("chosen", bench, corner)]
-    twocell = jobs[("chosen", "twocell", "tt")]
-    assert f"reltol={BENCH_RELTOL}" in twocell
-    assert "reltol=1e-5" in jobs[("reltol", "twocell", "tt")]
-    assert "xloadbias" in jobs[("load_bias", "twocell", "tt")] and "xloadbias" not in twocell
+                print(f"study: {setting.name} on {bench} at {corner}, the bench uses the {used[(setting.name, bench)]} value")
+                assert jobs[(f"{setting.name}:reference", bench, corner)] != jobs[(f"{setting.name}:trial", bench, corner)]
+    assert f"reltol={ERROR_RELTOL}" in render_bench("twocell", spec, sizing, SIZING_PATH)
+    assert f"reltol={BENCH_RELTOL}" in render_bench("latch", spec, sizing, SIZING_PATH)
+    assert used[("reltol", "twocell")] == "reference" and used[("reltol", "latch")] == "trial"
+    assert used[("load_bias", "twocell")] == "trial" and used[("lead_periods", "twocell")] == "trial"
+    assert "xloadbias" in jobs[("load_bias:reference", "twocell", "tt")]
+    assert "xloadbias" not in jobs[("load_bias:trial", "twocell", "tt")]
 
 
 def test_setting_that_changes_nothing_fails(spec, sizing):
-    idle = Setting("idle", "nothing", "a", "a", ("twocell",), with_values())
+    idle = Setting("idle", "nothing", "a", "a", ("twocell",), with_values(), with_values())
     with pytest.raises(StudyError, match="does not change"):
         study_jobs(spec, sizing, SIZING_PATH, [idle])
 
 
-def fake_results(reference, chosen, cpu=10.0):
-    return {("chosen", "twocell", corner): {"values": {"error_pct": chosen}, "cpu_s": cpu}
+def test_bench_that_uses_neither_value_fails(spec, sizing):
+    other = Setting("reltol", "tolerance", "1e-3", "1e-2", ("twocell",), with_values(reltol="1e-3"),
+                    with_values(reltol="1e-2"))
+    with pytest.raises(StudyError, match="neither"):
+        study_jobs(spec, sizing, SIZING_PATH, [other])
+
+
+SETTING = Setting("reltol", "tolerance", "1e-5", "1e-4", ("twocell",), with_values(), with_values())
+
+
+def fake_results(reference, trial, cpu=10.0):
+    return {("reltol:trial", "twocell", corner): {"values": {"error_pct": trial}, "cpu_s": cpu}
             for corner in STUDY_CORNERS["twocell"]} | {
-            ("reltol", "twocell", corner): {"values": {"error_pct": reference}, "cpu_s": 2 * cpu}
+            ("reltol:reference", "twocell", corner): {"values": {"error_pct": reference}, "cpu_s": 2 * cpu}
             for corner in STUDY_CORNERS["twocell"]}
 
 
-def test_study_rows_and_document():
-    setting = Setting("reltol", "tolerance", "1e-5", "1e-4", ("twocell",), with_values())
-    rows = study_rows(fake_results(0.14, 0.15), [setting])
+@pytest.mark.parametrize("used", ["trial", "reference"])
+def test_study_rows_and_document(used):
+    rows = study_rows(fake_results(0.14, 0.15), {("reltol", "twocell"): used}, [SETTING])
     assert [row["corner"] for row in rows] == list(STUDY_CORNERS["twocell"])
-    assert all(row["kept"] and row["change"] == pytest.approx(0.01) for row in rows)
-    text = settings_document(rows, [setting], "abc1234", 2)
-    assert "abc1234" in text and "| reltol | twocell | tt | error_pct | 0.14 | 0.15 | +0.01 | 0.02 | yes |" in text
-    assert not any(row["kept"] for row in study_rows(fake_results(0.14, 0.17), [setting]))
+    assert all(row["within"] and row["change"] == pytest.approx(0.01) for row in rows)
+    assert unsupported(rows) == []
+    text = settings_document(rows, [SETTING], "abc1234", 2)
+    assert "abc1234" in text
+    assert f"| reltol | twocell | tt | error_pct | 0.14 | 0.15 | +0.01 | 0.02 | yes | {used} | 20.0 | 10.0 |" in text
+
+
+@pytest.mark.parametrize("reference, trial", [(0.14, 0.17), (0.17, 0.14)])
+def test_trial_past_its_tolerance_is_supported_only_as_reference(reference, trial):
+    rows = study_rows(fake_results(reference, trial), {("reltol", "twocell"): "trial"}, [SETTING])
+    print(f"study: error {reference} at the reference, {trial} at the trial")
+    assert not any(row["within"] for row in rows) and len(unsupported(rows)) == len(rows)
+    kept = study_rows(fake_results(reference, trial), {("reltol", "twocell"): "reference"}, [SETTING])
+    assert unsupported(kept) == []
 
 
 def test_study_rows_without_a_run_fail():
-    setting = Setting("reltol", "tolerance", "1e-5", "1e-4", ("twocell",), with_values())
     results = fake_results(0.14, 0.15)
-    del results[("reltol", "twocell", "ff_cold")]
+    del results[("reltol:reference", "twocell", "ff_cold")]
     with pytest.raises(KeyError):
-        study_rows(results, [setting])
+        study_rows(results, {("reltol", "twocell"): "trial"}, [SETTING])
 
 
 def test_cpu_rows_against_the_budgets():
@@ -175,10 +197,10 @@ def test_deck_key_follows_the_included_netlists(tmp_path):
 
 
 def test_lead_in_of_the_delay_lines(spec, sizing):
-    jobs = study_jobs(spec, sizing, SIZING_PATH)
+    jobs, _ = study_jobs(spec, sizing, SIZING_PATH)
     for bench in ("twocell", "twocell_skew_high", "twocell_skew_low"):
-        chosen, longer = jobs[("chosen", bench, "tt")], jobs[("lead_periods", bench, "tt")]
-        stop = [float(line.split()[2].rstrip("n")) for deck in (chosen, longer) for line in deck.splitlines()
+        shorter, longer = jobs[("lead_periods:trial", bench, "tt")], jobs[("lead_periods:reference", bench, "tt")]
+        stop = [float(line.split()[2].rstrip("n")) for deck in (shorter, longer) for line in deck.splitlines()
                 if line.startswith("tran ")]
         print(f"study: {bench} stops at {stop[0]:.1f} ns, and {stop[1]:.1f} ns with one more period")
         assert stop[1] - stop[0] == pytest.approx(1e3 / spec["signal"]["clock_mhz"], abs=0.01)
