@@ -786,3 +786,25 @@ Findings of the project's benches
        copies of its decks. ``tests/test_breakdown.py`` holds the part
        sums, the slopes and their linearity limit, and the netlist
        variants.
+   * - B17
+     - minor
+     - Every bench judges its input nodes from the start of the signal
+       ramp, 13 ns, while the first sampling phase starts at the first
+       clock edge, 5 ns after the operating point. At ss_cold `inp`
+       reached 2.82 V near 10 ns, from an operating point with `dump` at
+       1.76 V, in a probe of the `bus_step` deck of commit 1849b48 outside
+       the project, which is not kept. It stays within the rails, but no
+       bench judges that window.
+     - None yet. The benches' comment now says from when they judge the
+       rails.
+     - Not covered. A bench that judged the inputs from the first clock
+       edge would cover it.
+   * - B18
+     - minor
+     - The model header of a corner set ``MC_MM_SWITCH=0`` whatever the
+       run, so a `code` bench that reused it for a mismatch sample would
+       draw no mismatch (third review).
+     - ``model_header`` sets ``MC_MM_SWITCH=1`` and ``.option seed`` when
+       it is given a seed, as signoff does for a sample.
+     - ``tests/test_corners.py``, and the `code` bench's INL at 40 samples
+       in signoff, which fails when every sample prints the same value.

@@ -334,7 +334,7 @@ The benches are plain decks in `build/benches/` that `signoff` runs on the schem
 
 ### Bench cost
 
-Every tap in a bench switches its own transistor-level clock generator and logic, so the benches run well over the plan's CPU budgets. `make bench-cpu` runs every bench of `signoff/sitap.toml` and of `make benches` once at tt and writes their CPU time beside the budgets into `doc/bench_cpu.md`. `make settings-study` sets each bench setting back alone to a reference value at tt and at the worst corner of the bench's row, and writes the change of every figure into `doc/settings_study.md`. A setting is kept only where every figure moves by less than these amounts:
+Every tap in a bench switches its own transistor-level clock generator and logic, so the benches run well over the plan's CPU budgets. `make bench-cpu` runs every bench of `signoff/sitap.toml` and of `make benches` once at tt and writes their CPU time beside the budgets into `doc/bench_cpu.md`. `make settings-study` runs each bench setting alone at a reference value and at a cheaper trial value, at tt and at the worst corner of the bench's row, and writes the change of every figure into `doc/settings_study.md`. A bench may use the trial value only where every figure moves by less than these amounts, and the target fails when a bench uses a trial value that the study does not support:
 
 | Figure | Tolerance |
 |---|---|
@@ -344,7 +344,7 @@ Every tap in a bench switches its own transistor-level clock generator and logic
 | settling time | 0.5 ns |
 | enable time | 20 ns |
 
-The settings in use are a relative tolerance of 1e-4 in every tap bench, the bias of the following tap in `twocell` and `fft` copied from the driving tap's `vmem`, `vcn` and `vcp` by voltage-controlled sources, one period of sampling before the transfer that a delay line reads, and 10 periods in `enable`. Both targets keep their results by the text of each deck and of the netlists it includes, so a second call runs only what changed.
+The benches now run at a relative tolerance of 1e-4, except the delay lines, `single`, `bus` and `bus_step`, which keep 1e-5 because 1e-4 moves their errors by up to 0.054 % (`ERROR_RELTOL` in `dibtap/benches.py`). The following tap's halves in `twocell` and `fft` take their bias from the driving tap's `vmem`, `vcn` and `vcp` through voltage-controlled sources instead of a bias cell of their own. The delay lines sample one period before the transfer that they read, and `enable` runs 10 periods. Both targets keep each result under a key of the deck's text and of the netlists it includes, so a second call runs only what changed.
 
 ### Coefficient INL
 
