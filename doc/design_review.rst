@@ -4,7 +4,7 @@ Design review
 This table follows the findings of the plan's design review (R1 to R12), the
 cases of the second review of the plan (C1 to C5), the review of its fixes
 (D1 to D4), the findings E1 to E6 of the third review, and what the project's own
-benches and checks have shown since (B1 to B15). For each you find the failing
+benches and checks have shown since (B1 to B18). For each you find the failing
 case in short, its severity, the fix, and the test or run that covers it. "Not
 built yet" means that the part the fix lives in does not exist in the project
 yet, so nothing covers the finding. The fix then stands here as the rule that
@@ -15,7 +15,7 @@ reviews, which worked by hand calculation and short ngspice runs outside the
 project. They were not repeated here. The failing cases of E1 to E6 come from the third review's
 probes on copies of the project's benches. Those of E3 and E4 were
 run again on copies of the project's benches at the commit before the fix, and
-each figure names that run. Every figure of B1 to B15 names the run of
+each figure names that run. Every figure of B1 to B18 names the run of
 the project that made it.
 
 Findings of the plan
@@ -786,6 +786,41 @@ Findings of the project's benches
        copies of its decks. ``tests/test_breakdown.py`` holds the part
        sums, the slopes and their linearity limit, and the netlist
        variants.
+   * - B16
+     - major
+     - A fresh clone's CI pinned to 2 cores took 58.8 minutes when the
+       repair issue was filed, and the layout adds the extracted tap and a
+       fault. At tt one run of every bench takes 2,044 s of CPU with the
+       settings below (``doc/bench_cpu.md``), and took 1,569 s with every
+       bench at 1e-4 (``make bench-cpu`` at commit 76d4ad8). `fft` alone takes 609 s, five
+       times its 120 s budget, and runs at 7 corners twice, once for its
+       row and once for the P half-width fault. Every period of every tap
+       costs about 17 s, because each clock edge ripples through the tap's
+       own delay line, logic and gate drivers (about 190 time points an
+       edge against 10 for 20 ns between edges, in a trace of the `fft`
+       deck of commit b00b245 outside the project).
+     - The study of ``make settings-study`` (``doc/settings_study.md`` at
+       commit 57a49de) keeps reltol 1e-4 in `latch`, `disabled`, `hold8`,
+       `settle` and `enable`, which halves their CPU, copies the load's
+       bias from the driving tap in `twocell` and `fft` (-7 % on `fft`),
+       and runs `enable` for 10 periods. The delay lines, `single` and
+       `bus` keep 1e-5, because 1e-4 moves the two-transfer error by
+       +0.054 % at ff_cold and `single` by 0.036 %. Further tries on copies
+       of the decks outside the project did not hold the figures: reltol
+       1e-3 in `fft` moved THD from -69.9 to -62.8 dB at tt and from -60.1
+       to -57.0 dB at ff_hot (commit 76d4ad8), and on a short `fft` or the
+       delay line at commit b00b245 ``chgtol=1e-13`` moved a held sample by
+       0.26 %, ``trtol=14`` the error by 0.027 %, the trapezoidal rule by
+       0.039 % and device bypass by 0.043 %, while a 5 ns step limit and a
+       load of bare memory stacks saved no CPU. The specification stage is
+       therefore not halved: one run of each signoff bench at 7 corners,
+       40 code samples and the own rows come to about 9,800 s of CPU
+       against about 10,200 s before, from the tt figures of both tables
+       (the earlier one from ``dibtap.benches.run_bench`` on every bench
+       at commit b00b245).
+     - ``doc/bench_cpu.md`` and ``doc/settings_study.md``. The target of
+       half the CPU and CI within 45 minutes on 2 cores is not met, and is
+       listed as ``dibtap:miss:ci_time``.
    * - B17
      - minor
      - Every bench judges its input nodes from the start of the signal
