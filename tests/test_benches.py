@@ -303,8 +303,8 @@ def test_main_refuses_unknown_bench_or_corner(extra, tmp_path, capsys):
 # Supply bench at tt
 
 
-def test_supply_at_tt(spec, monkeypatch, tmp_path):
-    # Copy the build, which a running sign-off may rewrite
+def run_copied_bench(name, spec, monkeypatch, tmp_path):
+    """Run one bench at tt on a copy of the build, which a running sign-off may rewrite."""
     files = [BUILD / "sizing" / "tap.json", *(BUILD / "netlist" / f"{cell}.spice" for cell in CORE_NETLISTS)]
     missing = [path.as_posix() for path in files if not path.is_file()]
     assert not missing, f"build incomplete, run make tap first: {', '.join(missing)}"
@@ -315,12 +315,16 @@ def test_supply_at_tt(spec, monkeypatch, tmp_path):
     sizing_path = tmp_path / "build" / "sizing" / "tap.json"
 
     # Render and run against the copy
-    deck = render_bench("supply", spec, load_sizing(sizing_path), sizing_path.as_posix())
+    deck = render_bench(name, spec, load_sizing(sizing_path), sizing_path.as_posix())
     original = benches.local_deck
     monkeypatch.setattr(benches, "local_deck", lambda text, corner, models, seed=None: original(text, corner, models, root=tmp_path, seed=seed))
     corner = next(corner for corner in spec_corners(spec) if corner.name == "tt")
-    print(f"running supply at {corner.describe()} in {tmp_path}")
-    values, cpu = run_bench("supply", deck, corner, models_file(spec), tmp_path / "runs")
+    print(f"running {name} at {corner.describe()} in {tmp_path}")
+    return run_bench(name, deck, corner, models_file(spec), tmp_path / "runs")
+
+
+def test_supply_at_tt(spec, monkeypatch, tmp_path):
+    values, cpu = run_copied_bench("supply", spec, monkeypatch, tmp_path)
     print(f"supply at tt: iq_ua {values['iq_ua']:.3f}, ipd_na {values['ipd_na']:.4g} (stopped {values['ipd_stopped_na']:.4g},"
           f" running {values['ipd_running_na']:.4g}) ({cpu:.1f} s CPU)")
     assert 20.0 < values["iq_ua"] < 80.0
@@ -877,23 +881,7 @@ def test_judge_prints_a_listed_bus_step_miss(tmp_path, misses):
 
 
 def test_bus_step_at_tt(spec, monkeypatch, tmp_path):
-    # Copy the build, which a running sign-off may rewrite
-    files = [BUILD / "sizing" / "tap.json", *(BUILD / "netlist" / f"{cell}.spice" for cell in CORE_NETLISTS)]
-    missing = [path.as_posix() for path in files if not path.is_file()]
-    assert not missing, f"build incomplete, run make tap first: {', '.join(missing)}"
-    for path in files:
-        target = tmp_path / path.relative_to(ROOT)
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(path, target)
-    sizing_path = tmp_path / "build" / "sizing" / "tap.json"
-
-    # Render and run against the copy
-    deck = render_bench("bus_step", spec, load_sizing(sizing_path), sizing_path.as_posix())
-    original = benches.local_deck
-    monkeypatch.setattr(benches, "local_deck", lambda text, corner, models, seed=None: original(text, corner, models, root=tmp_path, seed=seed))
-    corner = next(corner for corner in spec_corners(spec) if corner.name == "tt")
-    print(f"running bus_step at {corner.describe()} in {tmp_path}")
-    values, cpu = run_bench("bus_step", deck, corner, models_file(spec), tmp_path / "runs")
+    values, cpu = run_copied_bench("bus_step", spec, monkeypatch, tmp_path)
     print("bus_step at tt: " + ", ".join(f"{key} {value:.4g}" for key, value in values.items()) + f" ({cpu:.1f} s CPU)")
     assert -0.5 <= values["error_pct"] <= 0.5
     for node in ("inp", "inn"):

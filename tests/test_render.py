@@ -151,12 +151,12 @@ def circles(graph):
     """Modules that reach themselves through their imports."""
     found = []
     for start in graph:
-        seen, todo = set(), list(graph[start])
-        while todo:
-            module = todo.pop()
+        seen, frontier = set(), list(graph[start])
+        while frontier:
+            module = frontier.pop()
             if module not in seen:
                 seen.add(module)
-                todo.extend(graph[module])
+                frontier.extend(graph[module])
         if start in seen:
             found.append(start)
     return sorted(found)
