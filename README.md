@@ -406,7 +406,7 @@ In `sitap_group` the memory gate tracks `gn` and `gp` run only beside `vss`. Und
 
 ## Continuous integration
 
-`.ci/run` installs the system packages it needs, runs `make clean`, then `make test` and `make signoff` (together `make check`) from scratch, prints how long each took, and prints `signoff/pending`. It fails when a test fails or when `signoff run` ends in `SIGNOFF FAIL`.
+`.ci/run` installs the system packages it needs, runs `make clean` and `make check` from scratch, prints how long it took, and prints `signoff/pending`. It fails when a test fails or when `signoff run` ends in `SIGNOFF FAIL`.
 
 ## Design review
 
