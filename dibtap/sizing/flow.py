@@ -13,7 +13,7 @@ from dibtap.sizing.bias import replica_current_ua, size_bias, stack_roles
 from dibtap.sizing.bias_cell import bias_cell, bias_devices
 from dibtap.sizing.clock import design as clock_design
 from dibtap.sizing.logic import size_logic
-from dibtap.sizing.memory import (bus_settling_ns, choose_length, conductance_errors, device_models, half_figures, print_areas, settling_ns,
+from dibtap.sizing.memory import (bus_settling_ns, choose_length, conductance_errors, device_models, half_figures, print_areas,
                                   size_memory, snr_db)
 from dibtap.sizing.switches import core_switches, injection_error, size_gate_switch
 from dibtap.sizing.tables import DesignError, current_per_um
