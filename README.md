@@ -330,7 +330,7 @@ The benches are plain decks in `build/benches/` that `signoff` runs on the schem
 
 `single`, `bus`, `bus_step`, `latch`, `disabled` and the skewed delay lines are rows of the project's own in `signoff/sitap.toml`, with limits of 0.5 %, the share of one transfer in the two-transfer limit, or 1 % for the skewed delay lines. The inputs of `bus_step` must also stay between 0 and 3.3 V after the step. They are stretch rows while the tap has no layout, because `signoff` fails a row whose cells are not laid out, and `make signoff` then holds `signoff`'s figures of these rows to the same limits. `core_dc` must find each half within 10 % of J_AB, and `hold8` must keep the held output within 1 % and the inputs between the rails. `settle` and `settle_long` at tt must agree within 10 %, and `settle` must lie within a ratio of 1.5 of the settling relations' figure at tt. `make signoff` also holds the enable time at tt against a hand estimate: the P mirror's gates fall from `vdd` on the N mirror's current, the follower's sink slews the Miller capacitance, and the first sample whose phase 1 starts after that is read at the end of its phase 2. The two must lie within a ratio of 1.5. A failing row or check whose name is listed as `dibtap:miss:NAME` in `signoff/pending` is printed as a listed miss and does not fail, and a listed miss that passes fails until its row is removed.
 
-`doc/core.md` holds the results at every corner with the commit that made them. On the schematic, before the `settle` bench carried the FIR's bus load, every specification row that has a bench was met at the 7 corners (`signoff run` at commit 7a2a76d): the two-transfer error is at most 0.871 % (ff_cold), THD at worst -60.1 dB (ff_hot), the memory gates settle in 29.5 to 51.5 ns, a tap draws 58.1 to 61.7 uA, and the enable time is 1.24 to 1.50 us. The skewed delay lines read at most 0.705 % (ff_hot). The rows stay open in `signoff/pending` until the tap is laid out. With 800 fF of bus on each input line the memory gates settle in 54.4 to 76.1 ns, worst at ss_hot against the 60 ns row (`python -m dibtap.benches spec/tap.toml build/sizing/tap.json build settle` at the 7 corners, commit 3053082), which is listed as `dibtap:miss:bus_load_settling`.
+`doc/core.md` holds the results at every corner with the commit that made them. On the schematic (`signoff run` in CI at commit 403e692) the two-transfer error is at most 0.872 % (ff_cold), THD at worst -61.0 dB (ff_hot), a tap draws 59.4 to 63.2 uA, the enable time is 1.24 to 1.50 us and the coefficient INL at most 0.205 LSB over 40 samples. With the FIR's bus load the memory gates settle in 53.7 to 75.1 ns, so the settling row is missed at the worst corner (ss_hot). The skewed delay lines read at most 0.711 % (ff_hot). The rows stay open in `signoff/pending` until the tap is laid out.
 
 ### Bench cost
 
