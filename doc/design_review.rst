@@ -4,7 +4,7 @@ Design review
 This table follows the findings of the plan's design review (R1 to R12), the
 cases of the second review of the plan (C1 to C5), the review of its fixes
 (D1 to D4), the findings E1 to E6 of the third review, and what the project's own
-benches and checks have shown since (B1 to B18). For each you find the failing
+benches and checks have shown since (B1 to B19). For each you find the failing
 case in short, its severity, the fix, and the test or run that covers it. "Not
 built yet" means that the part the fix lives in does not exist in the project
 yet, so nothing covers the finding. The fix then stands here as the rule that
@@ -16,7 +16,8 @@ project. They were not repeated here. The failing cases of E1 to E6 come from th
 probes on copies of the project's benches. Those of E3 and E4 were
 run again on copies of the project's benches at the commit before the fix, and
 each figure names that run. Every figure of B1 to B18 names the run of
-the project that made it.
+the project that made it. B19 comes from copies of the project's decks run
+outside it, and states no figure of those runs.
 
 Findings of the plan
 --------------------
@@ -843,3 +844,10 @@ Findings of the project's benches
        it is given a seed, as signoff does for a sample.
      - ``tests/test_corners.py``, and the `code` bench's INL at 40 samples
        in signoff, which fails when every sample prints the same value.
+   * - B19
+     - major
+     - With the FIR's bus load, `samp` wire and drawn units, copies of
+       `enable`, `supply` and `settle` miss 2 us off tt, pass 80 uA at
+       ff_hot and settle later.
+     - None; the pending reasons say so.
+     - Not covered.

@@ -330,7 +330,18 @@ The benches are plain decks in `build/benches/` that `signoff` runs on the schem
 
 `single`, `bus`, `bus_step`, `latch`, `disabled` and the skewed delay lines are rows of the project's own in `signoff/sitap.toml`, with limits of 0.5 %, the share of one transfer in the two-transfer limit, or 1 % for the skewed delay lines. The inputs of `bus_step` must also stay between 0 and 3.3 V after the step. They are stretch rows while the tap has no layout, because `signoff` fails a row whose cells are not laid out, and `make signoff` then holds `signoff`'s figures of these rows to the same limits. `core_dc` must find each half within 10 % of J_AB, and `hold8` must keep the held output within 1 % and the inputs between the rails. `settle` and `settle_long` at tt must agree within 10 %, and `settle` must lie within a ratio of 1.5 of the settling relations' figure at tt. `make signoff` also holds the enable time at tt against a hand estimate: the P mirror's gates fall from `vdd` on the N mirror's current, the follower's sink slews the Miller capacitance, and the first sample whose phase 1 starts after that is read at the end of its phase 2. The two must lie within a ratio of 1.5. A failing row or check whose name is listed as `dibtap:miss:NAME` in `signoff/pending` is printed as a listed miss and does not fail, and a listed miss that passes fails until its row is removed.
 
-`doc/core.md` holds the results at every corner with the commit that made them. On the schematic (`signoff run` in CI at commit 403e692) the two-transfer error is at most 0.872 % (ff_cold), THD at worst -61.0 dB (ff_hot), a tap draws 59.4 to 63.2 uA, the enable time is 1.24 to 1.50 us and the coefficient INL at most 0.205 LSB over 40 samples. With the FIR's bus load the memory gates settle in 53.7 to 75.1 ns, so the settling row is missed at the worst corner (ss_hot). The skewed delay lines read at most 0.711 % (ff_hot). The rows stay open in `signoff/pending` until the tap is laid out.
+`doc/core.md` holds the results at every corner with the commit that made them. On the schematic (`signoff run` in CI at commit 403e692) the two-transfer error is at most 0.872 % (ff_cold), THD at worst -61.0 dB (ff_hot), a tap draws 59.4 to 63.2 uA with `samp` unloaded, the enable time is 1.24 to 1.50 us without the FIR's bus load on the input lines, and the coefficient INL is at most 0.205 LSB over 40 samples. With the FIR's bus load the memory gates settle in 53.7 to 75.1 ns, so the settling row is missed at the worst corner (ss_hot). The skewed delay lines read at most 0.711 % (ff_hot). The rows stay open in `signoff/pending` until the tap is laid out.
+
+The FIR's loads and the drawn unit take three of these rows further out, in copies of the `enable`, `supply` and `settle` decks run outside the project:
+
+| Row | Load | Result |
+|---|---|---|
+| enable time | `bus_load_ff` on each input line | over 2 us at ss_cold, because the held sample follows the slow tail of `vmem` and `vcp` after `en` |
+| enable time | the bus load, `samp` on the FIR's wire, and the outputs on the sampling input voltage | over 2 us at every corner but tt |
+| quiescent current | the extracted `sitap_group` and `sitap_gsw` in both halves, and `samp` on the FIR's wire | over 80 uA at ff_hot, from the wire's C V f and the drawn switch lines; the rest of the layout only adds switched capacitance |
+| settling | the bus load and the extracted `sitap_group` and `sitap_gsw` in both halves | later than on the schematic, worst at ss_hot |
+
+Of the benches only `settle` carries the bus load, and none loads `samp` or holds the drawn unit, so the figures above leave these loads out.
 
 ### Bench cost
 
