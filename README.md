@@ -381,7 +381,7 @@ The static check sizes a random current at each input node so that, through the 
 | ss_hot | 62.19 | 140.7 | 93.9 | 2.24 | 0.120 | 0.63 |
 | ff_cold | 60.55 | 111.3 | 71.2 | 2.44 | 0.163 | -0.30 |
 
-The other four corners read 61.06 (tt_cold) to 61.67 dB (tt_hot) (`python -m dibtap.benches spec/tap.toml build/sizing/tap.json build noise CORNER` at commit 0df0d57), so the 60 dB row holds at all 7 corners, by 0.55 dB at ff_cold. The sizing predicts 64.2, 65.3 and 63.2 dB at the three corners of the table, because the hand value is low by a factor of 2.2 to 2.4. At tt the kit's devices other than the gate switches act as if m_th were 1.61 rather than the specification's 1.0, the loop's noise bandwidth is that of a C_g of 331 fF rather than 420 fF, and the gate switches add 14 %. The static check at tt spreads 28.5 nA against 16.1 nA from the hand formula and 24.4 nA from `noise` (`python -m dibtap.benches spec/tap.toml build/sizing/tap.json build ktc_static tt` at commit 4ef9d78, seed 1). Both checks miss the hand value, and both misses are listed in `signoff/pending`. The static check lies 1.17 times above `noise`, 1.5 times the 11 % statistical error of 40 samples, so the tap holds about the noise that `.noise` predicts. `noise` takes 13 to 23 s of CPU at tt on one core, within the 40 s budget, and the static check 113 to 149 s, depending on how busy the machine is (134 s at commit 4ef9d78).
+The other four corners read 61.06 (tt_cold) to 61.67 dB (tt_hot) (`python -m dibtap.benches spec/tap.toml build/sizing/tap.json build noise CORNER` at commit 0df0d57), so the 60 dB row holds at all 7 corners, by 0.55 dB at ff_cold. The sizing predicts 64.2, 65.3 and 63.2 dB at the three corners of the table, because the hand value is low by a factor of 2.2 to 2.4. At tt the kit's devices other than the gate switches act as if m_th were 1.61 rather than the specification's 1.0, the loop's noise bandwidth is that of a C_g of 331 fF rather than 420 fF, and the gate switches add 14 %. The static check at tt spreads 23.88 nA against 16.09 nA from the hand formula and 24.41 nA from `noise` (`make check` in CI at commit 7927ecd, seed 1). Both checks miss the hand value, and both misses are listed in `signoff/pending`. The static check lies 0.98 times `noise`, well within the 11 % statistical error of 40 samples, so the tap holds the noise that `.noise` predicts. `noise` takes 13 to 23 s of CPU at tt on one core, within the 40 s budget, and the static check 113 to 149 s, depending on how busy the machine is (134 s at commit 4ef9d78).
 
 ## Sign-off
 
