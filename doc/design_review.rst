@@ -117,10 +117,9 @@ Findings of the plan
        runs the sized switch into 0.47 pF: the term lies within 2 % of kT/C,
        and the kit gives 0.34 of it (at commit 18ac5cb). The static noise
        check at tt, with a seeded `trrandom` source sized from that total,
-       spreads 28.5 nA, 1.17 times the 24.4 nA that `noise` predicts, but
-       1.77 times the hand value, so it is a listed miss (``python -m
-       dibtap.benches spec/tap.toml build/sizing/tap.json build ktc_static
-       tt`` at commit 4ef9d78).
+       spreads 23.88 nA, 0.98 times the 24.41 nA that `noise` predicts, but
+       1.48 times the hand value, so it is a listed miss (``make check`` in
+       CI at commit 7927ecd).
    * - R8
      - major
      - Without the cascode factor on the C_dg term, the conductance relation

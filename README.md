@@ -233,7 +233,7 @@ Results of `make tap` at commit 3756b84, at tt, 27 C, with the drain held at 1.0
 
 The conductance part is mostly the drain step reaching the N gate through wiring. The output conductance of the cascoded stack alone gives -0.010 %. The offset is the kick of the falling `to_in` and rising `to_dump` tracks on the N gate. `python -m dibtap.hold` fails if any ratio leaves 0.7 to 1.4, unless the disagreement is listed as `dibtap:miss:hold_agreement` in `signoff/pending`.
 
-With the gate tracks shielded (`python -m dibtap.hold spec/tap.toml build/sizing/tap.json build` at commit 3602e65), the hold error at tt is -0.061 %, all of it the conductance part. The extraction leaves no capacitance from a phase track to either gate, so the injection part and the offset are zero in the bench and in the hand values and have no ratio. The conductance part is 1.65 times its hand value of -0.037 %, of which the output conductance gives -0.010 %. The hand values miss about 0.024 %, which was a fifth of the part before the shield and is now most of it. Both disagreements are listed misses.
+With the gate tracks shielded (`make check` in CI at commit 567175c), the hold error at tt is -0.061 %, all of it the conductance part. The extraction leaves no capacitance from a phase track to either gate, so the injection part is zero in the bench and in the hand value and has no ratio. The offset is 0.001 nA against a hand value of nearly zero, and the ratio of the two, 971.9, is a listed miss that says nothing about the layout. The conductance part is 1.65 times its hand value of -0.037 %, of which the output conductance gives -0.010 %. The hand values miss about 0.024 %, which was a fifth of the part before the shield and is now most of it. The conductance and offset ratios and the missing injection ratio are listed together as `dibtap:miss:hold_agreement`.
 
 ## Drawn unit
 
